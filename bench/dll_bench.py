@@ -1,0 +1,490 @@
+#!/usr/bin/env python3
+"""goddrstrobe benches"""
+
+import argparse
+import math
+import os
+import re
+import resource
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+import numpy
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import measure  # noqa: E402
+
+ROOT = Path(__file__).resolve().parents[1]
+CK_MHZ = 533.0
+SYS_MHZ = 100.0
+
+# d_cosim vector positions of the controller wrapper
+IN_BITS = ["clk", "rstn", "pd_main", "pd_guard", "gate_state", "gate_en_in", "phy_idle", "preset_valid",
+           *(f"preset_coarse{bit}" for bit in range(4)), *(f"preset_fine{bit}" for bit in range(5)),
+           *(f"preset_k{bit}" for bit in range(5))]
+OUT_BITS = [*(f"cm{bit}" for bit in range(4)), "load_m", *(f"fa{bit}" for bit in range(4)),
+            *(f"fb{bit}" for bit in range(4)), *(f"cs{bit}" for bit in range(4)), *(f"fs{bit}" for bit in range(4)),
+            "load_s", "dload_s", "gate_en", "locked", *(f"fm{bit}" for bit in range(5))]
+
+
+def say(text):
+    print(f"dll_bench: {text}", file=sys.stderr, flush=True)
+
+
+def figure(name, value):
+    print(f"{name} = {value:.6g}", flush=True)
+
+
+def environment():
+    """The corner's settings that signoff passes to a command bench."""
+    needed = ["SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD", "SIGNOFF_CORNER"]
+    missing = [name for name in needed if not os.environ.get(name)]
+    if missing:
+        raise SystemExit(f"dll_bench: not run by signoff, {', '.join(missing)} unset")
+    return {name: os.environ[name] for name in needed}
+
+
+def inline(path, seen=()):
+    """A project deck or subcircuit file with its own .include lines read in, title line dropped."""
+    lines = []
+    for line in path.read_text().splitlines()[1:]:
+        match = re.match(r"\s*\.include\s+['\"]?([^'\"\s]+)", line, re.I)
+        if match:
+            other = (path.parent / match[1]).resolve()
+            if other in seen:
+                raise SystemExit(f"dll_bench: {path} includes {other} twice")
+            lines += inline(other, (*seen, other))
+        elif not re.match(r"\s*\.end\s*$", line, re.I):
+            lines.append(line)
+    return lines
+
+
+def ngspice(deck, folder, name):
+    """Run one deck in batch mode and return its log, failing on any error."""
+    folder.mkdir(parents=True, exist_ok=True)
+    path = folder / f"{name}.sp"
+    path.write_text(deck)
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    started = time.time()
+    done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    log = done.stdout + done.stderr
+    (folder / f"{name}.log").write_text(log)
+    cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+    say(f"{name}: ngspice took {cpu:.0f} s of CPU ({time.time() - started:.0f} s)")
+    fatal = re.search(r"(?im)^(error|.*\bfatal\b|.*simulation\(s\) aborted|.*timestep too small).*$", log)
+    if done.returncode != 0 or fatal:
+        raise SystemExit(f"dll_bench: {name} failed ({fatal[0] if fatal else f'exit {done.returncode}'}); see {folder / (name + '.log')}")
+    return log, cpu
+
+
+# Segment tables
+
+PATH_NODES = ["v(in_p)", "v(in_n)", "v(out_p)", "v(out_n)"]
+SELECTS = [f"v(xdut.xcoarse.s{chain}{code})" for chain in "pn" for code in range(16)]
+
+
+def code_delay(path, start=None):
+    """Mean of the rising and falling differential delays after start, and their difference."""
+    time_, (in_p, in_n, out_p, out_n) = measure.read_columns(path, PATH_NODES)
+    edges_in = measure.crossings(time_, in_p - in_n)
+    edges_out = measure.crossings(time_, out_p - out_n)
+    start = time_[0] if start is None else start
+    found = measure.delays(edges_in, edges_out, start)
+    if not found["rise"] or not found["fall"]:
+        raise measure.MeasureError(f"{path}: no rising or no falling edge after {start:.4g} s")
+    rise, fall = found["rise"][0][1], found["fall"][0][1]
+    return 0.5 * (rise + fall), rise - fall
+
+
+def segment_tables(folder, fine_codes=range(16)):
+    """Delay tables (seconds) and the end codes' rise-to-fall differences from the segment deck's runs."""
+    # Code k of the coarse sweep is taken at 19 + 8k ns and shows its delay on the edges from 21 + 8k ns.
+    coarse = [code_delay(folder / "segment_coarse.txt", (20.5 + 8 * code) * 1e-9) for code in range(16)]
+    fine = [code_delay(folder / f"segment_fine{code}.txt") for code in fine_codes]
+    longest = code_delay(folder / "segment_longest.txt")
+    return ([value for value, _ in coarse], [value for value, _ in fine], longest[0],
+            [fine[0][1], longest[1]])
+
+
+def select_settle(folder, volts):
+    """Worst time from a chain input's falling edge to its last select line crossing half the supply."""
+    time_, values = measure.read_columns(folder / "segment_select.txt", ["v(in_p)", "v(in_n)", *SELECTS])
+    worst = 0.0
+    for chain, clock in (("p", values[0]), ("n", values[1])):
+        lines = [wave for name, wave in zip(SELECTS, values[2:]) if f".s{chain}" in name]
+        # The true chain's register takes code k at 19 + 8k ns, the complement's at the next falling in_n.
+        starts = [(18.5 + 8 * code + (0 if chain == "p" else 2)) * 1e-9 for code in range(1, 16)]
+        worst = max(worst, max(measure.settle_times(time_, clock, lines, volts / 2, starts, 2e-9)))
+    return worst
+
+
+def segment_post():
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    volts = float(os.environ.get("SIGNOFF_VDD", "nan"))
+    say(f"reading the segment runs in {folder}")
+    coarse, fine, longest, rise_fall = segment_tables(folder)
+    for name, value in measure.segment_figures(coarse, fine, longest, rise_fall).items():
+        figure(name, value)
+    figure("select_settle_ps", select_settle(folder, volts) * 1e12)
+
+
+def run_segment_deck(env, folder):
+    """Run bench/segment.sp with the corner's header and netlist, for the loop's preset and model."""
+    deck = ["* segment tables for the loop", f".include {env['SIGNOFF_HEADER']}",
+            f".include {env['SIGNOFF_NETLIST']}", *inline(ROOT / "bench" / "segment.sp"), ".end", ""]
+    ngspice("\n".join(deck), folder, "segment")
+    return segment_tables(folder)
+
+
+# Closed loop on transistors
+
+LOOP_NODES = ["v(ck)", "v(ckb)", "v(dqs)", "v(dqs_n)", "v(strobe)", "v(strobe_n)", "v(mid_p)", "v(xdut.end_p)",
+              "v(xdut.end_n)", "v(locked)", *(f"v(fm{bit})" for bit in range(5)), "v(gate_state)", "i(vsup)"]
+
+
+def loop_deck(env, coarse, count, k_span, stop_ns, library):
+    """The whole transistor core with the controller in d_cosim, preset three half steps short of lock."""
+    volts = float(env["SIGNOFF_VDD"])
+    period = 1e3 / CK_MHZ
+    sys_period = 1e3 / SYS_MHZ
+    preset = {"preset_valid": 1, **{f"preset_coarse{bit}": coarse >> bit & 1 for bit in range(4)},
+              **{f"preset_fine{bit}": count >> bit & 1 for bit in range(5)},
+              **{f"preset_k{bit}": k_span >> bit & 1 for bit in range(5)}}
+    lines = [
+        "* closed loop at one corner",
+        f".include {env['SIGNOFF_HEADER']}",
+        f".include {env['SIGNOFF_NETLIST']}",
+        *inline(ROOT / "cells" / "dll_core.sp"),
+        "",
+        "* supply of the core, and a separate one for the pins' external load",
+        f"vsup vdd 0 {volts}",
+        f"vext vdd_ext 0 {volts}",
+        "",
+        "* CK and DQS at 533 MHz through the pins' source impedance",
+        f"vck ck_src 0 pulse(0 {volts} 1n 50p 50p {period / 2 - 0.05:.4f}n {period:.4f}n)",
+        f"vckb ckb_src 0 pulse({volts} 0 1n 50p 50p {period / 2 - 0.05:.4f}n {period:.4f}n)",
+        f"vdqs dqs_src 0 pulse(0 {volts} 1.3n 50p 50p {period / 2 - 0.05:.4f}n {period:.4f}n)",
+        f"vdqsn dqsn_src 0 pulse({volts} 0 1.3n 50p 50p {period / 2 - 0.05:.4f}n {period:.4f}n)",
+        "* pin drivers equal to a segment's output stage, on the bench's own supply",
+        "xdrvck ck_src ckb_src vdd_ext vdd_ext ck ckb drvck_state vdd_ext 0 strobe_gate",
+        "xdrvdqs dqs_src dqsn_src vdd_ext vdd_ext dqs dqs_n drvdqs_state vdd_ext 0 strobe_gate",
+        "",
+        "* the strobe pins' specified load",
+        "xloadp strobe 0 0 vdd_ext vdd_ext load_p sky130_fd_sc_hd__clkbuf_4",
+        "xloadn strobe_n 0 0 vdd_ext vdd_ext load_n sky130_fd_sc_hd__clkbuf_4",
+        "",
+        "* system clock, reset, and the PHY's gate and idle window",
+        f"vsys sysclk 0 pulse(0 {volts} {sys_period / 2:.3f}n 100p 100p {sys_period / 2 - 0.1:.3f}n {sys_period:.3f}n)",
+        f"vrst rstn_src 0 pwl(0 0 10n 0 10.1n {volts})",
+        "rrst rstn_src rstn 500",
+        f"vgate gate_en_in 0 pwl(0 0 330n 0 330.1n {volts})",
+        f"vidle phy_idle 0 pwl(0 0 240n 0 240.1n {volts} 320n {volts} 320.1n 0)",
+        *(f"v{name} {name} 0 {volts * value}" for name, value in preset.items()),
+        "",
+        "* controller",
+        f".model adc_bridge_m adc_bridge(in_low={volts / 2} in_high={volts / 2} rise_delay=10p fall_delay=10p)",
+        f".model dac_bridge_m dac_bridge(out_low=0 out_high={volts} out_undef={volts / 2} t_rise=100p t_fall=100p)",
+        f'.model controller_m d_cosim(simulation="{library}" delay=500p)',
+        "ain [sysclk rstn_src pd_main pd_guard gate_state gate_en_in phy_idle "
+        + " ".join(preset) + "] [" + " ".join(f"d_{name}" for name in IN_BITS) + "] adc_bridge_m",
+        # d_cosim takes the first node of a vector as its most significant bit
+        "actl [" + " ".join(f"d_{name}" for name in reversed(IN_BITS)) + "] ["
+        + " ".join(f"d_{name}" for name in reversed(OUT_BITS)) + "] controller_m",
+        "aout [" + " ".join(f"d_{name}" for name in OUT_BITS) + "] [" + " ".join(f"{name}_src" for name in OUT_BITS)
+        + "] dac_bridge_m",
+        *(f"r{name} {name}_src {name} 500" for name in OUT_BITS if not name.startswith(("fm", "locked"))),
+        *(f"r{name} {name}_src {name} 1" for name in OUT_BITS if name.startswith(("fm", "locked"))),
+        "",
+        "xdut ck ckb dqs dqs_n strobe strobe_n cm0 cm1 cm2 cm3 load_m fa0 fa1 fa2 fa3 fb0 fb1 fb2 fb3",
+        "+ cs0 cs1 cs2 cs3 load_s dload_s fs0 fs1 fs2 fs3 gate_en rstn gate_state pd_main pd_guard mid_p vdd 0 dll_core",
+        "",
+        ".options method=trap bypass=1",
+        ".save " + " ".join(LOOP_NODES),
+        ".control",
+        "set num_threads=1",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        f"tran 10p {stop_ns}n 0 50p",
+        "wrdata loop.txt " + " ".join(LOOP_NODES),
+        ".endc",
+        ".end",
+        "",
+    ]
+    return "\n".join(lines)
+
+
+def loop_figures(path, volts, lock_stop):
+    """locked, slave_error_ps, min_pulse_pct and power_mw from the loop run's waveforms."""
+    period = 1e-6 / CK_MHZ
+    time_, values = measure.read_columns(path, LOOP_NODES)
+    wave = dict(zip(LOOP_NODES, values))
+    count = measure.bits_to_code([wave[f"v(fm{bit})"] for bit in range(5)], volts)
+    rose, held = measure.lock_held(time_, wave["v(locked)"], count, time_[-1] - 300e-9)
+    say(f"lock flag rose at {rose * 1e9:.0f} ns" if rose is not None else "lock flag never rose")
+    figure("locked", 1 if held else 0)
+
+    dqs = measure.crossings(time_, wave["v(dqs)"] - wave["v(dqs_n)"])
+    strobe = measure.crossings(time_, wave["v(strobe)"] - wave["v(strobe_n)"])
+    start = (rose if rose is not None else time_[-1]) + 100e-9
+    start = min(start, time_[-1] - 100e-9)
+    errors = measure.slave_errors(dqs, strobe, period / 4, start)
+    figure("slave_error_ps", abs(measure.worst(errors)) * 1e12)
+    figure("slave_error_mean_ps", float(numpy.mean(errors)) * 1e12)
+
+    ck = measure.crossings(time_, wave["v(ck)"] - wave["v(ckb)"])
+    master = measure.delays(ck, measure.crossings(time_, wave["v(xdut.end_p)"] - wave["v(xdut.end_n)"]), start)
+    figure("master_error_ps", (float(numpy.mean([delay for _, delay in master["rise"] + master["fall"]])) - period / 2) * 1e12)
+
+    opened = [when for when, state in zip(*measure.crossings(time_, wave["v(gate_state)"] - volts / 2)) if state > 0]
+    if not opened:
+        raise measure.MeasureError("the strobe gate never opened")
+    figure("min_pulse_pct", measure.narrowest_pulse(strobe, period, opened[0]))
+    stop = time_[-1]
+    whole = stop - math.floor((stop - start) / period) * period
+    figure("power_mw", measure.average_power(time_, wave["i(vsup)"], volts, whole, stop) * 1e3)
+
+
+def run_loop_full(env):
+    """The whole closed loop on transistors with the controller in d_cosim, from a preset three half steps short."""
+    folder = Path(env["SIGNOFF_DIR"])
+    period = 1e-6 / CK_MHZ
+    library = cosim_library("dll_ctrl_cosim")
+    coarse, fine, _, _ = run_segment_deck(env, folder / "preset")
+    code, count = measure.lock_point(coarse, fine, period)
+    deck = loop_deck(env, code, max(0, count - 3), measure.carry_span(coarse, fine), LOOP_NS, library)
+    _, cpu = ngspice(deck, folder, "loop")
+    figure("loop_cpu_s", cpu)
+    loop_figures(folder / "loop.txt", float(env["SIGNOFF_VDD"]), LOOP_NS)
+
+
+LOOP_NS = 600
+
+
+def cosim_library(name):
+    library = ROOT / "build" / "cosim" / f"{name}.so"
+    if not library.exists():
+        raise SystemExit(f"dll_bench: {library} is missing; run make cosim")
+    return library
+
+
+# Settling run on the behavioural loop
+
+MODEL_IN = ["clk", "rstn", "ck", "ckb", "dqs", "gate_en_in", "phy_idle", "preset_valid",
+            *(f"preset_coarse{bit}" for bit in range(4)), *(f"preset_fine{bit}" for bit in range(5)),
+            *(f"preset_k{bit}" for bit in range(5))]
+MODEL_OUT = [*(f"fm{bit}" for bit in range(5)), *(f"cm{bit}" for bit in range(4)), "locked", "strobe", "mid",
+             "last", "pd_main", "gate_state"]
+MODEL_SEEN = [*(f"fm{bit}" for bit in range(5)), *(f"cm{bit}" for bit in range(4)), "locked"]
+MODEL_NODES = [f"v({name})" for name in MODEL_SEEN]
+MODEL_NS = 1500
+
+
+def write_table(path, coarse, fine):
+    """The segment model's delay table: coarse codes at fine 0, then fine codes at coarse 0, in fs."""
+    words = [round(delay * 1e15) for delay in [*coarse, *fine]]
+    if len(words) != 32 or min(words) <= 0:
+        raise SystemExit("dll_bench: the segment table needs 32 positive delays")
+    path.write_text("\n".join(f"{word:08x}" for word in words + [0] * 32) + "\n")
+
+
+def clock_sources(volts, period_ns, sys_period_ns):
+    """CK, CK# and DQS at 533 MHz and the system clock, with 50 ps edges."""
+    high = period_ns / 2 - 0.05
+    return [
+        f"vck ck_src 0 pulse(0 {volts} 1n 50p 50p {high:.4f}n {period_ns:.4f}n)",
+        f"vckb ckb_src 0 pulse({volts} 0 1n 50p 50p {high:.4f}n {period_ns:.4f}n)",
+        f"vdqs dqs_src 0 pulse(0 {volts} 1.3n 50p 50p {high:.4f}n {period_ns:.4f}n)",
+        f"vdqsn dqsn_src 0 pulse({volts} 0 1.3n 50p 50p {high:.4f}n {period_ns:.4f}n)",
+        f"vsys sysclk 0 pulse(0 {volts} {sys_period_ns / 2:.3f}n 100p 100p {sys_period_ns / 2 - 0.1:.3f}n {sys_period_ns:.3f}n)",
+    ]
+
+
+def model_deck(volts, coarse, count, k_span, library):
+    """The behavioural loop in d_cosim, fed by the same clocks and PHY signals as the transistor loop."""
+    period = 1e3 / CK_MHZ
+    preset = {"preset_valid": 1, **{f"preset_coarse{bit}": coarse >> bit & 1 for bit in range(4)},
+              **{f"preset_fine{bit}": count >> bit & 1 for bit in range(5)},
+              **{f"preset_k{bit}": k_span >> bit & 1 for bit in range(5)}}
+    sources = {"clk": "sysclk", "rstn": "rstn", "ck": "ck_src", "ckb": "ckb_src", "dqs": "dqs_src"}
+    return "\n".join([
+        "* behavioural loop, settling run",
+        *clock_sources(volts, period, 1e3 / SYS_MHZ),
+        f"vrst rstn 0 pwl(0 0 10n 0 10.1n {volts})",
+        f"vgate gate_en_in 0 pwl(0 0 330n 0 330.1n {volts})",
+        f"vidle phy_idle 0 pwl(0 0 240n 0 240.1n {volts} 320n {volts} 320.1n 0)",
+        *(f"v{name} {name} 0 {volts * value}" for name, value in preset.items()),
+        f".model adc_m adc_bridge(in_low={volts / 2} in_high={volts / 2} rise_delay=1f fall_delay=1f)",
+        f".model dac_m dac_bridge(out_low=0 out_high={volts} out_undef={volts / 2} t_rise=1p t_fall=1p)",
+        f'.model model_m d_cosim(simulation="{library}" delay=1f)',
+        "ain [" + " ".join(sources.get(name, name) for name in MODEL_IN) + "] ["
+        + " ".join(f"d_{name}" for name in MODEL_IN) + "] adc_m",
+        "* d_cosim takes the first node of a vector as its most significant bit",
+        "amodel [" + " ".join(f"d_{name}" for name in reversed(MODEL_IN)) + "] ["
+        + " ".join(f"q_{name}" for name in reversed(MODEL_OUT)) + "] model_m",
+        "* Bridge only the outputs that are measured. With all fifteen bridged, this ngspice build stopped the",
+        "* model's delayed edges altogether.",
+        "aout [" + " ".join(f"q_{name}" for name in MODEL_SEEN) + "] [" + " ".join(MODEL_SEEN) + "] dac_m",
+        *(f"r{name} {name} 0 1meg" for name in MODEL_SEEN),
+        ".control",
+        "set num_threads=1",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        f"tran 5p {MODEL_NS}n 0 20p",
+        "wrdata model.txt " + " ".join(MODEL_NODES),
+        ".endc",
+        ".end",
+        "",
+    ])
+
+
+def model_figures(path, volts):
+    """Whether the behavioural loop locked and held, when, and at which codes."""
+    time_, values = measure.read_columns(path, MODEL_NODES)
+    wave = dict(zip(MODEL_NODES, values))
+    count = measure.bits_to_code([wave[f"v(fm{bit})"] for bit in range(5)], volts)
+    coarse = measure.bits_to_code([wave[f"v(cm{bit})"] for bit in range(4)], volts)
+    rose, held = measure.lock_held(time_, wave["v(locked)"], count, time_[-1] - 500e-9)
+    final = time_ >= time_[-1] - 300e-9
+    return {"model_locked": 1 if held else 0,
+            "model_lock_ns": rose * 1e9 if rose is not None else float("nan"),
+            "model_coarse": float(numpy.median(coarse[final])),
+            "model_f": float(numpy.median(count[final]))}
+
+
+# Reference cycles on transistors, codes held
+
+CORE_NODES = ["v(ck)", "v(ckb)", "v(dqs)", "v(dqs_n)", "v(strobe)", "v(strobe_n)", "v(xdut.end_p)",
+              "v(xdut.end_n)", "v(pd_main)", "v(pd_guard)", "i(vsup)"]
+CORE_NS = 30
+
+
+def core_deck(env, coarse, count):
+    """The transistor core with its codes held at one coarse code and F, the slave at half of F rounded up."""
+    volts = float(env["SIGNOFF_VDD"])
+    period = 1e3 / CK_MHZ
+    fine_a, fine_b, fine_s = (count + 1) // 2, count // 2, (count + 1) // 2
+    levels = {**{f"cm{bit}": coarse >> bit & 1 for bit in range(4)}, **{f"cs{bit}": coarse >> bit & 1 for bit in range(4)},
+              **{f"fa{bit}": fine_a >> bit & 1 for bit in range(4)}, **{f"fb{bit}": fine_b >> bit & 1 for bit in range(4)},
+              **{f"fs{bit}": fine_s >> bit & 1 for bit in range(4)}, "load_m": 1, "load_s": 1, "gate_en": 1, "rstn": 1}
+    return "\n".join([
+        "* transistor core, codes held",
+        f".include {env['SIGNOFF_HEADER']}",
+        f".include {env['SIGNOFF_NETLIST']}",
+        *inline(ROOT / "cells" / "dll_core.sp"),
+        f"vsup vdd 0 {volts}",
+        f"vext vdd_ext 0 {volts}",
+        *clock_sources(volts, period, 1e3 / SYS_MHZ)[:4],
+        "* pin drivers equal to a segment's output stage, on the bench's own supply",
+        "xdrvck ck_src ckb_src vdd_ext vdd_ext ck ckb drvck_state vdd_ext 0 strobe_gate",
+        "xdrvdqs dqs_src dqsn_src vdd_ext vdd_ext dqs dqs_n drvdqs_state vdd_ext 0 strobe_gate",
+        "xloadp strobe 0 0 vdd_ext vdd_ext load_p sky130_fd_sc_hd__clkbuf_4",
+        "xloadn strobe_n 0 0 vdd_ext vdd_ext load_n sky130_fd_sc_hd__clkbuf_4",
+        "* codes held, the slave's loaded directly at the start",
+        *(f"v{name} {name} 0 {volts * value}" for name, value in levels.items()),
+        f"vdload dload_s 0 pwl(0 {volts} 3n {volts} 3.1n 0)",
+        "xdut ck ckb dqs dqs_n strobe strobe_n cm0 cm1 cm2 cm3 load_m fa0 fa1 fa2 fa3 fb0 fb1 fb2 fb3",
+        "+ cs0 cs1 cs2 cs3 load_s dload_s fs0 fs1 fs2 fs3 gate_en rstn gate_state pd_main pd_guard mid_p vdd 0 dll_core",
+        ".options method=trap klu bypass=1",
+        ".save " + " ".join(CORE_NODES),
+        ".control",
+        "set num_threads=1",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        f"tran 5p {CORE_NS}n 0 50p",
+        "wrdata core.txt " + " ".join(CORE_NODES),
+        ".endc",
+        ".end",
+        "",
+    ])
+
+
+def decisions(time_, wave, volts, start):
+    """The main and guard SAFF outputs just before each rising edge of CK# after start, the first edge left out."""
+    ckb = measure.crossings(time_, wave["v(ckb)"] - wave["v(ck)"])
+    edges = [when for when, sense in zip(*ckb) if sense > 0 and when > start][1:]
+    return (measure.levels_before(time_, wave["v(pd_main)"], edges, volts / 2),
+            measure.levels_before(time_, wave["v(pd_guard)"], edges, volts / 2))
+
+
+def run_core(env, folder, coarse, count):
+    _, cpu = ngspice(core_deck(env, coarse, count), folder, "core")
+    volts = float(env["SIGNOFF_VDD"])
+    time_, values = measure.read_columns(folder / "core.txt", CORE_NODES)
+    return time_, dict(zip(CORE_NODES, values)), volts, cpu
+
+
+def run_loop(env):
+    """The specification's two-run form of the closed loop: a behavioural settling run fitted to this corner's
+    segment, and reference cycles on transistors at the preset and at the lock point it found."""
+    folder = Path(env["SIGNOFF_DIR"])
+    volts = float(env["SIGNOFF_VDD"])
+    period = 1e-6 / CK_MHZ
+    library = cosim_library("dll_model_cosim")
+
+    say(f"measuring the segment at {env['SIGNOFF_CORNER']}")
+    coarse, fine, _, _ = run_segment_deck(env, folder / "segment")
+    code, count = measure.lock_point(coarse, fine, period)
+    k_span = measure.carry_span(coarse, fine)
+    preset = max(0, count - 3)
+    say(f"lock expected near coarse {code}, F {count}; preset F {preset}, K {k_span}")
+
+    say("settling run on the behavioural loop")
+    (folder / "model").mkdir(parents=True, exist_ok=True)
+    write_table(folder / "model" / "segment_table.mem", coarse, fine)
+    ngspice(model_deck(volts, code, preset, k_span, library), folder / "model", "model")
+    model = model_figures(folder / "model" / "model.txt", volts)
+    for name, value in model.items():
+        figure(name, value)
+    lock_code, lock_count = int(model["model_coarse"]), int(model["model_f"])
+
+    say(f"reference cycles on transistors at the preset, coarse {code} F {preset}")
+    time_, wave, _, cpu_preset = run_core(env, folder / "preset", code, preset)
+    main, guard = decisions(time_, wave, volts, 8e-9)
+    right = sum(1 for short, below_t in zip(main, guard) if short and below_t)
+    figure("preset_cycles", len(main))
+    figure("preset_short_cycles", right)
+
+    say(f"reference cycles on transistors at the lock point, coarse {lock_code} F {lock_count}")
+    time_, wave, _, cpu_lock = run_core(env, folder / "lock", lock_code, lock_count)
+    main, guard = decisions(time_, wave, volts, 8e-9)
+    figure("lock_short_cycles", sum(main))
+    ck = measure.crossings(time_, wave["v(ck)"] - wave["v(ckb)"])
+    master = measure.delays(ck, measure.crossings(time_, wave["v(xdut.end_p)"] - wave["v(xdut.end_n)"]), 8e-9)
+    master_error = float(numpy.mean([delay for _, delay in master["rise"] + master["fall"]])) - period / 2
+    figure("master_error_ps", master_error * 1e12)
+    master_step = (fine[-1] - fine[0]) / 15
+    figure("master_step_ps", master_step * 1e12)
+
+    dqs = measure.crossings(time_, wave["v(dqs)"] - wave["v(dqs_n)"])
+    strobe = measure.crossings(time_, wave["v(strobe)"] - wave["v(strobe_n)"])
+    errors = measure.slave_errors(dqs, strobe, period / 4, 8e-9)
+    figure("slave_error_ps", abs(measure.worst(errors)) * 1e12)
+    figure("slave_error_mean_ps", float(numpy.mean(errors)) * 1e12)
+    figure("min_pulse_pct", measure.narrowest_pulse(strobe, period, 8e-9))
+    stop = time_[-1]
+    figure("power_mw", measure.average_power(time_, wave["i(vsup)"], volts, stop - 10 * period, stop) * 1e3)
+    figure("loop_cpu_s", cpu_preset + cpu_lock)
+
+    # Locked: the behavioural loop locked and held, the transistors judged the preset short on every cycle, and
+    # at the model's lock point the transistor master is within two master steps of T/2.
+    held = model["model_locked"] == 1 and right == len(main) and abs(master_error) <= 2 * master_step
+    figure("locked", 1 if held else 0)
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("bench", choices=["segment", "loop", "loop-full"])
+    args = parser.parse_args()
+    if args.bench == "segment":
+        segment_post()
+    elif args.bench == "loop":
+        run_loop(environment())
+    else:
+        run_loop_full(environment())
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,242 @@
+"""Edge and delay measurement"""
+
+import math
+
+import numpy
+
+
+class MeasureError(ValueError):
+    """A waveform or table that cannot give the figure asked for."""
+
+
+def read_columns(path, names):
+    """Read an ngspice wrdata file (wr_singlescale, wr_vecnames) and return time and one array for each name."""
+    try:
+        with open(path) as stream:
+            header = stream.readline().split()
+            table = numpy.loadtxt(stream, ndmin=2)
+    except (OSError, ValueError) as error:
+        raise MeasureError(f"{path}: {error}") from None
+    if len(header) != table.shape[1] or table.shape[0] < 2:
+        raise MeasureError(f"{path}: {len(header)} names over {table.shape[1]} columns and {table.shape[0]} rows")
+    missing = [name for name in names if name.lower() not in [word.lower() for word in header]]
+    if missing or header[0].lower() != "time":
+        raise MeasureError(f"{path}: no column for {', '.join(missing) or 'time'}")
+    if not numpy.all(numpy.isfinite(table)):
+        raise MeasureError(f"{path}: a value is not a number")
+    time = table[:, 0]
+    if numpy.any(numpy.diff(time) < 0):
+        raise MeasureError(f"{path}: time runs backwards")
+    lower = [word.lower() for word in header]
+    return time, [table[:, lower.index(name.lower())] for name in names]
+
+
+def crossings(time, value, level=0.0):
+    """Times where value crosses level, found by linear interpolation, with +1 for rising and -1 for falling."""
+    time = numpy.asarray(time, dtype=float)
+    above = numpy.asarray(value, dtype=float) - level
+    if time.shape != above.shape or time.size < 2:
+        raise MeasureError("time and value must be arrays of one length, at least two points")
+    times, senses = [], []
+    for index in numpy.nonzero((above[:-1] < 0) != (above[1:] < 0))[0]:
+        first, second = above[index], above[index + 1]
+        share = first / (first - second)
+        times.append(time[index] + share * (time[index + 1] - time[index]))
+        senses.append(1 if second > first else -1)
+    return numpy.array(times), numpy.array(senses, dtype=int)
+
+
+def delays(input_edges, output_edges, start=0.0):
+    """Delay from each input edge after start to the next output edge of the same sense, split by sense.
+
+    Returns a dict with 'rise' and 'fall' lists of (input time, delay). An output edge serves one input edge only.
+    """
+    in_times, in_senses = input_edges
+    out_times, out_senses = output_edges
+    found = {"rise": [], "fall": []}
+    taken = 0
+    for when, sense in zip(in_times, in_senses):
+        if when < start:
+            continue
+        later = [index for index in range(taken, len(out_times)) if out_times[index] > when and out_senses[index] == sense]
+        if not later:
+            break
+        taken = later[0] + 1
+        found["rise" if sense > 0 else "fall"].append((float(when), float(out_times[later[0]] - when)))
+    return found
+
+
+def settled_delay(input_edges, output_edges, start, sense):
+    """Mean of the delays of one sense after start; fails where there is none."""
+    picked = [delay for _, delay in delays(input_edges, output_edges, start)[sense]]
+    if not picked:
+        raise MeasureError(f"no {sense} edge reached the output after {start:.3g} s")
+    return float(numpy.mean(picked))
+
+
+def pulse_widths(edges, start=0.0):
+    """Widths of the high and low pulses between successive edges after start."""
+    times, senses = edges
+    widths = {"high": [], "low": []}
+    for index in range(1, len(times)):
+        if times[index - 1] < start:
+            continue
+        if senses[index] == senses[index - 1]:
+            raise MeasureError(f"two {'rising' if senses[index] > 0 else 'falling'} edges in a row at {times[index]:.4g} s")
+        widths["high" if senses[index - 1] > 0 else "low"].append(float(times[index] - times[index - 1]))
+    return widths
+
+
+def narrowest_pulse(edges, period, start=0.0):
+    """The narrowest high or low pulse after start, as a percentage of period."""
+    widths = pulse_widths(edges, start)
+    every = widths["high"] + widths["low"]
+    if not every:
+        raise MeasureError("no whole pulse after the start")
+    return 100.0 * min(every) / period
+
+
+def worst(values):
+    """The value farthest from zero, with its sign."""
+    values = list(values)
+    if not values:
+        raise MeasureError("no value to judge")
+    if any(not math.isfinite(value) for value in values):
+        raise MeasureError("a value is not a number")
+    return max(values, key=abs)
+
+
+def segment_figures(coarse, fine, longest, rise_fall):
+    """Segment figures from delays in seconds.
+
+    coarse: delay at fine code 0 for coarse codes 0..n. fine: delay at fine codes 0..15 at coarse code 0.
+    longest: delay at the highest coarse and fine codes. rise_fall: rising minus falling delay at the end codes.
+    """
+    coarse, fine = numpy.asarray(coarse, dtype=float), numpy.asarray(fine, dtype=float)
+    for name, table in (("coarse", coarse), ("fine", fine)):
+        if table.size < 2 or not numpy.all(numpy.isfinite(table)):
+            raise MeasureError(f"the {name} table needs at least two finite delays")
+    if not math.isfinite(longest):
+        raise MeasureError("the longest delay is not a number")
+    if abs(fine[0] - coarse[0]) > 1e-12:
+        raise MeasureError("the fine table must start within 1 ps of the coarse table's first delay")
+    coarse_steps = numpy.diff(coarse)
+    fine_steps = numpy.diff(fine)
+    if numpy.mean(coarse_steps) <= 0:
+        raise MeasureError("the mean coarse step is not positive")
+    ranges = [fine[-1] - fine[0], longest - coarse[-1]]
+
+    # Count every step that goes the wrong way, the carries included: a coarse step up from fine code 15 to fine
+    # code 0 of the next coarse code must not be longer than the fine range covers.
+    carries = coarse[1:] - (coarse[:-1] + min(ranges))
+    wrong = int(numpy.sum(coarse_steps <= 0) + numpy.sum(fine_steps <= 0) + numpy.sum(carries > 0))
+    return {
+        "min_delay_ps": float(coarse[0]) * 1e12,
+        "max_delay_ps": float(longest) * 1e12,
+        "coarse_step_ps": float(numpy.mean(coarse_steps)) * 1e12,
+        "coarse_step_max_ps": float(numpy.max(coarse_steps)) * 1e12,
+        "fine_range_steps": float(min(ranges)) / float(numpy.max(coarse_steps)),
+        "fine_step_max_ps": float(numpy.max(fine_steps)) * 1e12,
+        "nonmonotonic_steps": wrong,
+        "rise_fall_ps": abs(worst(rise_fall)) * 1e12,
+    }
+
+
+def settle_times(time, clock, lines, level, starts, window):
+    """For each start, the time from the clock's first falling crossing of level after it to the last crossing of
+    level by any of lines within window after that edge."""
+    clock_times, clock_senses = crossings(time, clock, level)
+    found = []
+    for start in starts:
+        falls = [when for when, sense in zip(clock_times, clock_senses) if sense < 0 and when >= start]
+        if not falls:
+            raise MeasureError(f"no falling clock edge after {start:.4g} s")
+        last = None
+        for line in lines:
+            for when in crossings(time, line, level)[0]:
+                if falls[0] <= when <= falls[0] + window:
+                    last = when if last is None else max(last, when)
+        if last is None:
+            raise MeasureError(f"no select line moved after the clock edge at {falls[0]:.4g} s")
+        found.append(last - falls[0])
+    return found
+
+
+def slave_errors(dqs_edges, strobe_edges, target, start):
+    """Slave delay minus target for every DQS edge after start, rising and falling edges together."""
+    found = delays(dqs_edges, strobe_edges, start)
+    errors = [delay - target for _, delay in found["rise"] + found["fall"]]
+    if not found["rise"] or not found["fall"]:
+        raise MeasureError("the strobe showed no rising or no falling edge in the window")
+    return errors
+
+
+def lock_held(time, locked, code, start, spread=3):
+    """Whether the lock flag rose, stayed high from then on, and the code dithered within spread after start.
+
+    locked and code are sampled waveforms (locked as a voltage, high above half its swing). Returns the time the
+    flag rose and the verdict.
+    """
+    time = numpy.asarray(time, dtype=float)
+    locked = numpy.asarray(locked, dtype=float)
+    high = locked > 0.5 * (numpy.max(locked) + numpy.min(locked)) if numpy.ptp(locked) > 0.1 else locked > 0.9
+    if not numpy.any(high):
+        return None, False
+    rose = int(numpy.argmax(high))
+    held = bool(numpy.all(high[rose:]))
+    window = numpy.asarray(code)[time >= start]
+    if window.size == 0:
+        raise MeasureError("no code sample in the holding window")
+    return float(time[rose]), held and float(numpy.max(window) - numpy.min(window)) <= spread
+
+
+def average_power(time, current, volts, start, end):
+    """Mean power drawn from a supply between start and end, from the source's current (ngspice's sign)."""
+    time = numpy.asarray(time, dtype=float)
+    inside = (time >= start) & (time <= end)
+    if numpy.count_nonzero(inside) < 2 or end <= start:
+        raise MeasureError("no samples in the power window")
+    charge = numpy.trapezoid(-numpy.asarray(current, dtype=float)[inside], time[inside])
+    return volts * charge / (time[inside][-1] - time[inside][0])
+
+
+def bits_to_code(bits, volts):
+    """Code waveform from bit waveforms, least significant first, each high above half the supply."""
+    code = numpy.zeros_like(numpy.asarray(bits[0], dtype=float))
+    for weight, bit in enumerate(bits):
+        code += (numpy.asarray(bit, dtype=float) > volts / 2) * (1 << weight)
+    return code
+
+
+def levels_before(time, value, edges, level, lead=5e-12):
+    """Whether value is above level just before each edge time."""
+    if len(edges) < 2:
+        raise MeasureError("fewer than two edges to sample at")
+    return [bool(numpy.interp(when - lead, time, value) > level) for when in edges]
+
+
+def master_delay(coarse, fine, code, count):
+    """A + B with both segments at one coarse code and F split as ceil(F/2) and floor(F/2)."""
+    return 2 * coarse[code] + fine[(count + 1) // 2] + fine[count // 2] - 2 * fine[0]
+
+
+def lock_point(coarse, fine, period):
+    """The coarse code and F, nearest the middle of F's range, at which A + B is nearest T/2."""
+    best = None
+    for code in range(len(coarse)):
+        delays = [master_delay(coarse, fine, code, count) for count in range(31)]
+        if not delays[0] <= period / 2 <= delays[-1]:
+            continue
+        count = min(range(31), key=lambda count: abs(delays[count] - period / 2))
+        if best is None or abs(count - 15) < abs(best[1] - 15):
+            best = (code, count)
+    if best is None:
+        raise MeasureError(f"no code reaches T/2 = {period / 2 * 1e12:.0f} ps with the measured segment")
+    return best
+
+
+def carry_span(coarse, fine):
+    """K, the F span of one coarse step of both segments."""
+    step = float(numpy.mean(numpy.diff(coarse)))
+    fine_step = (fine[-1] - fine[0]) / (len(fine) - 1)
+    return max(1, min(31, round(2 * step / fine_step)))

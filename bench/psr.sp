@@ -1,0 +1,129 @@
+Fine stage supply rejection
+.param vdd=1.8
+.param period=1.876n
+.param code0=0 code1=0 code2=0 code3=0
+
+* supply steps, 60 ns apart so that the delay settles between them
+vsup vdd 0 pwl(0 {vdd} 30n {vdd} 31n {vdd+0.05} 90n {vdd+0.05} 91n {vdd} 150n {vdd} 151n {vdd-0.05} 210n {vdd-0.05} 211n {vdd})
+vgnd vss 0 0
+
+* bias current from the reference, the other two outputs of which feed other segments
+xbias ibias spare1 spare2 vdd vss bias_ref
+vspare1 spare1 vss 0
+vspare2 spare2 vss 0
+
+* fine code
+vf0 f0 vss {code0*vdd}
+vf1 f1 vss {code1*vdd}
+vf2 f2 vss {code2*vdd}
+vf3 f3 vss {code3*vdd}
+
+* complementary drive through the source impedance
+* The drive levels follow the stepped supply, as the coarse line's NAND outputs do.
+vphase_p phase_p vss pulse(0 1 0.5n 50p 50p {period/2-50p} {period})
+vphase_n phase_n vss pulse(1 0 0.5n 50p 50p {period/2-50p} {period})
+bin_p src_p vss v = v(phase_p) * v(vdd)
+bin_n src_n vss v = v(phase_n) * v(vdd)
+rin_p src_p in_p 200
+rin_n src_n in_n 200
+
+xdac f0 f1 f2 f3 ibias vctrl vdd vss fine_dac
+xdut in_p in_n out_p out_n vctrl vdd vss fine_stage
+
+* both converters, each loaded by the strobe gate input and its wiring
+xd2c_p out_p out_n strobe_p vdd vss d2c
+xd2c_n out_n out_p strobe_n vdd vss d2c
+cload_p strobe_p vss 5f
+cload_n strobe_n vss 5f
+
+.save v(in_p) v(in_n) v(out_p) v(out_n)
+.save @m.xdut.xa_p.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xdut.xa_p.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+.save @m.xdut.xa_n.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xdut.xa_n.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+
+.control
+set num_threads=1
+let period = 1.876e-9
+let first = 0.5e-9 + 25e-12
+let steps = vector(4)
+let steps[0] = 30e-9
+let steps[1] = 90e-9
+let steps[2] = 150e-9
+let steps[3] = 210e-9
+let before = 6e-9
+let after = 50e-9
+let shift = 0
+let margin = 1
+
+foreach code 0 15
+  * set the code
+  if $code = 0
+    alterparam code0=0
+    alterparam code1=0
+    alterparam code2=0
+    alterparam code3=0
+  else
+    alterparam code0=1
+    alterparam code1=1
+    alterparam code2=1
+    alterparam code3=1
+  end
+  reset
+
+  * check the amplifier pair
+  op
+  let margin_p = @m.xdut.xa_p.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xdut.xa_p.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+  let margin_n = @m.xdut.xa_n.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xdut.xa_n.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+  let margin = min(margin, min(margin_p, margin_n))
+  echo code $code pair margins $&margin_p $&margin_n
+  destroy all
+
+  * step the supply
+  tran 5p 261n 0 5p
+  let din = v(in_p) - v(in_n)
+  let dout = v(out_p) - v(out_n)
+  let j = 0
+  while j < 4
+    let start = steps[j] - before
+    let stop = steps[j] + after
+    let edge = ceil((start - first) / period)
+    let base_rise = 0
+    let base_fall = 0
+    let count = 0
+    let worst = 0
+    while first + edge * period < stop
+      let t_rise = first + edge * period - 0.3e-9
+      let t_fall = t_rise + period / 2
+      unlet rise_delay
+      unlet fall_delay
+      meas tran rise_delay trig din val=0 rise=1 td=$&t_rise targ dout val=0 rise=1 td=$&t_rise
+      meas tran fall_delay trig din val=0 fall=1 td=$&t_fall targ dout val=0 fall=1 td=$&t_fall
+      * A failed measure leaves its vector unset, so the next line raises an ngspice error.
+      let delay_r = rise_delay
+      let delay_f = fall_delay
+      if first + edge * period < steps[j]
+        let base_rise = base_rise + delay_r
+        let base_fall = base_fall + delay_f
+        let count = count + 1
+      else
+        if count = 0
+          echo error: no settled edge before step $&j
+          let delay_r = missing_baseline
+        end
+        let worst = max(worst, max(abs(delay_r - base_rise / count), abs(delay_f - base_fall / count)))
+      end
+      let edge = edge + 1
+    end
+    let worst_ps = worst * 1e12
+    echo code $code step $&j shift $&worst_ps ps from $&count settled edges
+    let shift = max(shift, worst)
+    let j = j + 1
+  end
+  destroy all
+end
+
+let shift_ps = shift * 1e12
+let ota_margin_mv = margin * 1e3
+echo shift_ps = $&shift_ps
+echo ota_margin_mv = $&ota_margin_mv
+.endc
+.end

@@ -1,0 +1,112 @@
+segment delay tables
+.include ../cells/segment.sp
+
+* supply and bias
+vsup vdd 0 {vdd}
+xbias ibias ibias_spare1 ibias_spare2 vdd 0 bias_ref
+
+* Complementary input at 250 MHz through a driver equal to a segment's own output stage, so the input edges are
+* those that segment B sees from segment A. The period is longer than the longest delay at ss, so every output
+* edge pairs with the input edge that caused it.
+vinp src_p 0 pulse(0 {vdd} 1n 50p 50p 1.95n 4n)
+vinn src_n 0 pulse({vdd} 0 1n 50p 50p 1.95n 4n)
+xdrive src_p src_n vdd vdd in_p in_n drive_state vdd 0 strobe_gate
+
+* Coarse code k is set at 18 + 8k ns, in a high phase of in_p, so the register takes it at the falling edge
+* 1 ns later and the next two edges show its delay. The sweep sources rest at code 0 before 18 ns.
+vsweep0 sweep0 0 pwl(0 0 26n 0 26.05n {vdd} 34n {vdd} 34.05n 0 42n 0 42.05n {vdd} 50n {vdd} 50.05n 0 58n 0 58.05n {vdd} 66n {vdd} 66.05n 0 74n 0 74.05n {vdd} 82n {vdd} 82.05n 0 90n 0 90.05n {vdd} 98n {vdd} 98.05n 0 106n 0 106.05n {vdd} 114n {vdd} 114.05n 0 122n 0 122.05n {vdd} 130n {vdd} 130.05n 0 138n 0 138.05n {vdd})
+vsweep1 sweep1 0 pwl(0 0 34n 0 34.05n {vdd} 50n {vdd} 50.05n 0 66n 0 66.05n {vdd} 82n {vdd} 82.05n 0 98n 0 98.05n {vdd} 114n {vdd} 114.05n 0 130n 0 130.05n {vdd})
+vsweep2 sweep2 0 pwl(0 0 50n 0 50.05n {vdd} 82n {vdd} 82.05n 0 114n 0 114.05n {vdd})
+vsweep3 sweep3 0 pwl(0 0 82n 0 82.05n {vdd})
+ec0 c0 held0 sweep0 0 1
+ec1 c1 held1 sweep1 0 1
+ec2 c2 held2 sweep2 0 1
+ec3 c3 held3 sweep3 0 1
+eh0 held0 0 vdd 0 0
+eh1 held1 0 vdd 0 0
+eh2 held2 0 vdd 0 0
+eh3 held3 0 vdd 0 0
+
+* fine code and direct load as gains of 0 or 1 on the supply
+ef0 f0 0 vdd 0 0
+ef1 f1 0 vdd 0 0
+ef2 f2 0 vdd 0 0
+ef3 f3 0 vdd 0 0
+edload dload 0 vdd 0 0
+vload load 0 {vdd}
+ven en 0 {vdd}
+vrstn rstn 0 {vdd}
+
+xdut in_p in_n out_p out_n c0 c1 c2 c3 load dload f0 f1 f2 f3 en rstn state ibias vdd 0 segment
+
+* next stage: one entry net, one SAFF input, one clkbuf_4 input
+xentp out_p vdd 0 entry_dummy
+xentn out_n vdd 0 entry_dummy
+xsaf 0 out_p out_n saf_q saf_qb vdd 0 saff
+xbufp out_p 0 0 vdd vdd buf_p sky130_fd_sc_hd__clkbuf_4
+xbufn out_n 0 0 vdd vdd buf_n sky130_fd_sc_hd__clkbuf_4
+
+.save v(in_p) v(in_n) v(out_p) v(out_n)
+.save v(xdut.xcoarse.sp0) v(xdut.xcoarse.sn0)
+.save v(xdut.xcoarse.sp1) v(xdut.xcoarse.sn1)
+.save v(xdut.xcoarse.sp2) v(xdut.xcoarse.sn2)
+.save v(xdut.xcoarse.sp3) v(xdut.xcoarse.sn3)
+.save v(xdut.xcoarse.sp4) v(xdut.xcoarse.sn4)
+.save v(xdut.xcoarse.sp5) v(xdut.xcoarse.sn5)
+.save v(xdut.xcoarse.sp6) v(xdut.xcoarse.sn6)
+.save v(xdut.xcoarse.sp7) v(xdut.xcoarse.sn7)
+.save v(xdut.xcoarse.sp8) v(xdut.xcoarse.sn8)
+.save v(xdut.xcoarse.sp9) v(xdut.xcoarse.sn9)
+.save v(xdut.xcoarse.sp10) v(xdut.xcoarse.sn10)
+.save v(xdut.xcoarse.sp11) v(xdut.xcoarse.sn11)
+.save v(xdut.xcoarse.sp12) v(xdut.xcoarse.sn12)
+.save v(xdut.xcoarse.sp13) v(xdut.xcoarse.sn13)
+.save v(xdut.xcoarse.sp14) v(xdut.xcoarse.sn14)
+.save v(xdut.xcoarse.sp15) v(xdut.xcoarse.sn15)
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+option noinit
+setplot const
+
+* Sweep coarse through the load path in one transient, at fine code 0.
+tran 5p 146n 17n 50p
+wrdata segment_coarse.txt v(in_p) v(in_n) v(out_p) v(out_n)
+wrdata segment_select.txt v(in_p) v(in_n) v(xdut.xcoarse.sp0) v(xdut.xcoarse.sp1) v(xdut.xcoarse.sp2) v(xdut.xcoarse.sp3) v(xdut.xcoarse.sp4) v(xdut.xcoarse.sp5) v(xdut.xcoarse.sp6) v(xdut.xcoarse.sp7) v(xdut.xcoarse.sp8) v(xdut.xcoarse.sp9) v(xdut.xcoarse.sp10) v(xdut.xcoarse.sp11) v(xdut.xcoarse.sp12) v(xdut.xcoarse.sp13) v(xdut.xcoarse.sp14) v(xdut.xcoarse.sp15) v(xdut.xcoarse.sn0) v(xdut.xcoarse.sn1) v(xdut.xcoarse.sn2) v(xdut.xcoarse.sn3) v(xdut.xcoarse.sn4) v(xdut.xcoarse.sn5) v(xdut.xcoarse.sn6) v(xdut.xcoarse.sn7) v(xdut.xcoarse.sn8) v(xdut.xcoarse.sn9) v(xdut.xcoarse.sn10) v(xdut.xcoarse.sn11) v(xdut.xcoarse.sn12) v(xdut.xcoarse.sn13) v(xdut.xcoarse.sn14) v(xdut.xcoarse.sn15)
+destroy all
+
+* Sweep fine at coarse 0, each code from its own operating point, with the register held open. The loop's
+* preset sets stride to 15 to take the end codes only.
+alter edload gain = 1
+let stride = 1
+let runs = 1
+let fine = 0
+while fine < 16
+  let bit0 = (fine % 2)
+  let bit1 = (floor(fine / 2) % 2)
+  let bit2 = (floor(fine / 4) % 2)
+  let bit3 = (floor(fine / 8) % 2)
+  alter ef0 gain = $&bit0
+  alter ef1 gain = $&bit1
+  alter ef2 gain = $&bit2
+  alter ef3 gain = $&bit3
+  tran 5p 10n 4.5n 50p
+  wrdata segment_fine{$&fine}.txt v(in_p) v(in_n) v(out_p) v(out_n)
+  destroy all
+  let runs = runs + 1
+  let fine = fine + stride
+end
+
+* Take the longest code.
+alter eh0 gain = 1
+alter eh1 gain = 1
+alter eh2 gain = 1
+alter eh3 gain = 1
+tran 5p 10n 4.5n 50p
+wrdata segment_longest.txt v(in_p) v(in_n) v(out_p) v(out_n)
+let runs = runs + 1
+echo "segment_runs = $&runs"
+.endc
+.end

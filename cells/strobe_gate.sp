@@ -1,0 +1,71 @@
+Strobe gate with output drivers
+.subckt strobe_gate in_p in_n en rstn out_p out_n state vdd vss
+
+* Drive out_p, gated in its pull-up
+xup_p_gate up_p gate_b vdd vdd sky130_fd_pr__pfet_01v8 w=36 l=0.15 ad=10.44 as=10.44 pd=72.58 ps=72.58 $ twice up_p_data, its gate is static so the width costs no input load
+xup_p_hold up_p out_n vdd vdd sky130_fd_pr__pfet_01v8 w=4.1 l=0.15 ad=1.189 as=1.189 pd=8.78 ps=8.78 $ about a quarter of up_p_data, enough to finish an edge that started as the gate closed
+xup_p_data out_p in_n up_p vdd sky130_fd_pr__pfet_01v8 w=18 l=0.15 ad=5.22 as=5.22 pd=36.58 ps=36.58 $ with the gating device, 80 to 150 ps into the entry net load at ss
+xdn_p_data out_p in_n dn_p vss sky130_fd_pr__nfet_01v8_lvt w=4.4 l=0.15 ad=1.276 as=1.276 pd=9.38 ps=9.38 $ low Vt, matched to up_p_data for equal edges
+xdn_p_tie dn_p vdd vss vss sky130_fd_pr__nfet_01v8_lvt w=8.8 l=0.15 ad=2.552 as=2.552 pd=18.18 ps=18.18 $ always on, same size as dn_n_gate so the halves match
+xdn_p_hold dn_p out_n vss vss sky130_fd_pr__nfet_01v8_lvt w=1.8 l=0.15 ad=0.522 as=0.522 pd=4.18 ps=4.18 $ same size as dn_n_hold
+
+* Drive out_n, gated in its pull-down
+xup_n_tie up_n vss vdd vdd sky130_fd_pr__pfet_01v8 w=36 l=0.15 ad=10.44 as=10.44 pd=72.58 ps=72.58 $ always on, same size as up_p_gate so the halves match
+xup_n_hold up_n out_p vdd vdd sky130_fd_pr__pfet_01v8 w=4.1 l=0.15 ad=1.189 as=1.189 pd=8.78 ps=8.78 $ same size as up_p_hold
+xup_n_data out_n in_p up_n vdd sky130_fd_pr__pfet_01v8 w=18 l=0.15 ad=5.22 as=5.22 pd=36.58 ps=36.58 $ matches up_p_data
+xdn_n_data out_n in_p dn_n vss sky130_fd_pr__nfet_01v8_lvt w=4.4 l=0.15 ad=1.276 as=1.276 pd=9.38 ps=9.38 $ matches dn_p_data
+xdn_n_gate dn_n gate vss vss sky130_fd_pr__nfet_01v8_lvt w=8.8 l=0.15 ad=2.552 as=2.552 pd=18.18 ps=18.18 $ twice dn_n_data, its gate is static so the width costs no input load
+xdn_n_hold dn_n out_p vss vss sky130_fd_pr__nfet_01v8_lvt w=1.8 l=0.15 ad=0.522 as=0.522 pd=4.18 ps=4.18 $ about 40% of dn_n_data, enough to finish an edge that started as the gate closed
+
+* Hold up_p and dn_n at the closed output level, because a closed gate leaves them floating at the rail
+* and the next data edge would share that charge with the output. The other half carries unused copies.
+xup_p_clear up_p gate_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, loses to up_p_data if a pulse is running
+xup_n_clear up_n vss vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ off, same load as up_p_clear
+xdn_n_clear dn_n gate vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, loses to dn_n_data if a pulse is running
+xdn_p_clear dn_p vdd vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ off, same load as dn_n_clear
+
+* Keep the outputs between edges
+xkeep_up_p out_p out_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum and long, holds the outputs while both stacks are off and loses every edge to them
+xkeep_dn_p out_p out_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ same as keep_up_p
+xkeep_up_n out_n out_p vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ same as keep_up_p
+xkeep_dn_n out_n out_p vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ same as keep_up_p
+
+* Latch the enable while in_p is low
+xpass_n held in_n en vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ same size as feed_dn_clock, so in_p and in_n carry equal loads
+xpass_p held in_p en vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ same size as feed_up_clock, so in_p and in_n carry equal loads
+xfeed_up feed_up_mid closed vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ small, off the signal path
+xfeed_up_clock held in_n feed_up_mid vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ same size as the pass devices
+xfeed_dn_clock held in_p feed_dn_mid vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ same size as the pass devices
+xfeed_dn feed_dn_mid closed vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ small, off the signal path
+
+* Combine reset and enable
+xnand_up_held closed held vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ drives the pass pair into the 36 um gating device
+xnand_up_reset closed rstn vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ same size as nand_up_held
+xnand_dn_held closed held nand_mid vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ wider, two in series
+xnand_dn_reset nand_mid rstn vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ wider, two in series
+
+* Pass gate_b through an always-on pair that matches the delay of inv, so that both halves open and
+* close together. A late enable then cannot start an edge on one output alone.
+xmatch_n gate_b vdd closed vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ sized with match_p to track inv into the 36 um device
+xmatch_p gate_b vss closed vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ sized with match_n to track inv into the 36 um device
+xinv_up gate closed vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ drives the 8.8 um gating device
+xinv_dn gate closed vss vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ drives the 8.8 um gating device
+
+* Report the held state
+xstate_up state closed vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ small, drives one synchroniser input
+xstate_dn state closed vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, drives one synchroniser input
+
+* Estimate wiring
+cw_out_p out_p vss 3f
+cw_out_n out_n vss 3f
+cw_in_p in_p vss 1f
+cw_in_n in_n vss 1f
+cw_up_p up_p vss 0.5f
+cw_up_n up_n vss 0.5f
+cw_dn_p dn_p vss 0.5f
+cw_dn_n dn_n vss 0.5f
+cw_gate gate vss 1f
+cw_gate_b gate_b vss 1f
+cw_closed closed vss 0.5f
+cw_held held vss 0.3f
+.ends strobe_gate

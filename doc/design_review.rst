@@ -1,0 +1,163 @@
+Design review
+=============
+
+The plan was reviewed twice before circuit work, by reading and hand calculation. The first round found the
+faults O1 to B6 below and the plan was changed for each. The second round found the cases R1 to R6, which are
+handled in the design as the table says. Each row names the test or run that covers it. A run named here that
+is not built yet is on the pending list (``signoff/pending``) under the key given.
+
+First round
+-----------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - O1
+     - Segment outputs and pins loaded unequally (A drove about 55 fF, B about 8 fF), moving the slave's edges
+       by 20 ps at tt and 36 ps at ss.
+     - Serious
+     - Every pin and segment output carries one entry net, one SAFF input and one clkbuf_4 input, with dummies
+       where the real load is missing (``dll_core``: ``entry_dummy``, dummy SAFFs, dummy clkbuf_4).
+     - ``loop.slave_error_ps`` on both strobe edges; ``mismatch.skew_ps`` mean (pending: ``mismatch``)
+   * - O2
+     - A mid-rail reference on the first fine cell made the rising and falling edges unequal by tens of ps.
+     - Serious
+     - Complementary segments: two matched chains feed the fine stage differentially.
+     - ``segment.rise_fall_ps`` at both end codes; ``loop.slave_error_ps`` on both edges
+   * - O3
+     - Step calibration had no legal move at coarse 0 at ss and 533 MHz.
+     - Serious
+     - Budget 2 x shortest + t_c + 4 master steps within T/2 at 533 MHz (shortest at most 395 ps at ss); K
+       from the preset register with a flag where neither move fits.
+     - ``segment.min_delay_ps`` and ``segment.coarse_step_ps`` at ss, hot and cold; ``model.lock_cycles_533``
+       at ss (pending: ``model``); a logic case where neither move fits (pending: ``calibration``)
+   * - O4
+     - The replica OTA could not reach vbn at small swing, flattening the slow end of the fine law.
+     - Serious
+     - vctrl between 0.8 and 1.15 V, low-threshold OTA input pair, tail sized for 0.25 V overdrive, 50 mV
+       saturation margin at both end codes.
+     - ``psr.ota_margin_mv`` at both end codes
+   * - O5
+     - The mismatch budget left out each segment's own fine bias chain.
+     - Serious
+     - A 0.8 ps line for the fine bias chain, OTA and DAC input devices of about 50 um2.
+     - ``mismatch.skew_ps`` (pending: ``mismatch``)
+   * - L1
+     - The coarse select arrived after the next rising edge at ss, giving runts on a carry.
+     - Serious
+     - The coarse line registers its code on the falling edge of its own input and decodes after the
+       register. The complement chain has its own register on the falling edge of in_n.
+     - ``segment.select_settle_ps``; ``loop.min_pulse_pct``; ``model.min_pulse_pct`` (pending: ``model``)
+   * - L2
+     - A slave carry applied its fine and coarse halves at different times.
+     - Serious
+     - The slave takes coarse changes only with its gate closed, coarse and fine together, then 50 ns of
+       settling.
+     - Logic bench case ``drift_carry``; model drift run (pending: ``model``)
+   * - L3
+     - Step calibration at coarse 0.
+     - Serious
+     - The same fault as O3.
+     - As O3
+   * - L4
+     - The strobe gate opened asynchronously and could stay open while counted closed.
+     - Serious
+     - The gate holds its enable in a latch transparent only while the slave's signal is low, resets closed
+       and reports its state. The controller loads the slave only after that state reads closed.
+     - Logic bench case ``parked_open``; ``loop.min_pulse_pct`` over the gate's opening; ``model.gap_runts``
+       (pending: ``model``)
+   * - L5
+     - Search votes were read before vctrl settled.
+     - Minor
+     - Fine steps of 11 cycles and coarse steps of 8.
+     - Logic bench cases ``lock_333`` and ``lock_533``; ``model.lock_cycles_333`` and ``_533`` (pending)
+   * - B1
+     - The shortest segment did not fit T/4 at ss and 533 MHz.
+     - Serious
+     - Six gates on the short path, low-threshold NMOS, a 395 ps budget measured first at ss hot and cold.
+     - ``segment.min_delay_ps`` at ss and ss cold; see the datasheet's short-path table
+   * - B2
+     - The largest fine step broke the quantisation line.
+     - Serious
+     - 15 unary units of graded weight, fine range 1.35 to 1.6 coarse steps.
+     - ``segment.fine_step_max_ps`` and ``segment.fine_range_steps`` at every corner
+   * - B3
+     - A carry put the slave a coarse step off after lock.
+     - Serious
+     - Slave carries only with the gate closed; master carries at F = 27 and F = 3; votes ignored for 6 cycles
+       after a carry.
+     - Logic bench case ``drift_carry``; model drift run (pending: ``model``)
+   * - B4
+     - The mismatch and load lines did not close.
+     - Serious
+     - Gate sigma near 0.6 ps with two matched chains, dummies for every load.
+     - ``mismatch.skew_ps`` (pending: ``mismatch``)
+   * - B5
+     - The loop run's CPU time did not fit.
+     - Serious
+     - A shorter run, only measured nodes saved, CPU time recorded, and the specification's two-run fallback
+       beyond 30 minutes.
+     - ``loop.loop_cpu_s``, recorded in the datasheet
+   * - B6
+     - The search step was shorter than settling.
+     - Minor
+     - The same fault as L5.
+     - As L5
+
+Second round
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - The strobe gate needs a falling DQS edge to open or close, but DQS idles between reads, so the first
+       pulses of a burst are lost and the gate stays open after it.
+     - Serious
+     - The enable is held in a latch transparent while the slave's signal is low, so gate_en asserted in the
+       preamble opens the gate at once and gate_en dropped after the postamble closes it.
+     - Gate bench cases with DQS parked low and high (block development); a loop case with read bursts and idle
+       DQS (pending: ``gate-bursts``)
+   * - R2
+     - The slave's coarse code cannot load while DQS is idle, so it changes inside the next read.
+     - Serious
+     - ``coarse_line`` has a direct load input (``dload``) that loads the code with no input edge, used by the
+       controller only while the gate reads closed.
+     - Coarse-line bench of dload with the input parked low and parked high (block development); a loop case
+       with DQS static (pending: ``gate-bursts``)
+   * - R3
+     - The harmonic guard fails just above T, so the loop can lock with the slave near T/2.
+     - Serious
+     - The coarse search probes code 4 first and goes to 8 and 12 only while judged short, so every probe stays
+       below T.
+     - Logic bench case ``harmonic_533``
+   * - R4
+     - A slave carry keeps the gate closed for 50 ns without telling the PHY, so a read can be lost.
+     - Serious
+     - The PHY marks an idle window of at least 100 ns (``phy_idle``, such as a refresh), and the controller
+       loads slave carries only at its start.
+     - Logic bench case ``drift_carry``
+   * - R5
+     - CK's duty error moves the lock point, so the slave misses T/4 by up to 28 ps at 47% or 53% duty.
+     - Serious
+     - Not built yet. The fix is a SAFF clocked by ck that samples the delayed complement, locking to each
+       half period in turn, and the slave set from the mean.
+     - ``slave_t4`` at 47% and 53% duty (pending: ``duty``)
+   * - R6
+     - step_error_pct divides a slave difference by the master's step, so a 40% disagreement reads as 20%.
+     - Serious
+     - The comparison divides the master's A + B difference between model and transistors by the 40 ps step,
+       or the slave difference by the transistors' own settled slave change.
+     - ``loop.step_error_pct`` (pending: ``model``)

@@ -1,0 +1,120 @@
+Design failures
+===============
+
+Each entry is a failure met while designing, with its cause and the fix that was kept. Figures are from
+schematic simulations at the corner named.
+
+Coarse line
+-----------
+
+Select settling too slow (566 ps at tt)
+   The first code register was a transmission-gate flip-flop with both latches gated through logic, followed
+   by an extra inverter and a minimum-size decoder. A slave latch written by NMOS stacks, low-threshold NMOS in
+   the write stacks and decoder, and a wider NOR pull-down brought settling to 482 ps at ss against 530 ps.
+
+Unequal steps on the two edges (69.8 ps against 64.4 ps at tt)
+   The chain edge switched the input next to the output in one step gate and the far input in the other. Both
+   step gates now take the chain edge on the far input, at the cost of a step of 72 ps instead of 67 ps at tt.
+
+Complement chain runt on a longer code
+   While in_p is low the complement chain holds its selected entry active, so moving its select to a longer
+   code sends a low pulse to out_n. The complement chain has its own register on the falling edge of in_n, so
+   each chain's selects move only while its own input is low. This costs a second decoder.
+
+Simulator stop at a dload edge
+   ngspice stopped with a time step too small exactly at a dload edge placed on a round time. Moving the edge
+   off the round time in the testbench cleared it; no circuit node moved before the stop.
+
+Fine stage and DAC
+------------------
+
+DAC unit below the model's minimum width
+   A 0.38 um unit has no model bin. The DAC was rescaled so that the smallest unit is 0.72 um.
+
+Compressed fine law
+   Units graded for a delay going as one over the square root of current gave a 78 ps range with steps falling
+   from 5.9 to 4.6 ps. The measured exponent is nearer 0.75, so the widths were corrected from measured sweeps.
+
+Slow vctrl settling (79 ns for code 0 to 15)
+   Switched-off unit drains kicked the shared mirror gate by 41 mV. Unused units now steer into a dump diode and
+   the filter grew from 0.4 to 3.2 pF, giving 17 to 35 ns.
+
+Slow replica loop (unity gain at 0.4 to 1.8 MHz)
+   The amplifier tail drew 0.1 to 0.7 uA from a bias device near threshold. A load-sized bias device gives 12
+   to 37 MHz with at least 63 degrees of phase margin.
+
+Tail in triode at ss
+   At code 0 the tail was in triode by 0.25 V. It was widened from 2.8 to 6.4 um.
+
+Fine stage slowed by the converters' inputs
+   Each fine stage output drives two d2c inputs of about 20 fF together, against the 3 fF assumed. The stage
+   delay doubled (184 ps at tt with the converters against 91 ps without), the fine range grew to 2.7 coarse
+   steps, the largest step to 19 ps, and the supply shift to 7.4 ps. This is open; see the datasheet.
+
+Converter and strobe gate
+-------------------------
+
+PMOS-input converter too slow
+   A PMOS pair sensing a swing near VDD gets 0.2 to 11 uA/um at tt and nearly nothing at ss cold, so the rising
+   edge took 313 ps and failed at vctrl 1.15 V. The converter uses a low-threshold NMOS pair into a
+   cross-coupled latch.
+
+Converter foot at 0.75 V
+   A regular-threshold foot diode left too little headroom, giving 166 to 2270 ps. A low-threshold foot with a
+   MOS capacitor fixed it.
+
+Slow converter rise (100 to 480 ps at ss cold)
+   The rising edge waited for the other side to fall. Small NMOS followers start the edge, giving 35 to 63 ps.
+
+Converter low level near 0.6 V
+   The strobe gate's PMOS was starved, so its rise took 254 ps against 90 ps fall at tt. Cross-coupled sinks
+   pull the low side down, at the cost of 150 to 560 uW of static current.
+
+Bumps on a closed output
+   A floating stack node shared charge with the output, giving 0.24 V bumps on a closed out_p at each rising
+   edge. Minimum clear devices, with unused copies on the other half for balance, removed them.
+
+Dip on out_n at gate close
+   gate_b led gate by one inverter delay, dipping out_n by 0.32 V when the enable fell just before a rising
+   edge. A matched pass pair now makes the two from equal paths.
+
+Converter power-up state
+   At fs and 105 C the converter could start in the wrong state with its inputs parked. The foot was widened
+   from 2.6 to 10 um.
+
+SAFF and bias reference
+-----------------------
+
+SAFF aperture offset of +28 ps at tt
+   The amplifier samples well after the clock edge, once its internal nodes discharge. Crossed data inverters
+   delay the data by about that time, with a wider pair and tail, giving offsets within 4 ps.
+
+Slow SAFF resolution near the flip point at ss cold
+   Full-swing data flipping during evaluation cut one latch device off from the tail (time constant 135 ps). A
+   small clocked device between the pair's drains brings it to 13 to 41 ps.
+
+Bias reference short of headroom at ss hot
+   A PMOS of 8/4 left the NMOS with 0.21 V, and the current moved 3.6% for 50 mV of supply. A width-to-length
+   ratio of 4 fixed it.
+
+Bias current spread of 12.8 to 31.7 uA with a polysilicon resistor
+   The beta multiplier's current goes as one over mobility times the resistance squared, so it rose steeply
+   with temperature. An n-diffusion resistor, with its positive temperature coefficient, gives 16.8 to 22.2 uA.
+
+Controller
+----------
+
+Slave read before its first load
+   In the controller's testbench the slave's reset codes went through the open gate before the first idle
+   window loaded it. The PHY must open the gate only after the first load, and the bench now starts reads
+   after it.
+
+Loop simulation time
+--------------------
+
+Transistor loop far over its CPU budget
+   The core has about 3,600 devices against the plan's 1,900, mostly in the three coarse lines (816 devices
+   each, with two registers and two decoders), and ngspice runs about twice as slowly once any XSPICE instance
+   is present, even an idle analog-to-digital bridge. The first 60 ns of the loop took 754 s. Lighter entry-net
+   dummies (16 devices instead of 76, input capacitance within 0.1%) and device bypass were kept; see the
+   datasheet for the run's CPU time.

@@ -1,0 +1,35 @@
+# Controller flow settings
+
+# Locate the project and the kit
+FLOW_DIR := $(abspath $(dir $(lastword $(MAKEFILE_LIST))))
+PROJECT_DIR := $(abspath $(FLOW_DIR)/..)
+SC_LIB_DIR := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
+
+# Name the design
+export DESIGN_NAME = dll_ctrl
+export DESIGN_NICKNAME = dll_ctrl
+export PLATFORM = sky130hd
+
+# Read the sources
+export VERILOG_FILES = $(PROJECT_DIR)/rtl/dll_ctrl.sv
+export SDC_FILE = $(FLOW_DIR)/constraint.sdc
+export SYNTH_HDL_FRONTEND = slang
+
+# Repair at both timing corners
+# The kit has no views at 1.71 V and 105 C or at 1.89 V and -40 C, so the
+# nearest slower and faster views stand in for them.
+export CORNERS = slow fast
+export SLOW_LIB_FILES = $(SC_LIB_DIR)/sky130_fd_sc_hd__ss_100C_1v60.lib
+export FAST_LIB_FILES = $(SC_LIB_DIR)/sky130_fd_sc_hd__ff_n40C_1v95.lib
+export HOLD_SLACK_MARGIN = 0.1
+export SETUP_SLACK_MARGIN = 0.1
+
+# Size the floorplan
+export CORE_UTILIZATION = 25
+export CORE_ASPECT_RATIO = 1
+export CORE_MARGIN = 2
+export PLACE_DENSITY = 0.45
+
+# Fix the run settings
+export NUM_CORES := $(shell nproc)
+export OR_SEED = 1

@@ -1,0 +1,637 @@
+// Controller testbench with a behavioural delay line
+
+`timescale 1ps / 1ps
+
+module tb_dll_ctrl;
+
+  localparam real SYS_PERIOD = 10000.0;
+  localparam real VCTRL_TAU  = 12000.0;
+  localparam real VCTRL_TICK = 500.0;
+  localparam real SAFF_DELAY = 150.0;
+  localparam int  F_LIMIT    = 30;
+
+  // Controller ports
+  logic       clk           = 1'b0;
+  logic       rstn          = 1'b0;
+  logic       pd_main       = 1'b0;
+  logic       pd_guard      = 1'b0;
+  logic       gate_state    = 1'b0;
+  logic       gate_en_in    = 1'b0;
+  logic       phy_idle      = 1'b0;
+  logic       preset_valid  = 1'b0;
+  logic [3:0] preset_coarse = '0;
+  logic [4:0] preset_fine   = '0;
+  logic [4:0] preset_k      = '0;
+  wire  [3:0] coarse_m;
+  wire        load_m;
+  wire  [3:0] fine_a;
+  wire  [3:0] fine_b;
+  wire  [3:0] coarse_s;
+  wire  [3:0] fine_s;
+  wire        load_s;
+  wire        dload_s;
+  wire        gate_en;
+  wire        locked;
+  wire  [4:0] f_master;
+
+  dll_ctrl dut (
+    .clk           (clk),
+    .rstn          (rstn),
+    .pd_main       (pd_main),
+    .pd_guard      (pd_guard),
+    .gate_state    (gate_state),
+    .gate_en_in    (gate_en_in),
+    .phy_idle      (phy_idle),
+    .preset_valid  (preset_valid),
+    .preset_coarse (preset_coarse),
+    .preset_fine   (preset_fine),
+    .preset_k      (preset_k),
+    .coarse_m      (coarse_m),
+    .load_m        (load_m),
+    .fine_a        (fine_a),
+    .fine_b        (fine_b),
+    .coarse_s      (coarse_s),
+    .fine_s        (fine_s),
+    .load_s        (load_s),
+    .dload_s       (dload_s),
+    .gate_en       (gate_en),
+    .locked        (locked),
+    .f_master      (f_master)
+  );
+
+  // Line and clock settings of the running case
+  real ck_period   = 1876.0;
+  real ck_duty     = 0.5;
+  real seg_min     = 300.0;
+  real coarse_step = 70.0;
+  real fine_step   = 7.0;
+  real jitter      = 0.5;
+  int  seed        = 11;
+
+  // System clock
+  always #(SYS_PERIOD / 2.0) clk = ~clk;
+
+  // CK and CK#
+  logic ck = 1'b0;
+
+  initial begin
+    forever begin
+      ck = 1'b1;
+      #(ck_period * ck_duty);
+      ck = 1'b0;
+      #(ck_period * (1.0 - ck_duty));
+    end
+  end
+
+  // Delay model
+  function automatic real segment_delay(input logic [3:0] coarse, input real fine);
+    return seg_min + coarse_step * coarse + fine_step * fine;
+  endfunction
+
+  function automatic real lock_target();
+    return ck_duty * ck_period;
+  endfunction
+
+  function automatic real master_delay(input int coarse, input int f);
+    return 2.0 * seg_min + 2.0 * coarse_step * coarse + fine_step * f;
+  endfunction
+
+  function automatic int expected_short(input int coarse);
+    int f;
+    expected_short = -1;
+    for (f = 0; f <= F_LIMIT; f++)
+      if (master_delay(coarse, f) < lock_target())
+        expected_short = f;
+  endfunction
+
+  function automatic real noise();
+    noise = jitter * (($random(seed) % 1001) / 1000.0);
+  endfunction
+
+  // Sample delayed CK on the rising edge of CK#
+  function automatic logic saff_sample(input real delay);
+    real phase;
+    phase = lock_target() - delay;
+    while (phase < 0.0)
+      phase = phase + ck_period;
+    while (phase >= ck_period)
+      phase = phase - ck_period;
+    return phase < lock_target();
+  endfunction
+
+  // Master coarse line
+  logic [1:0] load_sync_m;
+  logic [3:0] coarse_m_line;
+
+  always @(posedge ck or negedge rstn)
+    if (!rstn)
+      load_sync_m <= '0;
+    else
+      load_sync_m <= {load_sync_m[0], load_m};
+
+  always @(negedge ck or negedge rstn)
+    if (!rstn)
+      coarse_m_line <= '0;
+    else if (load_sync_m[1])
+      coarse_m_line <= coarse_m;
+
+  // Fine codes through vctrl, a first-order lag
+  real fine_a_line = 0.0;
+  real fine_b_line = 0.0;
+  real fine_s_line = 0.0;
+
+  always #(VCTRL_TICK) begin
+    fine_a_line = fine_a_line + (fine_a - fine_a_line) * VCTRL_TICK / VCTRL_TAU;
+    fine_b_line = fine_b_line + (fine_b - fine_b_line) * VCTRL_TICK / VCTRL_TAU;
+    fine_s_line = fine_s_line + (fine_s - fine_s_line) * VCTRL_TICK / VCTRL_TAU;
+  end
+
+  // Phase detectors
+  always @(negedge ck) begin : saff
+    real a_delay;
+    real ab_delay;
+    a_delay  = segment_delay(coarse_m_line, fine_a_line) + noise();
+    ab_delay = a_delay + segment_delay(coarse_m_line, fine_b_line) + noise();
+    pd_main  <= #(SAFF_DELAY) saff_sample(ab_delay);
+    pd_guard <= #(SAFF_DELAY) saff_sample(a_delay);
+  end
+
+  // Read strobe, slave coarse line and strobe gate
+  logic       dqs = 1'b0;
+  logic [1:0] load_sync_s;
+  logic [3:0] coarse_s_line;
+
+  always @(posedge dqs or negedge rstn)
+    if (!rstn)
+      load_sync_s <= '0;
+    else
+      load_sync_s <= {load_sync_s[0], load_s};
+
+  always @(negedge dqs or posedge dload_s or negedge rstn)
+    if (!rstn)
+      coarse_s_line <= '0;
+    else if (dload_s || load_sync_s[1])
+      coarse_s_line <= coarse_s;
+
+  always @(negedge dqs or negedge rstn)
+    if (!rstn)
+      gate_state <= 1'b0;
+    else
+      gate_state <= gate_en;
+
+  // Measure the slave error on every strobe edge through the gate
+  real slave_error_max = 0.0;
+  int  strobe_edges    = 0;
+
+  always @(dqs) begin : slave_error
+    real error;
+    if (rstn && gate_state) begin
+      error = segment_delay(coarse_s_line, fine_s_line) - lock_target() / 2.0;
+      if (error < 0.0)
+        error = -error;
+      if (error > slave_error_max)
+        slave_error_max = error;
+      strobe_edges++;
+    end
+  end
+
+  // Rule monitors
+  int   violations = 0;
+  int   idle_age   = 100;
+  int   after_load = 100;
+  logic [3:0] last_coarse_m;
+  logic [3:0] last_coarse_s;
+  logic [3:0] last_fine_s;
+  logic       last_load_m;
+  logic [4:0] last_f_short;
+  logic       loaded;
+
+  always @(posedge clk) begin
+    #1000;
+    if (!rstn) begin
+      loaded     = 1'b0;
+      idle_age   = 100;
+      after_load = 100;
+    end else begin
+      // Check that coarse_m holds under load_m
+      if (coarse_m != last_coarse_m && last_load_m) begin
+        $display("  rule: coarse_m moved under load_m at %0t", $time);
+        violations++;
+      end
+
+      // Check the split of F
+      if (fine_a - fine_b > 1 || fine_b > fine_a) begin
+        $display("  rule: fine_a %0d fine_b %0d at %0t", fine_a, fine_b, $time);
+        violations++;
+      end
+
+      // Check that the slave pair loads at an idle start with the gate closed
+      if (dut.coarse_write_s) begin
+        if (!phy_idle || idle_age > 1 || gate_state) begin
+          $display("  rule: slave coarse load outside a closed idle start at %0t", $time);
+          violations++;
+        end
+        if (fine_s != 4'((6'(last_f_short) + 6'd1) >> 1)) begin
+          $display("  rule: slave fine %0d not loaded with its coarse at %0t", fine_s, $time);
+          violations++;
+        end
+      end else if (coarse_s != last_coarse_s) begin
+        $display("  rule: slave coarse moved without a load at %0t", $time);
+        violations++;
+      end
+
+      // Check that the slave pair holds while its carry is pending
+      if (loaded && fine_s != last_fine_s && coarse_s == last_coarse_s
+          && last_coarse_s != last_coarse_m) begin
+        $display("  rule: slave fine moved during a pending carry at %0t", $time);
+        violations++;
+      end
+
+      // Check the gate hold after a direct load
+      if (dload_s) begin
+        after_load = 0;
+        loaded     = 1'b1;
+      end else if (after_load < 100) begin
+        after_load++;
+      end
+      if (after_load >= 1 && after_load <= 5 && gate_en) begin
+        $display("  rule: gate_en high %0d cycles after dload_s at %0t", after_load, $time);
+        violations++;
+      end
+
+      idle_age = phy_idle ? (idle_age < 100 ? idle_age + 1 : idle_age) : 0;
+    end
+    last_coarse_m = coarse_m;
+    last_coarse_s = coarse_s;
+    last_fine_s   = fine_s;
+    last_load_m   = load_m;
+    last_f_short  = dut.f_short;
+  end
+
+  // Drive idle windows and read bursts
+  logic phy_on     = 1'b0;
+  int   idle_every = 100;
+  int   idle_len   = 15;
+  int   read_every = 0;
+  int   phy_cycle  = 0;
+
+  task automatic read_burst();
+    int beat;
+    gate_en_in = 1'b1;
+    #(SYS_PERIOD);
+    for (beat = 0; beat < 5; beat++) begin
+      dqs = 1'b1;
+      if (beat == 4)
+        gate_en_in = 1'b0;
+      #(ck_period / 2.0);
+      dqs = 1'b0;
+      #(ck_period / 2.0);
+    end
+  endtask
+
+  always @(posedge clk) begin
+    #3000;
+    if (phy_on) begin
+      phy_idle = (phy_cycle % idle_every) < idle_len;
+      if (read_every > 0 && (phy_cycle % idle_every) > idle_len + 4
+          && (phy_cycle % idle_every) < idle_every - 8 && (phy_cycle % read_every) == 0)
+        fork
+          read_burst();
+        join_none
+      phy_cycle++;
+    end else begin
+      phy_idle  = 1'b0;
+      phy_cycle = 1;
+    end
+  end
+
+  // Check the first F step after each carry. With the exact K of this model a
+  // reversal means that votes were read in the carry's transient.
+  int   carry_direction = 0;
+  int   carry_reversals = 0;
+  logic [3:0] step_coarse;
+  logic [4:0] step_f;
+
+  always @(posedge clk) begin
+    #1000;
+    if (rstn && dut.state == dut.TRACK) begin
+      if (coarse_m != step_coarse) begin
+        carry_direction = coarse_m > step_coarse ? 1 : -1;
+      end else if (f_master != step_f && carry_direction != 0) begin
+        if ((f_master > step_f ? 1 : -1) != carry_direction) begin
+          $display("  rule: first step after a carry reversed at %0t", $time);
+          carry_reversals++;
+        end
+        carry_direction = 0;
+      end
+    end else begin
+      carry_direction = 0;
+    end
+    step_coarse = coarse_m;
+    step_f      = f_master;
+  end
+
+  // Record F and coarse at the end of the search
+  int search_f      = -1;
+  int search_coarse = -1;
+
+  always @(posedge clk)
+    if (dut.state == dut.FINE_SEARCH)
+      #1000 if (dut.state == dut.TRACK) begin
+        search_f      = int'(f_master);
+        search_coarse = int'(coarse_m);
+      end
+
+  // Case tasks
+  int failures = 0;
+  int cases    = 0;
+
+  task automatic set_line(input real period, input real duty, input real shortest,
+                          input real coarse, input real fine);
+    ck_period   = period;
+    ck_duty     = duty;
+    seg_min     = shortest;
+    coarse_step = coarse;
+    fine_step   = fine;
+  endtask
+
+  task automatic restart(input logic use_preset, input int coarse, input int f, input int k);
+    rstn          = 1'b0;
+    phy_on        = 1'b0;
+    gate_en_in    = 1'b0;
+    dqs           = 1'b0;
+    preset_valid  = use_preset;
+    preset_coarse = 4'(coarse);
+    preset_fine   = 5'(f);
+    preset_k      = 5'(k);
+    #(5.0 * SYS_PERIOD);
+    fine_a_line     = 0.0;
+    fine_b_line     = 0.0;
+    fine_s_line     = 0.0;
+    violations      = 0;
+    carry_reversals = 0;
+    slave_error_max = 0.0;
+    strobe_edges    = 0;
+    #(2.0 * SYS_PERIOD + 3210.0);
+    rstn = 1'b1;
+  endtask
+
+  // Wait for lock and return its time in CK cycles, or -1
+  task automatic wait_lock(input real limit_ck, output real lock_ck);
+    realtime start;
+    start   = $realtime;
+    lock_ck = -1.0;
+    while (($realtime - start) < limit_ck * ck_period && !locked)
+      @(posedge clk);
+    if (locked)
+      lock_ck = ($realtime - start) / ck_period;
+  endtask
+
+  // A+B as the line has settled so far
+  function automatic real line_delay();
+    return segment_delay(coarse_m_line, fine_a_line) + segment_delay(coarse_m_line, fine_b_line);
+  endfunction
+
+  // Largest distance of A+B from the lock point over a window
+  task automatic lock_error(input int cycles, output real worst);
+    real error;
+    int  n;
+    worst = 0.0;
+    for (n = 0; n < cycles; n++) begin
+      @(posedge clk);
+      error = line_delay() - lock_target();
+      if (error < 0.0)
+        error = -error;
+      if (error > worst)
+        worst = error;
+    end
+  endtask
+
+  task automatic report(input string name, input logic pass, input string figures);
+    cases++;
+    if (!pass)
+      failures++;
+    $display("case %s %s %s", name, pass ? "PASS" : "FAIL", figures);
+  endtask
+
+  // Lock from reset or preset, then check codes and the slave
+  task automatic lock_case(input string name, input logic use_preset, input int offset,
+                           input real limit_ck);
+    real  lock_ck;
+    real  worst;
+    int   coarse;
+    int   short_f;
+    int   expected_fine_s;
+    logic pass;
+    logic searched;
+
+    coarse = 0;
+    if (use_preset) begin
+      coarse = 15;
+      while (coarse > 0 && expected_short(coarse) < 5)
+        coarse--;
+    end
+    restart(use_preset, coarse, expected_short(coarse) + offset, 20);
+    search_f      = -1;
+    search_coarse = -1;
+    phy_on        = 1'b1;
+    wait_lock(limit_ck, lock_ck);
+    searched = use_preset && coarse_m != 4'(coarse);
+
+    #(1.5 * idle_every * SYS_PERIOD);
+    lock_error(100, worst);
+    short_f         = expected_short(int'(coarse_m));
+    expected_fine_s = (short_f + 1) / 2;
+    pass = lock_ck >= 0.0 && lock_ck <= limit_ck && worst <= fine_step
+           && fine_a - fine_b <= 1 && fine_b <= fine_a
+           && coarse_s == coarse_m && fine_s == 4'(expected_fine_s)
+           && violations == 0 && !searched
+           && (use_preset || search_f == expected_short(search_coarse));
+    report(name, pass, $sformatf("lock_ck_cycles=%0.0f ab_error_ps=%0.1f step_ps=%0.1f coarse=%0d F=%0d fine_a=%0d fine_b=%0d Fs=%0d fine_s=%0d expected_fine_s=%0d coarse_s=%0d search_F=%0d search_expected_F=%0d violations=%0d",
+                                 lock_ck, worst, fine_step, coarse_m, f_master, fine_a, fine_b,
+                                 short_f, fine_s, expected_fine_s, coarse_s, search_f,
+                                 use_preset ? -1 : expected_short(search_coarse), violations));
+  endtask
+
+  // Lock with a 53% CK duty at the CK# edge, not near T
+  task automatic harmonic_case();
+    real  lock_ck;
+    real  worst;
+    real  ab;
+    logic pass;
+
+    set_line(1876.0, 0.53, 300.0, 80.0, 8.0);
+    restart(1'b0, 0, 0, 20);
+    phy_on = 1'b1;
+    wait_lock(1024.0, lock_ck);
+    lock_error(100, worst);
+    ab   = line_delay();
+    pass = lock_ck >= 0.0 && worst <= fine_step && ab < 0.75 * ck_period && violations == 0;
+    report("harmonic_533", pass,
+           $sformatf("lock_ck_cycles=%0.0f ab_ps=%0.1f ckb_edge_ps=%0.1f half_period_ps=%0.1f period_ps=%0.1f ab_error_ps=%0.1f coarse=%0d F=%0d violations=%0d",
+                     lock_ck, ab, lock_target(), ck_period / 2.0, ck_period, worst, coarse_m, f_master,
+                     violations));
+  endtask
+
+  // Slow drift across a carry with reads in bursts
+  task automatic drift_case();
+    real  lock_ck;
+    real  worst;
+    int   coarse;
+    int   carries;
+    int   slave_moves;
+    int   n;
+    logic [3:0] start_coarse;
+    logic [3:0] previous_s;
+    logic pass;
+
+    set_line(2608.0, 0.5, 300.0, 70.0, 7.0);
+    coarse = 15;
+    while (coarse > 0 && expected_short(coarse) < 20)
+      coarse--;
+    restart(1'b1, coarse, expected_short(coarse), 20);
+    idle_every = 150;
+    idle_len   = 12;
+    phy_on     = 1'b1;
+    wait_lock(1024.0, lock_ck);
+
+    // Start reads once the slave holds its first pair
+    while (!dut.slave_valid)
+      @(posedge clk);
+    slave_error_max = 0.0;
+    carry_reversals = 0;
+    read_every      = 9;
+    start_coarse    = coarse_m;
+    previous_s   = coarse_s;
+    carries      = 0;
+    slave_moves  = 0;
+
+    // Shorten every segment by 4.75 ps a microsecond for 8 us
+    for (n = 0; n < 800; n++) begin
+      @(posedge clk);
+      seg_min = seg_min - 0.0475;
+      if (coarse_s != previous_s) begin
+        slave_moves++;
+        previous_s = coarse_s;
+      end
+    end
+    carries = int'(coarse_m) - int'(start_coarse);
+    #(1.5 * idle_every * SYS_PERIOD);
+    lock_error(100, worst);
+    pass = lock_ck >= 0.0 && carries >= 1 && carry_reversals == 0
+           && coarse_s == coarse_m && slave_moves >= 1
+           && worst <= fine_step && slave_error_max <= 20.0 && strobe_edges > 0 && violations == 0;
+    report("drift_carry", pass,
+           $sformatf("carries=%0d carry_reversals=%0d slave_coarse_loads=%0d strobe_edges=%0d slave_error_max_ps=%0.1f ab_error_ps=%0.1f coarse=%0d F=%0d coarse_s=%0d fine_s=%0d violations=%0d",
+                     carries, carry_reversals, slave_moves, strobe_edges, slave_error_max, worst, coarse_m, f_master,
+                     coarse_s, fine_s, violations));
+    read_every = 0;
+    idle_every = 100;
+    idle_len   = 15;
+  endtask
+
+  // Return from preset codes past T
+  task automatic past_t_case();
+    real  lock_ck;
+    real  worst;
+    logic pass;
+
+    set_line(1876.0, 0.5, 303.0, 70.0, 7.0);
+    restart(1'b1, 12, 15, 20);
+    phy_on = 1'b1;
+    wait_lock(32000.0, lock_ck);
+    lock_error(100, worst);
+    pass = lock_ck >= 0.0 && worst <= fine_step && carry_reversals == 0 && violations == 0;
+    report("preset_past_t", pass,
+           $sformatf("start_ab_ps=%0.1f period_ps=%0.1f lock_ck_cycles=%0.0f ab_error_ps=%0.1f coarse=%0d F=%0d carry_reversals=%0d violations=%0d",
+                     master_delay(12, 15), ck_period, lock_ck, worst, coarse_m, f_master,
+                     carry_reversals, violations));
+  endtask
+
+  // Hold the gate closed after a slave load while gate_en_in is high
+  task automatic gate_hold_case();
+    real  lock_ck;
+    int   closed;
+    int   n;
+    logic pass;
+
+    set_line(1876.0, 0.5, 300.0, 70.0, 7.0);
+    restart(1'b1, 3, expected_short(3), 20);
+    gate_en_in = 1'b1;
+    phy_on     = 1'b1;
+    wait_lock(1024.0, lock_ck);
+    @(negedge dload_s);
+    #2000;
+    closed = 0;
+    for (n = 0; n < 10; n++) begin
+      if (!gate_en)
+        closed++;
+      #(SYS_PERIOD);
+    end
+    pass = closed == 5 && gate_en && violations == 0;
+    report("gate_hold", pass, $sformatf("closed_cycles_after_dload=%0d gate_en_after=%0b violations=%0d",
+                                        closed, gate_en, violations));
+  endtask
+
+  // Park the strobe high with the gate open
+  task automatic parked_open_case();
+    real  lock_ck;
+    int   loads;
+    int   n;
+    logic pass;
+
+    set_line(1876.0, 0.5, 300.0, 70.0, 7.0);
+    restart(1'b1, 3, expected_short(3), 20);
+
+    // Open the gate, then park the strobe high
+    gate_en_in = 1'b1;
+    #(SYS_PERIOD);
+    dqs = 1'b1;
+    #(ck_period / 2.0);
+    dqs = 1'b0;
+    #(ck_period / 2.0);
+    dqs = 1'b1;
+    gate_en_in = 1'b0;
+    phy_on     = 1'b1;
+    loads      = 0;
+    for (n = 0; n < 3 * idle_every; n++) begin
+      @(posedge clk);
+      if (dload_s)
+        loads++;
+    end
+    pass = gate_state && loads == 0 && coarse_s == 4'd0;
+    report("parked_open", pass, $sformatf("gate_state=%0b direct_loads=%0d coarse_s=%0d",
+                                          gate_state, loads, coarse_s));
+    dqs = 1'b0;
+  endtask
+
+  initial begin
+    $display("tb_dll_ctrl: start");
+
+    set_line(3003.0, 0.5, 301.0, 70.0, 7.0);
+    lock_case("lock_333", 1'b0, 0, 1024.0);
+
+    set_line(1876.0, 0.5, 303.0, 70.0, 7.0);
+    lock_case("lock_533", 1'b0, 0, 1024.0);
+
+    set_line(1876.0, 0.5, 395.0, 120.0, 11.0);
+    lock_case("lock_533_slow", 1'b0, 0, 1024.0);
+
+    set_line(3003.0, 0.5, 153.0, 45.0, 4.5);
+    lock_case("lock_333_fast", 1'b0, 0, 1024.0);
+
+    set_line(1876.0, 0.5, 303.0, 70.0, 7.0);
+    lock_case("preset_533", 1'b1, 3, 1024.0);
+
+    harmonic_case();
+    past_t_case();
+    drift_case();
+    gate_hold_case();
+    parked_open_case();
+
+    $display("bench_cases = %0d", cases);
+    $display("bench_failures = %0d", failures);
+    $finish;
+  end
+
+endmodule

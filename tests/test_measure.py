@@ -1,0 +1,253 @@
+"""Measurement code tests"""
+
+import sys
+from pathlib import Path
+
+import numpy
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "bench"))
+import measure  # noqa: E402
+
+
+def square(period, delay, duty=0.5, cycles=6, step=1e-12, rise=40e-12):
+    """A trapezoid clock with known edges."""
+    time = numpy.arange(0, cycles * period, step)
+    phase = numpy.mod(time - delay, period)
+    high = duty * period
+    value = numpy.clip(numpy.minimum(phase / rise, (high + rise - phase) / rise), 0, 1)
+    return time, value
+
+
+def test_crossings_find_known_edges():
+    time, value = square(1e-9, 100e-12)
+    times, senses = measure.crossings(time, value, 0.5)
+    assert senses[0] == 1 and senses[1] == -1
+    assert times[0] == pytest.approx(120e-12, abs=0.5e-12)
+    assert times[1] == pytest.approx(620e-12, abs=0.5e-12)
+
+
+def test_delay_of_known_shift_on_both_edges():
+    time, ref = square(1e-9, 0)
+    _, late = square(1e-9, 237e-12)
+    found = measure.delays(measure.crossings(time, ref, 0.5), measure.crossings(time, late, 0.5))
+    assert [delay for _, delay in found["rise"]] == pytest.approx([237e-12] * 6, abs=0.5e-12)
+    assert [delay for _, delay in found["fall"]] == pytest.approx([237e-12] * 6, abs=0.5e-12)
+
+
+def test_delay_keeps_edges_apart():
+    time, ref = square(1e-9, 0)
+    _, inverted = square(1e-9, 500e-12)
+    found = measure.delays(measure.crossings(time, ref, 0.5), measure.crossings(time, inverted, 0.5))
+    # A rising input edge must meet a rising output edge, 500 ps later, not the falling one at 0 ps.
+    assert found["rise"][0][1] == pytest.approx(500e-12, abs=0.5e-12)
+
+
+def test_unequal_edges_are_told_apart():
+    time, ref = square(1e-9, 0)
+    _, late = square(1e-9, 100e-12, duty=0.45)
+    rise = measure.settled_delay(measure.crossings(time, ref, 0.5), measure.crossings(time, late, 0.5), 0, "rise")
+    fall = measure.settled_delay(measure.crossings(time, ref, 0.5), measure.crossings(time, late, 0.5), 0, "fall")
+    assert rise == pytest.approx(100e-12, abs=0.5e-12)
+    assert fall == pytest.approx(50e-12, abs=0.5e-12)
+
+
+def test_pulse_widths_and_narrowest():
+    time, value = square(2e-9, 0, duty=0.3)
+    edges = measure.crossings(time, value, 0.5)
+    widths = measure.pulse_widths(edges)
+    assert widths["high"][0] == pytest.approx(600e-12, abs=0.5e-12)
+    assert widths["low"][0] == pytest.approx(1400e-12, abs=0.5e-12)
+    assert measure.narrowest_pulse(edges, 2e-9) == pytest.approx(30.0, abs=0.1)
+
+
+def test_worst_keeps_sign_in_both_orders():
+    assert measure.worst([3.0, -7.0, 5.0]) == -7.0
+    assert measure.worst([-7.0, 3.0, 9.0]) == 9.0
+    assert measure.worst([9.0, -7.0]) == 9.0
+
+
+def test_worst_of_nothing_fails():
+    with pytest.raises(measure.MeasureError):
+        measure.worst([])
+    with pytest.raises(measure.MeasureError):
+        measure.worst([1.0, float("nan")])
+
+
+def test_missing_and_garbled_files_fail(tmp_path):
+    with pytest.raises(measure.MeasureError):
+        measure.read_columns(tmp_path / "absent.txt", ["v(a)"])
+    garbled = tmp_path / "garbled.txt"
+    garbled.write_text("time v(a) v(b)\n0 1 2\n1e-12 x 3\n")
+    with pytest.raises(measure.MeasureError):
+        measure.read_columns(garbled, ["v(a)"])
+    short = tmp_path / "short.txt"
+    short.write_text("time v(a) v(b)\n0 1\n1e-12 1\n")
+    with pytest.raises(measure.MeasureError):
+        measure.read_columns(short, ["v(a)"])
+    other = tmp_path / "other.txt"
+    other.write_text("time v(a)\n0 1\n1e-12 1\n")
+    with pytest.raises(measure.MeasureError):
+        measure.read_columns(other, ["v(b)"])
+
+
+def test_read_columns_reads_wrdata_layout(tmp_path):
+    path = tmp_path / "run.txt"
+    path.write_text("time v(a) v(b)\n0 0.1 0.2\n1e-12 0.3 0.4\n")
+    time, (second, first) = measure.read_columns(path, ["v(b)", "v(a)"])
+    assert list(time) == [0, 1e-12]
+    assert list(first) == [0.1, 0.3] and list(second) == [0.2, 0.4]
+
+
+def test_two_rising_edges_in_a_row_fail():
+    with pytest.raises(measure.MeasureError):
+        measure.pulse_widths((numpy.array([1.0, 2.0, 3.0]), numpy.array([1, 1, -1])))
+
+
+def segment_tables(step=65e-12, fine=6.5e-12):
+    coarse = 200e-12 + step * numpy.arange(16)
+    fine_table = coarse[0] + fine * numpy.arange(16)
+    return coarse, fine_table, coarse[-1] + 15 * fine
+
+
+def test_segment_figures_of_a_clean_line():
+    coarse, fine, longest = segment_tables()
+    figures = measure.segment_figures(coarse, fine, longest, [1e-12, -2e-12])
+    assert figures["min_delay_ps"] == pytest.approx(200)
+    assert figures["coarse_step_ps"] == pytest.approx(65)
+    assert figures["fine_range_steps"] == pytest.approx(1.5)
+    assert figures["fine_step_max_ps"] == pytest.approx(6.5)
+    assert figures["nonmonotonic_steps"] == 0
+    assert figures["rise_fall_ps"] == pytest.approx(2)
+    assert figures["max_delay_ps"] == pytest.approx(200 + 15 * 65 + 97.5)
+
+
+def test_segment_figures_count_wrong_steps_and_gaps():
+    coarse, fine, longest = segment_tables(fine=3e-12)
+    fine = fine.copy()
+    fine[5] = fine[4] - 1e-12
+    figures = measure.segment_figures(coarse, fine, longest, [0.0])
+    # One fine step backwards, and every carry leaves a gap because about 44 ps of fine range cannot cover 65 ps.
+    assert figures["nonmonotonic_steps"] == 1 + 15
+    assert figures["fine_range_steps"] < 1
+
+
+def test_segment_figures_take_the_smaller_range_and_largest_step():
+    coarse, fine, longest = segment_tables()
+    coarse = coarse.copy()
+    coarse[8:] += 30e-12
+    figures = measure.segment_figures(coarse, fine, coarse[-1] + 90e-12, [0.0])
+    assert figures["fine_range_steps"] == pytest.approx(90 / 95)
+    figures = measure.segment_figures(coarse, fine, coarse[-1] + 120e-12, [0.0])
+    assert figures["fine_range_steps"] == pytest.approx(97.5 / 95)
+
+
+def test_segment_figures_refuse_bad_tables():
+    coarse, fine, longest = segment_tables()
+    with pytest.raises(measure.MeasureError):
+        measure.segment_figures(coarse[:1], fine, longest, [0.0])
+    with pytest.raises(measure.MeasureError):
+        measure.segment_figures(coarse, fine + 3e-12, longest, [0.0])
+    with pytest.raises(measure.MeasureError):
+        measure.segment_figures(coarse, fine, longest, [])
+    with pytest.raises(measure.MeasureError):
+        measure.segment_figures(coarse, fine, float("nan"), [0.0])
+
+
+def test_settle_times_take_the_last_line():
+    time = numpy.linspace(0, 10e-9, 10001)
+    clock = numpy.where(time < 2e-9, 1.0, 0.0)
+    early = numpy.where(time < 2.2e-9, 1.0, 0.0)
+    late = numpy.where(time < 2.45e-9, 0.0, 1.0)
+    for lines in ([early, late], [late, early]):
+        assert measure.settle_times(time, clock, lines, 0.5, [1e-9], 1e-9) == [pytest.approx(0.45e-9, abs=2e-12)]
+    with pytest.raises(measure.MeasureError):
+        measure.settle_times(time, clock, [numpy.zeros_like(time)], 0.5, [1e-9], 1e-9)
+    with pytest.raises(measure.MeasureError):
+        measure.settle_times(time, clock, [late], 0.5, [5e-9], 1e-9)
+
+
+def test_slave_errors_on_both_edges():
+    time, dqs = square(1.875e-9, 0)
+    _, strobe = square(1.875e-9, 480e-12, duty=0.49)
+    errors = measure.slave_errors(measure.crossings(time, dqs, 0.5), measure.crossings(time, strobe, 0.5),
+                                  468.75e-12, 0)
+    # Rising edges 11.25 ps late; the narrower strobe brings its falling edges 7.5 ps early.
+    assert max(errors) == pytest.approx(11.25e-12, abs=0.5e-12)
+    assert min(errors) == pytest.approx(11.25e-12 - 18.75e-12, abs=0.5e-12)
+    assert measure.worst(errors) == pytest.approx(11.25e-12, abs=0.5e-12)
+
+
+def test_slave_errors_need_both_edges():
+    with pytest.raises(measure.MeasureError):
+        measure.slave_errors((numpy.array([1e-9]), numpy.array([1])), (numpy.array([1.4e-9]), numpy.array([1])), 0.4e-9, 0)
+
+
+def test_lock_held_and_lost():
+    time = numpy.linspace(0, 1e-6, 1001)
+    code = numpy.where(time > 0.5e-6, 14 + (numpy.arange(1001) % 2), 10)
+    flag = numpy.where(time > 0.4e-6, 1.8, 0.0)
+    rose, held = measure.lock_held(time, flag, code, 0.6e-6)
+    assert rose == pytest.approx(0.401e-6) and held
+    dropped = flag.copy()
+    dropped[900:] = 0
+    assert measure.lock_held(time, dropped, code, 0.6e-6)[1] is False
+    wandering = code + numpy.where(time > 0.8e-6, 5, 0)
+    assert measure.lock_held(time, flag, wandering, 0.6e-6)[1] is False
+    assert measure.lock_held(time, numpy.zeros(1001), code, 0.6e-6) == (None, False)
+
+
+def test_average_power_of_known_current():
+    time = numpy.linspace(0, 10e-9, 101)
+    current = numpy.where(time < 5e-9, -1e-3, -3e-3)
+    assert measure.average_power(time, current, 1.8, 0, 10e-9) == pytest.approx(1.8 * 2e-3, rel=0.02)
+    assert measure.average_power(time, current, 1.8, 6e-9, 10e-9) == pytest.approx(1.8 * 3e-3)
+    with pytest.raises(measure.MeasureError):
+        measure.average_power(time, current, 1.8, 20e-9, 30e-9)
+
+
+def test_bits_to_code_weights_in_order():
+    ones = numpy.array([1.8, 0.0])
+    zeros = numpy.array([0.0, 1.8])
+    assert list(measure.bits_to_code([ones, zeros, zeros], 1.8)) == [1, 6]
+    assert list(measure.bits_to_code([zeros, ones], 1.8)) == [2, 1]
+
+
+def test_levels_before_samples_ahead_of_each_edge():
+    time = numpy.linspace(0, 10e-9, 10001)
+    value = numpy.where((time > 2e-9) & (time < 6e-9), 1.8, 0.0)
+    # Sampled just before 2 ns the signal is still low; before 6 ns it is still high.
+    assert measure.levels_before(time, value, [2e-9, 6e-9, 8e-9], 0.9) == [False, True, False]
+    with pytest.raises(measure.MeasureError):
+        measure.levels_before(time, value, [2e-9], 0.9)
+
+
+def line_tables():
+    coarse = 400e-12 + 80e-12 * numpy.arange(16)
+    fine = 400e-12 + 7e-12 * numpy.arange(16)
+    return coarse, fine
+
+
+def test_master_delay_splits_f():
+    coarse, fine = line_tables()
+    assert measure.master_delay(coarse, fine, 2, 0) == pytest.approx(2 * 560e-12)
+    # F = 5 puts 3 steps in A and 2 in B.
+    assert measure.master_delay(coarse, fine, 2, 5) == pytest.approx(2 * 560e-12 + 35e-12)
+
+
+def test_lock_point_prefers_the_middle_of_f():
+    coarse, fine = line_tables()
+    period = 2 * (2 * 560e-12 + 105e-12)
+    # Coarse 2 locks at F = 15, coarse 3 at F = 15 - 160/7, out of range, coarse 1 at F = 38, out of range.
+    assert measure.lock_point(coarse, fine, period) == (2, 15)
+    period = 2 * (2 * 560e-12 + 42e-12)
+    # Coarse 2 locks at F = 6 and coarse 1 at F = 29; 6 is nearer the middle.
+    assert measure.lock_point(coarse, fine, period) == (2, 6)
+    with pytest.raises(measure.MeasureError):
+        measure.lock_point(coarse, fine, 2 * 700e-12)
+
+
+def test_carry_span_is_twice_the_step_ratio():
+    coarse, fine = line_tables()
+    assert measure.carry_span(coarse, fine) == round(2 * 80 / 7)
+    assert measure.carry_span(coarse * 10, fine) == 31

@@ -1,0 +1,68 @@
+# goddrstrobe
+
+goddrstrobe is a delay-locked loop for the DQS read-strobe path of a DDR3 controller PHY on SKY130. It delays
+the read strobe by a quarter of the CK period, for CK from 333 to 533 MHz, at 1.71 to 1.89 V and -40 to 105 C.
+A master line of two equal segments is locked to half a period by a sense-amplifier flip-flop (SAFF) that
+samples the delayed CK on the rising edge of CK#. A third, identical segment copies the master's code and delays
+DQS by T/4. Each segment has two matched NAND entry-point chains with a 4-bit code, two replica-biased
+symmetric-load fine cells set by a 4-bit current-steering DAC, two differential-to-CMOS converters and a
+glitch-free strobe gate. A SystemVerilog controller on a 100 MHz clock searches, tracks and carries.
+
+```
+ ck, ckb      --> segment A --mid_p/n--> segment B --> SAFF main   <-- ckb     lock: A + B = T/2
+                                  +-------------------> SAFF guard  <-- ckb     harmonic guard
+ dqs, dqs_n   --> segment S (slave) --> strobe, strobe_n                        S = T/4
+
+ segment:
+   in_p --> coarse chain (true)  --+                     +--> d2c_p --> gate/driver --> out_p
+                                   +--> fine_stage (diff)+
+   in_n --> coarse chain (compl) --+      ^ vctrl        +--> d2c_n --> gate/driver --> out_n
+            ^ code register, falling edge of its own input    fine_dac <-- fine code, ibias
+
+ controller (rtl/dll_ctrl.sv, 100 MHz): pd_main, pd_guard, gate_state --> codes, loads, gate_en, locked
+```
+
+## Results
+
+Every figure is from the schematic (SPICE netlists with junction areas and estimated wire loads); nothing is
+drawn or extracted yet. The run is `signoff sim signoff/goddrstrobe.toml BENCH --corner CORNER` unless named
+otherwise. The full table, with every corner and the runs, is in [doc/datasheet.rst](doc/datasheet.rst), and
+every unmet row is listed in [signoff/pending](signoff/pending).
+
+RESULTS_TABLE
+
+## Quick start
+
+On a fresh machine of this project's kind (the SKY130 PDK under `$PDK_ROOT`, ngspice 45 with XSPICE, Verilator,
+Icarus Verilog, Yosys, OpenROAD flow scripts, and `signoff`), from the repository root:
+
+```
+bash .ci/setup && make loop     # the closed loop on transistors at the typical corner
+bash .ci/run                    # every test and check, as CI runs them
+```
+
+`make loop` builds the controller for ngspice's d_cosim and runs the loop bench at tt. `bash .ci/run` installs
+what the project uses, runs the measurement code's tests, then `signoff run signoff/goddrstrobe.toml` at every
+corner, and prints the pending list. Other targets: `make segment CORNER=ss`, `make psr`, `make logic`,
+`make test`.
+
+## Sign-off
+
+The project needs `signoff`, the machine's sign-off command (read `signoff help`). It runs the benches at the
+typical, slow and fast corners, holds each figure to the specification's limits (a locked copy is
+`signoff/goddrstrobe.limits.toml`), and ends with one verdict line. Only `SIGNOFF PASS` is signed off.
+`SIGNOFF OPEN` means that everything that failed is on the pending list, `signoff/pending`, which CI prints.
+
+## Layout
+
+| Folder | Contents |
+|---|---|
+| `cells/` | One block a file, hand-written SPICE. The leaf blocks are listed in `signoff/goddrstrobe.toml`; `segment.sp` and `dll_core.sp` are the levels above. |
+| `bench/` | ngspice decks (`segment.sp`, `psr.sp`), `dll_bench.py` (the loop and the segment post-processing) and `measure.py` (edge and delay measurement). |
+| `rtl/` | The controller, `dll_ctrl.sv`. |
+| `tb/` | The controller's self-checking bench, its reset test and `run_logic.py`. |
+| `model/` | The controller's d_cosim wrapper and build script. |
+| `flow/` | The stock OpenROAD flow's configuration and `run_flow.sh`. |
+| `signoff/` | The configuration, the locked limits and the pending list. |
+| `tests/` | pytest for `bench/measure.py`, and the planted faults under `tests/faults/`. |
+| `doc/` | Datasheet, design review, design failures. |
