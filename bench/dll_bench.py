@@ -128,6 +128,7 @@ def segment_post():
     coarse, fine, longest, rise_fall = segment_tables(folder)
     for name, value in measure.segment_figures(coarse, fine, longest, rise_fall).items():
         figure(name, value)
+    figure("fine_start_offset_ps", (fine[0] - coarse[0]) * 1e12)
     figure("select_settle_ps", select_settle(folder, volts) * 1e12)
 
 
@@ -358,7 +359,8 @@ def model_figures(path, volts):
 
 CORE_NODES = ["v(ck)", "v(ckb)", "v(dqs)", "v(dqs_n)", "v(strobe)", "v(strobe_n)", "v(xdut.end_p)",
               "v(xdut.end_n)", "v(pd_main)", "v(pd_guard)", "i(vsup)"]
-CORE_NS = 30
+CORE_NS = 40
+SETTLED = 15e-9
 
 
 def core_deck(env, coarse, count):
@@ -418,7 +420,8 @@ def run_core(env, folder, coarse, count):
 
 def run_loop(env):
     """The specification's two-run form of the closed loop: a behavioural settling run fitted to this corner's
-    segment, and reference cycles on transistors at the preset and at the lock point it found."""
+    segment, and reference cycles on transistors, codes held, at the lock point it found, at the transistors' own
+    lock point next to it, and three half steps short of that."""
     folder = Path(env["SIGNOFF_DIR"])
     volts = float(env["SIGNOFF_VDD"])
     period = 1e-6 / CK_MHZ
@@ -438,40 +441,79 @@ def run_loop(env):
     model = model_figures(folder / "model" / "model.txt", volts)
     for name, value in model.items():
         figure(name, value)
-    lock_code, lock_count = int(model["model_coarse"]), int(model["model_f"])
-
-    say(f"reference cycles on transistors at the preset, coarse {code} F {preset}")
-    time_, wave, _, cpu_preset = run_core(env, folder / "preset", code, preset)
-    main, guard = decisions(time_, wave, volts, 8e-9)
-    right = sum(1 for short, below_t in zip(main, guard) if short and below_t)
-    figure("preset_cycles", len(main))
-    figure("preset_short_cycles", right)
-
-    say(f"reference cycles on transistors at the lock point, coarse {lock_code} F {lock_count}")
-    time_, wave, _, cpu_lock = run_core(env, folder / "lock", lock_code, lock_count)
-    main, guard = decisions(time_, wave, volts, 8e-9)
-    figure("lock_short_cycles", sum(main))
-    ck = measure.crossings(time_, wave["v(ck)"] - wave["v(ckb)"])
-    master = measure.delays(ck, measure.crossings(time_, wave["v(xdut.end_p)"] - wave["v(xdut.end_n)"]), 8e-9)
-    master_error = float(numpy.mean([delay for _, delay in master["rise"] + master["fall"]])) - period / 2
-    figure("master_error_ps", master_error * 1e12)
+    model_code, model_count = int(model["model_coarse"]), int(model["model_f"])
     master_step = (fine[-1] - fine[0]) / 15
     figure("master_step_ps", master_step * 1e12)
 
-    dqs = measure.crossings(time_, wave["v(dqs)"] - wave["v(dqs_n)"])
-    strobe = measure.crossings(time_, wave["v(strobe)"] - wave["v(strobe_n)"])
-    errors = measure.slave_errors(dqs, strobe, period / 4, 8e-9)
-    figure("slave_error_ps", abs(measure.worst(errors)) * 1e12)
-    figure("slave_error_mean_ps", float(numpy.mean(errors)) * 1e12)
-    figure("min_pulse_pct", measure.narrowest_pulse(strobe, period, 8e-9))
+    say(f"reference cycles on transistors at the model's lock point, coarse {model_code} F {model_count}")
+    time_, wave, _, cpu = run_core(env, folder / "model_point", model_code, model_count)
     stop = time_[-1]
     figure("power_mw", measure.average_power(time_, wave["i(vsup)"], volts, stop - 10 * period, stop) * 1e3)
-    figure("loop_cpu_s", cpu_preset + cpu_lock)
+    offset = master_error(time_, wave, period) / master_step
+    figure("model_offset_steps", offset)
 
-    # Locked: the behavioural loop locked and held, the transistors judged the preset short on every cycle, and
-    # at the model's lock point the transistor master is within two master steps of T/2.
-    held = model["model_locked"] == 1 and right == len(main) and abs(master_error) <= 2 * master_step
+    # Move to the transistors' own lock point, one F step for each master step of error and K for each coarse
+    # step, then check it once more.
+    lock_code, lock_count = model_code, model_count
+    for attempt in range(2):
+        lock_code, lock_count = shifted(lock_code, lock_count - int(round(offset)), k_span)
+        if not 0 <= lock_count <= 30:
+            say("the transistors' lock point lies outside the codes")
+            figure("loop_cpu_s", cpu)
+            figure("locked", 0)
+            return
+        say(f"reference cycles on transistors at coarse {lock_code} F {lock_count}")
+        time_, wave, _, cpu_step = run_core(env, folder / f"lock{attempt}", lock_code, lock_count)
+        cpu += cpu_step
+        offset = master_error(time_, wave, period) / master_step
+        if abs(offset) <= 2:
+            break
+    error = master_error(time_, wave, period)
+    figure("lock_coarse", lock_code)
+    figure("lock_f", lock_count)
+    figure("master_error_ps", error * 1e12)
+    main, _ = decisions(time_, wave, volts, SETTLED)
+    figure("lock_short_cycles", sum(main))
+    figure("lock_cycles", len(main))
+    dqs = measure.crossings(time_, wave["v(dqs)"] - wave["v(dqs_n)"])
+    strobe = measure.crossings(time_, wave["v(strobe)"] - wave["v(strobe_n)"])
+    errors = measure.slave_errors(dqs, strobe, period / 4, SETTLED)
+    figure("slave_error_ps", abs(measure.worst(errors)) * 1e12)
+    figure("slave_error_mean_ps", float(numpy.mean(errors)) * 1e12)
+    figure("min_pulse_pct", measure.narrowest_pulse(strobe, period, SETTLED))
+
+    short = max(0, lock_count - 3)
+    say(f"reference cycles on transistors three half steps short, coarse {lock_code} F {short}")
+    time_, wave, _, cpu_short = run_core(env, folder / "short", lock_code, short)
+    main, guard = decisions(time_, wave, volts, SETTLED)
+    right = sum(1 for longer, below_t in zip(main, guard) if longer and below_t)
+    figure("short_cycles", len(main))
+    figure("short_right_cycles", right)
+    figure("loop_cpu_s", cpu + cpu_short)
+
+    # Locked: the behavioural loop locked and held; on transistors every cycle three half steps short called for
+    # a longer delay, and at their own lock point the master is within two master steps of T/2.
+    held = model["model_locked"] == 1 and lock_count >= 3 and right == len(main) and abs(error) <= 2 * master_step
     figure("locked", 1 if held else 0)
+
+
+def shifted(code, count, k_span):
+    """A coarse code and F moved by whole carries of K until F is in range, where the coarse code allows."""
+    while count < 0 and code > 0:
+        code, count = code - 1, count + k_span
+    while count > 30 and code < 15:
+        code, count = code + 1, count - k_span
+    return code, count
+
+
+def master_error(time_, wave, period):
+    """A + B from the CK pair to B's outputs, both edges averaged, less T/2."""
+    ck = measure.crossings(time_, wave["v(ck)"] - wave["v(ckb)"])
+    found = measure.delays(ck, measure.crossings(time_, wave["v(xdut.end_p)"] - wave["v(xdut.end_n)"]), SETTLED)
+    every = [delay for _, delay in found["rise"] + found["fall"]]
+    if not every:
+        raise measure.MeasureError("no master edge in the settled window")
+    return float(numpy.mean(every)) - period / 2
 
 
 def main():

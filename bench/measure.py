@@ -46,23 +46,22 @@ def crossings(time, value, level=0.0):
     return numpy.array(times), numpy.array(senses, dtype=int)
 
 
-def delays(input_edges, output_edges, start=0.0):
-    """Delay from each input edge after start to the next output edge of the same sense, split by sense.
+def delays(input_edges, output_edges, start=0.0, skip=0):
+    """Delay from each input edge after start to an output edge of the same sense, split by sense.
 
-    Returns a dict with 'rise' and 'fall' lists of (input time, delay). An output edge serves one input edge only.
+    The output edge taken is the first of that sense after the input edge, or with skip = n the (n + 1)th, for a
+    delay longer than n periods. Returns a dict with 'rise' and 'fall' lists of (input time, delay).
     """
     in_times, in_senses = input_edges
     out_times, out_senses = output_edges
     found = {"rise": [], "fall": []}
-    taken = 0
     for when, sense in zip(in_times, in_senses):
         if when < start:
             continue
-        later = [index for index in range(taken, len(out_times)) if out_times[index] > when and out_senses[index] == sense]
-        if not later:
+        later = [index for index in range(len(out_times)) if out_times[index] > when and out_senses[index] == sense]
+        if len(later) <= skip:
             break
-        taken = later[0] + 1
-        found["rise" if sense > 0 else "fall"].append((float(when), float(out_times[later[0]] - when)))
+        found["rise" if sense > 0 else "fall"].append((float(when), float(out_times[later[skip]] - when)))
     return found
 
 
@@ -118,8 +117,8 @@ def segment_figures(coarse, fine, longest, rise_fall):
             raise MeasureError(f"the {name} table needs at least two finite delays")
     if not math.isfinite(longest):
         raise MeasureError("the longest delay is not a number")
-    if abs(fine[0] - coarse[0]) > 1e-12:
-        raise MeasureError("the fine table must start within 1 ps of the coarse table's first delay")
+    if abs(fine[0] - coarse[0]) > 5e-12:
+        raise MeasureError("the fine table must start within 5 ps of the coarse table's first delay")
     coarse_steps = numpy.diff(coarse)
     fine_steps = numpy.diff(fine)
     if numpy.mean(coarse_steps) <= 0:

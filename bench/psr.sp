@@ -27,16 +27,22 @@ bin_n src_n vss v = v(phase_n) * v(vdd)
 rin_p src_p in_p 200
 rin_n src_n in_n 200
 
-xdac f0 f1 f2 f3 ibias vctrl vdd vss fine_dac
-xdut in_p in_n out_p out_n vctrl vdd vss fine_stage
+* fine path on a metered branch of the supply
+vmeter vdd vdd_fine 0
+xdac f0 f1 f2 f3 ibias vctrl vdd_fine vss fine_dac
+xdut in_p in_n out_p out_n vctrl vdd_fine vss fine_stage
 
-* both converters, each loaded by the strobe gate input and its wiring
-xd2c_p out_p out_n strobe_p vdd vss d2c
-xd2c_n out_n out_p strobe_n vdd vss d2c
-cload_p strobe_p vss 5f
-cload_n strobe_n vss 5f
+* both converters into the open strobe gate
+xd2c_p out_p out_n strobe_p vdd_fine vss d2c
+xd2c_n out_n out_p strobe_n vdd_fine vss d2c
+ven gate_en vss {vdd}
+vrstn gate_rstn vss {vdd}
+xgate strobe_p strobe_n gate_en gate_rstn seg_p seg_n gate_state vdd vss strobe_gate
+* About 70 fF stands for one entry net, one SAFF input and one clkbuf_4 input with their wiring.
+cload_p seg_p vss 70f
+cload_n seg_n vss 70f
 
-.save v(in_p) v(in_n) v(out_p) v(out_n)
+.save v(in_p) v(in_n) v(out_p) v(out_n) v(vdd) i(vmeter)
 .save @m.xdut.xa_p.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xdut.xa_p.msky130_fd_pr__nfet_01v8_lvt[vdsat]
 .save @m.xdut.xa_n.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xdut.xa_n.msky130_fd_pr__nfet_01v8_lvt[vdsat]
 
@@ -53,6 +59,7 @@ let before = 6e-9
 let after = 50e-9
 let shift = 0
 let margin = 1
+let power_code0 = 0
 
 foreach code 0 15
   * set the code
@@ -79,6 +86,15 @@ foreach code 0 15
 
   * step the supply
   tran 5p 261n 0 5p
+  * read the fine path's power before the first step
+  unlet supply_current
+  unlet supply_volts
+  meas tran supply_current avg i(vmeter) from=10n to=28n
+  meas tran supply_volts avg v(vdd) from=10n to=28n
+  let power = supply_current * supply_volts
+  if $code = 0
+    let power_code0 = power
+  end
   let din = v(in_p) - v(in_n)
   let dout = v(out_p) - v(out_n)
   let j = 0
@@ -123,7 +139,9 @@ end
 
 let shift_ps = shift * 1e12
 let ota_margin_mv = margin * 1e3
+let fine_power_mw = power_code0 * 1e3
 echo shift_ps = $&shift_ps
+echo fine_power_mw = $&fine_power_mw
 echo ota_margin_mv = $&ota_margin_mv
 .endc
 .end

@@ -12,12 +12,13 @@ vinp src_p 0 pulse(0 {vdd} 1n 50p 50p 1.95n 4n)
 vinn src_n 0 pulse({vdd} 0 1n 50p 50p 1.95n 4n)
 xdrive src_p src_n vdd vdd in_p in_n drive_state vdd 0 strobe_gate
 
-* Coarse code k is set at 18 + 8k ns, in a high phase of in_p, so the register takes it at the falling edge
-* 1 ns later and the next two edges show its delay. The sweep sources rest at code 0 before 18 ns.
-vsweep0 sweep0 0 pwl(0 0 26n 0 26.05n {vdd} 34n {vdd} 34.05n 0 42n 0 42.05n {vdd} 50n {vdd} 50.05n 0 58n 0 58.05n {vdd} 66n {vdd} 66.05n 0 74n 0 74.05n {vdd} 82n {vdd} 82.05n 0 90n 0 90.05n {vdd} 98n {vdd} 98.05n 0 106n 0 106.05n {vdd} 114n {vdd} 114.05n 0 122n 0 122.05n {vdd} 130n {vdd} 130.05n 0 138n 0 138.05n {vdd})
-vsweep1 sweep1 0 pwl(0 0 34n 0 34.05n {vdd} 50n {vdd} 50.05n 0 66n 0 66.05n {vdd} 82n {vdd} 82.05n 0 98n 0 98.05n {vdd} 114n {vdd} 114.05n 0 130n 0 130.05n {vdd})
-vsweep2 sweep2 0 pwl(0 0 50n 0 50.05n {vdd} 82n {vdd} 82.05n 0 114n 0 114.05n {vdd})
-vsweep3 sweep3 0 pwl(0 0 82n 0 82.05n {vdd})
+* Coarse code k is set just after 18 + 8k ns, in a high phase of in_p, so the register takes it at the falling edge
+* 1 ns later and the next two edges show its delay. The sweep sources rest at code 0 before 18 ns. Their
+* edges sit off whole nanoseconds, because an edge on one stopped ngspice with a time step too small.
+vsweep0 sweep0 0 pwl(0 0 26.0137n 0 26.0637n {vdd} 34.0137n {vdd} 34.0637n 0 42.0137n 0 42.0637n {vdd} 50.0137n {vdd} 50.0637n 0 58.0137n 0 58.0637n {vdd} 66.0137n {vdd} 66.0637n 0 74.0137n 0 74.0637n {vdd} 82.0137n {vdd} 82.0637n 0 90.0137n 0 90.0637n {vdd} 98.0137n {vdd} 98.0637n 0 106.0137n 0 106.0637n {vdd} 114.0137n {vdd} 114.0637n 0 122.0137n 0 122.0637n {vdd} 130.0137n {vdd} 130.0637n 0 138.0137n 0 138.0637n {vdd})
+vsweep1 sweep1 0 pwl(0 0 34.0137n 0 34.0637n {vdd} 50.0137n {vdd} 50.0637n 0 66.0137n 0 66.0637n {vdd} 82.0137n {vdd} 82.0637n 0 98.0137n 0 98.0637n {vdd} 114.0137n {vdd} 114.0637n 0 130.0137n 0 130.0637n {vdd})
+vsweep2 sweep2 0 pwl(0 0 50.0137n 0 50.0637n {vdd} 82.0137n {vdd} 82.0637n 0 114.0137n 0 114.0637n {vdd})
+vsweep3 sweep3 0 pwl(0 0 82.0137n 0 82.0637n {vdd})
 ec0 c0 held0 sweep0 0 1
 ec1 c1 held1 sweep1 0 1
 ec2 c2 held2 sweep2 0 1
@@ -39,9 +40,21 @@ vrstn rstn 0 {vdd}
 
 xdut in_p in_n out_p out_n c0 c1 c2 c3 load dload f0 f1 f2 f3 en rstn state ibias vdd 0 segment
 
-* next stage: one entry net, one SAFF input, one clkbuf_4 input
+* Loads as in the core: every input and output net carries one entry net, two SAFF clock inputs, one SAFF data
+* input and one clkbuf_4 input.
+xinc1 in_p vdd 0 dinc1_q dinc1_qb vdd 0 saff
+xinc2 in_p vdd 0 dinc2_q dinc2_qb vdd 0 saff
+xinnc1 in_n vdd 0 dinnc1_q dinnc1_qb vdd 0 saff
+xinnc2 in_n vdd 0 dinnc2_q dinnc2_qb vdd 0 saff
+xind 0 in_p in_n dind_q dind_qb vdd 0 saff
+xinbp in_p 0 0 vdd vdd dinbp sky130_fd_sc_hd__clkbuf_4
+xinbn in_n 0 0 vdd vdd dinbn sky130_fd_sc_hd__clkbuf_4
 xentp out_p vdd 0 entry_dummy
 xentn out_n vdd 0 entry_dummy
+xoutc1 out_p vdd 0 doutc1_q doutc1_qb vdd 0 saff
+xoutc2 out_p vdd 0 doutc2_q doutc2_qb vdd 0 saff
+xoutnc1 out_n vdd 0 doutnc1_q doutnc1_qb vdd 0 saff
+xoutnc2 out_n vdd 0 doutnc2_q doutnc2_qb vdd 0 saff
 xsaf 0 out_p out_n saf_q saf_qb vdd 0 saff
 xbufp out_p 0 0 vdd vdd buf_p sky130_fd_sc_hd__clkbuf_4
 xbufn out_n 0 0 vdd vdd buf_n sky130_fd_sc_hd__clkbuf_4
@@ -72,7 +85,7 @@ option noinit
 setplot const
 
 * Sweep coarse through the load path in one transient, at fine code 0.
-tran 5p 146n 17n 50p
+tran 5p 146n 17n 20p
 wrdata segment_coarse.txt v(in_p) v(in_n) v(out_p) v(out_n)
 wrdata segment_select.txt v(in_p) v(in_n) v(xdut.xcoarse.sp0) v(xdut.xcoarse.sp1) v(xdut.xcoarse.sp2) v(xdut.xcoarse.sp3) v(xdut.xcoarse.sp4) v(xdut.xcoarse.sp5) v(xdut.xcoarse.sp6) v(xdut.xcoarse.sp7) v(xdut.xcoarse.sp8) v(xdut.xcoarse.sp9) v(xdut.xcoarse.sp10) v(xdut.xcoarse.sp11) v(xdut.xcoarse.sp12) v(xdut.xcoarse.sp13) v(xdut.xcoarse.sp14) v(xdut.xcoarse.sp15) v(xdut.xcoarse.sn0) v(xdut.xcoarse.sn1) v(xdut.xcoarse.sn2) v(xdut.xcoarse.sn3) v(xdut.xcoarse.sn4) v(xdut.xcoarse.sn5) v(xdut.xcoarse.sn6) v(xdut.xcoarse.sn7) v(xdut.xcoarse.sn8) v(xdut.xcoarse.sn9) v(xdut.xcoarse.sn10) v(xdut.xcoarse.sn11) v(xdut.xcoarse.sn12) v(xdut.xcoarse.sn13) v(xdut.xcoarse.sn14) v(xdut.xcoarse.sn15)
 destroy all
@@ -92,7 +105,7 @@ while fine < 16
   alter ef1 gain = $&bit1
   alter ef2 gain = $&bit2
   alter ef3 gain = $&bit3
-  tran 5p 10n 4.5n 50p
+  tran 5p 14n 8.5n 10p
   wrdata segment_fine{$&fine}.txt v(in_p) v(in_n) v(out_p) v(out_n)
   destroy all
   let runs = runs + 1
@@ -104,7 +117,7 @@ alter eh0 gain = 1
 alter eh1 gain = 1
 alter eh2 gain = 1
 alter eh3 gain = 1
-tran 5p 10n 4.5n 50p
+tran 5p 14n 8.5n 10p
 wrdata segment_longest.txt v(in_p) v(in_n) v(out_p) v(out_n)
 let runs = runs + 1
 echo "segment_runs = $&runs"

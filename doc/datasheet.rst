@@ -73,4 +73,159 @@ The PHY must open the gate only after the slave's first load, which happens at t
 lock. The gate's enable latch is transparent only while the slave's signal is low, so gate_en may be asserted in
 the preamble and dropped after the postamble while DQS is idle.
 
-RESULTS
+Segment
+-------
+
+Run: the segment bench (``bench/segment.sp`` with ``bench/dll_bench.py segment``), schematic, at each corner
+and at ss cold (``--at temp=-40``). The bench drives the segment through a copy of a segment's own output stage,
+loads every input and output net as the core does, sweeps the coarse code through the load path at fine code 0
+in one transient, and takes each fine code at coarse code 0 from its own operating point. The input runs at
+250 MHz so that every output edge pairs with the edge that caused it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Budget
+     - tt
+     - ss
+     - ss cold
+     - ff
+   * - Shortest segment, min_delay_ps
+     - 240 (tt), 395 (ss)
+     - 375.5
+     - 448.6
+     - 498.1
+     - 318.5
+   * - Longest segment, max_delay_ps
+     - 825 (ff) or more
+     - 1572
+     - 2018
+     - 2014
+     - 1266
+   * - Coarse step, coarse_step_ps (mean)
+     - 60 to 75 (tt), 120 (ss), 45 (ff)
+     - 73.3
+     - 96.9
+     - 92.9
+     - 58.2
+   * - Fine range in coarse steps, fine_range_steps
+     - 1.3 (specification), 1.35 to 1.6 (plan)
+     - 1.27
+     - 1.15
+     - 1.30
+     - 1.24
+   * - Largest fine step, fine_step_max_ps
+     - 8 (tt), 11 (ss), 6 (ff)
+     - 7.26
+     - 7.73
+     - 9.15
+     - 6.18
+   * - Steps the wrong way, nonmonotonic_steps
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+   * - Rise-to-fall difference, rise_fall_ps
+     - 2
+     - 0.30
+     - 0.44
+     - 0.52
+     - 0.18
+   * - Select settling, select_settle_ps
+     - 530 (0.6 x 0.47 T at 533 MHz)
+     - 391
+     - 521
+     - 498
+     - 309
+
+The fine range divides the smaller of the ranges at coarse codes 0 and 15 by the largest coarse step, so a carry
+is covered at every code. A step the wrong way counts a fine or coarse step that is not positive and a carry
+that leaves a gap.
+
+Short path at ss
+~~~~~~~~~~~~~~~~
+
+The shortest segment (entry NAND, chain NAND, two fine cells at code 0, the converter and the gate/driver into
+the core's load) was the first figure measured. The plan's step-calibration rule, 2 x shortest + coarse step + 4
+master steps within T/2 at 533 MHz, asks for at most 395 ps at ss.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Design state and run
+     - ss, 105 C
+     - ss, -40 C
+   * - First cut, segment bench with 200 ohm pin drive and light loads
+     - 434
+     - 542
+   * - Second cut of the fine path, same bench
+     - 404
+     - 453
+   * - Second cut, bench with a segment's own output stage as driver and the core's loads (current)
+     - 448.6
+     - 498.1
+
+The budget is missed at both temperatures. The converter and the gate/driver take about 160 ps at tt of the
+375 ps, so they are the next rung after the plan's ladder (low-threshold NMOS is used throughout the path).
+Because 498 ps is above T/4 = 469 ps, the loop cannot reach T/2 at 533 MHz at ss cold, and at ss hot it reaches
+it only at the bottom of the fine range.
+
+Fine stage supply rejection
+---------------------------
+
+Run: the psr bench (``bench/psr.sp``), schematic, the fine stage with its DAC, both converters and the strobe gate,
+stepping VDD by 50 mV up and down at both end codes.
+
+PSR_TABLE
+
+Controller
+----------
+
+Run: ``python3 tb/run_logic.py`` (Icarus), the logic bench. The self-checking bench closes the controller's loops
+around a behavioural delay line and runs ten cases (lock from reset at 333 and 533 MHz, a slow and a fast part,
+lock from a preset, the harmonic case with CK high for 0.53 T, a preset past T, a drift across a carry with reads
+in bursts, the gate held after a slave load, and the strobe parked high). All pass (``failures = 0``), and the
+reset test finds no unknown output (``unknown_outputs = 0``).
+
+Run: ``bash flow/run_flow.sh``, the stock OpenROAD flow on sky130hd at 100 MHz with a 5% derate: 0 violations,
+worst setup slack 0.572 ns (slow corner, ss 1.60 V 100 C Liberty), worst hold slack 0.132 ns (fast corner,
+ff 1.95 V -40 C Liberty), 1,047 instances after routing. The controller's power from the flow's typical-corner
+report is 2.76 mW at the timer's default activity, which overstates a controller that mostly waits.
+
+Closed loop
+-----------
+
+The closed loop on transistors with the controller in d_cosim takes far longer than the 30 minutes a corner that
+the specification allows before its two-run form serves instead. One run was made outside CI (``make loop-full``
+form, first-cut fine path and 200 ohm pin drive, tt, preset three half steps off): 600 ns of the whole core and
+controller took 2,976 s of CPU (about 5 s of CPU a nanosecond, 3,600 devices, KLU with device bypass). The
+controller stepped F from 6 to 2, each 80 ns, in the right direction, and had not yet reversed when the run ended,
+so that run did not reach lock. Any XSPICE instance roughly doubles the time steps that ngspice takes on this core,
+and the core has about 3,600 devices against the plan's 1,900, so a lock from three half steps off needs about an
+hour a corner.
+
+The loop bench (``python3 bench/dll_bench.py loop``) therefore runs the specification's two-run form, and each
+figure below says which run made it:
+
+* The settling run is the behavioural loop (``model/loop_model.sv``) in ngspice through d_cosim, with the real
+  controller RTL. Each segment's delay is the coarse table plus the fine table measured by the segment bench at
+  the same corner, the fine part following its code through a 15 ns lag. It starts three half steps short of the
+  lock point and runs 1.5 us. It gives ``model_locked``, ``model_lock_ns`` and the codes it settles at.
+* The reference cycles run the whole transistor core with its codes held (40 ns, 13 CK cycles after 15 ns of
+  settling). The first run is at the model's lock point. Its master error moves the codes to the transistors' own
+  lock point, which is checked in one or two more runs. The slave error, the narrowest strobe pulse and the
+  master error come from the run at that point, and the supply power from the first run. A last run three half
+  steps short must call for a longer delay on every cycle (main and guard SAFF both high).
+
+``locked`` is 1 when the behavioural loop locked and held, every cycle three half steps short called for a longer
+delay on transistors, and the master at the transistors' lock point is within two master steps of T/2.
+
+LOOP_TABLE
+
+The model and the transistors disagree on the lock point by ``model_offset_steps`` master steps (about 12 at tt):
+the transistor segments are slower in the core than the segment bench's tables predict. Part of it is the bench's
+250 MHz input against 533 MHz in the loop (11 to 18 ps a segment, measured at tt), and part is vctrl still
+settling when each fine code is measured. This is the model agreement that ``model_agreement`` will judge, and it
+is open.

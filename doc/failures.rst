@@ -46,10 +46,29 @@ Slow replica loop (unity gain at 0.4 to 1.8 MHz)
 Tail in triode at ss
    At code 0 the tail was in triode by 0.25 V. It was widened from 2.8 to 6.4 um.
 
-Fine stage slowed by the converters' inputs
-   Each fine stage output drives two d2c inputs of about 20 fF together, against the 3 fF assumed. The stage
-   delay doubled (184 ps at tt with the converters against 91 ps without), the fine range grew to 2.7 coarse
-   steps, the largest step to 19 ps, and the supply shift to 7.4 ps. This is open; see the datasheet.
+Fine stage slowed by the converters' inputs (184 ps at tt)
+   Each fine stage output drove two converter inputs of about 19 fF with Miller, so the second cell took 145 ps
+   against 41 ps for the first, the fine range grew to 2.7 coarse steps, the largest step to 19 ps and the supply
+   shift to 7.4 ps. Smaller converter inputs and about 255 uA a side in the cells brought both cells to 104 to
+   109 ps, the largest step to 7.3 ps and the supply shift to 2.7 ps at tt.
+
+Fine range that did not follow the corners
+   With a constant 20 uA reference the range was 0.82 coarse steps at ss, and the bias reference moves the wrong
+   way with temperature. A quarter of the code-15 base current now comes from a device whose gate sees VDD through
+   a 1 us filter, which gives 0.96 steps at ss and 1.18 at ff. A larger share widened the ss range but broke the
+   395 ps budget of the shortest segment, so the range is still short of 1.3 steps at ss and ff.
+
+Half-size replica with halved fingers
+   The fine range fell from 108 to 97 ps through the narrow-width threshold shift between replica and cell
+   fingers. The replica is one full finger of each cell device.
+
+DAC unit graded below the minimum width
+   Grading made unit 15 0.23 um wide, which has no model bin. The grading now extends the measured delay law past
+   its end instead of clamping.
+
+Noisy fine steps in the segment bench
+   With a 50 ps largest time step, single fine steps read 3.4 to 9.4 ps and the rise-to-fall difference jumped by
+   5 ps at single codes. The fine runs now take at most 10 ps a step and the coarse sweep 20 ps.
 
 Converter and strobe gate
 -------------------------

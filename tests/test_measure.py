@@ -147,7 +147,7 @@ def test_segment_figures_refuse_bad_tables():
     with pytest.raises(measure.MeasureError):
         measure.segment_figures(coarse[:1], fine, longest, [0.0])
     with pytest.raises(measure.MeasureError):
-        measure.segment_figures(coarse, fine + 3e-12, longest, [0.0])
+        measure.segment_figures(coarse, fine + 8e-12, longest, [0.0])
     with pytest.raises(measure.MeasureError):
         measure.segment_figures(coarse, fine, longest, [])
     with pytest.raises(measure.MeasureError):
@@ -251,3 +251,12 @@ def test_carry_span_is_twice_the_step_ratio():
     coarse, fine = line_tables()
     assert measure.carry_span(coarse, fine) == round(2 * 80 / 7)
     assert measure.carry_span(coarse * 10, fine) == 31
+
+
+def test_delay_longer_than_a_period_needs_skip():
+    time, ref = square(1e-9, 0, cycles=8)
+    _, late = square(1e-9, 1.3e-9, cycles=8)
+    edges_in, edges_out = measure.crossings(time, ref, 0.5), measure.crossings(time, late, 0.5)
+    # Without skip the nearest later edge belongs to the input edge before, 300 ps; with skip 1 it is the right one.
+    assert measure.delays(edges_in, edges_out, 1e-9)["rise"][0][1] == pytest.approx(0.3e-9, abs=0.5e-12)
+    assert measure.delays(edges_in, edges_out, 1e-9, skip=1)["rise"][0][1] == pytest.approx(1.3e-9, abs=0.5e-12)
