@@ -29,7 +29,23 @@ drawn or extracted yet. The run is `signoff sim signoff/goddrstrobe.toml BENCH -
 otherwise. The full table, with every corner and the runs, is in [doc/datasheet.rst](doc/datasheet.rst), and
 every unmet row is listed in [signoff/pending](signoff/pending).
 
-RESULTS_TABLE
+| Row (specification) | Limit | tt | ss | ff | Source and run |
+|---|---|---|---|---|---|
+| Closed loop reaches and holds lock (lock_tt, lock_corners) | 1 | LOCK_TT | 0 | LOCK_FF | loop bench, two-run form: behavioural settling run and transistor reference cycles |
+| Slave delay error from T/4 at 533 MHz, ps (slave_t4) | 20 | SLAVE_TT | not reached | SLAVE_FF | loop bench, transistor reference cycles at the transistors' lock point |
+| Narrowest strobe pulse, % of T (runt_loop) | 40 | PULSE_TT | not reached | PULSE_FF | loop bench, transistor reference cycles |
+| Power at 533 MHz, mW (power) | 8 | POWER_TT | | | loop bench, transistor core at the model's lock point |
+| Fine range, coarse steps (fine_range) | 1.3 | 1.27 | 1.15 | 1.24 | segment bench |
+| Steps the wrong way, carries included (monotonic) | 0 | 0 | 0 | 0 | segment bench |
+| Fine-stage shift for a 50 mV step, ps (psr_shift) | 3 | 2.71 | 3.14 | 2.66 | psr bench |
+| Controller bench failures, unknown outputs after reset | 0, 0 | 0, 0 | | | logic bench (Icarus) |
+| Flow violations, setup and hold slack (ns) | 0, 0, 0 | 0, 0.572, 0.132 | | | flow bench (stock OpenROAD flow, slow and fast corners, 5% derate) |
+| Shortest segment, ps (plan's budget) | 240 tt, 395 ss | 375.5 | 448.6 (498.1 at -40 C) | 318.5 | segment bench |
+
+Not yet built, and listed in `signoff/pending`: the mismatch bench, the jitter estimate, the loop model's rows (lock
+from reset at 333 and 533 MHz, runts over every code transition, the CK gap), the model's agreement with the
+transistors, the drawn fine stage, and the controller's calibration, activity detector, relock, flags and
+registers.
 
 ## Quick start
 
