@@ -178,7 +178,29 @@ Fine stage supply rejection
 Run: the psr bench (``bench/psr.sp``), schematic, the fine stage with its DAC, both converters and the strobe gate,
 stepping VDD by 50 mV up and down at both end codes.
 
-PSR_TABLE
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - tt
+     - ss
+     - ff
+   * - shift_ps, largest delay change after a 50 mV step
+     - 3 (stretch 1.5)
+     - 2.71
+     - PSR_SS
+     - PSR_FF
+   * - ota_margin_mv, OTA pair saturation margin at both end codes
+     - 50 (plan)
+     - 172.9
+     - OTA_SS
+     - OTA_FF
+   * - fine_power_mw, fine stage, DAC and converters at code 0
+     - 1.3 (plan)
+     - 1.37
+     - FP_SS
+     - FP_FF
 
 Controller
 ----------
@@ -222,7 +244,77 @@ figure below says which run made it:
 ``locked`` is 1 when the behavioural loop locked and held, every cycle three half steps short called for a longer
 delay on transistors, and the master at the transistors' lock point is within two master steps of T/2.
 
-LOOP_TABLE
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - tt
+     - ss
+     - ff
+     - Run
+   * - model_locked, model_lock_ns
+     -
+     - 1, 615
+     - ML_SS
+     - ML_FF
+     - settling run (model)
+   * - model_offset_steps, transistors against the model at its lock point
+     -
+     - 12.3
+     - MO_SS
+     - MO_FF
+     - reference cycles (transistors)
+   * - lock point on transistors (coarse, F), master_error_ps
+     -
+     - (0, 18), -9.1
+     - LP_SS
+     - LP_FF
+     - reference cycles (transistors)
+   * - slave_error_ps (both edges, worst), slave_error_mean_ps
+     - 20
+     - 16.1, -12.8
+     - SE_SS
+     - SE_FF
+     - reference cycles (transistors)
+   * - min_pulse_pct
+     - 40
+     - 49.3
+     - MP_SS
+     - MP_FF
+     - reference cycles (transistors)
+   * - short_right_cycles of short_cycles, three half steps short
+     - every cycle
+     - 11 of 13
+     - SR_SS
+     - SR_FF
+     - reference cycles (transistors)
+   * - power_mw (core at 533 MHz)
+     - 8 (tt)
+     - 7.10
+     -
+     -
+     - reference cycles (transistors)
+   * - locked
+     - 1
+     - 0
+     - LK_SS
+     - LK_FF
+     - both
+   * - loop_cpu_s, transistor runs
+     - 1,800 (30 min)
+     - 409
+     - CPU_SS
+     - CPU_FF
+     - reference cycles
+
+At tt the transistors' own lock point was found at coarse 0 and F = 18, with the master 9 ps short of T/2 and the
+slave within 16 ps of T/4 on both edges. At that point the main SAFF called for a shorter delay on all 13 cycles,
+although the master was 9 ps short, so the SAFF's offset in place, with the edges that B drives, is larger than
+the 3.6 ps measured on its own with sharper edges. Three half steps short, 11 of 13 cycles called for a longer
+delay and 2 for a shorter one. The controller's majority of five votes would step the right way, but the bench
+asks every cycle to, so ``locked`` is 0 and lock_tt stays open. The cycle-to-cycle spread comes from vctrl still
+moving 15 to 40 ns after the start of each run.
 
 The model and the transistors disagree on the lock point by ``model_offset_steps`` master steps (about 12 at tt):
 the transistor segments are slower in the core than the segment bench's tables predict. Part of it is the bench's

@@ -25,6 +25,31 @@ Simulator stop at a dload edge
    ngspice stopped with a time step too small exactly at a dload edge placed on a round time. Moving the edge
    off the round time in the testbench cleared it; no circuit node moved before the stop.
 
+Segment
+-------
+
+Shortest segment over its ss budget
+   The six-gate short path measures 448.6 ps at ss 105 C and 498.1 ps at ss -40 C in the segment bench with the
+   core's loads, against 395 ps (the first cut gave 434 and 542 ps with a 200 ohm pin drive). The plan's ladder
+   was climbed in the coarse line: low-threshold NMOS throughout the path, the chain already at fan-out one, and
+   a lighter entry net, which made the two gates slower (114.9 ps against 97.4 ps at ss) and was not kept. The
+   two chain gates take about 98 ps at ss and the fine cells about 120 ps. The rest is in the converter and the
+   gate/driver, which drives an entry net of about 48 fF, two SAFF clocks and a buffer. At ss cold the shortest
+   segment exceeds T/4 at 533 MHz, so there is no lock point there.
+
+Segment bench and core disagreed by 40 ps a segment
+   The bench drove its input through 200 ohm with 50 ps edges into the segment's entry net alone, while in the
+   core each pin also carries two SAFF clocks, and B is driven by A's output stage. The bench now drives through a
+   copy of a segment's output stage, and every pin and segment output in the core and the bench carries one
+   entry net, two SAFF clocks, one SAFF data input and one clkbuf_4 input. A difference of about 12 master
+   steps at tt remains between the model fitted from the bench and the core: the bench runs at 250 MHz (the
+   loop at 533 MHz costs 11 to 18 ps a segment, measured at tt) and reads each fine code before vctrl has
+   settled.
+
+Time step too small at a code-sweep edge
+   The coarse sweep stopped at 130 ns with a time step too small when several code sources switched on a whole
+   nanosecond. The sweep's edges now sit off whole nanoseconds.
+
 Fine stage and DAC
 ------------------
 
@@ -128,12 +153,21 @@ Slave read before its first load
    window loaded it. The PHY must open the gate only after the first load, and the bench now starts reads
    after it.
 
+Loop model
+----------
+
+Model edges lost with every output bridged
+   In the behavioural loop, the segments' delayed edges never appeared once all fifteen outputs of the d_cosim
+   instance went through one dac_bridge, while any subset of them worked. Only the measured outputs are
+   bridged now.
+
 Loop simulation time
 --------------------
 
 Transistor loop far over its CPU budget
    The core has about 3,600 devices against the plan's 1,900, mostly in the three coarse lines (816 devices
    each, with two registers and two decoders), and ngspice runs about twice as slowly once any XSPICE instance
-   is present, even an idle analog-to-digital bridge. The first 60 ns of the loop took 754 s. Lighter entry-net
-   dummies (16 devices instead of 76, input capacitance within 0.1%) and device bypass were kept; see the
-   datasheet for the run's CPU time.
+   is present, even an idle analog-to-digital bridge (886 against 433 accepted time points in 10 ns). The first
+   60 ns of the loop took 754 s with the sparse solver. KLU, device bypass and lighter entry-net dummies (16
+   devices instead of 76, input capacitance within 0.1%) brought 600 ns to 2,976 s, still about an hour for a
+   lock from three half steps off, so the loop bench uses the specification's two-run form.
