@@ -175,7 +175,7 @@ it only at the bottom of the fine range.
 Fine stage supply rejection
 ---------------------------
 
-Run: the psr bench (``bench/psr.sp``), schematic, the fine stage with its DAC, both converters and the strobe gate,
+Run: the psr bench (``bench/psr.sp``) in the CI run of ``signoff run``, schematic, the fine stage with its DAC, both converters and the strobe gate,
 stepping VDD by 50 mV up and down at both end codes.
 
 .. list-table::
@@ -189,18 +189,18 @@ stepping VDD by 50 mV up and down at both end codes.
    * - shift_ps, largest delay change after a 50 mV step
      - 3 (stretch 1.5)
      - 2.71
-     - PSR_SS
-     - PSR_FF
+     - 3.14
+     - 2.66
    * - ota_margin_mv, OTA pair saturation margin at both end codes
      - 50 (plan)
      - 172.9
-     - OTA_SS
-     - OTA_FF
+     - 173.1
+     - 165.2
    * - fine_power_mw, fine stage, DAC and converters at code 0
      - 1.3 (plan)
      - 1.37
-     - FP_SS
-     - FP_FF
+     - 1.26
+     - 1.63
 
 Controller
 ----------
@@ -241,7 +241,8 @@ figure below says which run made it:
   master error come from the run at that point, and the supply power from the first run. A last run three half
   steps short must call for a longer delay on every cycle (main and guard SAFF both high).
 
-``locked`` is 1 when the behavioural loop locked and held, every cycle three half steps short called for a longer
+The figures below are from the loop bench in the CI run of ``signoff run signoff/goddrstrobe.toml`` on a clean
+clone (schematic). ``locked`` is 1 when the behavioural loop locked and held, every cycle three half steps short called for a longer
 delay on transistors, and the master at the transistors' lock point is within two master steps of T/2.
 
 .. list-table::
@@ -256,37 +257,37 @@ delay on transistors, and the master at the transistors' lock point is within tw
    * - model_locked, model_lock_ns
      -
      - 1, 615
-     - ML_SS
+     - 1, 615
      - ML_FF
      - settling run (model)
    * - model_offset_steps, transistors against the model at its lock point
      -
      - 12.3
-     - MO_SS
+     - 15.3
      - MO_FF
      - reference cycles (transistors)
    * - lock point on transistors (coarse, F), master_error_ps
      -
      - (0, 18), -9.1
-     - LP_SS
+     - outside the codes
      - LP_FF
      - reference cycles (transistors)
    * - slave_error_ps (both edges, worst), slave_error_mean_ps
      - 20
      - 16.1, -12.8
-     - SE_SS
+     - not reached
      - SE_FF
      - reference cycles (transistors)
    * - min_pulse_pct
      - 40
      - 49.3
-     - MP_SS
+     - not reached
      - MP_FF
      - reference cycles (transistors)
    * - short_right_cycles of short_cycles, three half steps short
      - every cycle
      - 11 of 13
-     - SR_SS
+     - not reached
      - SR_FF
      - reference cycles (transistors)
    * - power_mw (core at 533 MHz)
@@ -298,13 +299,13 @@ delay on transistors, and the master at the transistors' lock point is within tw
    * - locked
      - 1
      - 0
-     - LK_SS
+     - 0
      - LK_FF
      - both
    * - loop_cpu_s, transistor runs
      - 1,800 (30 min)
-     - 409
-     - CPU_SS
+     - 498
+     - 138
      - CPU_FF
      - reference cycles
 
@@ -321,3 +322,19 @@ the transistor segments are slower in the core than the segment bench's tables p
 250 MHz input against 533 MHz in the loop (11 to 18 ps a segment, measured at tt), and part is vctrl still
 settling when each fine code is measured. This is the model agreement that ``model_agreement`` will judge, and it
 is open.
+
+Plots
+-----
+
+The plots are drawn by ``make plots`` (``doc/plots/make_plots.py``) from the runs named here, and committed as
+generated files.
+
+.. image:: plots/tuning.png
+
+Segment delay against coarse code at fine code 0, and added delay against fine code at coarse code 0, at tt, ss
+and ff (segment bench, schematic).
+
+.. image:: plots/lock.png
+
+F and the lock flag over the settling run at tt (loop bench, behavioural loop fitted from the segment bench at tt,
+preset three half steps short).
