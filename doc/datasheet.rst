@@ -258,37 +258,37 @@ delay on transistors, and the master at the transistors' lock point is within tw
      -
      - 1, 615
      - 1, 615
-     - ML_FF
+     - 1, 615
      - settling run (model)
    * - model_offset_steps, transistors against the model at its lock point
      -
      - 12.3
      - 15.3
-     - MO_FF
+     - -28.4
      - reference cycles (transistors)
    * - lock point on transistors (coarse, F), master_error_ps
      -
      - (0, 18), -9.1
      - outside the codes
-     - LP_FF
+     - (3, 26), -14.5
      - reference cycles (transistors)
    * - slave_error_ps (both edges, worst), slave_error_mean_ps
      - 20
      - 16.1, -12.8
      - not reached
-     - SE_FF
+     - 28.1, -9.4
      - reference cycles (transistors)
    * - min_pulse_pct
      - 40
      - 49.3
      - not reached
-     - MP_FF
+     - 49.6
      - reference cycles (transistors)
    * - short_right_cycles of short_cycles, three half steps short
      - every cycle
      - 11 of 13
      - not reached
-     - SR_FF
+     - 9 of 13
      - reference cycles (transistors)
    * - power_mw (core at 533 MHz)
      - 8 (tt)
@@ -300,13 +300,13 @@ delay on transistors, and the master at the transistors' lock point is within tw
      - 1
      - 0
      - 0
-     - LK_FF
+     - 0
      - both
    * - loop_cpu_s, transistor runs
      - 1,800 (30 min)
      - 498
      - 138
-     - CPU_FF
+     - 1,477
      - reference cycles
 
 At tt the transistors' own lock point was found at coarse 0 and F = 18, with the master 9 ps short of T/2 and the
@@ -316,6 +316,11 @@ the 3.6 ps measured on its own with sharper edges. Three half steps short, 11 of
 delay and 2 for a shorter one. The controller's majority of five votes would step the right way, but the bench
 asks every cycle to, so ``locked`` is 0 and lock_tt stays open. The cycle-to-cycle spread comes from vctrl still
 moving 15 to 40 ns after the start of each run.
+
+At ss the transistors' lock point lies below coarse 0 and F = 0: the segments are slower than T/4 at the
+shortest code. At ff the transistors are faster than the model by 28 master steps, which is not understood yet;
+at their lock point (coarse 3, F = 26) the main SAFF dithers (7 of 13 cycles short) with the master 14.5 ps
+short, and the slave misses T/4 by 28 ps on its worse edge.
 
 The model and the transistors disagree on the lock point by ``model_offset_steps`` master steps (about 12 at tt):
 the transistor segments are slower in the core than the segment bench's tables predict. Part of it is the bench's

@@ -31,9 +31,9 @@ every unmet row is listed in [signoff/pending](signoff/pending).
 
 | Row (specification) | Limit | tt | ss | ff | Source and run |
 |---|---|---|---|---|---|
-| Closed loop reaches and holds lock (lock_tt, lock_corners) | 1 | 0 (open) | 0 | LOCK_FF | loop bench, two-run form: behavioural settling run and transistor reference cycles |
-| Slave delay error from T/4 at 533 MHz, ps (slave_t4) | 20 | 16.1 | not reached | SLAVE_FF | loop bench, transistor reference cycles at the transistors' lock point |
-| Narrowest strobe pulse, % of T (runt_loop) | 40 | 49.3 | not reached | PULSE_FF | loop bench, transistor reference cycles |
+| Closed loop reaches and holds lock (lock_tt, lock_corners) | 1 | 0 (open) | 0 | 0 | loop bench, two-run form: behavioural settling run and transistor reference cycles |
+| Slave delay error from T/4 at 533 MHz, ps (slave_t4) | 20 | 16.1 | not reached | 28.1 | loop bench, transistor reference cycles at the transistors' lock point |
+| Narrowest strobe pulse, % of T (runt_loop) | 40 | 49.3 | not reached | 49.6 | loop bench, transistor reference cycles |
 | Power at 533 MHz, mW (power) | 8 | 7.10 | | | loop bench, transistor core at the model's lock point |
 | Fine range, coarse steps (fine_range) | 1.3 | 1.27 | 1.15 | 1.24 | segment bench |
 | Steps the wrong way, carries included (monotonic) | 0 | 0 | 0 | 0 | segment bench |
