@@ -132,14 +132,6 @@ def segment_post():
     figure("select_settle_ps", select_settle(folder, volts) * 1e12)
 
 
-def run_segment_deck(env, folder):
-    """Run bench/segment.sp with the corner's header and netlist, for the loop's preset and model."""
-    deck = ["* segment tables for the loop", f".include {env['SIGNOFF_HEADER']}",
-            f".include {env['SIGNOFF_NETLIST']}", *inline(ROOT / "bench" / "segment.sp"), ".end", ""]
-    ngspice("\n".join(deck), folder, "segment")
-    return segment_tables(folder)
-
-
 # Closed loop on transistors
 
 LOOP_NODES = ["v(ck)", "v(ckb)", "v(dqs)", "v(dqs_n)", "v(strobe)", "v(strobe_n)", "v(mid_p)", "v(xdut.end_p)",
@@ -202,13 +194,13 @@ def loop_deck(env, coarse, count, k_span, stop_ns, library):
         "xdut ck ckb dqs dqs_n strobe strobe_n cm0 cm1 cm2 cm3 load_m fa0 fa1 fa2 fa3 fb0 fb1 fb2 fb3",
         "+ cs0 cs1 cs2 cs3 load_s dload_s fs0 fs1 fs2 fs3 gate_en rstn gate_state pd_main pd_guard mid_p vdd 0 dll_core",
         "",
-        ".options method=trap bypass=1",
+        ".options method=trap klu bypass=0",
         ".save " + " ".join(LOOP_NODES),
         ".control",
         "set num_threads=1",
         "set wr_singlescale",
         "set wr_vecnames",
-        f"tran 10p {stop_ns}n 0 50p",
+        f"tran 10p {stop_ns}n 0 {period / STEPS_A_CYCLE * 1e3:.2f}p",
         "wrdata loop.txt " + " ".join(LOOP_NODES),
         ".endc",
         ".end",
@@ -253,9 +245,9 @@ def run_loop_full(env):
     folder = Path(env["SIGNOFF_DIR"])
     period = 1e-6 / CK_MHZ
     library = cosim_library("dll_ctrl_cosim")
-    coarse, fine, _, _ = run_segment_deck(env, folder / "preset")
-    code, count = measure.lock_point(coarse, fine, period)
-    deck = loop_deck(env, code, max(0, count - 3), measure.carry_span(coarse, fine), LOOP_NS, library)
+    tables, _, _ = core_tables(env, folder / "preset")
+    code, count = measure.lock_point(tables["a"], tables["b"], period)
+    deck = loop_deck(env, code, max(0, count - 3), measure.carry_span(tables["a"], tables["b"]), LOOP_NS, library)
     _, cpu = ngspice(deck, folder, "loop")
     figure("loop_cpu_s", cpu)
     loop_figures(folder / "loop.txt", float(env["SIGNOFF_VDD"]), LOOP_NS)
@@ -283,12 +275,12 @@ MODEL_NODES = [f"v({name})" for name in MODEL_SEEN]
 MODEL_NS = 1500
 
 
-def write_table(path, coarse, fine):
-    """The segment model's delay table: coarse codes at fine 0, then fine codes at coarse 0, in fs."""
-    words = [round(delay * 1e15) for delay in [*coarse, *fine]]
-    if len(words) != 32 or min(words) <= 0:
-        raise SystemExit("dll_bench: the segment table needs 32 positive delays")
-    path.write_text("\n".join(f"{word:08x}" for word in words + [0] * 32) + "\n")
+def write_table(path, tables):
+    """The model's delay tables in fs: for A, B and S in turn, coarse codes at fine 0, then fine codes at coarse 0."""
+    words = [round(delay * 1e15) for coarse, fine in tables for delay in [*coarse, *fine]]
+    if len(words) != 96 or min(words) <= 0:
+        raise SystemExit("dll_bench: the model needs three tables of 32 positive delays")
+    path.write_text("\n".join(f"{word:08x}" for word in words) + "\n")
 
 
 def clock_sources(volts, period_ns, sys_period_ns):
@@ -352,25 +344,61 @@ def model_figures(path, volts):
     return {"model_locked": 1 if held else 0,
             "model_lock_ns": rose * 1e9 if rose is not None else float("nan"),
             "model_coarse": float(numpy.median(coarse[final])),
-            "model_f": float(numpy.median(count[final]))}
+            "model_f": float(numpy.median(count[final])),
+            "model_f_short": float(numpy.min(count[final]))}
 
 
-# Reference cycles on transistors, codes held
+# Transistor core, codes held
 
-CORE_NODES = ["v(ck)", "v(ckb)", "v(dqs)", "v(dqs_n)", "v(strobe)", "v(strobe_n)", "v(xdut.end_p)",
-              "v(xdut.end_n)", "v(pd_main)", "v(pd_guard)", "i(vsup)"]
-CORE_NS = 40
-SETTLED = 15e-9
+SEGMENTS = {"a": ("v(ck)", "v(ckb)", "v(mid_p)", "v(xdut.mid_n)"),
+            "b": ("v(mid_p)", "v(xdut.mid_n)", "v(xdut.end_p)", "v(xdut.end_n)"),
+            "s": ("v(dqs)", "v(dqs_n)", "v(strobe)", "v(strobe_n)")}
+BIAS_NODES = [f"v(xdut.xseg{name}.vctrl)" for name in "abs"] + [f"v(xdut.xseg{name}.xfine.vbn)" for name in "abs"]
+CORE_NODES = ["v(ck)", "v(ckb)", "v(dqs)", "v(dqs_n)", "v(strobe)", "v(strobe_n)", "v(mid_p)", "v(xdut.mid_n)",
+              "v(xdut.end_p)", "v(xdut.end_n)", "v(pd_main)", "v(pd_guard)", "i(vsup)", *BIAS_NODES]
+STEPS_A_CYCLE = 200
+SETTLE_NS = 10.0
+TABLE_CYCLES = 3
+JUDGED_CYCLES = 10
+TABLE_COARSE = 3
+SPREAD_LIMIT = 0.5e-12
 
 
-def core_deck(env, coarse, count):
-    """The transistor core with its codes held at one coarse code and F, the slave at half of F rounded up."""
+def bits(name, code, width):
+    return {f"{name}{bit}": code >> bit & 1 for bit in range(width)}
+
+
+def core_deck(env, codes, stop_ns, coarse_after=None):
+    """The transistor core at 533 MHz with its codes held, the slave loaded directly at the start.
+
+    codes holds coarse, fine_a, fine_b, coarse_s and fine_s. coarse_after = (time in ns, code) moves both coarse
+    codes through their load paths, which stay requested all run.
+    """
     volts = float(env["SIGNOFF_VDD"])
     period = 1e3 / CK_MHZ
-    fine_a, fine_b, fine_s = (count + 1) // 2, count // 2, (count + 1) // 2
-    levels = {**{f"cm{bit}": coarse >> bit & 1 for bit in range(4)}, **{f"cs{bit}": coarse >> bit & 1 for bit in range(4)},
-              **{f"fa{bit}": fine_a >> bit & 1 for bit in range(4)}, **{f"fb{bit}": fine_b >> bit & 1 for bit in range(4)},
-              **{f"fs{bit}": fine_s >> bit & 1 for bit in range(4)}, "load_m": 1, "load_s": 1, "gate_en": 1, "rstn": 1}
+    levels = {**bits("fa", codes["fine_a"], 4), **bits("fb", codes["fine_b"], 4), **bits("fs", codes["fine_s"], 4),
+              "load_m": 1, "load_s": 1, "gate_en": 1, "rstn": 1}
+    coarse = {**bits("cm", codes["coarse"], 4), **bits("cs", codes["coarse_s"], 4)}
+    sources = []
+    for name, value in coarse.items():
+        if coarse_after is None:
+            sources.append(f"v{name} {name} 0 {volts * value}")
+        else:
+            when, code = coarse_after
+            later = code >> int(name[2]) & 1
+            sources.append(f"v{name} {name} 0 pwl(0 {volts * value} {when:.4f}n {volts * value} "
+                           f"{when + 0.05:.4f}n {volts * later})")
+    # Start every code register's latches at the held code. Left to the operating point, a register could settle
+    # with both latch sides equal, which selected no entry in A's complement chain until the first edge and
+    # kicked A's vbn by 16 mV, which then took tens of ns to recover.
+    starts = []
+    for segment, code in (("a", codes["coarse"]), ("b", codes["coarse"]), ("s", codes["coarse_s"])):
+        for register in ("q", "r"):
+            for bit in range(4):
+                level = volts * (code >> bit & 1)
+                node = f"xdut.xseg{segment}.xcoarse.x{register}{bit}"
+                starts.append(f".nodeset v({node}.m1)={level} v({node}.m2)={volts - level} "
+                              f"v({node}.hq)={level} v({node}.hqb)={volts - level}")
     return "\n".join([
         "* transistor core, codes held",
         f".include {env['SIGNOFF_HEADER']}",
@@ -384,18 +412,21 @@ def core_deck(env, coarse, count):
         "xdrvdqs dqs_src dqsn_src vdd_ext vdd_ext dqs dqs_n drvdqs_state vdd_ext 0 strobe_gate",
         "xloadp strobe 0 0 vdd_ext vdd_ext load_p sky130_fd_sc_hd__clkbuf_4",
         "xloadn strobe_n 0 0 vdd_ext vdd_ext load_n sky130_fd_sc_hd__clkbuf_4",
-        "* codes held, the slave's loaded directly at the start",
+        "* codes",
         *(f"v{name} {name} 0 {volts * value}" for name, value in levels.items()),
+        *sources,
         f"vdload dload_s 0 pwl(0 {volts} 3n {volts} 3.1n 0)",
         "xdut ck ckb dqs dqs_n strobe strobe_n cm0 cm1 cm2 cm3 load_m fa0 fa1 fa2 fa3 fb0 fb1 fb2 fb3",
         "+ cs0 cs1 cs2 cs3 load_s dload_s fs0 fs1 fs2 fs3 gate_en rstn gate_state pd_main pd_guard mid_p vdd 0 dll_core",
-        ".options method=trap klu bypass=1",
+        *starts,
+        "* Device bypass moved settled delays by 4 ps here, so it is off, and the step is held to T/200.",
+        ".options method=trap klu bypass=0",
         ".save " + " ".join(CORE_NODES),
         ".control",
         "set num_threads=1",
         "set wr_singlescale",
         "set wr_vecnames",
-        f"tran 5p {CORE_NS}n 0 50p",
+        f"tran 5p {stop_ns:.3f}n 0 {period / STEPS_A_CYCLE * 1e3:.2f}p",
         "wrdata core.txt " + " ".join(CORE_NODES),
         ".endc",
         ".end",
@@ -403,117 +434,147 @@ def core_deck(env, coarse, count):
     ])
 
 
-def decisions(time_, wave, volts, start):
-    """The main and guard SAFF outputs just before each rising edge of CK# after start, the first edge left out."""
+def run_core(env, folder, codes, stop_ns, coarse_after=None):
+    _, cpu = ngspice(core_deck(env, codes, stop_ns, coarse_after), folder, "core")
+    time_, values = measure.read_columns(folder / "core.txt", CORE_NODES)
+    return time_, dict(zip(CORE_NODES, values)), cpu
+
+
+def segment_delays(time_, wave, segment, start, stop):
+    """Rising and falling delays of one segment for its input edges between start and stop."""
+    in_p, in_n, out_p, out_n = SEGMENTS[segment]
+    found = measure.delays(measure.crossings(time_, wave[in_p] - wave[in_n]),
+                           measure.crossings(time_, wave[out_p] - wave[out_n]), start)
+    picked = {sense: [delay for when, delay in found[sense] if when <= stop] for sense in ("rise", "fall")}
+    if len(picked["rise"]) < 2 or len(picked["fall"]) < 2:
+        raise measure.MeasureError(f"segment {segment}: fewer than two edges of each sense in the window")
+    return picked
+
+
+def settled(time_, wave, segments, start, stop):
+    """Mean delay of each segment over the window, and the largest spread of one edge sense."""
+    means, worst = {}, 0.0
+    for segment in segments:
+        picked = segment_delays(time_, wave, segment, start, stop)
+        means[segment] = float(numpy.mean(picked["rise"] + picked["fall"]))
+        worst = max(worst, measure.spread(picked["rise"]), measure.spread(picked["fall"]))
+    return means, worst
+
+
+def decisions(time_, wave, volts, start, stop):
+    """The main and guard SAFF outputs just before each rising edge of CK# in the window, the first left out."""
     ckb = measure.crossings(time_, wave["v(ckb)"] - wave["v(ck)"])
-    edges = [when for when, sense in zip(*ckb) if sense > 0 and when > start][1:]
+    edges = [when for when, sense in zip(*ckb) if sense > 0 and start < when <= stop][1:]
     return (measure.levels_before(time_, wave["v(pd_main)"], edges, volts / 2),
             measure.levels_before(time_, wave["v(pd_guard)"], edges, volts / 2))
 
 
-def run_core(env, folder, coarse, count):
-    _, cpu = ngspice(core_deck(env, coarse, count), folder, "core")
-    volts = float(env["SIGNOFF_VDD"])
-    time_, values = measure.read_columns(folder / "core.txt", CORE_NODES)
-    return time_, dict(zip(CORE_NODES, values)), volts, cpu
+def core_tables(env, folder):
+    """Delay tables of A, B and S on the transistor core at 533 MHz, each point judged once its delay repeats.
+
+    The first run holds coarse 0 and fine 0, then coarse TABLE_COARSE, the second coarse 0 and fine 15.
+    """
+    period_ns = 1e3 / CK_MHZ
+    window = TABLE_CYCLES * period_ns
+    low = {"coarse": 0, "fine_a": 0, "fine_b": 0, "coarse_s": 0, "fine_s": 0}
+    cycle = math.ceil((SETTLE_NS + window + 0.5 - 1 - period_ns / 4) / period_ns)
+    switch = 1 + cycle * period_ns + period_ns / 4
+    later = switch + 2 * period_ns
+    say(f"table run on transistors: coarse 0 fine 0, then coarse {TABLE_COARSE} from {switch:.2f} ns")
+    time_, wave, cpu = run_core(env, folder / "table_low", low, later + window + 0.3, (switch, TABLE_COARSE))
+    zero, spread_zero = settled(time_, wave, "abs", SETTLE_NS * 1e-9, (SETTLE_NS + window) * 1e-9)
+    coarse, spread_coarse = settled(time_, wave, "abs", later * 1e-9, (later + window) * 1e-9)
+    say("table run on transistors: coarse 0 fine 15")
+    high = {**low, "fine_a": 15, "fine_b": 15, "fine_s": 15}
+    time_, wave, cpu_high = run_core(env, folder / "table_high", high, SETTLE_NS + window + 0.3)
+    fine_end, spread_fine = settled(time_, wave, "abs", SETTLE_NS * 1e-9, (SETTLE_NS + window) * 1e-9)
+    tables = {segment: measure.fitted_table(zero[segment], fine_end[segment], coarse[segment], TABLE_COARSE)
+              for segment in "abs"}
+    for segment in "abs":
+        figure(f"table_{segment}_min_ps", zero[segment] * 1e12)
+        figure(f"table_{segment}_coarse_step_ps", (tables[segment][0][1] - tables[segment][0][0]) * 1e12)
+        figure(f"table_{segment}_fine_range_ps", (fine_end[segment] - zero[segment]) * 1e12)
+    figure("table_spread_ps", max(spread_zero, spread_coarse, spread_fine) * 1e12)
+    return tables, max(spread_zero, spread_coarse, spread_fine), cpu + cpu_high
 
 
 def run_loop(env):
-    """The specification's two-run form of the closed loop: a behavioural settling run fitted to this corner's
-    segment, and reference cycles on transistors, codes held, at the lock point it found, at the transistors' own
-    lock point next to it, and three half steps short of that."""
+    """The specification's two-run form of the closed loop.
+
+    The behavioural settling run takes A, B and S's tables from the transistor core at this corner. Ten reference
+    cycles on transistors then start at the codes it locked at, A and B three half steps short, the slave at its
+    own share of F, and must call for a longer delay on every cycle with delays that repeat.
+    """
     folder = Path(env["SIGNOFF_DIR"])
     volts = float(env["SIGNOFF_VDD"])
     period = 1e-6 / CK_MHZ
     library = cosim_library("dll_model_cosim")
 
-    say(f"measuring the segment at {env['SIGNOFF_CORNER']}")
-    coarse, fine, _, _ = run_segment_deck(env, folder / "segment")
-    code, count = measure.lock_point(coarse, fine, period)
-    k_span = measure.carry_span(coarse, fine)
+    say(f"measuring the segments in the core at {env['SIGNOFF_CORNER']}")
+    tables, table_spread, cpu = core_tables(env, folder)
+    first, second = tables["a"], tables["b"]
+    step = measure.master_step(first, second)
+    figure("master_step_ps", step * 1e12)
+    try:
+        code, count = measure.lock_point(first, second, period)
+    except measure.MeasureError as error:
+        say(f"no lock point: {error}")
+        figure("loop_cpu_s", cpu)
+        figure("locked", 0)
+        return
+    k_span = measure.carry_span(first, second)
     preset = max(0, count - 3)
     say(f"lock expected near coarse {code}, F {count}; preset F {preset}, K {k_span}")
+    figure("k_span", k_span)
 
     say("settling run on the behavioural loop")
     (folder / "model").mkdir(parents=True, exist_ok=True)
-    write_table(folder / "model" / "segment_table.mem", coarse, fine)
+    write_table(folder / "model" / "segment_table.mem", [tables[segment] for segment in "abs"])
     ngspice(model_deck(volts, code, preset, k_span, library), folder / "model", "model")
     model = model_figures(folder / "model" / "model.txt", volts)
     for name, value in model.items():
         figure(name, value)
-    model_code, model_count = int(model["model_coarse"]), int(model["model_f"])
-    master_step = (fine[-1] - fine[0]) / 15
-    figure("master_step_ps", master_step * 1e12)
-
-    say(f"reference cycles on transistors at the model's lock point, coarse {model_code} F {model_count}")
-    time_, wave, _, cpu = run_core(env, folder / "model_point", model_code, model_count)
-    stop = time_[-1]
-    figure("power_mw", measure.average_power(time_, wave["i(vsup)"], volts, stop - 10 * period, stop) * 1e3)
-    offset = master_error(time_, wave, period) / master_step
-    figure("model_offset_steps", offset)
-
-    # Move to the transistors' own lock point, one F step for each master step of error and K for each coarse
-    # step, then check it once more.
-    lock_code, lock_count = model_code, model_count
-    for attempt in range(2):
-        lock_code, lock_count = shifted(lock_code, lock_count - int(round(offset)), k_span)
-        if not 0 <= lock_count <= 30:
-            say("the transistors' lock point lies outside the codes")
-            figure("loop_cpu_s", cpu)
-            figure("locked", 0)
-            return
-        say(f"reference cycles on transistors at coarse {lock_code} F {lock_count}")
-        time_, wave, _, cpu_step = run_core(env, folder / f"lock{attempt}", lock_code, lock_count)
-        cpu += cpu_step
-        offset = master_error(time_, wave, period) / master_step
-        if abs(offset) <= 2:
-            break
-    error = master_error(time_, wave, period)
-    figure("lock_coarse", lock_code)
-    figure("lock_f", lock_count)
-    figure("master_error_ps", error * 1e12)
-    main, _ = decisions(time_, wave, volts, SETTLED)
-    figure("lock_short_cycles", sum(main))
-    figure("lock_cycles", len(main))
-    dqs = measure.crossings(time_, wave["v(dqs)"] - wave["v(dqs_n)"])
-    strobe = measure.crossings(time_, wave["v(strobe)"] - wave["v(strobe_n)"])
-    errors = measure.slave_errors(dqs, strobe, period / 4, SETTLED)
-    figure("slave_error_ps", abs(measure.worst(errors)) * 1e12)
-    figure("slave_error_mean_ps", float(numpy.mean(errors)) * 1e12)
-    figure("min_pulse_pct", measure.narrowest_pulse(strobe, period, SETTLED))
+    lock_code, lock_count, lock_short = int(model["model_coarse"]), int(model["model_f"]), int(model["model_f_short"])
 
     short = max(0, lock_count - 3)
-    say(f"reference cycles on transistors three half steps short, coarse {lock_code} F {short}")
-    time_, wave, _, cpu_short = run_core(env, folder / "short", lock_code, short)
-    main, guard = decisions(time_, wave, volts, SETTLED)
+    codes = {"coarse": lock_code, "fine_a": (short + 1) // 2, "fine_b": short // 2, "coarse_s": lock_code,
+             "fine_s": (lock_short + 1) // 2}
+    say(f"reference cycles on transistors: coarse {lock_code}, F {short} (model lock F {lock_count}), "
+        f"slave fine {codes['fine_s']}")
+    start = SETTLE_NS * 1e-9
+    stop = start + JUDGED_CYCLES * period
+    time_, wave, cpu_run = run_core(env, folder / "reference", codes, stop * 1e9 + 0.3)
+    cpu += cpu_run
+
+    # Judge the delays, the detector and the slave over cycles that repeat
+    means, spread = settled(time_, wave, "abs", start, stop)
+    figure("spread_ps", spread * 1e12)
+    error = means["a"] + means["b"] - period / 2
+    figure("master_error_ps", error * 1e12)
+    offset = lock_count - (short - error / step)
+    figure("model_offset_steps", offset)
+    main, guard = decisions(time_, wave, volts, start, stop)
     right = sum(1 for longer, below_t in zip(main, guard) if longer and below_t)
     figure("short_cycles", len(main))
     figure("short_right_cycles", right)
-    figure("loop_cpu_s", cpu + cpu_short)
+    slave = segment_delays(time_, wave, "s", start, stop)
+    errors = [delay - period / 4 for delay in slave["rise"] + slave["fall"]]
+    strobe = measure.crossings(time_, wave["v(strobe)"] - wave["v(strobe_n)"])
+    figure("slave_error_ps", abs(measure.worst(errors)) * 1e12)
+    figure("slave_error_mean_ps", float(numpy.mean(errors)) * 1e12)
+    figure("min_pulse_pct", measure.narrowest_pulse(strobe, period, start))
+    figure("power_mw", measure.average_power(time_, wave["i(vsup)"], volts, start, stop) * 1e3)
+    inside = (time_ >= start) & (time_ <= stop)
+    drift = max(float(numpy.ptp(wave[node][inside])) for node in BIAS_NODES[:3])
+    figure("vctrl_drift_mv", drift * 1e3)
+    figure("loop_cpu_s", cpu)
 
-    # Locked: the behavioural loop locked and held; on transistors every cycle three half steps short called for
-    # a longer delay, and at their own lock point the master is within two master steps of T/2.
-    held = model["model_locked"] == 1 and lock_count >= 3 and right == len(main) and abs(error) <= 2 * master_step
+    # Locked: the behavioural loop locked and held at tables that repeat; on transistors, three half steps short
+    # of where it locked, every cycle called for a longer delay, the delays repeated, and the transistors' own
+    # lock point lies within two master steps of the model's.
+    held = (model["model_locked"] == 1 and lock_count >= 3 and len(main) >= JUDGED_CYCLES - 1 and right == len(main)
+            and spread <= SPREAD_LIMIT and table_spread <= SPREAD_LIMIT and abs(offset) <= 2)
     figure("locked", 1 if held else 0)
-
-
-def shifted(code, count, k_span):
-    """A coarse code and F moved by whole carries of K until F is in range, where the coarse code allows."""
-    while count < 0 and code > 0:
-        code, count = code - 1, count + k_span
-    while count > 30 and code < 15:
-        code, count = code + 1, count - k_span
-    return code, count
-
-
-def master_error(time_, wave, period):
-    """A + B from the CK pair to B's outputs, both edges averaged, less T/2."""
-    ck = measure.crossings(time_, wave["v(ck)"] - wave["v(ckb)"])
-    found = measure.delays(ck, measure.crossings(time_, wave["v(xdut.end_p)"] - wave["v(xdut.end_n)"]), SETTLED)
-    every = [delay for _, delay in found["rise"] + found["fall"]]
-    if not every:
-        raise measure.MeasureError("no master edge in the settled window")
-    return float(numpy.mean(every)) - period / 2
 
 
 def main():

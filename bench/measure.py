@@ -214,28 +214,66 @@ def levels_before(time, value, edges, level, lead=5e-12):
     return [bool(numpy.interp(when - lead, time, value) > level) for when in edges]
 
 
-def master_delay(coarse, fine, code, count):
-    """A + B with both segments at one coarse code and F split as ceil(F/2) and floor(F/2)."""
-    return 2 * coarse[code] + fine[(count + 1) // 2] + fine[count // 2] - 2 * fine[0]
+def spread(values):
+    """Largest minus smallest of a set of delays; fails on an empty or non-finite set."""
+    values = [float(value) for value in values]
+    if len(values) < 2:
+        raise MeasureError("fewer than two values to compare")
+    if any(not math.isfinite(value) for value in values):
+        raise MeasureError("a value is not a number")
+    return max(values) - min(values)
 
 
-def lock_point(coarse, fine, period):
+def fitted_table(at_zero, at_fine_end, at_coarse, coarse_code, codes=16):
+    """Coarse and fine delay tables (seconds) from three settled delays of one segment.
+
+    at_zero is the delay at coarse 0 and fine 0, at_fine_end at coarse 0 and the last fine code, and at_coarse at
+    coarse_code and fine 0. Coarse steps and fine steps are taken as equal across the codes.
+    """
+    for value in (at_zero, at_fine_end, at_coarse):
+        if not math.isfinite(value) or value <= 0:
+            raise MeasureError("a table delay is not a positive number")
+    if coarse_code < 1:
+        raise MeasureError("the coarse point must lie above code 0")
+    step = (at_coarse - at_zero) / coarse_code
+    fine_step = (at_fine_end - at_zero) / (codes - 1)
+    if step <= 0 or fine_step <= 0:
+        raise MeasureError("the coarse or fine delay does not grow with its code")
+    return (at_zero + step * numpy.arange(codes), at_zero + fine_step * numpy.arange(codes))
+
+
+def master_delay(first, second, code, count):
+    """A + B at one coarse code with F split as ceil(F/2) in A and floor(F/2) in B.
+
+    first and second are (coarse, fine) tables of A and B, each fine table starting at coarse code 0.
+    """
+    total = 0.0
+    for (coarse, fine), share in ((first, (count + 1) // 2), (second, count // 2)):
+        total += coarse[code] + fine[share] - fine[0]
+    return total
+
+
+def lock_point(first, second, period):
     """The coarse code and F, nearest the middle of F's range, at which A + B is nearest T/2."""
     best = None
-    for code in range(len(coarse)):
-        delays = [master_delay(coarse, fine, code, count) for count in range(31)]
+    for code in range(len(first[0])):
+        delays = [master_delay(first, second, code, count) for count in range(31)]
         if not delays[0] <= period / 2 <= delays[-1]:
             continue
         count = min(range(31), key=lambda count: abs(delays[count] - period / 2))
         if best is None or abs(count - 15) < abs(best[1] - 15):
             best = (code, count)
     if best is None:
-        raise MeasureError(f"no code reaches T/2 = {period / 2 * 1e12:.0f} ps with the measured segment")
+        raise MeasureError(f"no code reaches T/2 = {period / 2 * 1e12:.0f} ps with the measured segments")
     return best
 
 
-def carry_span(coarse, fine):
+def master_step(first, second):
+    """Mean change of A + B for one step of F."""
+    return sum((fine[-1] - fine[0]) / (len(fine) - 1) for _, fine in (first, second)) / 2
+
+
+def carry_span(first, second):
     """K, the F span of one coarse step of both segments."""
-    step = float(numpy.mean(numpy.diff(coarse)))
-    fine_step = (fine[-1] - fine[0]) / (len(fine) - 1)
-    return max(1, min(31, round(2 * step / fine_step)))
+    step = sum(float(numpy.mean(numpy.diff(coarse))) for coarse, _ in (first, second))
+    return max(1, min(31, round(step / master_step(first, second))))

@@ -14,8 +14,8 @@ module segment_model #(
   output reg        out
 );
 
-  // delay tables in fs, coarse codes at fine 0, then fine codes at coarse 0
-  reg [31:0] table_fs [0:63];
+  // delay tables in fs, coarse codes at fine 0 then fine codes at coarse 0, for A, B and S in turn
+  reg [31:0] table_fs [0:95];
   real coarse_ps [0:15];
   real fine_ps [0:15];
   initial begin
@@ -88,8 +88,8 @@ module dll_model (
   reg pd_main = 1'b0, pd_guard = 1'b1;
 
   segment_model seg_a (.in(ck), .coarse(coarse_m), .load(load_m), .dload(1'b0), .fine(fine_a), .out(mid));
-  segment_model seg_b (.in(mid), .coarse(coarse_m), .load(load_m), .dload(1'b0), .fine(fine_b), .out(last));
-  segment_model seg_s (.in(dqs), .coarse(coarse_s), .load(load_s), .dload(dload_s), .fine(fine_s), .out(slave));
+  segment_model #(.FIRST(32)) seg_b (.in(mid), .coarse(coarse_m), .load(load_m), .dload(1'b0), .fine(fine_b), .out(last));
+  segment_model #(.FIRST(64)) seg_s (.in(dqs), .coarse(coarse_s), .load(load_s), .dload(dload_s), .fine(fine_s), .out(slave));
   gate_model gate (.in(slave), .en(gate_en), .rstn(rstn), .out(strobe), .state(gate_state));
 
   always @(posedge ckb) begin

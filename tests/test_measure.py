@@ -222,35 +222,77 @@ def test_levels_before_samples_ahead_of_each_edge():
         measure.levels_before(time, value, [2e-9], 0.9)
 
 
-def line_tables():
-    coarse = 400e-12 + 80e-12 * numpy.arange(16)
-    fine = 400e-12 + 7e-12 * numpy.arange(16)
+def line_tables(start=400e-12):
+    coarse = start + 80e-12 * numpy.arange(16)
+    fine = start + 7e-12 * numpy.arange(16)
     return coarse, fine
 
 
 def test_master_delay_splits_f():
-    coarse, fine = line_tables()
-    assert measure.master_delay(coarse, fine, 2, 0) == pytest.approx(2 * 560e-12)
+    line = line_tables()
+    assert measure.master_delay(line, line, 2, 0) == pytest.approx(2 * 560e-12)
     # F = 5 puts 3 steps in A and 2 in B.
-    assert measure.master_delay(coarse, fine, 2, 5) == pytest.approx(2 * 560e-12 + 35e-12)
+    assert measure.master_delay(line, line, 2, 5) == pytest.approx(2 * 560e-12 + 35e-12)
+
+
+def test_master_delay_keeps_a_and_b_apart():
+    slow = (line_tables()[0] + 20e-12, 400e-12 + 9e-12 * numpy.arange(16))
+    fast = line_tables()
+    # F = 5: 3 steps of A's 9 ps, 2 of B's 7 ps, and A's 20 ps offset, in both orders.
+    assert measure.master_delay(slow, fast, 0, 5) == pytest.approx(800e-12 + 20e-12 + 27e-12 + 14e-12)
+    assert measure.master_delay(fast, slow, 0, 5) == pytest.approx(800e-12 + 20e-12 + 21e-12 + 18e-12)
 
 
 def test_lock_point_prefers_the_middle_of_f():
-    coarse, fine = line_tables()
+    line = line_tables()
     period = 2 * (2 * 560e-12 + 105e-12)
     # Coarse 2 locks at F = 15, coarse 3 at F = 15 - 160/7, out of range, coarse 1 at F = 38, out of range.
-    assert measure.lock_point(coarse, fine, period) == (2, 15)
+    assert measure.lock_point(line, line, period) == (2, 15)
     period = 2 * (2 * 560e-12 + 42e-12)
     # Coarse 2 locks at F = 6 and coarse 1 at F = 29; 6 is nearer the middle.
-    assert measure.lock_point(coarse, fine, period) == (2, 6)
+    assert measure.lock_point(line, line, period) == (2, 6)
     with pytest.raises(measure.MeasureError):
-        measure.lock_point(coarse, fine, 2 * 700e-12)
+        measure.lock_point(line, line, 2 * 700e-12)
 
 
-def test_carry_span_is_twice_the_step_ratio():
-    coarse, fine = line_tables()
-    assert measure.carry_span(coarse, fine) == round(2 * 80 / 7)
-    assert measure.carry_span(coarse * 10, fine) == 31
+def test_lock_point_follows_a_slower_second_segment():
+    line = line_tables()
+    slow = line_tables(421e-12)
+    period = 2 * (2 * 560e-12 + 105e-12)
+    # B 21 ps slower moves the lock 3 F steps down, whichever segment is the slow one.
+    assert measure.lock_point(line, slow, period) == (2, 12)
+    assert measure.lock_point(slow, line, period) == (2, 12)
+
+
+def test_carry_span_is_the_step_ratio_of_both_segments():
+    line = line_tables()
+    assert measure.carry_span(line, line) == round(2 * 80 / 7)
+    wide = (line[0] * 10, line[1])
+    assert measure.carry_span(wide, wide) == 31
+    uneven = (line_tables()[0], 400e-12 + 14e-12 * numpy.arange(16))
+    # Steps of 80 ps in both, fine steps of 7 and 14 ps, a mean of 10.5 ps.
+    assert measure.carry_span(line, uneven) == round(160 / 10.5)
+    assert measure.master_step(line, uneven) == pytest.approx(10.5e-12)
+
+
+def test_spread_of_known_delays():
+    assert measure.spread([1e-12, 1.4e-12, 1.1e-12]) == pytest.approx(0.4e-12)
+    assert measure.spread([1.4e-12, 1e-12]) == pytest.approx(0.4e-12)
+    for bad in ([], [1e-12], [1e-12, float("nan")]):
+        with pytest.raises(measure.MeasureError):
+            measure.spread(bad)
+
+
+def test_fitted_table_from_three_points():
+    coarse, fine = measure.fitted_table(400e-12, 490e-12, 610e-12, 3)
+    assert coarse[0] == pytest.approx(400e-12) and coarse[3] == pytest.approx(610e-12)
+    assert coarse[15] == pytest.approx(400e-12 + 15 * 70e-12)
+    assert fine[15] == pytest.approx(490e-12) and fine[1] - fine[0] == pytest.approx(6e-12)
+    # A fine end or coarse point below the start (points swapped) must fail, as must a garbled delay.
+    for args in ((400e-12, 390e-12, 610e-12, 3), (400e-12, 490e-12, 380e-12, 3), (400e-12, float("nan"), 610e-12, 3),
+                 (400e-12, 490e-12, 610e-12, 0)):
+        with pytest.raises(measure.MeasureError):
+            measure.fitted_table(*args)
 
 
 def test_delay_longer_than_a_period_needs_skip():
