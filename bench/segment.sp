@@ -40,24 +40,16 @@ vrstn rstn 0 {vdd}
 
 xdut in_p in_n out_p out_n c0 c1 c2 c3 load dload f0 f1 f2 f3 en rstn state ibias vdd 0 segment
 
-* Loads as in the core: every input and output net carries one entry net, two SAFF clock inputs, one SAFF data
-* input and one clkbuf_4 input.
-xinc1 in_p vdd 0 dinc1_q dinc1_qb vdd 0 saff
-xinc2 in_p vdd 0 dinc2_q dinc2_qb vdd 0 saff
-xinnc1 in_n vdd 0 dinnc1_q dinnc1_qb vdd 0 saff
-xinnc2 in_n vdd 0 dinnc2_q dinnc2_qb vdd 0 saff
-xind 0 in_p in_n dind_q dind_qb vdd 0 saff
-xinbp in_p 0 0 vdd vdd dinbp sky130_fd_sc_hd__clkbuf_4
-xinbn in_n 0 0 vdd vdd dinbn sky130_fd_sc_hd__clkbuf_4
+* Loads as in the core: every input and output net carries one entry net and one tap stage, and every tap
+* output two SAFF data inputs, as segment B's nets do.
+xtapin in_p in_n tin_p tin_n vdd 0 tap
+xtin1 0 tin_p tin_n vdd 0 saff_dummy
+xtin2 0 tin_n tin_p vdd 0 saff_dummy
 xentp out_p vdd 0 entry_dummy
 xentn out_n vdd 0 entry_dummy
-xoutc1 out_p vdd 0 doutc1_q doutc1_qb vdd 0 saff
-xoutc2 out_p vdd 0 doutc2_q doutc2_qb vdd 0 saff
-xoutnc1 out_n vdd 0 doutnc1_q doutnc1_qb vdd 0 saff
-xoutnc2 out_n vdd 0 doutnc2_q doutnc2_qb vdd 0 saff
-xsaf 0 out_p out_n saf_q saf_qb vdd 0 saff
-xbufp out_p 0 0 vdd vdd buf_p sky130_fd_sc_hd__clkbuf_4
-xbufn out_n 0 0 vdd vdd buf_n sky130_fd_sc_hd__clkbuf_4
+xtapout out_p out_n tout_p tout_n vdd 0 tap
+xtout1 0 tout_p tout_n vdd 0 saff_dummy
+xtout2 0 tout_n tout_p vdd 0 saff_dummy
 
 .save v(in_p) v(in_n) v(out_p) v(out_n)
 .save v(xdut.xcoarse.sp0) v(xdut.xcoarse.sn0)
