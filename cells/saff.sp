@@ -24,10 +24,10 @@ xd2n_dn in_n data_nb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0
 * data delay
 * Gate loads slow the data by the amplifier's own sampling delay after its tail turns on, so the
 * decision flips when the data crosses with the clock. Their drains sit on the rails.
-xslow_p_up vdd data_pb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ sets the aperture offset at tt
-xslow_p_dn vss data_pb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ sets the aperture offset at tt
-xslow_n_up vdd data_nb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ same as xslow_p_up
-xslow_n_dn vss data_nb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ same as xslow_p_dn
+xslow_p_up vdd data_pb vdd vdd sky130_fd_pr__pfet_01v8 w=1.9 l=0.15 ad=0.551 as=0.551 pd=4.38 ps=4.38 $ centres the offset between tt and ss
+xslow_p_dn vss data_pb vss vss sky130_fd_pr__nfet_01v8 w=0.95 l=0.15 ad=0.276 as=0.276 pd=2.48 ps=2.48 $ centres the offset between tt and ss
+xslow_n_up vdd data_nb vdd vdd sky130_fd_pr__pfet_01v8 w=1.9 l=0.15 ad=0.551 as=0.551 pd=4.38 ps=4.38 $ same as xslow_p_up
+xslow_n_dn vss data_nb vss vss sky130_fd_pr__nfet_01v8 w=0.95 l=0.15 ad=0.276 as=0.276 pd=2.48 ps=2.48 $ same as xslow_p_dn
 
 * input pair and tail
 xtail tail clk_i vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 ad=1.74 as=1.74 pd=12.6 ps=12.6 $ driven by a sharp internal edge
