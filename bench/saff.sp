@@ -9,8 +9,8 @@ vsup vdd 0 {vdd}
 .param rise = 1
 
 * CK and CK# pins
-* Ramp sources through 50 ohm. CK# rises at 0.3 ns, falls at 0.9 ns and rises again at 1.5 ns, the
-* edge that is judged.
+* Full-swing ramps of the given edge time through 50 ohm. CK# rises at 0.3 ns, falls at 0.9 ns
+* and rises again at 1.5 ns, the edge that is judged.
 vck ck_src 0 pwl(0 {vdd} {0.3e-9-edge/2} {vdd} {0.3e-9+edge/2} 0 {0.9e-9-edge/2} 0 {0.9e-9+edge/2} {vdd} {1.5e-9-edge/2} {vdd} {1.5e-9+edge/2} 0)
 vckb ckb_src 0 pwl(0 0 {0.3e-9-edge/2} 0 {0.3e-9+edge/2} {vdd} {0.9e-9-edge/2} {vdd} {0.9e-9+edge/2} 0 {1.5e-9-edge/2} 0 {1.5e-9+edge/2} {vdd})
 rck ck_src ck 50
@@ -131,7 +131,7 @@ foreach edge 50e-12 150e-12
     let offsets[$&case] = (offset_lo + offset_hi) / 2
     echo edge $edge rise $rise flip between $&offset_lo and $&offset_hi
 
-    * Resolve 1 ps early of the flip point
+    * Time from the pin crossing to the output, data 1 ps early of the flip point
     let point = (lo + hi) / 2 - 1e-12
     alterparam shift = $&point
     reset
