@@ -4,7 +4,7 @@ CONFIG := signoff/goddrstrobe.toml
 CORNER ?= tt
 PYTHON ?= python3
 
-.PHONY: all cosim test logic loop loop-full segment psr signoff pending ci plots clean
+.PHONY: all cosim test logic loop loop-full segment psr saff signoff pending ci plots clean
 
 all: cosim
 
@@ -33,11 +33,11 @@ loop-full: cosim
 	mkdir -p build
 	cp $(CONFIG) build/loop_full.toml
 	printf '\n[[bench]]\nname = "loop_full"\ncommand = "python3 bench/dll_bench.py loop-full"\ncell = [%s]\nminutes = 600\n' \
-		'"coarse_line", "entry_dummy", "fine_dac", "fine_stage", "d2c", "strobe_gate", "saff", "bias_ref"' >> build/loop_full.toml
+		'"coarse_line", "entry_dummy", "fine_dac", "fine_stage", "d2c", "strobe_gate", "saff", "saff_dummy", "tap", "tap_dummy", "bias_ref"' >> build/loop_full.toml
 	signoff sim build/loop_full.toml loop_full --corner $(CORNER) --out build/loop_full
 
 # Run one block bench at one corner
-segment psr:
+segment psr saff:
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
 # Run every check at every corner

@@ -101,8 +101,9 @@ def code_delay(path, start=None):
 
 def segment_tables(folder, fine_codes=range(16)):
     """Delay tables (seconds) and the end codes' rise-to-fall differences from the segment deck's runs."""
-    # Code k of the coarse sweep is taken at 19 + 8k ns and shows its delay on the edges from 21 + 8k ns.
-    coarse = [code_delay(folder / "segment_coarse.txt", (20.5 + 8 * code) * 1e-9) for code in range(16)]
+    # Code k of the coarse sweep is taken by the true chain at 19 + 8k ns and by the complement chain at 21 + 8k ns,
+    # so the edges at 23 and 25 + 8k ns are the first that see it in both chains.
+    coarse = [code_delay(folder / "segment_coarse.txt", (22.5 + 8 * code) * 1e-9) for code in range(16)]
     fine = [code_delay(folder / f"segment_fine{code}.txt") for code in fine_codes]
     longest = code_delay(folder / "segment_longest.txt")
     return ([value for value, _ in coarse], [value for value, _ in fine], longest[0],
@@ -358,6 +359,7 @@ CORE_NODES = ["v(ck)", "v(ckb)", "v(dqs)", "v(dqs_n)", "v(strobe)", "v(strobe_n)
               "v(xdut.end_p)", "v(xdut.end_n)", "v(pd_main)", "v(pd_guard)", "i(vsup)", *BIAS_NODES]
 STEPS_A_CYCLE = 200
 SETTLE_NS = 10.0
+TABLE_SETTLE_NS = 8.0
 TABLE_CYCLES = 3
 JUDGED_CYCLES = 10
 TABLE_COARSE = 3
@@ -388,16 +390,16 @@ def core_deck(env, codes, stop_ns, coarse_after=None):
             later = code >> int(name[2]) & 1
             sources.append(f"v{name} {name} 0 pwl(0 {volts * value} {when:.4f}n {volts * value} "
                            f"{when + 0.05:.4f}n {volts * later})")
-    # Start every code register's latches at the held code. Left to the operating point, a register could settle
-    # with both latch sides equal, which selected no entry in A's complement chain until the first edge and
-    # kicked A's vbn by 16 mV, which then took tens of ns to recover.
+    # Hold every code register's latches at the held code for the operating point. Left alone, A's complement
+    # register settled there with both latch sides at 0.88 V, which selected no entry until the first edge and
+    # kicked A's vbn by 16 mV, which then took tens of ns to recover. A .nodeset did not prevent it.
     starts = []
     for segment, code in (("a", codes["coarse"]), ("b", codes["coarse"]), ("s", codes["coarse_s"])):
         for register in ("q", "r"):
             for bit in range(4):
                 level = volts * (code >> bit & 1)
                 node = f"xdut.xseg{segment}.xcoarse.x{register}{bit}"
-                starts.append(f".nodeset v({node}.m1)={level} v({node}.m2)={volts - level} "
+                starts.append(f".ic v({node}.m1)={level} v({node}.m2)={volts - level} "
                               f"v({node}.hq)={level} v({node}.hqb)={volts - level}")
     return "\n".join([
         "* transistor core, codes held",
@@ -443,12 +445,11 @@ def run_core(env, folder, codes, stop_ns, coarse_after=None):
 def segment_delays(time_, wave, segment, start, stop):
     """Rising and falling delays of one segment for its input edges between start and stop."""
     in_p, in_n, out_p, out_n = SEGMENTS[segment]
-    found = measure.delays(measure.crossings(time_, wave[in_p] - wave[in_n]),
-                           measure.crossings(time_, wave[out_p] - wave[out_n]), start)
-    picked = {sense: [delay for when, delay in found[sense] if when <= stop] for sense in ("rise", "fall")}
-    if len(picked["rise"]) < 2 or len(picked["fall"]) < 2:
-        raise measure.MeasureError(f"segment {segment}: fewer than two edges of each sense in the window")
-    return picked
+    try:
+        return measure.window_delays(measure.crossings(time_, wave[in_p] - wave[in_n]),
+                                     measure.crossings(time_, wave[out_p] - wave[out_n]), start, stop)
+    except measure.MeasureError as error:
+        raise measure.MeasureError(f"segment {segment}: {error}") from None
 
 
 def settled(time_, wave, segments, start, stop):
@@ -477,17 +478,17 @@ def core_tables(env, folder):
     period_ns = 1e3 / CK_MHZ
     window = TABLE_CYCLES * period_ns
     low = {"coarse": 0, "fine_a": 0, "fine_b": 0, "coarse_s": 0, "fine_s": 0}
-    cycle = math.ceil((SETTLE_NS + window + 0.5 - 1 - period_ns / 4) / period_ns)
+    cycle = math.ceil((TABLE_SETTLE_NS + window + 0.5 - 1 - period_ns / 4) / period_ns)
     switch = 1 + cycle * period_ns + period_ns / 4
-    later = switch + 2 * period_ns
+    later = switch + 3 * period_ns
     say(f"table run on transistors: coarse 0 fine 0, then coarse {TABLE_COARSE} from {switch:.2f} ns")
     time_, wave, cpu = run_core(env, folder / "table_low", low, later + window + 0.3, (switch, TABLE_COARSE))
-    zero, spread_zero = settled(time_, wave, "abs", SETTLE_NS * 1e-9, (SETTLE_NS + window) * 1e-9)
+    zero, spread_zero = settled(time_, wave, "abs", TABLE_SETTLE_NS * 1e-9, (TABLE_SETTLE_NS + window) * 1e-9)
     coarse, spread_coarse = settled(time_, wave, "abs", later * 1e-9, (later + window) * 1e-9)
     say("table run on transistors: coarse 0 fine 15")
     high = {**low, "fine_a": 15, "fine_b": 15, "fine_s": 15}
-    time_, wave, cpu_high = run_core(env, folder / "table_high", high, SETTLE_NS + window + 0.3)
-    fine_end, spread_fine = settled(time_, wave, "abs", SETTLE_NS * 1e-9, (SETTLE_NS + window) * 1e-9)
+    time_, wave, cpu_high = run_core(env, folder / "table_high", high, TABLE_SETTLE_NS + window + 0.3)
+    fine_end, spread_fine = settled(time_, wave, "abs", TABLE_SETTLE_NS * 1e-9, (TABLE_SETTLE_NS + window) * 1e-9)
     tables = {segment: measure.fitted_table(zero[segment], fine_end[segment], coarse[segment], TABLE_COARSE)
               for segment in "abs"}
     for segment in "abs":

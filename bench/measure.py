@@ -65,6 +65,15 @@ def delays(input_edges, output_edges, start=0.0, skip=0):
     return found
 
 
+def window_delays(input_edges, output_edges, start, stop):
+    """Rising and falling delays for the input edges from start to stop; fails with fewer than two of a sense."""
+    found = delays(input_edges, output_edges, start)
+    picked = {sense: [delay for when, delay in found[sense] if when <= stop] for sense in ("rise", "fall")}
+    if len(picked["rise"]) < 2 or len(picked["fall"]) < 2:
+        raise MeasureError(f"fewer than two rising or falling edges between {start:.4g} and {stop:.4g} s")
+    return picked
+
+
 def settled_delay(input_edges, output_edges, start, sense):
     """Mean of the delays of one sense after start; fails where there is none."""
     picked = [delay for _, delay in delays(input_edges, output_edges, start)[sense]]

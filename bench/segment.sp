@@ -12,13 +12,14 @@ vinp src_p 0 pulse(0 {vdd} 1n 50p 50p 1.95n 4n)
 vinn src_n 0 pulse({vdd} 0 1n 50p 50p 1.95n 4n)
 xdrive src_p src_n vdd vdd in_p in_n drive_state vdd 0 strobe_gate
 
-* Coarse code k is set just after 18 + 8k ns, in a high phase of in_p, so the register takes it at the falling edge
-* 1 ns later and the next two edges show its delay. The sweep sources rest at code 0 before 18 ns. Their
-* edges sit off whole nanoseconds, because an edge on one stopped ngspice with a time step too small.
-vsweep0 sweep0 0 pwl(0 0 26.0137n 0 26.0637n {vdd} 34.0137n {vdd} 34.0637n 0 42.0137n 0 42.0637n {vdd} 50.0137n {vdd} 50.0637n 0 58.0137n 0 58.0637n {vdd} 66.0137n {vdd} 66.0637n 0 74.0137n 0 74.0637n {vdd} 82.0137n {vdd} 82.0637n 0 90.0137n 0 90.0637n {vdd} 98.0137n {vdd} 98.0637n 0 106.0137n 0 106.0637n {vdd} 114.0137n {vdd} 114.0637n 0 122.0137n 0 122.0637n {vdd} 130.0137n {vdd} 130.0637n 0 138.0137n 0 138.0637n {vdd})
-vsweep1 sweep1 0 pwl(0 0 34.0137n 0 34.0637n {vdd} 50.0137n {vdd} 50.0637n 0 66.0137n 0 66.0637n {vdd} 82.0137n {vdd} 82.0637n 0 98.0137n 0 98.0637n {vdd} 114.0137n {vdd} 114.0637n 0 130.0137n 0 130.0637n {vdd})
-vsweep2 sweep2 0 pwl(0 0 50.0137n 0 50.0637n {vdd} 82.0137n {vdd} 82.0637n 0 114.0137n 0 114.0637n {vdd})
-vsweep3 sweep3 0 pwl(0 0 82.0137n 0 82.0637n {vdd})
+* Coarse code k is set just after 18 + 8k ns, in a high phase of in_p. The true chain's register takes it at the
+* falling edge 1 ns later and the complement chain's at the next rising edge, so the edges from 23 + 8k ns show its
+* delay. The sweep rests at code 0 before 26 ns. Its edges sit off whole nanoseconds, because an edge on one
+* stopped ngspice with a time step too small.
+vsweep0 sweep0 0 pulse(0 {vdd} 26.0137n 50p 50p 7.95n 16n)
+vsweep1 sweep1 0 pulse(0 {vdd} 34.0137n 50p 50p 15.95n 32n)
+vsweep2 sweep2 0 pulse(0 {vdd} 50.0137n 50p 50p 31.95n 64n)
+vsweep3 sweep3 0 pulse(0 {vdd} 82.0137n 50p 50p 100n 200n)
 ec0 c0 held0 sweep0 0 1
 ec1 c1 held1 sweep1 0 1
 ec2 c2 held2 sweep2 0 1
@@ -77,7 +78,7 @@ option noinit
 setplot const
 
 * Sweep coarse through the load path in one transient, at fine code 0.
-tran 5p 146n 17n 20p
+tran 5p 148n 17n 20p
 wrdata segment_coarse.txt v(in_p) v(in_n) v(out_p) v(out_n)
 wrdata segment_select.txt v(in_p) v(in_n) v(xdut.xcoarse.sp0) v(xdut.xcoarse.sp1) v(xdut.xcoarse.sp2) v(xdut.xcoarse.sp3) v(xdut.xcoarse.sp4) v(xdut.xcoarse.sp5) v(xdut.xcoarse.sp6) v(xdut.xcoarse.sp7) v(xdut.xcoarse.sp8) v(xdut.xcoarse.sp9) v(xdut.xcoarse.sp10) v(xdut.xcoarse.sp11) v(xdut.xcoarse.sp12) v(xdut.xcoarse.sp13) v(xdut.xcoarse.sp14) v(xdut.xcoarse.sp15) v(xdut.xcoarse.sn0) v(xdut.xcoarse.sn1) v(xdut.xcoarse.sn2) v(xdut.xcoarse.sn3) v(xdut.xcoarse.sn4) v(xdut.xcoarse.sn5) v(xdut.xcoarse.sn6) v(xdut.xcoarse.sn7) v(xdut.xcoarse.sn8) v(xdut.xcoarse.sn9) v(xdut.xcoarse.sn10) v(xdut.xcoarse.sn11) v(xdut.xcoarse.sn12) v(xdut.xcoarse.sn13) v(xdut.xcoarse.sn14) v(xdut.xcoarse.sn15)
 destroy all

@@ -76,11 +76,14 @@ the preamble and dropped after the postamble while DQS is idle.
 Segment
 -------
 
-Run: the segment bench (``bench/segment.sp`` with ``bench/dll_bench.py segment``), schematic, at each corner
-and at ss cold (``--at temp=-40``). The bench drives the segment through a copy of a segment's own output stage,
-loads every input and output net as the core does, sweeps the coarse code through the load path at fine code 0
+Run: the segment bench (``bench/segment.sp`` with ``bench/dll_bench.py segment``), schematic. The bench drives the
+segment through a copy of a segment's own output stage, loads every input and output net as the core does (the
+entry net of the next chain and one tap stage input), sweeps the coarse code through the load path at fine code 0
 in one transient, and takes each fine code at coarse code 0 from its own operating point. The input runs at
-250 MHz so that every output edge pairs with the edge that caused it.
+250 MHz so that every output edge pairs with the edge that caused it. A coarse code is read on the first edges
+that see it in both chains. The tt column is from ``signoff sim`` at tt with the cells as committed. The ss
+column was taken with the same cells and loads before the coarse sweep read both chains on the new code, so only
+its shortest segment, which that change does not touch, is given; the full ss and ff figures are in the CI run.
 
 .. list-table::
    :header-rows: 1
@@ -89,67 +92,51 @@ in one transient, and takes each fine code at coarse code 0 from its own operati
      - Budget
      - tt
      - ss
-     - ss cold
-     - ff
    * - Shortest segment, min_delay_ps
      - 240 (tt), 395 (ss)
-     - 375.5
-     - 448.6
-     - 498.1
-     - 318.5
+     - 338.5
+     - 401.6
    * - Longest segment, max_delay_ps
      - 825 (ff) or more
-     - 1572
-     - 2018
-     - 2014
-     - 1266
+     - 1531
+     -
    * - Coarse step, coarse_step_ps (mean)
      - 60 to 75 (tt), 120 (ss), 45 (ff)
-     - 73.3
-     - 96.9
-     - 92.9
-     - 58.2
+     - 74.2
+     -
    * - Fine range in coarse steps, fine_range_steps
      - 1.3 (specification), 1.35 to 1.6 (plan)
-     - 1.27
-     - 1.15
-     - 1.30
-     - 1.24
+     - 1.05
+     -
    * - Largest fine step, fine_step_max_ps
      - 8 (tt), 11 (ss), 6 (ff)
-     - 7.26
-     - 7.73
-     - 9.15
-     - 6.18
+     - 7.23
+     -
    * - Steps the wrong way, nonmonotonic_steps
      - 0
      - 0
-     - 0
-     - 0
-     - 0
+     -
    * - Rise-to-fall difference, rise_fall_ps
      - 2
-     - 0.30
-     - 0.44
-     - 0.52
-     - 0.18
+     - 0.34
+     -
    * - Select settling, select_settle_ps
      - 530 (0.6 x 0.47 T at 533 MHz)
-     - 391
-     - 521
-     - 498
-     - 309
+     - 379
+     -
 
 The fine range divides the smaller of the ranges at coarse codes 0 and 15 by the largest coarse step, so a carry
 is covered at every code. A step the wrong way counts a fine or coarse step that is not positive and a carry
-that leaves a gap.
+that leaves a gap. Before the coarse sweep read both chains on the swept code, the first edge after a code change
+passed the complement chain with the previous code, which made coarse code 15 look about a quarter step short and
+the fine range 1.22 steps at tt.
 
 Short path at ss
 ~~~~~~~~~~~~~~~~
 
 The shortest segment (entry NAND, chain NAND, two fine cells at code 0, the converter and the gate/driver into
-the core's load) was the first figure measured. The plan's step-calibration rule, 2 x shortest + coarse step + 4
-master steps within T/2 at 533 MHz, asks for at most 395 ps at ss.
+the core's load) is held to 395 ps at ss by the step-calibration rule, 2 x shortest + coarse step + 4 master
+steps within T/2 at 533 MHz.
 
 .. list-table::
    :header-rows: 1
@@ -163,14 +150,61 @@ master steps within T/2 at 533 MHz, asks for at most 395 ps at ss.
    * - Second cut of the fine path, same bench
      - 404
      - 453
-   * - Second cut, bench with a segment's own output stage as driver and the core's loads (current)
+   * - Second cut, a segment's own output stage as driver, each net loaded by SAFFs and a clkbuf_4
      - 448.6
      - 498.1
+   * - Tap stages: each net loaded by an entry net and one tap input (current)
+     - 401.6
+     - not run
 
-The budget is missed at both temperatures. The converter and the gate/driver take about 160 ps at tt of the
-375 ps, so they are the next rung after the plan's ladder (low-threshold NMOS is used throughout the path).
-Because 498 ps is above T/4 = 469 ps, the loop cannot reach T/2 at 533 MHz at ss cold, and at ss hot it reaches
-it only at the bottom of the fine range.
+The budget is still missed at ss hot, by 7 ps. The converter and driver taper and the gating devices out of the
+fast series path are the next steps, and the cold figure with the tap loads is not measured yet.
+
+Phase detector
+--------------
+
+Clock and data reach each SAFF through equal tap stages (``cells/tap.sp``). The clock tap takes CK# and CK, the
+data taps take B's outputs (main SAFF) and A's outputs (guard SAFF), and every tap output carries two SAFF inputs.
+The tap's input devices equal a clkbuf_4 input, so on the strobe pins the PHY's clkbuf_4 stands in for a tap and
+every pin and segment output carries the same load. Dummies keep only their input devices (``saff_dummy``,
+``tap_dummy``), with input charge within 0.4% of the real inputs at tt.
+
+Run: the saff bench (``bench/saff.sp``), ``signoff sim`` at each corner, schematic. The ck and ckb pins are
+driven through 50 ohm with full-swing ramps of 50 and 150 ps and loaded as in the core, and the data come from a
+copy of a segment's output stage. A bisection over the data's delay finds the flip point to 0.1 ps. The offset is
+the data crossing less the pin crossing at the flip, for data rising and falling at the sample.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Budget
+     - tt
+     - ss
+     - ff
+   * - Offset with 50 ps pin edges, rising and falling data, ps
+     -
+     - +1.31, +0.89
+     - -7.63, -7.86
+     - -4.15, -4.38
+   * - Offset with 150 ps pin edges, ps
+     -
+     - +7.69, +7.27
+     - +1.48, +1.26
+     - -1.66, -1.89
+   * - offset_ps, worst
+     - 6 (plan)
+     - 7.69
+     - 7.86
+     - 4.38
+   * - resolve_ps, from the pin crossing, 1 ps from the flip
+     -
+     - 447.5
+     - 604.0
+     - 332.5
+
+The offset misses 6 ps at tt and ss, because the tap's input stage, held to a clkbuf_4 input, still delays a
+150 ps pin edge 6 to 9 ps more than a 50 ps one. The taps add about 0.25 mA each at tt.
 
 Fine stage supply rejection
 ---------------------------

@@ -161,3 +161,93 @@ Second round
      - The comparison divides the master's A + B difference between model and transistors by the 40 ps step,
        or the slave difference by the transistors' own settled slave change.
      - ``loop.step_error_pct`` (pending: ``model``)
+
+Review of the first transistor loop
+-----------------------------------
+
+The third round read the first transistor loop, its benches and its figures, and ran one burst on the slave
+segment. Rows marked pending are on ``signoff/pending`` with their reason.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - V1
+     - The shortest segment missed 395 ps at ss (449 ps hot, 498 ps cold), leaving no lock point at ss.
+     - Serious
+     - The SAFF and buffer loads moved off the driven nets onto one tap stage a net (401.6 ps at ss hot with
+       only that change). The driver taper and the gating devices out of the fast series path are still to
+       come.
+     - ``segment.min_delay_ps`` at ss, hot and cold; a lock point at ss in the loop bench (pending:
+       ``lock_corners``)
+   * - V2
+     - Both SAFFs were clocked by ckb alone, so they sampled at the tail's threshold, about a third of an edge
+       before the CK/CK# crossing. In place the main SAFF read long with the master 9 ps short.
+     - Serious
+     - Clock and data reach each SAFF through equal tap stages (``cells/tap.sp``), every tap output carrying two
+       SAFF inputs. The SAFF's own clock and data inverters are equal, with a gate load on the data side that
+       centres the offset.
+     - ``saff.offset_ps`` at 50 and 150 ps pin edges, every corner (7.7 ps at tt and 7.9 ps at ss against 6 ps,
+       pending: ``saff-offset``); the loop bench's ``short_right_cycles``
+   * - V3
+     - The first strobe edges of a burst came 15.7 ps early after 60 ns of idle DQS.
+     - Serious
+     - Not built yet. Every stage's delay must be independent of how long ago its last edge was.
+     - ``burst_shift_ps`` (pending: ``burst``)
+   * - V4
+     - Transistor runs spread ±3 to 4 ps from cycle to cycle with codes held, from a 50 ps time step and device
+       bypass.
+     - Serious
+     - The core runs with bypass off and at most T/200 a step (bypass alone moved settled delays by 4 ps, a
+       20 ps step by 3 to 5 ps, and a 10 ps step came within 0.8 ps of a 5 ps step on A + B). Every code
+       register starts at its code, and the run is judged only after 10 ns of settling; vctrl and vbn are
+       saved.
+     - ``loop.spread_ps`` and ``loop.table_spread_ps`` (at most 0.5 ps, part of ``loop.locked``);
+       ``loop.vctrl_drift_mv``
+   * - V5
+     - The model, fitted from the 250 MHz segment bench, missed the transistors' lock point by 12 to 28 master
+       steps.
+     - Serious
+     - The settling run's tables of A, B and S come from the transistor core itself at 533 MHz, codes held,
+       each point judged once its delay repeats. B alone is about 10 ps slower than A at equal codes, because
+       its input edges come from A's driver, so each segment keeps its own table.
+     - ``loop.model_offset_steps`` (within two master steps is part of ``loop.locked``)
+   * - V6
+     - With K above 22 a carry could land on the opposite carry point and cycle.
+     - Serious
+     - Not built yet: carry points from K, the calibration flag at K of 24 or more.
+     - Logic bench cases with K at 22, 24 and 26 (pending: ``ctrl-calibration``)
+   * - V7
+     - Power was over budget once 18 regenerating dummy SAFFs and the controller were counted.
+     - Serious
+     - Dummies keep only their input devices (``saff_dummy``, ``tap_dummy``), with input charge within 0.4% of
+       the real input at tt (3.800 against 3.797 fC for a SAFF input, 3.603 against 3.617 fC for a tap).
+     - ``loop.power_mw``; the datasheet's power table (pending: ``power-blocks``)
+   * - V8
+     - The CI loop ran on about 3,600 devices.
+     - Minor
+     - Input-only dummies (3,813 devices before, 3,341 after); the whole closed loop is a make target.
+     - ``loop.loop_cpu_s``; ``make loop-full`` at tt, recorded (pending: ``loop-full``)
+   * - V9
+     - The development benches of the SAFF, the gate and the bias reference were not committed.
+     - Serious
+     - ``bench/saff.sp`` is committed and run by signoff. The gate and bias benches are not built yet.
+     - ``saff`` bench; gate and bias benches (pending: ``bench-gate``, ``bench-bias``)
+   * - V10
+     - A CK duty error of 47% or 53% moved the slave by up to 28 ps.
+     - Serious
+     - Not built yet. The clock tap's second output and the placeholder SAFF loads are in place for the decision
+       on the other edge pair.
+     - Loop bench at 47% and 53% duty (pending: ``duty``)
+   * - V11 to V15
+     - Lock before the slave's first load; a skipped idle-window load; K never measured; a preset above 2T
+       locking to 5T/2; coarse votes read from the previous code.
+     - Serious (V15 minor)
+     - Not built yet.
+     - Logic bench cases ``idle_from_reset``, ``read_before_idle``, ``search_without_k``, ``preset_above_2t`` and
+       a vote-age monitor (pending: ``ctrl-review``)

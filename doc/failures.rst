@@ -129,6 +129,30 @@ Converter power-up state
 SAFF and bias reference
 -----------------------
 
+SAFF sampling at ckb's threshold
+   Clocked straight from ckb through a 12 um low-threshold tail, the SAFF sampled about a third of the pin's
+   edge before the CK/CK# crossing, so in the core at tt it read long on every cycle with the master 21 ps
+   short. Clock and data now reach each SAFF through equal tap stages.
+
+Tap stage with cross-coupled ties
+   Two inverters a side with cross-coupled ties at both stages gave an offset of +34 ps at 50 ps pin edges and
+   +61 ps at 150 ps (tt). The ties add hysteresis, and a first stage of clkbuf_4's input size driving a full
+   swing slows by about 0.25 ps for each ps of input edge. Diode-loaded first and second stages bring the slope
+   dependence to 6 to 9 ps per 100 ps of edge.
+
+Tap skewed to trip early on a rising input
+   Skewing the tap cut its slope dependence to 3 to 5 ps, but its outputs then rose fast and fell about 100 ps
+   later, and in that overlap the SAFF saw no differential input. A separate skewed clock tap with a balanced
+   data tap drifted by about 10 ps over corners, so both taps stay balanced.
+
+Extra data inverters in the SAFF
+   Two more data stages moved the offset by 60 ps against the 33 ps needed, and a crossed third stage only
+   8.5 ps. A trimmed gate load on the data nodes now centres the offset.
+
+SAFF bench comparison read as a redirection
+   In the bench's control section, ``let x = (a) > 0`` was taken as output redirection, so every bisection step
+   read as not taken. The comparisons use ``gt``.
+
 SAFF aperture offset of +28 ps at tt
    The amplifier samples well after the clock edge, once its internal nodes discharge. Crossed data inverters
    delay the data by about that time, with a wider pair and tail, giving offsets within 4 ps.
@@ -163,6 +187,25 @@ Model edges lost with every output bridged
 
 Loop simulation time
 --------------------
+
+Transistor runs that did not repeat
+   With device bypass and a 50 ps largest step, delays in the core spread by 3 to 5 ps from cycle to cycle
+   with codes held. Bypass alone moved the settled delays by 4 ps, and a 20 ps step by 3 to 5 ps, while a
+   10 ps step came within 0.8 ps of a 5 ps step on A + B. The core now runs with bypass off and at most T/200
+   a step, at about 17 s of CPU a nanosecond at tt.
+
+Code register with both latch sides equal at the operating point
+   In the core's first table run, A's complement code register settled at the operating point with both latch
+   sides equal, so no entry was selected and both fine-cell inputs sat low until the first input edge. That
+   edge kicked A's vbn by 16 mV, which took tens of ns to recover and spread A's delay by 3 ps over the judged
+   cycles. The bench now starts every code register's latches at the held code.
+
+Segment bench tables that did not predict the core
+   The 250 MHz segment bench, which reads each fine code soon after an operating point, put a segment at
+   coarse 0 and fine 9 about 52 ps faster than the core showed at 533 MHz, and its fine range at 96 ps
+   against 118 ps in the core. B is also about 10 ps slower than A at equal
+   codes, because its input edges come from A's driver rather than the pins' drivers. The loop's model now
+   takes A's, B's and S's tables from the core itself at 533 MHz.
 
 Transistor loop far over its CPU budget
    The core has about 3,600 devices against the plan's 1,900, mostly in the three coarse lines (816 devices

@@ -43,6 +43,18 @@ def test_delay_keeps_edges_apart():
     assert found["rise"][0][1] == pytest.approx(500e-12, abs=0.5e-12)
 
 
+def test_window_delays_keep_to_the_window():
+    time, ref = square(1e-9, 0, cycles=8)
+    _, late = square(1e-9, 237e-12, duty=0.48, cycles=8)
+    picked = measure.window_delays(measure.crossings(time, ref, 0.5), measure.crossings(time, late, 0.5),
+                                   2e-9, 5.2e-9)
+    # Rising input edges at 2, 3, 4 and 5 ns; the narrower output brings its falling edges 20 ps early.
+    assert picked["rise"] == pytest.approx([237e-12] * 4, abs=0.5e-12)
+    assert picked["fall"] == pytest.approx([217e-12] * 3, abs=0.5e-12)
+    with pytest.raises(measure.MeasureError):
+        measure.window_delays(measure.crossings(time, ref, 0.5), measure.crossings(time, late, 0.5), 2e-9, 2.6e-9)
+
+
 def test_unequal_edges_are_told_apart():
     time, ref = square(1e-9, 0)
     _, late = square(1e-9, 100e-12, duty=0.45)

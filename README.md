@@ -9,9 +9,10 @@ symmetric-load fine cells set by a 4-bit current-steering DAC, two differential-
 glitch-free strobe gate. A SystemVerilog controller on a 100 MHz clock searches, tracks and carries.
 
 ```
- ck, ckb      --> segment A --mid_p/n--> segment B --> SAFF main   <-- ckb     lock: A + B = T/2
-                                  +-------------------> SAFF guard  <-- ckb     harmonic guard
- dqs, dqs_n   --> segment S (slave) --> strobe, strobe_n                        S = T/4
+ ck, ckb      --> segment A --mid_p/n--> segment B --end_p/n--> tap --> SAFF main   lock: A + B = T/2
+                                  +--> tap --> SAFF guard                            harmonic guard
+ ckb, ck      --> tap --> clock of both SAFFs
+ dqs, dqs_n   --> segment S (slave) --> strobe, strobe_n                             S = T/4
 
  segment:
    in_p --> coarse chain (true)  --+                     +--> d2c_p --> gate/driver --> out_p
@@ -21,6 +22,10 @@ glitch-free strobe gate. A SystemVerilog controller on a 100 MHz clock searches,
 
  controller (rtl/dll_ctrl.sv, 100 MHz): pd_main, pd_guard, gate_state --> codes, loads, gate_en, locked
 ```
+
+Clock and data reach each SAFF through equal tap stages, so the detector samples at the CK/CK# crossing. Every
+pin and segment output carries the same load: the entry net of the next chain and one tap input (on the strobe
+pins, the PHY's clkbuf_4).
 
 ## Results
 
