@@ -561,8 +561,6 @@ def run_loop(env):
     slave = segment_delays(time_, wave, "s", start, stop)
     errors = [delay - period / 4 for delay in slave["rise"] + slave["fall"]]
     strobe = measure.crossings(time_, wave["v(strobe)"] - wave["v(strobe_n)"])
-    figure("slave_error_ps", abs(measure.worst(errors)) * 1e12)
-    figure("slave_error_mean_ps", float(numpy.mean(errors)) * 1e12)
     figure("min_pulse_pct", measure.narrowest_pulse(strobe, period, start))
     figure("power_mw", measure.average_power(time_, wave["i(vsup)"], volts, start, stop) * 1e3)
     inside = (time_ >= start) & (time_ <= stop)
@@ -576,6 +574,11 @@ def run_loop(env):
     held = (model["model_locked"] == 1 and lock_count >= 3 and len(main) >= JUDGED_CYCLES - 1 and right == len(main)
             and spread <= SPREAD_LIMIT and table_spread <= SPREAD_LIMIT and abs(offset) <= 2)
     figure("locked", 1 if held else 0)
+
+    # The slave's error counts as after lock only where the loop locked; elsewhere it is printed under another name.
+    after = "" if held else "_unlocked"
+    figure(f"slave_error{after}_ps", abs(measure.worst(errors)) * 1e12)
+    figure(f"slave_error_mean{after}_ps", float(numpy.mean(errors)) * 1e12)
 
 
 def main():
