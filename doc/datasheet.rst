@@ -204,7 +204,7 @@ the data crossing less the pin crossing at the flip, for data rising and falling
      - 332.5
 
 The offset misses 6 ps at tt and ss, because the tap's input stage, held to a clkbuf_4 input, still delays a
-150 ps pin edge 6 to 9 ps more than a 50 ps one. The taps add about 0.25 mA each at tt.
+150 ps pin edge 6 to 9 ps more than a 50 ps one. The taps draw about 0.25 mA each at tt, from a run of one tap on its own.
 
 Fine stage supply rejection
 ---------------------------
@@ -263,8 +263,8 @@ time, where each segment's delay must repeat within 0.5 ps.
 
 * The table runs measure A, B and S in the transistor core at coarse 0 and fine 0, at coarse 3 and fine 0, and at
   coarse 0 and fine 15, each over three cycles after 8 ns of settling. Each segment's table is linear between
-  those points. B gets its own table, because its input edges come from A's driver and it runs about 8 ps slower
-  than A and S at equal codes.
+  those points. B gets its own table, because its input edges come from A's driver and it runs 8 to 15 ps slower
+  than A and S at equal codes at tt.
 * The settling run is the behavioural loop (``model/loop_model.sv``) in ngspice through d_cosim, with the real
   controller RTL and those tables. It starts three half steps short of the lock point that the tables predict
   and runs 1.5 us.
@@ -277,7 +277,7 @@ time, where each segment's delay must repeat within 0.5 ps.
 points and the judged cycles repeated within 0.5 ps, and the transistors' lock point lies within two master steps
 of the model's. The slave error, the narrowest strobe pulse and the core's power come from the reference cycles.
 
-Run: ``signoff sim signoff/goddrstrobe.toml loop --corner CORNER`` on the committed cells (schematic), with the table runs settling 10 ns and, at ss and ff, the coarse point read two cycles after its change. At tt that reading left a table spread of 0.57 ps, so ``locked`` read 0; a second tt run with the coarse point read three cycles after its change gave a table spread of 0.14 ps.
+Run: ``signoff sim signoff/goddrstrobe.toml loop --corner CORNER`` on the committed cells (schematic), outside CI, with the table runs settling 10 ns instead of the 8 ns the bench now uses. At ss and ff the coarse point was read two cycles after its change instead of three. Those runs printed the slave error under its plain name at every corner; the bench now prints it as after lock only where ``locked`` is 1. The CI run's figures are in the README.
 
 .. list-table::
    :header-rows: 1
@@ -314,7 +314,7 @@ Run: ``signoff sim signoff/goddrstrobe.toml loop --corner CORNER`` on the commit
      - core table runs
    * - table_spread_ps, worst spread of a table point
      - 0.5
-     - 0.57
+     - 0.14
      - 10.86
      - 0.11
      - core table runs
@@ -380,13 +380,13 @@ Run: ``signoff sim signoff/goddrstrobe.toml loop --corner CORNER`` on the commit
      - reference cycles (transistors)
    * - locked
      - 1
-     - 0
+     - 1
      - 0
      - 1
      - both
    * - loop_cpu_s, transistor runs
      - 1,500 (25 min)
-     - 1105
+     - 1243
      - 917
      - 1529
      - table and reference runs
@@ -400,8 +400,8 @@ loop bench's run is within its judging rules, but lock_corners stays open until 
 Plots
 -----
 
-The plots are drawn by ``make plots`` (``doc/plots/make_plots.py``) from the runs named here, and committed as
-generated files.
+The plots are drawn by ``make plots`` (``doc/plots/make_plots.py``) and committed as generated files. They were
+drawn from the runs of the cells before the tap stages and the core's tables, and are not redrawn yet.
 
 .. image:: plots/tuning.png
 

@@ -205,8 +205,8 @@ segment. Rows marked pending are on ``signoff/pending`` with their reason.
      - Serious
      - The core runs with bypass off and at most T/200 a step (bypass alone moved settled delays by 4 ps, a
        20 ps step by 3 to 5 ps, and a 10 ps step came within 0.8 ps of a 5 ps step on A + B). Every code
-       register starts at its code, and the run is judged only after 10 ns of settling; vctrl and vbn are
-       saved.
+       register starts at its code, and a run is judged only after 8 ns (table points) or 10 ns (reference
+       cycles) of settling; vctrl and vbn are saved.
      - ``loop.spread_ps`` and ``loop.table_spread_ps`` (at most 0.5 ps, part of ``loop.locked``);
        ``loop.vctrl_drift_mv``
    * - V5
@@ -214,7 +214,7 @@ segment. Rows marked pending are on ``signoff/pending`` with their reason.
        steps.
      - Serious
      - The settling run's tables of A, B and S come from the transistor core itself at 533 MHz, codes held,
-       each point judged once its delay repeats. B alone is about 10 ps slower than A at equal codes, because
+       each point judged once its delay repeats. B is 8 to 15 ps slower than A at equal codes (tt), because
        its input edges come from A's driver, so each segment keeps its own table.
      - ``loop.model_offset_steps`` (within two master steps is part of ``loop.locked``)
    * - V6

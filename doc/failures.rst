@@ -203,7 +203,7 @@ Code register with both latch sides equal at the operating point
 Segment bench tables that did not predict the core
    The 250 MHz segment bench, which reads each fine code soon after an operating point, put a segment at
    coarse 0 and fine 9 about 52 ps faster than the core showed at 533 MHz, and its fine range at 96 ps
-   against 118 ps in the core. B is also about 10 ps slower than A at equal
+   against 118 ps in the core. B is also 8 to 15 ps slower than A at equal
    codes, because its input edges come from A's driver rather than the pins' drivers. The loop's model now
    takes A's, B's and S's tables from the core itself at 533 MHz.
 

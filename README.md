@@ -36,26 +36,31 @@ every unmet row is listed in [signoff/pending](signoff/pending).
 
 | Row (specification) | Limit | tt | ss | ff | Source and run |
 |---|---|---|---|---|---|
-| Closed loop reaches and holds lock (lock_tt, lock_corners) | 1 | 0 (open) | 0 | 0 | loop bench, two-run form: behavioural settling run and transistor reference cycles |
-| Slave delay error from T/4 at 533 MHz, ps (slave_t4) | 20 | 16.1 | not reached | 28.1 | loop bench, transistor reference cycles at the transistors' lock point |
-| Narrowest strobe pulse, % of T (runt_loop) | 40 | 49.3 | not reached | 49.6 | loop bench, transistor reference cycles |
-| Power at 533 MHz, mW (power) | 8 | 7.10 | | | loop bench, transistor core at the model's lock point |
-| Fine range, coarse steps (fine_range) | 1.3 | 1.27 | 1.15 | 1.24 | segment bench |
-| Steps the wrong way, carries included (monotonic) | 0 | 0 | 0 | 0 | segment bench |
-| Fine-stage shift for a 50 mV step, ps (psr_shift) | 3 | 2.71 | 3.14 | 2.66 | psr bench |
+| Closed loop reaches and holds lock (lock_tt, lock_corners) | 1 | 1 | 0 (open) | 1 | loop bench, two-run form: tables and reference cycles on the transistor core, behavioural settling run |
+| Slave delay error from T/4 at 533 MHz, ps (slave_t4) | 20 | 5.2 | not locked | 9.8 | loop bench, transistor reference cycles |
+| Narrowest strobe pulse, % of T (runt_loop) | 40 | 50.0 | 50.0 | 50.0 | loop bench, transistor reference cycles |
+| Power at 533 MHz, mW (power) | 8 | 6.81 | | | loop bench, transistor reference cycles |
+| Model's lock point against the transistors', master steps | | 0.22 | 0.75 | 0.29 | loop bench |
+| Fine range, coarse steps (fine_range) | 1.3 | 1.05 | | | segment bench |
+| Steps the wrong way, carries included (monotonic) | 0 | 0 | | | segment bench |
+| Fine-stage shift for a 50 mV step, ps (psr_shift) | 3 | 2.71 | 3.14 | 2.66 | psr bench (cells unchanged since the earlier CI run) |
+| SAFF offset in place, 50 and 150 ps pin edges, ps (plan: 6) | | 7.69 | 7.86 | 4.38 | saff bench |
 | Controller bench failures, unknown outputs after reset | 0, 0 | 0, 0 | | | logic bench (Icarus) |
 | Flow violations, setup and hold slack (ns) | 0, 0, 0 | 0, 0.572, 0.132 | | | flow bench (stock OpenROAD flow, slow and fast corners, 5% derate) |
-| Shortest segment, ps (plan's budget) | 240 tt, 395 ss | 375.5 | 448.6 (498.1 at -40 C) | 318.5 | segment bench |
+| Shortest segment, ps (plan's budget) | 240 tt, 395 ss | 338.5 | 401.6 | | segment bench |
+
+The loop figures come from `signoff sim` runs of the loop bench at each corner outside CI, the segment and saff
+figures from `signoff sim` at the corners shown; the datasheet says how each differs from the committed bench.
 
 Not yet built, and listed in `signoff/pending`: the mismatch bench, the jitter estimate, the loop model's rows (lock
 from reset at 333 and 533 MHz, runts over every code transition, the CK gap), the model's agreement with the
-transistors, the drawn fine stage, and the controller's calibration, activity detector, relock, flags and
-registers.
+transistors on a phase step, the burst bench, the gate and bias benches, the drawn fine stage, and the
+controller's calibration, activity detector, relock, flags and registers.
 
 ## Quick start
 
-On a fresh machine of this project's kind (the SKY130 PDK under `$PDK_ROOT`, ngspice 45 with XSPICE, Verilator,
-Icarus Verilog, Yosys, OpenROAD flow scripts, and `signoff`), from the repository root:
+You need the SKY130 PDK under `$PDK_ROOT`, ngspice 45 with XSPICE, Verilator,
+Icarus Verilog, Yosys, the OpenROAD flow scripts and `signoff`. From the repository root:
 
 ```
 bash .ci/setup && make loop     # the closed loop on transistors at the typical corner
@@ -64,8 +69,8 @@ bash .ci/run                    # every test and check, as CI runs them
 
 `make loop` builds the controller for ngspice's d_cosim and runs the loop bench at tt. `bash .ci/run` installs
 what the project uses, runs the measurement code's tests, then `signoff run signoff/goddrstrobe.toml` at every
-corner, and prints the pending list. Other targets: `make segment CORNER=ss`, `make psr`, `make logic`,
-`make test`.
+corner, and prints the pending list. Other targets: `make segment CORNER=ss`, `make psr`, `make saff`,
+`make logic`, `make test`.
 
 ## Sign-off
 
@@ -79,7 +84,7 @@ typical, slow and fast corners, holds each figure to the specification's limits 
 | Folder | Contents |
 |---|---|
 | `cells/` | One block a file, hand-written SPICE. The leaf blocks are listed in `signoff/goddrstrobe.toml`; `segment.sp` and `dll_core.sp` are the levels above. |
-| `bench/` | ngspice decks (`segment.sp`, `psr.sp`), `dll_bench.py` (the loop and the segment post-processing) and `measure.py` (edge and delay measurement). |
+| `bench/` | ngspice decks (`segment.sp`, `psr.sp`, `saff.sp`), `dll_bench.py` (the loop and the segment post-processing) and `measure.py` (edge and delay measurement). |
 | `rtl/` | The controller, `dll_ctrl.sv`. |
 | `tb/` | The controller's self-checking bench, its reset test and `run_logic.py`. |
 | `model/` | The controller's d_cosim wrapper and build script. |
