@@ -100,14 +100,15 @@ def code_delay(path, start=None):
 
 
 def segment_tables(folder, fine_codes=range(16)):
-    """Delay tables (seconds) and the end codes' rise-to-fall differences from the segment deck's runs."""
+    """Delay tables (seconds), the longest delay, the end codes' rise-to-fall differences and the top code at fine 0."""
     # Code k of the coarse sweep is taken by the true chain at 19 + 8k ns and by the complement chain at 21 + 8k ns,
     # so the edges at 23 and 25 + 8k ns are the first that see it in both chains.
     coarse = [code_delay(folder / "segment_coarse.txt", (22.5 + 8 * code) * 1e-9) for code in range(16)]
     fine = [code_delay(folder / f"segment_fine{code}.txt") for code in fine_codes]
     longest = code_delay(folder / "segment_longest.txt")
+    top = code_delay(folder / "segment_top.txt")
     return ([value for value, _ in coarse], [value for value, _ in fine], longest[0],
-            [fine[0][1], longest[1]])
+            [fine[0][1], longest[1]], top[0])
 
 
 def select_settle(folder, volts):
@@ -126,8 +127,10 @@ def segment_post():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     volts = float(os.environ.get("SIGNOFF_VDD", "nan"))
     say(f"reading the segment runs in {folder}")
-    coarse, fine, longest, rise_fall = segment_tables(folder)
-    for name, value in measure.segment_figures(coarse, fine, longest, rise_fall).items():
+    coarse, fine, longest, rise_fall, top = segment_tables(folder)
+    # The top code's fine range compares two runs started alike, as the range at code 0 does. Against the
+    # swept table it read 17 ps short at ss, because a run read 8.5 ns after its operating point is not settled.
+    for name, value in measure.segment_figures(coarse, fine, longest, rise_fall, top).items():
         figure(name, value)
     figure("fine_start_offset_ps", (fine[0] - coarse[0]) * 1e12)
     figure("select_settle_ps", select_settle(folder, volts) * 1e12)
@@ -520,6 +523,11 @@ def run_loop(env):
         code, count = measure.lock_point(first, second, period)
     except measure.MeasureError as error:
         say(f"no lock point: {error}")
+        figure("loop_cpu_s", cpu)
+        figure("locked", 0)
+        return
+    if table_spread > SPREAD_LIMIT:
+        say("the table points did not repeat within 0.5 ps, so the loop is not judged at this corner")
         figure("loop_cpu_s", cpu)
         figure("locked", 0)
         return

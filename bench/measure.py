@@ -114,11 +114,12 @@ def worst(values):
     return max(values, key=abs)
 
 
-def segment_figures(coarse, fine, longest, rise_fall):
+def segment_figures(coarse, fine, longest, rise_fall, top=None):
     """Segment figures from delays in seconds.
 
     coarse: delay at fine code 0 for coarse codes 0..n. fine: delay at fine codes 0..15 at coarse code 0.
     longest: delay at the highest coarse and fine codes. rise_fall: rising minus falling delay at the end codes.
+    top: delay at the highest coarse code and fine code 0, taken as longest is; without it, the coarse table's last.
     """
     coarse, fine = numpy.asarray(coarse, dtype=float), numpy.asarray(fine, dtype=float)
     for name, table in (("coarse", coarse), ("fine", fine)):
@@ -132,7 +133,9 @@ def segment_figures(coarse, fine, longest, rise_fall):
     fine_steps = numpy.diff(fine)
     if numpy.mean(coarse_steps) <= 0:
         raise MeasureError("the mean coarse step is not positive")
-    ranges = [fine[-1] - fine[0], longest - coarse[-1]]
+    if top is not None and not math.isfinite(top):
+        raise MeasureError("the top code's delay is not a number")
+    ranges = [fine[-1] - fine[0], longest - (coarse[-1] if top is None else top)]
 
     # Count every step that goes the wrong way, the carries included: a coarse step up from fine code 15 to fine
     # code 0 of the next coarse code must not be longer than the fine range covers.

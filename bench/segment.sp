@@ -98,20 +98,28 @@ while fine < 16
   alter ef1 gain = $&bit1
   alter ef2 gain = $&bit2
   alter ef3 gain = $&bit3
-  tran 5p 14n 8.5n 10p
+  tran 5p 12n 8.5n 10p
   wrdata segment_fine{$&fine}.txt v(in_p) v(in_n) v(out_p) v(out_n)
   destroy all
   let runs = runs + 1
   let fine = fine + stride
 end
 
-* Take the longest code.
+* Take the longest code, then the top coarse code at fine 0 in a run started alike.
 alter eh0 gain = 1
 alter eh1 gain = 1
 alter eh2 gain = 1
 alter eh3 gain = 1
 tran 5p 14n 8.5n 10p
 wrdata segment_longest.txt v(in_p) v(in_n) v(out_p) v(out_n)
+destroy all
+let runs = runs + 1
+alter ef0 gain = 0
+alter ef1 gain = 0
+alter ef2 gain = 0
+alter ef3 gain = 0
+tran 5p 14n 8.5n 10p
+wrdata segment_top.txt v(in_p) v(in_n) v(out_p) v(out_n)
 let runs = runs + 1
 echo "segment_runs = $&runs"
 .endc

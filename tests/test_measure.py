@@ -154,6 +154,17 @@ def test_segment_figures_take_the_smaller_range_and_largest_step():
     assert figures["fine_range_steps"] == pytest.approx(97.5 / 95)
 
 
+def test_segment_figures_take_the_top_range_from_the_top_run():
+    coarse, fine, longest = segment_tables()
+    # A top run 10 ps slower than the swept table shrinks the top range by 10 ps; one 10 ps faster widens it.
+    wide = measure.segment_figures(coarse, fine, longest, [0.0])["fine_range_steps"]
+    low = measure.segment_figures(coarse, fine, longest, [0.0], coarse[-1] + 10e-12)["fine_range_steps"]
+    high = measure.segment_figures(coarse, fine, longest, [0.0], coarse[-1] - 10e-12)["fine_range_steps"]
+    assert low < wide and high >= wide
+    with pytest.raises(measure.MeasureError):
+        measure.segment_figures(coarse, fine, longest, [0.0], float("nan"))
+
+
 def test_segment_figures_refuse_bad_tables():
     coarse, fine, longest = segment_tables()
     with pytest.raises(measure.MeasureError):
