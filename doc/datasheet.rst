@@ -277,7 +277,7 @@ time, where each segment's delay must repeat within 0.5 ps.
 points and the judged cycles repeated within 0.5 ps, and the transistors' lock point lies within two master steps
 of the model's. The slave error, the narrowest strobe pulse and the core's power come from the reference cycles.
 
-Run: ``signoff sim signoff/goddrstrobe.toml loop --corner CORNER`` on the committed cells (schematic), outside CI, with the table runs settling 10 ns instead of the 8 ns the bench now uses. At ss and ff the coarse point was read two cycles after its change instead of three. Those runs printed the slave error under its plain name at every corner; the bench now prints it as after lock only where ``locked`` is 1. The CI run's figures are in the README.
+Run: ``signoff sim signoff/goddrstrobe.toml loop --corner CORNER`` on the committed cells (schematic), outside CI, with the table runs settling 10 ns instead of the 8 ns the bench now uses. At ss and ff the coarse point was read two cycles after its change instead of three. Those runs printed the slave error under its plain name at every corner; the bench now prints it as after lock only where ``locked`` is 1. The README gives the same figures.
 
 .. list-table::
    :header-rows: 1
