@@ -196,7 +196,7 @@ def loop_deck(env, coarse, count, k_span, stop_ns, library):
         *(f"r{name} {name}_src {name} 1" for name in OUT_BITS if name.startswith(("fm", "locked"))),
         "",
         "xdut ck ckb dqs dqs_n strobe strobe_n cm0 cm1 cm2 cm3 load_m fa0 fa1 fa2 fa3 fb0 fb1 fb2 fb3",
-        "+ cs0 cs1 cs2 cs3 load_s dload_s fs0 fs1 fs2 fs3 gate_en rstn gate_state pd_main pd_guard mid_p vdd 0 dll_core",
+        "+ cs0 cs1 cs2 cs3 load_s dload_s fs0 fs1 fs2 fs3 gate_en rstn gate_state pd_main pd_guard pd_fall mid_p vdd 0 dll_core",
         "",
         ".options method=trap klu bypass=0",
         ".save " + " ".join(LOOP_NODES),
@@ -359,7 +359,8 @@ SEGMENTS = {"a": ("v(ck)", "v(ckb)", "v(mid_p)", "v(xdut.mid_n)"),
             "s": ("v(dqs)", "v(dqs_n)", "v(strobe)", "v(strobe_n)")}
 BIAS_NODES = [f"v(xdut.xseg{name}.vctrl)" for name in "abs"] + [f"v(xdut.xseg{name}.xfine.vbn)" for name in "abs"]
 CORE_NODES = ["v(ck)", "v(ckb)", "v(dqs)", "v(dqs_n)", "v(strobe)", "v(strobe_n)", "v(mid_p)", "v(xdut.mid_n)",
-              "v(xdut.end_p)", "v(xdut.end_n)", "v(pd_main)", "v(pd_guard)", "i(vsup)", *BIAS_NODES]
+              "v(xdut.end_p)", "v(xdut.end_n)", "v(pd_main)", "v(pd_guard)", "v(pd_fall)", "i(vsup)",
+              *BIAS_NODES]
 STEPS_A_CYCLE = 200
 SETTLE_NS = 10.0
 TABLE_SETTLE_NS = 8.0
@@ -422,7 +423,7 @@ def core_deck(env, codes, stop_ns, coarse_after=None):
         *sources,
         f"vdload dload_s 0 pwl(0 {volts} 3n {volts} 3.1n 0)",
         "xdut ck ckb dqs dqs_n strobe strobe_n cm0 cm1 cm2 cm3 load_m fa0 fa1 fa2 fa3 fb0 fb1 fb2 fb3",
-        "+ cs0 cs1 cs2 cs3 load_s dload_s fs0 fs1 fs2 fs3 gate_en rstn gate_state pd_main pd_guard mid_p vdd 0 dll_core",
+        "+ cs0 cs1 cs2 cs3 load_s dload_s fs0 fs1 fs2 fs3 gate_en rstn gate_state pd_main pd_guard pd_fall mid_p vdd 0 dll_core",
         *starts,
         "* Device bypass moved settled delays by 4 ps here, so it is off, and the step is held to T/200.",
         ".options method=trap klu bypass=0",
@@ -466,11 +467,14 @@ def settled(time_, wave, segments, start, stop):
 
 
 def decisions(time_, wave, volts, start, stop):
-    """The main and guard SAFF outputs just before each rising edge of CK# in the window, the first left out."""
+    """The main and guard SAFF outputs just before each rising edge of CK# in the window, and the fall SAFF's just
+    before each rising edge of CK, the first of each left out."""
     ckb = measure.crossings(time_, wave["v(ckb)"] - wave["v(ck)"])
     edges = [when for when, sense in zip(*ckb) if sense > 0 and start < when <= stop][1:]
+    rises = [when for when, sense in zip(*ckb) if sense < 0 and start < when <= stop][1:]
     return (measure.levels_before(time_, wave["v(pd_main)"], edges, volts / 2),
-            measure.levels_before(time_, wave["v(pd_guard)"], edges, volts / 2))
+            measure.levels_before(time_, wave["v(pd_guard)"], edges, volts / 2),
+            measure.levels_before(time_, wave["v(pd_fall)"], rises, volts / 2))
 
 
 def core_tables(env, folder):
@@ -562,10 +566,11 @@ def run_loop(env):
     figure("master_error_ps", error * 1e12)
     offset = lock_count - (short - error / step)
     figure("model_offset_steps", offset)
-    main, guard = decisions(time_, wave, volts, start, stop)
-    right = sum(1 for longer, below_t in zip(main, guard) if longer and below_t)
+    main, guard, fall = decisions(time_, wave, volts, start, stop)
+    right = sum(1 for longer, below_t, other in zip(main, guard, fall) if longer and below_t and other)
     figure("short_cycles", len(main))
     figure("short_right_cycles", right)
+    figure("fall_short_cycles", sum(fall))
     slave = segment_delays(time_, wave, "s", start, stop)
     errors = [delay - period / 4 for delay in slave["rise"] + slave["fall"]]
     strobe = measure.crossings(time_, wave["v(strobe)"] - wave["v(strobe_n)"])
@@ -580,6 +585,7 @@ def run_loop(env):
     # of where it locked, every cycle called for a longer delay, the delays repeated, and the transistors' own
     # lock point lies within two master steps of the model's.
     held = (model["model_locked"] == 1 and lock_count >= 3 and len(main) >= JUDGED_CYCLES - 1 and right == len(main)
+            and len(fall) >= JUDGED_CYCLES - 1 and all(fall)
             and spread <= SPREAD_LIMIT and table_spread <= SPREAD_LIMIT and abs(offset) <= 2)
     figure("locked", 1 if held else 0)
 

@@ -4,7 +4,7 @@
 .subckt dll_core ck ckb dqs dqs_n strobe strobe_n
 + cm0 cm1 cm2 cm3 load_m fa0 fa1 fa2 fa3 fb0 fb1 fb2 fb3
 + cs0 cs1 cs2 cs3 load_s dload_s fs0 fs1 fs2 fs3
-+ gate_en rstn gate_state pd_main pd_guard mid_p vdd vss
++ gate_en rstn gate_state pd_main pd_guard pd_fall mid_p vdd vss
 
 * bias, one output a segment
 xbias ibias_a ibias_b ibias_s vdd vss bias_ref
@@ -20,15 +20,16 @@ xsegs dqs dqs_n strobe strobe_n cs0 cs1 cs2 cs3 load_s dload_s fs0 fs1 fs2 fs3 g
 
 * phase detector and harmonic guard
 * Clock and data reach the SAFFs through equal tap stages. The clock tap takes ckb on in_p, so its
-* out_p rises with CK#, and out_n, which rises with CK, is kept for a decision on the other edge pair.
+* out_p rises with CK# and its out_n with CK. The main SAFF samples delayed CK at CK#'s rising edge and
+* the fall SAFF delayed CK# at CK's, so their decisions straddle T/2 by the CK duty error.
 xtapck ckb ck clock clock_b vdd vss tap
 xtapmid mid_p mid_n guard_p guard_n vdd vss tap
 xtapend end_p end_n main_p main_n vdd vss tap
 xmain clock main_p main_n pd_main pd_main_b vdd vss saff
 xguard clock guard_p guard_n pd_guard pd_guard_b vdd vss saff
+xfall clock_b main_n main_p pd_fall pd_fall_b vdd vss saff
 
 * Load every tap output with two SAFF inputs
-xmain2 clock_b main_n main_p vdd vss saff_dummy
 xguard2 clock_b guard_n guard_p vdd vss saff_dummy
 
 * Give every pin and segment output an entry net and one tap input. On the strobe pins the PHY's
