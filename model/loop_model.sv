@@ -81,14 +81,14 @@ module dll_model (
   wire clk = in[0], rstn = in[1], ck = in[2], ckb = in[3], dqs = in[4];
   wire gate_en_in = in[5], phy_idle = in[6], preset_valid = in[7];
 
-  wire [3:0] coarse_m, fine_a, fine_b, coarse_s, fine_s;
+  wire [3:0] coarse_m, coarse_b, fine_a, fine_b, coarse_s, fine_s;
   wire load_m, load_s, dload_s, gate_en, locked;
   wire [4:0] f_master;
   wire mid, last, slave, strobe, gate_state;
   reg pd_main = 1'b0, pd_guard = 1'b1;
 
   segment_model seg_a (.in(ck), .coarse(coarse_m), .load(load_m), .dload(1'b0), .fine(fine_a), .out(mid));
-  segment_model #(.FIRST(32)) seg_b (.in(mid), .coarse(coarse_m), .load(load_m), .dload(1'b0), .fine(fine_b), .out(last));
+  segment_model #(.FIRST(32)) seg_b (.in(mid), .coarse(coarse_b), .load(load_m), .dload(1'b0), .fine(fine_b), .out(last));
   segment_model #(.FIRST(64)) seg_s (.in(dqs), .coarse(coarse_s), .load(load_s), .dload(dload_s), .fine(fine_s), .out(slave));
   gate_model gate (.in(slave), .en(gate_en), .rstn(rstn), .out(strobe), .state(gate_state));
 
@@ -97,14 +97,21 @@ module dll_model (
     pd_guard <= mid;
   end
 
+  // The model has one detector, so pd_fall repeats pd_main and the vote is the
+  // main detector's alone. The preset K stays in use as before.
+  /* verilator lint_off PINCONNECTEMPTY */
   dll_ctrl core (
-    .clk(clk), .rstn(rstn), .pd_main(pd_main), .pd_guard(pd_guard), .gate_state(gate_state),
-    .gate_en_in(gate_en_in), .phy_idle(phy_idle), .preset_valid(preset_valid),
-    .preset_coarse(in[11:8]), .preset_fine(in[16:12]), .preset_k(in[21:17]),
-    .coarse_m(coarse_m), .load_m(load_m), .fine_a(fine_a), .fine_b(fine_b), .coarse_s(coarse_s),
-    .fine_s(fine_s), .load_s(load_s), .dload_s(dload_s), .gate_en(gate_en), .locked(locked),
-    .f_master(f_master)
+    .clk(clk), .rstn(rstn), .ck(ck), .pd_main(pd_main), .pd_guard(pd_guard), .pd_fall(pd_main),
+    .gate_state(gate_state), .gate_en_in(gate_en_in), .phy_idle(phy_idle),
+    .preset_valid(preset_valid), .preset_coarse(in[11:8]), .preset_fine(in[16:12]),
+    .preset_k(in[21:17]), .preset_k_valid(1'b1),
+    .psel(1'b0), .penable(1'b0), .pwrite(1'b0), .paddr(8'h00), .pwdata(32'h0),
+    .coarse_m(coarse_m), .coarse_b(coarse_b), .load_m(load_m), .fine_a(fine_a), .fine_b(fine_b),
+    .coarse_s(coarse_s), .fine_s(fine_s), .load_s(load_s), .dload_s(dload_s), .gate_en(gate_en),
+    .locked(locked), .f_master(f_master), .loss_of_lock(), .cal_failed(), .k_from_preset(),
+    .ck_active(), .prdata(), .pready(), .pslverr()
   );
+  /* verilator lint_on PINCONNECTEMPTY */
 
   assign out = {gate_state, pd_main, last, mid, strobe, locked, coarse_m, f_master};
 

@@ -1,113 +1,202 @@
 // Read-strobe DLL controller
 
 module dll_ctrl (
-  input  logic       clk,
-  input  logic       rstn,
-  input  logic       pd_main,
-  input  logic       pd_guard,
-  input  logic       gate_state,
-  input  logic       gate_en_in,
-  input  logic       phy_idle,
-  input  logic       preset_valid,
-  input  logic [3:0] preset_coarse,
-  input  logic [4:0] preset_fine,
-  input  logic [4:0] preset_k,
-  output logic [3:0] coarse_m,
-  output logic       load_m,
-  output logic [3:0] fine_a,
-  output logic [3:0] fine_b,
-  output logic [3:0] coarse_s,
-  output logic [3:0] fine_s,
-  output logic       load_s,
-  output logic       dload_s,
-  output logic       gate_en,
-  output logic       locked,
-  output logic [4:0] f_master
+  input  logic        clk,
+  input  logic        rstn,
+  input  logic        ck,
+  input  logic        pd_main,
+  input  logic        pd_guard,
+  input  logic        pd_fall,
+  input  logic        gate_state,
+  input  logic        gate_en_in,
+  input  logic        phy_idle,
+  input  logic        preset_valid,
+  input  logic [3:0]  preset_coarse,
+  input  logic [4:0]  preset_fine,
+  input  logic [4:0]  preset_k,
+  input  logic        preset_k_valid,
+  input  logic        psel,
+  input  logic        penable,
+  input  logic        pwrite,
+  input  logic [7:0]  paddr,
+  /* verilator lint_off UNUSEDSIGNAL */
+  // APB3 fixes the width; the spare bits are reserved
+  input  logic [31:0] pwdata,
+  /* verilator lint_on UNUSEDSIGNAL */
+  output logic [3:0]  coarse_m,
+  output logic [3:0]  coarse_b,
+  output logic        load_m,
+  output logic [3:0]  fine_a,
+  output logic [3:0]  fine_b,
+  output logic [3:0]  coarse_s,
+  output logic [3:0]  fine_s,
+  output logic        load_s,
+  output logic        dload_s,
+  output logic        gate_en,
+  output logic        locked,
+  output logic [4:0]  f_master,
+  output logic        loss_of_lock,
+  output logic        cal_failed,
+  output logic        k_from_preset,
+  output logic        ck_active,
+  output logic [31:0] prdata,
+  output logic        pready,
+  output logic        pslverr
 );
 
   // Sequencer timing in system cycles
-  localparam int WAIT_CYCLES   = 20;
   localparam int VOTES         = 5;
-  localparam int COARSE_SETTLE = 3;
-  localparam int FINE_SETTLE   = 6;
+  localparam int WAIT_CYCLES   = 20;
   localparam int TRACK_SETTLE  = 3;
-  localparam int CARRY_SETTLE  = 6;
   localparam int GATE_HOLD     = 5;
+  localparam int CLOSED_CYCLES = 3;
+  localparam int ARM_CYCLES    = 4;
+  localparam int RELOCK_CYCLES = 4;
+  localparam int LOSS_STEPS    = 8;
 
   // Code ranges
-  localparam logic [3:0] COARSE_MAX    = 4'd15;
-  localparam logic [4:0] F_MAX         = 5'd30;
-  localparam logic [4:0] F_SEARCH      = 5'd4;
-  localparam logic [3:0] FIRST_PROBE   = 4'd4;
-  localparam logic [3:0] PROBE_STRIDE  = 4'd4;
+  localparam logic [3:0] COARSE_MAX     = 4'd15;
+  localparam logic [4:0] F_MAX          = 5'd30;
+  localparam logic [4:0] F_SEARCH       = 5'd4;
+  localparam logic [3:0] FIRST_PROBE    = 4'd4;
+  localparam logic [3:0] PROBE_STRIDE   = 4'd4;
   localparam logic [3:0] LAST_EXPANSION = 4'd12;
-  localparam logic [4:0] CARRY_UP_AT   = 5'd27;
-  localparam logic [4:0] CARRY_DOWN_AT = 5'd3;
+  localparam logic [3:0] PRESET_CHECK   = 4'd8;
+  localparam logic [4:0] K_DEFAULT      = 5'd20;
+  localparam logic [4:0] K_FLAGGED      = 5'd24;
 
-  typedef enum logic [2:0] {
-    START,
-    WAIT,
-    COARSE_SEARCH,
-    FINE_SEARCH,
-    TRACK
+  // Calibration window, half of K in master steps
+  localparam logic [4:0] HALF_K_LOW  = 5'd7;
+  localparam logic [4:0] HALF_K_HIGH = 5'd14;
+
+  typedef enum logic [3:0] {
+    START         = 4'd0,
+    WAIT          = 4'd1,
+    COARSE_SEARCH = 4'd2,
+    FINE_SEARCH   = 4'd3,
+    CALIBRATE     = 4'd4,
+    CAL_RETURN    = 4'd5,
+    TRACK         = 4'd6,
+    HOLD          = 4'd7,
+    RELOCK        = 4'd8
   } state_t;
 
-  // Synchronise the detector and gate inputs
-  logic [1:0] main_sync;
-  logic [1:0] guard_sync;
-  logic [1:0] gate_sync;
+  // Register fields
+  logic       enable;
+  logic       restart_request;
+  logic       hold_request;
+  logic       clear_flags;
+  logic [3:0] reg_preset_coarse;
+  logic [4:0] reg_preset_fine;
+  logic [4:0] reg_preset_k;
+  logic       reg_preset_valid;
+  logic       reg_preset_k_valid;
+  logic [3:0] coarse_settle;
+  logic [3:0] fine_settle;
+  logic [3:0] carry_settle;
 
-  always_ff @(posedge clk or negedge rstn) begin
-    if (!rstn) begin
-      main_sync  <= '0;
-      guard_sync <= '0;
-      gate_sync  <= '0;
-    end else begin
-      main_sync  <= {main_sync[0], pd_main};
-      guard_sync <= {guard_sync[0], pd_guard};
-      gate_sync  <= {gate_sync[0], gate_state};
-    end
-  end
+  // Synchronise the asynchronous inputs
+  logic main_sync;
+  logic guard_sync;
+  logic fall_sync;
+  logic gate_sync;
+  logic idle_sync;
 
-  // Count a sample as short only with both detectors high. A low guard means the
-  // line is past T, which is read as too long.
-  logic short_sample;
-  logic gate_closed;
+  dll_sync #(.WIDTH(5)) input_sync (
+    .clk  (clk),
+    .rstn (rstn),
+    .in   ({pd_main, pd_guard, pd_fall, gate_state, phy_idle}),
+    .out  ({main_sync, guard_sync, fall_sync, gate_sync, idle_sync})
+  );
 
-  assign short_sample = main_sync[1] & guard_sync[1];
-  assign gate_closed  = ~gate_sync[1];
+  dll_ck_monitor ck_monitor (
+    .clk    (clk),
+    .rstn   (rstn),
+    .ck     (ck),
+    .active (ck_active)
+  );
+
+  // Combine the two edge pairs. pd_main compares A + B with the high time of
+  // CK and pd_fall with its low time, so a sample is short only when both say
+  // short, long when both say long, and a split is a tie that moves nothing.
+  // Track centres F on the tie band, which puts the lock point at T/2 for any
+  // duty. A low guard means the line is past T and counts as long.
+  logic sample_short;
+  logic sample_long;
+
+  assign sample_short = guard_sync & main_sync & fall_sync;
+  assign sample_long  = ~guard_sync | (~main_sync & ~fall_sync);
+
+  // Preset source, the register block when its valid bit is set
+  logic       use_preset;
+  logic [3:0] start_coarse;
+  logic [4:0] start_fine;
+  logic       k_preset_valid;
+  logic [4:0] k_preset;
+
+  assign use_preset     = reg_preset_valid | preset_valid;
+  assign start_coarse   = reg_preset_valid ? reg_preset_coarse : preset_coarse;
+  assign start_fine     = reg_preset_valid ? reg_preset_fine : preset_fine;
+  assign k_preset_valid = reg_preset_k_valid | preset_k_valid;
+  assign k_preset       = reg_preset_k_valid ? reg_preset_k : preset_k;
 
   // Sequencer registers
-  state_t      state;
-  logic [4:0]  wait_left;
-  logic [2:0]  settle_left;
-  logic [2:0]  votes_left;
-  logic [2:0]  short_votes;
-  logic [4:0]  f_code;
-  logic [4:0]  f_short;
-  logic [4:0]  k_value;
-  logic        from_preset;
+  state_t     state;
+  logic [4:0] wait_left;
+  logic [3:0] settle_left;
+  logic [2:0] votes_left;
+  logic [2:0] short_votes;
+  logic [2:0] long_votes;
+  logic [4:0] f_code;
+  logic [4:0] f_short;
+  logic [4:0] k_value;
+  logic       preset_pending;
+  logic       locked_state;
 
   // Coarse search bounds (probe_low is -1 until a code reads short)
   logic signed [5:0] probe_low;
   logic        [4:0] probe_high;
   logic              expanding;
 
-  // Fine search
+  // Fine search and calibration
   logic [4:0] trial_bit;
   logic [4:0] fine_result;
+  logic       any_short;
+  logic [3:0] cal_coarse;
+  logic [4:0] cal_f;
+  logic [4:0] window_low;
+  logic       cal_up;
 
   // Track
-  logic step_up;
-  logic stepped;
+  logic       stepped;
+  logic       last_up;
+  logic       tie_seen;
+  logic [4:0] band_edge;
+  logic       centred;
+  logic [4:0] centre;
+  logic       recentring;
+  logic       carried_up;
+  logic       run_started;
+  logic       run_up;
+  logic [4:0] run_length;
+  logic [3:0] same_steps;
+  logic [2:0] active_cycles;
 
   // Votes
-  logic step_done;
-  logic judged_short;
+  logic       tracking;
+  logic       step_done;
+  logic [2:0] short_total;
+  logic [2:0] long_total;
+  logic       judged_short;
+  logic       judged_long;
 
-  assign step_done    = (state == COARSE_SEARCH || state == FINE_SEARCH || state == TRACK)
-                        && settle_left == 0 && votes_left == 1;
-  assign judged_short = (short_votes + {2'b0, short_sample}) >= 3'd3;
+  assign tracking     = state == TRACK || state == RELOCK;
+  assign step_done    = (state == COARSE_SEARCH || state == FINE_SEARCH || state == CALIBRATE
+                         || tracking) && settle_left == 0 && votes_left == 1;
+  assign short_total  = short_votes + {2'b0, sample_short};
+  assign long_total   = long_votes + {2'b0, sample_long};
+  assign judged_short = short_total >= 3'd3;
+  assign judged_long  = long_total >= 3'd3;
 
   // Pick the next coarse probe. The search climbs from 4 to 8 and 12 only while
   // short, then halves the interval, because a longer first probe can land past T
@@ -133,25 +222,95 @@ module dll_ctrl (
     coarse_found = !next_expanding && ($signed({1'b0, next_high}) - next_low) <= 6'sd1;
   end
 
-  // Pick the next fine trial
+  // Take a preset above code 8 only after code 8, and 12 for one above 12,
+  // reads short at the search's F, or a preset past 2T would lock at 5T/2
+  logic preset_confirmed;
+
+  assign preset_confirmed = preset_pending && judged_short
+                            && (start_coarse <= LAST_EXPANSION || coarse_m == LAST_EXPANSION);
+
+  // Pick the next binary trial
   logic [4:0] next_result;
   logic [4:0] next_bit;
   logic [4:0] next_trial;
   logic       fine_found;
+  logic       next_any_short;
 
   always_comb begin
-    next_result = judged_short ? f_code : fine_result;
-    next_bit    = trial_bit >> 1;
-    next_trial  = next_result | next_bit;
-    fine_found  = next_bit == 5'd0 || next_trial > F_MAX;
+    next_result    = judged_short ? (state == CALIBRATE ? f_code - window_low : f_code) : fine_result;
+    next_any_short = any_short | judged_short;
+    next_bit       = trial_bit >> 1;
+    next_trial     = next_result | next_bit;
+    fine_found     = next_bit == 5'd0 || (state == FINE_SEARCH && next_trial > F_MAX);
   end
 
-  // Detect a carry
-  logic       carry_up;
-  logic       carry_down;
+  // Measure K from the calibration window
+  logic [4:0] half_k;
+  logic       k_measured;
 
-  assign carry_up   = judged_short && f_code >= CARRY_UP_AT && coarse_m != COARSE_MAX;
-  assign carry_down = !judged_short && f_code <= CARRY_DOWN_AT && coarse_m != 4'd0;
+  always_comb begin
+    half_k     = cal_up ? cal_f - (window_low + next_result) : (window_low + next_result) - cal_f;
+    k_measured = next_any_short && next_result != 5'd7
+                 && half_k > HALF_K_LOW && half_k <= HALF_K_HIGH;
+  end
+
+  // Set the carry points from K. A carry keeps A + B and lands K away, so the
+  // points sit K + 2 apart around mid-range and a landing is two steps inside
+  // the other point.
+  logic [4:0] carry_down_at;
+  logic [4:0] carry_up_at;
+
+  assign carry_down_at = 5'((6'd28 - {1'b0, k_value}) >> 1);
+  assign carry_up_at   = carry_down_at + k_value + 5'd2;
+
+  // Decide the tracking step
+  logic       move_up;
+  logic       move_down;
+  logic       clear_vote;
+  logic       reversal;
+  logic       band_left;
+  logic [4:0] band_centre;
+
+  always_comb begin
+    clear_vote  = judged_short || judged_long;
+    reversal    = clear_vote && stepped && judged_short != last_up;
+    band_left   = reversal && tie_seen && !centred;
+    band_centre = 5'(({1'b0, band_edge} + {1'b0, last_up ? f_code - 5'd1 : f_code + 5'd1}) >> 1);
+    move_up     = 1'b0;
+    move_down   = 1'b0;
+    if (clear_vote) begin
+      move_up   = judged_short;
+      move_down = judged_long;
+    end else if (centred) begin
+      move_up   = f_code < centre;
+      move_down = f_code > centre;
+    end else if (stepped) begin
+      move_up   = last_up;
+      move_down = !last_up;
+    end else begin
+      move_up   = 1'b1;
+    end
+  end
+
+  logic carry_up;
+  logic carry_down;
+  logic at_end;
+
+  assign carry_up   = move_up && f_code >= carry_up_at && coarse_m != COARSE_MAX;
+  assign carry_down = move_down && f_code <= carry_down_at && coarse_m != 4'd0;
+  assign at_end     = (judged_short && f_code == F_MAX && coarse_m == COARSE_MAX)
+                      || (judged_long && f_code == 5'd0 && coarse_m == 4'd0);
+
+  // Correct K from the run of steps after a carry. A run against the carry
+  // means K was short by its length, a run with it that K was long by one less.
+  logic [5:0] k_corrected;
+
+  always_comb begin
+    if (run_up != carried_up)
+      k_corrected = {1'b0, k_value} + {1'b0, run_length};
+    else
+      k_corrected = {1'b0, k_value} - {1'b0, run_length} + 6'd1;
+  end
 
   // Limit F to its range
   function automatic logic [4:0] clamp_f(input logic signed [6:0] value);
@@ -165,11 +324,21 @@ module dll_ctrl (
 
   // Sequencer
   logic coarse_write_m;
+  logic slave_loaded;
+  logic lost;
 
-  task automatic start_step(input logic [2:0] settle);
+  assign lost = !ck_active || hold_request;
+
+  task automatic start_step(input logic [3:0] settle);
     settle_left <= settle;
     votes_left  <= 3'(VOTES);
     short_votes <= '0;
+    long_votes  <= '0;
+  endtask
+
+  task automatic end_run();
+    recentring  <= 1'b0;
+    run_started <= 1'b0;
   endtask
 
   always_ff @(posedge clk or negedge rstn) begin
@@ -179,83 +348,164 @@ module dll_ctrl (
       settle_left    <= '0;
       votes_left     <= '0;
       short_votes    <= '0;
+      long_votes     <= '0;
       coarse_m       <= '0;
+      coarse_b       <= '0;
       f_code         <= '0;
       f_short        <= '0;
-      k_value        <= '0;
-      from_preset    <= 1'b0;
+      k_value        <= K_DEFAULT;
+      preset_pending <= 1'b0;
+      locked_state   <= 1'b0;
       probe_low      <= '0;
       probe_high     <= '0;
       expanding      <= 1'b0;
       trial_bit      <= '0;
       fine_result    <= '0;
-      step_up        <= 1'b0;
+      any_short      <= 1'b0;
+      cal_coarse     <= '0;
+      cal_f          <= '0;
+      window_low     <= '0;
+      cal_up         <= 1'b0;
       stepped        <= 1'b0;
-      locked         <= 1'b0;
+      last_up        <= 1'b0;
+      tie_seen       <= 1'b0;
+      band_edge      <= '0;
+      centred        <= 1'b0;
+      centre         <= '0;
+      recentring     <= 1'b0;
+      carried_up     <= 1'b0;
+      run_started    <= 1'b0;
+      run_up         <= 1'b0;
+      run_length     <= '0;
+      same_steps     <= '0;
+      active_cycles  <= '0;
+      loss_of_lock   <= 1'b0;
+      cal_failed     <= 1'b0;
+      k_from_preset  <= 1'b0;
       coarse_write_m <= 1'b0;
     end else begin
       coarse_write_m <= 1'b0;
 
       // Count settling, then votes
       if (settle_left != 0) begin
-        settle_left <= settle_left - 3'd1;
+        settle_left <= settle_left - 4'd1;
       end else if (votes_left != 0) begin
         votes_left  <= votes_left - 3'd1;
-        short_votes <= short_votes + {2'b0, short_sample};
+        short_votes <= short_total;
+        long_votes  <= long_total;
+      end
+
+      if (clear_flags) begin
+        loss_of_lock <= 1'b0;
+        cal_failed   <= 1'b0;
       end
 
       case (state)
         START: begin
-          k_value        <= preset_k;
-          from_preset    <= preset_valid;
+          locked_state   <= 1'b0;
+          k_value        <= k_preset_valid ? k_preset : K_DEFAULT;
+          k_from_preset  <= 1'b0;
           coarse_write_m <= 1'b1;
-          if (preset_valid) begin
-            coarse_m <= preset_coarse;
-            f_code   <= clamp_f({2'b0, preset_fine});
-            f_short  <= clamp_f({2'b0, preset_fine});
+          stepped        <= 1'b0;
+          tie_seen       <= 1'b0;
+          centred        <= 1'b0;
+          same_steps     <= '0;
+          end_run();
+          preset_pending <= use_preset;
+          if (use_preset && start_coarse > PRESET_CHECK) begin
+            coarse_m <= PRESET_CHECK;
+            coarse_b <= PRESET_CHECK;
+            f_code   <= F_SEARCH;
+            f_short  <= '0;
+          end else if (use_preset) begin
+            coarse_m <= start_coarse;
+            coarse_b <= start_coarse;
+            f_code   <= clamp_f({2'b0, start_fine});
+            f_short  <= clamp_f({2'b0, start_fine});
           end else begin
             coarse_m <= FIRST_PROBE;
+            coarse_b <= FIRST_PROBE;
             f_code   <= F_SEARCH;
             f_short  <= '0;
           end
           wait_left <= 5'(WAIT_CYCLES - 1);
-          state     <= WAIT;
+          if (enable && !restart_request)
+            state <= WAIT;
         end
 
         WAIT: begin
           if (wait_left != 0) begin
             wait_left <= wait_left - 5'd1;
-          end else if (from_preset) begin
-            state <= TRACK;
-            start_step(3'(TRACK_SETTLE));
-          end else begin
+          end else if (ck_active) begin
             probe_low  <= -6'sd1;
             probe_high <= 5'd16;
             expanding  <= 1'b1;
-            state      <= COARSE_SEARCH;
-            start_step(3'(COARSE_SETTLE));
+            if (preset_pending && start_coarse <= PRESET_CHECK) begin
+              preset_pending <= 1'b0;
+              if (k_preset_valid) begin
+                k_from_preset <= 1'b1;
+                state         <= TRACK;
+                start_step(4'(TRACK_SETTLE));
+              end else begin
+                trial_bit   <= 5'd16;
+                fine_result <= '0;
+                any_short   <= 1'b0;
+                f_code      <= 5'd16;
+                state       <= FINE_SEARCH;
+                start_step(fine_settle);
+              end
+            end else begin
+              state <= COARSE_SEARCH;
+              start_step(coarse_settle);
+            end
           end
         end
 
         COARSE_SEARCH: begin
           if (step_done) begin
-            probe_low  <= next_low;
-            probe_high <= next_high;
-            expanding  <= next_expanding;
+            probe_low      <= next_low;
+            probe_high     <= next_high;
+            expanding      <= next_expanding;
             coarse_write_m <= 1'b1;
-            if (coarse_found) begin
+            if (preset_confirmed) begin
+              preset_pending <= 1'b0;
+              coarse_m       <= start_coarse;
+              coarse_b       <= start_coarse;
+              if (k_preset_valid) begin
+                k_from_preset <= 1'b1;
+                f_code        <= clamp_f({2'b0, start_fine});
+                f_short       <= clamp_f({2'b0, start_fine});
+                state         <= TRACK;
+                start_step(carry_settle);
+              end else begin
+                trial_bit   <= 5'd16;
+                fine_result <= '0;
+                any_short   <= 1'b0;
+                f_code      <= 5'd16;
+                state       <= FINE_SEARCH;
+                start_step(coarse_settle);
+              end
+            end else if (coarse_found) begin
+              preset_pending <= 1'b0;
               coarse_m    <= next_low < 0 ? 4'd0 : next_low[3:0];
+              coarse_b    <= next_low < 0 ? 4'd0 : next_low[3:0];
               trial_bit   <= 5'd16;
-              fine_result <= 5'd0;
+              fine_result <= '0;
+              any_short   <= 1'b0;
               f_code      <= 5'd16;
               state       <= FINE_SEARCH;
-              start_step(3'(FINE_SETTLE));
+              start_step(coarse_settle);
             end else begin
-              if (next_expanding)
+              if (!judged_short)
+                preset_pending <= 1'b0;
+              if (next_expanding) begin
                 coarse_m <= coarse_m + PROBE_STRIDE;
-              else
+                coarse_b <= coarse_b + PROBE_STRIDE;
+              end else begin
                 coarse_m <= probe_mid;
-              start_step(3'(COARSE_SETTLE));
+                coarse_b <= probe_mid;
+              end
+              start_step(coarse_settle);
             end
           end
         end
@@ -265,54 +515,199 @@ module dll_ctrl (
             if (judged_short)
               f_short <= f_code;
             fine_result <= next_result;
+            any_short   <= next_any_short;
             trial_bit   <= next_bit;
             if (fine_found) begin
-              f_code  <= next_result;
-              stepped <= 1'b0;
-              state   <= TRACK;
-              start_step(3'(TRACK_SETTLE));
+              // Move A alone by one code, up where F has room below
+              cal_coarse <= coarse_m;
+              cal_f      <= next_result;
+              if (coarse_m != COARSE_MAX && next_result >= HALF_K_HIGH) begin
+                cal_up         <= 1'b1;
+                window_low     <= next_result - HALF_K_HIGH;
+                f_code         <= next_result - HALF_K_HIGH + 5'd4;
+                coarse_m       <= coarse_m + 4'd1;
+                coarse_write_m <= 1'b1;
+                trial_bit      <= 5'd4;
+                fine_result    <= '0;
+                any_short      <= 1'b0;
+                state          <= CALIBRATE;
+                start_step(coarse_settle);
+              end else if (coarse_m != 4'd0 && next_result <= F_MAX - HALF_K_HIGH) begin
+                cal_up         <= 1'b0;
+                window_low     <= next_result + HALF_K_LOW;
+                f_code         <= next_result + HALF_K_LOW + 5'd4;
+                coarse_m       <= coarse_m - 4'd1;
+                coarse_write_m <= 1'b1;
+                trial_bit      <= 5'd4;
+                fine_result    <= '0;
+                any_short      <= 1'b0;
+                state          <= CALIBRATE;
+                start_step(coarse_settle);
+              end else begin
+                if (k_preset_valid)
+                  k_from_preset <= 1'b1;
+                else
+                  cal_failed <= 1'b1;
+                f_code  <= next_result;
+                stepped <= 1'b0;
+                state   <= TRACK;
+                start_step(4'(TRACK_SETTLE));
+              end
             end else begin
               f_code <= next_trial;
-              start_step(3'(FINE_SETTLE));
+              start_step(fine_settle);
             end
           end
         end
 
-        TRACK: begin
+        CALIBRATE: begin
           if (step_done) begin
-            step_up <= judged_short;
-            stepped <= 1'b1;
-            if (stepped && step_up != judged_short)
-              locked <= 1'b1;
+            fine_result <= next_result;
+            any_short   <= next_any_short;
+            trial_bit   <= next_bit;
+            if (fine_found) begin
+              // Keep the preset or the default K where the measure is out of range
+              if (k_measured) begin
+                k_value <= {half_k[3:0], 1'b0};
+                if ({half_k[3:0], 1'b0} >= K_FLAGGED)
+                  cal_failed <= 1'b1;
+              end else if (k_preset_valid) begin
+                k_from_preset <= 1'b1;
+              end else begin
+                cal_failed <= 1'b1;
+              end
+              coarse_m       <= cal_coarse;
+              coarse_write_m <= 1'b1;
+              f_code         <= cal_f;
+              f_short        <= cal_f;
+              stepped        <= 1'b0;
+              state          <= CAL_RETURN;
+              start_step(coarse_settle);
+            end else begin
+              f_code <= window_low + next_trial;
+              start_step(fine_settle);
+            end
+          end
+        end
+
+        CAL_RETURN: begin
+          state <= TRACK;
+        end
+
+        TRACK, RELOCK: begin
+          if (state == RELOCK && lost) begin
+            state <= HOLD;
+          end else if (step_done) begin
+            if (clear_vote || !stepped) begin
+              stepped <= 1'b1;
+              last_up <= !clear_vote || judged_short;
+            end
+            if (judged_short || (centred && f_code == centre && !clear_vote))
+              f_short <= f_code;
+            if (reversal) begin
+              locked_state <= 1'b1;
+              if (state == RELOCK)
+                state <= TRACK;
+            end
+            if (at_end)
+              cal_failed <= 1'b1;
+
+            // Find the tie band's far edge and walk back to its centre
+            if (clear_vote && !band_left) begin
+              tie_seen <= 1'b0;
+              centred  <= 1'b0;
+            end else if (band_left) begin
+              centred <= 1'b1;
+              centre  <= band_centre;
+            end else if (!clear_vote && !tie_seen && !centred) begin
+              tie_seen  <= 1'b1;
+              band_edge <= f_code;
+            end
+
+            // Count steps one way outside a carry's re-centring
+            if (!clear_vote || reversal)
+              same_steps <= '0;
+            else if (!recentring && locked_state) begin
+              if (same_steps == 4'(LOSS_STEPS - 1))
+                loss_of_lock <= 1'b1;
+              else
+                same_steps <= same_steps + 4'd1;
+            end
+
+            // Correct K once the run after a carry ends
+            if (recentring) begin
+              if (!clear_vote || (run_started && judged_short != run_up)) begin
+                end_run();
+                if (clear_vote && k_corrected >= 6'd16 && k_corrected <= 6'd28) begin
+                  k_value <= k_corrected[4:0];
+                  if (k_corrected >= {1'b0, K_FLAGGED})
+                    cal_failed <= 1'b1;
+                end
+              end else begin
+                run_started <= 1'b1;
+                run_up      <= judged_short;
+                run_length  <= run_started ? run_length + 5'd1 : 5'd1;
+              end
+            end
 
             // Move coarse by one and F by K the other way
-            if (carry_up) begin
-              coarse_m       <= coarse_m + 4'd1;
+            if (carry_up || carry_down) begin
+              tie_seen       <= 1'b0;
+              centred        <= 1'b0;
+              recentring     <= 1'b1;
+              run_started    <= 1'b0;
+              carried_up     <= carry_up;
               coarse_write_m <= 1'b1;
-              f_code         <= clamp_f($signed({2'b0, f_code}) - $signed({2'b0, k_value}));
-              f_short        <= clamp_f($signed({2'b0, f_code}) - $signed({2'b0, k_value}));
-              start_step(3'(CARRY_SETTLE));
-            end else if (carry_down) begin
-              coarse_m       <= coarse_m - 4'd1;
-              coarse_write_m <= 1'b1;
-              f_code         <= clamp_f($signed({2'b0, f_code}) + $signed({2'b0, k_value}));
-              f_short        <= clamp_f($signed({2'b0, f_short}) + $signed({2'b0, k_value}));
-              start_step(3'(CARRY_SETTLE));
+              start_step(carry_settle);
             end else begin
-              if (judged_short) begin
-                f_short <= f_code;
-                if (f_code != F_MAX)
-                  f_code <= f_code + 5'd1;
-              end else if (f_code != 5'd0) begin
-                f_code <= f_code - 5'd1;
-              end
-              start_step(3'(TRACK_SETTLE));
+              start_step(4'(TRACK_SETTLE));
             end
+            if (carry_up) begin
+              coarse_m <= coarse_m + 4'd1;
+              coarse_b <= coarse_b + 4'd1;
+              f_code   <= clamp_f($signed({2'b0, f_code}) - $signed({2'b0, k_value}));
+              f_short  <= clamp_f($signed({2'b0, f_code}) - $signed({2'b0, k_value}));
+            end else if (carry_down) begin
+              coarse_m <= coarse_m - 4'd1;
+              coarse_b <= coarse_b - 4'd1;
+              f_code   <= clamp_f($signed({2'b0, f_code}) + $signed({2'b0, k_value}));
+              f_short  <= clamp_f($signed({2'b0, f_short}) + $signed({2'b0, k_value}));
+            end else if (move_up && f_code != F_MAX) begin
+              f_code <= f_code + 5'd1;
+            end else if (move_down && f_code != 5'd0) begin
+              f_code <= f_code - 5'd1;
+            end
+          end else if (state == TRACK && lost) begin
+            state <= HOLD;
+          end
+        end
+
+        HOLD: begin
+          // Track again from the held codes once CK has been back a while
+          if (lost) begin
+            active_cycles <= '0;
+          end else if (active_cycles == 3'(RELOCK_CYCLES - 1)) begin
+            active_cycles <= '0;
+            stepped       <= 1'b0;
+            tie_seen      <= 1'b0;
+            centred       <= 1'b0;
+            same_steps    <= '0;
+            end_run();
+            state         <= RELOCK;
+            start_step(4'(TRACK_SETTLE));
+          end else begin
+            active_cycles <= active_cycles + 3'd1;
           end
         end
 
         default: state <= START;
       endcase
+
+      // Go back to the start on request or when CK stops before Track
+      if (!enable || restart_request
+          || (!ck_active && (state == COARSE_SEARCH || state == FINE_SEARCH || state == CALIBRATE
+                             || state == CAL_RETURN)))
+        state <= START;
     end
   end
 
@@ -330,47 +725,71 @@ module dll_ctrl (
 
   // Slave pair
   logic [3:0] slave_fine_target;
-  logic       slave_valid;
   logic       slave_current;
   logic       slave_pending;
-  logic       idle_last;
-  logic       idle_start;
+  logic [2:0] idle_age;
   logic       coarse_write_s;
   logic [2:0] hold_left;
   logic       gate_hold;
+  logic       load_armed;
+  logic [1:0] closed_cycles;
+  logic       gate_shut;
+  logic       load_ready;
 
   assign slave_fine_target = 4'((6'(f_short) + 6'd1) >> 1);
-  assign slave_current     = slave_valid && coarse_s == coarse_m;
-  assign slave_pending     = state == TRACK && !slave_current;
-  assign idle_start        = phy_idle && !idle_last;
+  assign slave_current     = slave_loaded && coarse_s == coarse_m;
+  assign slave_pending     = tracking && !slave_current;
+  assign gate_shut         = !gate_en && !gate_sync;
+  assign load_ready        = gate_shut && closed_cycles == 2'(CLOSED_CYCLES - 1);
 
   always_ff @(posedge clk or negedge rstn) begin
     if (!rstn) begin
       coarse_s       <= '0;
       fine_s         <= '0;
-      slave_valid    <= 1'b0;
-      idle_last      <= 1'b0;
+      slave_loaded   <= 1'b0;
+      idle_age       <= '0;
       coarse_write_s <= 1'b0;
       dload_s        <= 1'b0;
       gate_hold      <= 1'b0;
       hold_left      <= '0;
+      load_armed     <= 1'b0;
+      closed_cycles  <= '0;
     end else begin
-      idle_last      <= phy_idle;
       coarse_write_s <= 1'b0;
       dload_s        <= coarse_write_s;
 
-      // Load the pair only at the start of an idle window with the gate closed.
-      // The hold covers the dload_s cycle and the settling cycles after it.
-      if (slave_pending && idle_start && gate_closed && !gate_hold) begin
+      // Age the idle window
+      if (!idle_sync)
+        idle_age <= '0;
+      else if (idle_age != 3'd7)
+        idle_age <= idle_age + 3'd1;
+
+      // Count cycles with the gate read closed after gate_en fell
+      if (!gate_shut)
+        closed_cycles <= '0;
+      else if (closed_cycles != 2'(CLOSED_CYCLES - 1))
+        closed_cycles <= closed_cycles + 2'd1;
+
+      if (slave_pending && !gate_hold && !load_armed
+          && (!slave_loaded || (idle_sync && idle_age < 3'(ARM_CYCLES)))) begin
+        // Arm the load and close the gate first
+        load_armed <= 1'b1;
+        gate_hold  <= 1'b1;
+      end else if (load_armed && load_ready && slave_pending) begin
+        // Load coarse and fine together; the hold covers dload_s and vctrl
         coarse_s       <= coarse_m;
         fine_s         <= slave_fine_target;
-        slave_valid    <= 1'b1;
+        slave_loaded   <= 1'b1;
         coarse_write_s <= 1'b1;
-        gate_hold      <= 1'b1;
+        load_armed     <= 1'b0;
         hold_left      <= 3'(GATE_HOLD + 1);
-      end else begin
+      end else if (load_armed && ((slave_loaded && !idle_sync) || !slave_pending)) begin
+        // Give up when the window closes first
+        load_armed <= 1'b0;
+        gate_hold  <= 1'b0;
+      end else if (!load_armed) begin
         // Follow fine steps while the coarse codes agree
-        if (state == TRACK && slave_current)
+        if (tracking && slave_current)
           fine_s <= slave_fine_target;
 
         // Release the gate after the settling cycles
@@ -391,7 +810,161 @@ module dll_ctrl (
     .request (load_s)
   );
 
-  assign gate_en = gate_en_in && !gate_hold;
+  // Keep the gate shut until the first load, in Hold and in Relock
+  assign locked  = locked_state && slave_loaded;
+  assign gate_en = gate_en_in && slave_loaded && !gate_hold && !load_armed && state != HOLD
+                   && state != RELOCK;
+
+  // APB3 register block
+  localparam logic [7:0] ADDR_CONTROL  = 8'h00;
+  localparam logic [7:0] ADDR_STATUS   = 8'h04;
+  localparam logic [7:0] ADDR_CODES    = 8'h08;
+  localparam logic [7:0] ADDR_PRESET   = 8'h0c;
+  localparam logic [7:0] ADDR_SETTINGS = 8'h10;
+
+  logic access;
+  logic known_address;
+  logic read_only;
+
+  assign access        = psel && penable;
+  assign known_address = paddr == ADDR_CONTROL || paddr == ADDR_STATUS || paddr == ADDR_CODES
+                         || paddr == ADDR_PRESET || paddr == ADDR_SETTINGS;
+  assign read_only     = paddr == ADDR_STATUS || paddr == ADDR_CODES;
+  assign pready        = 1'b1;
+  assign pslverr       = access && (!known_address || (pwrite && read_only));
+
+  always_ff @(posedge clk or negedge rstn) begin
+    if (!rstn) begin
+      enable             <= 1'b1;
+      restart_request    <= 1'b0;
+      hold_request       <= 1'b0;
+      clear_flags        <= 1'b0;
+      reg_preset_coarse  <= '0;
+      reg_preset_fine    <= '0;
+      reg_preset_k       <= '0;
+      reg_preset_valid   <= 1'b0;
+      reg_preset_k_valid <= 1'b0;
+      coarse_settle      <= 4'd5;
+      fine_settle        <= 4'd6;
+      carry_settle       <= 4'd6;
+    end else begin
+      restart_request <= 1'b0;
+      clear_flags     <= 1'b0;
+      if (access && pwrite) begin
+        case (paddr)
+          ADDR_CONTROL: begin
+            enable          <= pwdata[0];
+            restart_request <= pwdata[1];
+            hold_request    <= pwdata[2];
+            clear_flags     <= pwdata[3];
+          end
+          ADDR_PRESET: begin
+            reg_preset_coarse  <= pwdata[3:0];
+            reg_preset_fine    <= pwdata[8:4];
+            reg_preset_k       <= pwdata[13:9];
+            reg_preset_valid   <= pwdata[16];
+            reg_preset_k_valid <= pwdata[17];
+          end
+          ADDR_SETTINGS: begin
+            coarse_settle <= pwdata[3:0];
+            fine_settle   <= pwdata[7:4];
+            carry_settle  <= pwdata[11:8];
+          end
+          default: ;
+        endcase
+      end
+    end
+  end
+
+  always_comb begin
+    prdata = '0;
+    case (paddr)
+      ADDR_CONTROL:  prdata = {28'b0, 1'b0, hold_request, 1'b0, enable};
+      ADDR_STATUS:   prdata = {22'b0, slave_loaded, ck_active, k_from_preset, cal_failed,
+                               loss_of_lock, locked, state};
+      ADDR_CODES:    prdata = {2'b0, k_value, fine_s, coarse_s, f_code, fine_b, fine_a, coarse_m};
+      ADDR_PRESET:   prdata = {14'b0, reg_preset_k_valid, reg_preset_valid, 2'b0, reg_preset_k,
+                               reg_preset_fine, reg_preset_coarse};
+      ADDR_SETTINGS: prdata = {20'b0, carry_settle, fine_settle, coarse_settle};
+      default:       prdata = '0;
+    endcase
+  end
+
+endmodule
+
+// The helper modules share the controller's file, so the flow reads one file
+/* verilator lint_off DECLFILENAME */
+
+// Two-flop synchroniser
+module dll_sync #(
+  parameter int WIDTH = 1
+) (
+  input  logic             clk,
+  input  logic             rstn,
+  input  logic [WIDTH-1:0] in,
+  output logic [WIDTH-1:0] out
+);
+
+  logic [WIDTH-1:0] first;
+
+  always_ff @(posedge clk or negedge rstn) begin
+    if (!rstn) begin
+      first <= '0;
+      out   <= '0;
+    end else begin
+      first <= in;
+      out   <= first;
+    end
+  end
+
+endmodule
+
+// CK activity, from CK divided by eight in its own domain
+module dll_ck_monitor (
+  input  logic clk,
+  input  logic rstn,
+  input  logic ck,
+  output logic active
+);
+
+  logic [2:0] divider;
+
+  always_ff @(posedge ck or negedge rstn) begin
+    if (!rstn)
+      divider <= '0;
+    else
+      divider <= divider + 3'd1;
+  end
+
+  // Call CK absent after 4 system cycles without a move
+  logic       divided;
+  logic       divided_last;
+  logic [1:0] still_cycles;
+
+  dll_sync divider_sync (
+    .clk  (clk),
+    .rstn (rstn),
+    .in   (divider[2]),
+    .out  (divided)
+  );
+
+  always_ff @(posedge clk or negedge rstn) begin
+    if (!rstn) begin
+      divided_last <= 1'b0;
+      still_cycles <= '0;
+      active       <= 1'b0;
+    end else begin
+      divided_last <= divided;
+      if (divided != divided_last) begin
+        still_cycles <= '0;
+        active       <= 1'b1;
+      end else if (still_cycles == 2'd3) begin
+        active <= 1'b0;
+      end else begin
+        still_cycles <= still_cycles + 2'd1;
+      end
+    end
+  end
 
 endmodule
 
@@ -427,3 +1000,5 @@ module dll_load_request (
   end
 
 endmodule
+
+/* verilator lint_on DECLFILENAME */

@@ -22,6 +22,20 @@ CASES = [
     "drift_carry",
     "gate_hold",
     "parked_open",
+    "idle_from_reset",
+    "read_before_idle",
+    "preset_above_2t",
+    "search_without_k",
+    "k_22",
+    "k_24",
+    "k_26",
+    "cal_unreachable",
+    "duty_47",
+    "duty_53",
+    "ck_gap",
+    "loss_of_lock",
+    "registers",
+    "vote_age",
 ]
 
 

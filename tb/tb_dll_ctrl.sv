@@ -12,9 +12,12 @@ module tb_dll_ctrl;
 
   // Controller ports
   logic       clk           = 1'b0;
+  logic       ck            = 1'b0;
+  logic       ck_stopped    = 1'b0;
   logic       rstn          = 1'b0;
   logic       pd_main       = 1'b0;
   logic       pd_guard      = 1'b0;
+  logic       pd_fall       = 1'b0;
   logic       gate_state    = 1'b0;
   logic       gate_en_in    = 1'b0;
   logic       phy_idle      = 1'b0;
@@ -22,7 +25,21 @@ module tb_dll_ctrl;
   logic [3:0] preset_coarse = '0;
   logic [4:0] preset_fine   = '0;
   logic [4:0] preset_k      = '0;
+  logic       preset_k_valid = 1'b0;
+  logic       psel          = 1'b0;
+  logic       penable       = 1'b0;
+  logic       pwrite        = 1'b0;
+  logic [7:0] paddr         = '0;
+  logic [31:0] pwdata       = '0;
   wire  [3:0] coarse_m;
+  wire  [3:0] coarse_b;
+  wire        loss_of_lock;
+  wire        cal_failed;
+  wire        k_from_preset;
+  wire        ck_active;
+  wire  [31:0] prdata;
+  wire        pready;
+  wire        pslverr;
   wire        load_m;
   wire  [3:0] fine_a;
   wire  [3:0] fine_b;
@@ -37,8 +54,10 @@ module tb_dll_ctrl;
   dll_ctrl dut (
     .clk           (clk),
     .rstn          (rstn),
+    .ck            (ck),
     .pd_main       (pd_main),
     .pd_guard      (pd_guard),
+    .pd_fall       (pd_fall),
     .gate_state    (gate_state),
     .gate_en_in    (gate_en_in),
     .phy_idle      (phy_idle),
@@ -46,7 +65,21 @@ module tb_dll_ctrl;
     .preset_coarse (preset_coarse),
     .preset_fine   (preset_fine),
     .preset_k      (preset_k),
+    .preset_k_valid (preset_k_valid),
+    .psel          (psel),
+    .penable       (penable),
+    .pwrite        (pwrite),
+    .paddr         (paddr),
+    .pwdata        (pwdata),
     .coarse_m      (coarse_m),
+    .coarse_b      (coarse_b),
+    .loss_of_lock  (loss_of_lock),
+    .cal_failed    (cal_failed),
+    .k_from_preset (k_from_preset),
+    .ck_active     (ck_active),
+    .prdata        (prdata),
+    .pready        (pready),
+    .pslverr       (pslverr),
     .load_m        (load_m),
     .fine_a        (fine_a),
     .fine_b        (fine_b),
@@ -72,10 +105,11 @@ module tb_dll_ctrl;
   always #(SYS_PERIOD / 2.0) clk = ~clk;
 
   // CK and CK#
-  logic ck = 1'b0;
 
   initial begin
     forever begin
+      while (ck_stopped)
+        #(ck_period);
       ck = 1'b1;
       #(ck_period * ck_duty);
       ck = 1'b0;
@@ -89,7 +123,7 @@ module tb_dll_ctrl;
   endfunction
 
   function automatic real lock_target();
-    return ck_duty * ck_period;
+    return ck_period / 2.0;
   endfunction
 
   function automatic real master_delay(input int coarse, input int f);
@@ -100,7 +134,7 @@ module tb_dll_ctrl;
     int f;
     expected_short = -1;
     for (f = 0; f <= F_LIMIT; f++)
-      if (master_delay(coarse, f) < lock_target())
+      if (master_delay(coarse, f) < ck_period * (ck_duty < 0.5 ? ck_duty : 1.0 - ck_duty))
         expected_short = f;
   endfunction
 
@@ -108,20 +142,21 @@ module tb_dll_ctrl;
     noise = jitter * (($random(seed) % 1001) / 1000.0);
   endfunction
 
-  // Sample delayed CK on the rising edge of CK#
-  function automatic logic saff_sample(input real delay);
+  // Sample a delayed edge at a later clock edge, a time edge_time after it
+  function automatic logic saff_sample(input real delay, input real edge_time);
     real phase;
-    phase = lock_target() - delay;
+    phase = edge_time - delay;
     while (phase < 0.0)
       phase = phase + ck_period;
     while (phase >= ck_period)
       phase = phase - ck_period;
-    return phase < lock_target();
+    return phase < edge_time;
   endfunction
 
   // Master coarse line
   logic [1:0] load_sync_m;
   logic [3:0] coarse_m_line;
+  logic [3:0] coarse_b_line;
 
   always @(posedge ck or negedge rstn)
     if (!rstn)
@@ -130,10 +165,13 @@ module tb_dll_ctrl;
       load_sync_m <= {load_sync_m[0], load_m};
 
   always @(negedge ck or negedge rstn)
-    if (!rstn)
+    if (!rstn) begin
       coarse_m_line <= '0;
-    else if (load_sync_m[1])
+      coarse_b_line <= '0;
+    end else if (load_sync_m[1]) begin
       coarse_m_line <= coarse_m;
+      coarse_b_line <= coarse_b;
+    end
 
   // Fine codes through vctrl, a first-order lag
   real fine_a_line = 0.0;
@@ -146,14 +184,58 @@ module tb_dll_ctrl;
     fine_s_line = fine_s_line + (fine_s - fine_s_line) * VCTRL_TICK / VCTRL_TAU;
   end
 
-  // Phase detectors
+  // Tell whether the line holds the current codes
+  function automatic logic line_current();
+    real fine_a_error;
+    real fine_b_error;
+    fine_a_error = fine_a_line - fine_a;
+    fine_b_error = fine_b_line - fine_b;
+    return coarse_m_line == coarse_m && coarse_b_line == coarse_b
+           && fine_a_error < 0.5 && fine_a_error > -0.5
+           && fine_b_error < 0.5 && fine_b_error > -0.5;
+  endfunction
+
+  // Phase detectors on both edge pairs, each sample tagged with its line's age
+  logic tag_main = 1'b0;
+  logic tag_fall = 1'b0;
+
   always @(negedge ck) begin : saff
     real a_delay;
     real ab_delay;
     a_delay  = segment_delay(coarse_m_line, fine_a_line) + noise();
-    ab_delay = a_delay + segment_delay(coarse_m_line, fine_b_line) + noise();
-    pd_main  <= #(SAFF_DELAY) saff_sample(ab_delay);
-    pd_guard <= #(SAFF_DELAY) saff_sample(a_delay);
+    ab_delay = a_delay + segment_delay(coarse_b_line, fine_b_line) + noise();
+    pd_main  <= #(SAFF_DELAY) saff_sample(ab_delay, ck_duty * ck_period);
+    pd_guard <= #(SAFF_DELAY) saff_sample(a_delay, ck_duty * ck_period);
+    tag_main <= #(SAFF_DELAY) line_current();
+  end
+
+  always @(posedge ck) begin : saff_fall
+    real ab_delay;
+    ab_delay = segment_delay(coarse_m_line, fine_a_line) + segment_delay(coarse_b_line, fine_b_line)
+               + noise();
+    pd_fall  <= #(SAFF_DELAY) saff_sample(ab_delay, (1.0 - ck_duty) * ck_period);
+    tag_fall <= #(SAFF_DELAY) line_current();
+  end
+
+  // Check that every counted vote was sampled with the current codes in the line
+  logic [1:0] tag_main_sync = '0;
+  logic [1:0] tag_fall_sync = '0;
+  int         stale_votes   = 0;
+  int         counted_votes = 0;
+
+  always @(posedge clk) begin
+    if (rstn && dut.settle_left == 0 && dut.votes_left != 0
+        && (dut.state == dut.COARSE_SEARCH || dut.state == dut.FINE_SEARCH
+             || dut.state == dut.CALIBRATE || dut.state == dut.TRACK)) begin
+      counted_votes++;
+      if (!tag_main_sync[1] || !tag_fall_sync[1]) begin
+        if (stale_votes < 5)
+          $display("  rule: vote counted from a sample of old codes at %0t", $time);
+        stale_votes++;
+      end
+    end
+    tag_main_sync <= {tag_main_sync[0], tag_main};
+    tag_fall_sync <= {tag_fall_sync[0], tag_fall};
   end
 
   // Read strobe, slave coarse line and strobe gate
@@ -183,8 +265,12 @@ module tb_dll_ctrl;
   real slave_error_max = 0.0;
   int  strobe_edges    = 0;
 
+  int strobe_runts = 0;
+
   always @(dqs) begin : slave_error
     real error;
+    if (rstn && gate_state && ck_stopped)
+      strobe_runts++;
     if (rstn && gate_state) begin
       error = segment_delay(coarse_s_line, fine_s_line) - lock_target() / 2.0;
       if (error < 0.0)
@@ -227,8 +313,8 @@ module tb_dll_ctrl;
 
       // Check that the slave pair loads at an idle start with the gate closed
       if (dut.coarse_write_s) begin
-        if (!phy_idle || idle_age > 1 || gate_state) begin
-          $display("  rule: slave coarse load outside a closed idle start at %0t", $time);
+        if (gate_state || gate_en || (loaded && !phy_idle)) begin
+          $display("  rule: slave coarse load outside a closed gate at %0t", $time);
           violations++;
         end
         if (fine_s != 4'((6'(last_f_short) + 6'd1) >> 1)) begin
@@ -270,6 +356,7 @@ module tb_dll_ctrl;
 
   // Drive idle windows and read bursts
   logic phy_on     = 1'b0;
+  logic idle_always = 1'b0;
   int   idle_every = 100;
   int   idle_len   = 15;
   int   read_every = 0;
@@ -291,7 +378,9 @@ module tb_dll_ctrl;
 
   always @(posedge clk) begin
     #3000;
-    if (phy_on) begin
+    if (idle_always) begin
+      phy_idle = 1'b1;
+    end else if (phy_on) begin
       phy_idle = (phy_cycle % idle_every) < idle_len;
       if (read_every > 0 && (phy_cycle % idle_every) > idle_len + 4
           && (phy_cycle % idle_every) < idle_every - 8 && (phy_cycle % read_every) == 0)
@@ -337,9 +426,9 @@ module tb_dll_ctrl;
 
   always @(posedge clk)
     if (dut.state == dut.FINE_SEARCH)
-      #1000 if (dut.state == dut.TRACK) begin
-        search_f      = int'(f_master);
-        search_coarse = int'(coarse_m);
+      #1000 if (dut.state != dut.FINE_SEARCH) begin
+        search_f      = int'(dut.cal_f);
+        search_coarse = int'(dut.cal_coarse);
       end
 
   // Case tasks
@@ -356,7 +445,15 @@ module tb_dll_ctrl;
   endtask
 
   task automatic restart(input logic use_preset, input int coarse, input int f, input int k);
+    restart_k(use_preset, coarse, f, k, use_preset);
+  endtask
+
+  task automatic restart_k(input logic use_preset, input int coarse, input int f, input int k,
+                           input logic k_valid);
     rstn          = 1'b0;
+    preset_k_valid = k_valid;
+    idle_always   = 1'b0;
+    ck_stopped    = 1'b0;
     phy_on        = 1'b0;
     gate_en_in    = 1'b0;
     dqs           = 1'b0;
@@ -372,6 +469,7 @@ module tb_dll_ctrl;
     carry_reversals = 0;
     slave_error_max = 0.0;
     strobe_edges    = 0;
+    strobe_runts    = 0;
     #(2.0 * SYS_PERIOD + 3210.0);
     rstn = 1'b1;
   endtask
@@ -445,7 +543,7 @@ module tb_dll_ctrl;
     pass = lock_ck >= 0.0 && lock_ck <= limit_ck && worst <= fine_step
            && fine_a - fine_b <= 1 && fine_b <= fine_a
            && coarse_s == coarse_m && fine_s == 4'(expected_fine_s)
-           && violations == 0 && !searched
+           && violations == 0 && !searched && !loss_of_lock && !cal_failed
            && (use_preset || search_f == expected_short(search_coarse));
     report(name, pass, $sformatf("lock_ck_cycles=%0.0f ab_error_ps=%0.1f step_ps=%0.1f coarse=%0d F=%0d fine_a=%0d fine_b=%0d Fs=%0d fine_s=%0d expected_fine_s=%0d coarse_s=%0d search_F=%0d search_expected_F=%0d violations=%0d",
                                  lock_ck, worst, fine_step, coarse_m, f_master, fine_a, fine_b,
@@ -464,6 +562,9 @@ module tb_dll_ctrl;
     restart(1'b0, 0, 0, 20);
     phy_on = 1'b1;
     wait_lock(1024.0, lock_ck);
+    lock_error(100, worst);
+    ab   = line_delay();
+    #(300.0 * SYS_PERIOD);
     lock_error(100, worst);
     ab   = line_delay();
     pass = lock_ck >= 0.0 && worst <= fine_step && ab < 0.75 * ck_period && violations == 0;
@@ -496,7 +597,7 @@ module tb_dll_ctrl;
     wait_lock(1024.0, lock_ck);
 
     // Start reads once the slave holds its first pair
-    while (!dut.slave_valid)
+    while (!dut.slave_loaded)
       @(posedge clk);
     slave_error_max = 0.0;
     carry_reversals = 0;
@@ -573,36 +674,388 @@ module tb_dll_ctrl;
                                         closed, gate_en, violations));
   endtask
 
-  // Park the strobe high with the gate open
+  // Park the strobe high with the gate open, then force a carry
   task automatic parked_open_case();
     real  lock_ck;
     int   loads;
     int   n;
+    logic [3:0] held_s;
     logic pass;
 
     set_line(1876.0, 0.5, 300.0, 70.0, 7.0);
     restart(1'b1, 3, expected_short(3), 20);
+    wait_lock(1024.0, lock_ck);
 
     // Open the gate, then park the strobe high
     gate_en_in = 1'b1;
-    #(SYS_PERIOD);
+    #(10.0 * SYS_PERIOD);
     dqs = 1'b1;
     #(ck_period / 2.0);
     dqs = 1'b0;
     #(ck_period / 2.0);
     dqs = 1'b1;
     gate_en_in = 1'b0;
+    held_s     = coarse_s;
+    seg_min    = seg_min - 60.0;
     phy_on     = 1'b1;
     loads      = 0;
-    for (n = 0; n < 3 * idle_every; n++) begin
+    for (n = 0; n < 4 * idle_every; n++) begin
       @(posedge clk);
       if (dload_s)
         loads++;
     end
-    pass = gate_state && loads == 0 && coarse_s == 4'd0;
-    report("parked_open", pass, $sformatf("gate_state=%0b direct_loads=%0d coarse_s=%0d",
-                                          gate_state, loads, coarse_s));
+    pass = lock_ck >= 0.0 && gate_state && loads == 0 && coarse_s == held_s && coarse_m != held_s;
+    report("parked_open", pass, $sformatf("gate_state=%0b direct_loads=%0d coarse_s=%0d coarse_m=%0d",
+                                          gate_state, loads, coarse_s, coarse_m));
     dqs = 1'b0;
+  endtask
+
+  // APB3 access
+  task automatic apb_write(input logic [7:0] address, input logic [31:0] data, output logic error);
+    @(posedge clk);
+    #1000;
+    psel   = 1'b1;
+    pwrite = 1'b1;
+    paddr  = address;
+    pwdata = data;
+    @(posedge clk);
+    #1000;
+    penable = 1'b1;
+    @(posedge clk);
+    error = pslverr;
+    #1000;
+    psel    = 1'b0;
+    penable = 1'b0;
+    pwrite  = 1'b0;
+  endtask
+
+  task automatic apb_read(input logic [7:0] address, output logic [31:0] data, output logic error);
+    @(posedge clk);
+    #1000;
+    psel   = 1'b1;
+    pwrite = 1'b0;
+    paddr  = address;
+    @(posedge clk);
+    #1000;
+    penable = 1'b1;
+    #1000;
+    data  = prdata;
+    error = pslverr;
+    @(posedge clk);
+    #1000;
+    psel    = 1'b0;
+    penable = 1'b0;
+  endtask
+
+  // Lock from a search with the default line and the given preset K
+  task automatic search_lock(input int k, input logic k_valid, output real lock_ck);
+    restart_k(1'b0, 0, 0, k, k_valid);
+    phy_on = 1'b1;
+    wait_lock(1024.0, lock_ck);
+  endtask
+
+  // Drift the line shorter until the master carries, then settle
+  task automatic drift_to_carry(input real rate, input int limit, output int carries);
+    logic [3:0] start_coarse;
+    logic [3:0] previous;
+    int n;
+    int after;
+    start_coarse = coarse_m;
+    previous     = coarse_m;
+    carries      = 0;
+    after        = -1;
+    for (n = 0; n < limit && after != 0; n++) begin
+      @(posedge clk);
+      seg_min = seg_min - rate;
+      if (coarse_m != previous) begin
+        carries++;
+        previous = coarse_m;
+        if (after < 0)
+          after = 200;
+      end
+      if (after > 0)
+        after--;
+    end
+    for (n = 0; n < 300; n++) begin
+      @(posedge clk);
+      if (coarse_m != previous) begin
+        carries++;
+        previous = coarse_m;
+      end
+    end
+  endtask
+
+  // A slave read error over the strobe edges of one burst after lock
+  task automatic idle_from_reset_case();
+    real  lock_ck;
+    logic pass;
+
+    set_line(1876.0, 0.5, 303.0, 70.0, 7.0);
+    restart(1'b0, 0, 0, 20);
+    idle_always = 1'b1;
+    wait_lock(1024.0, lock_ck);
+    #(20.0 * SYS_PERIOD);
+    idle_always     = 1'b0;
+    phy_idle        = 1'b0;
+    slave_error_max = 0.0;
+    strobe_edges    = 0;
+    read_burst();
+    pass = lock_ck >= 0.0 && strobe_edges > 0 && slave_error_max <= 20.0 && violations == 0;
+    report("idle_from_reset", pass,
+           $sformatf("lock_ck_cycles=%0.0f strobe_edges=%0d slave_error_max_ps=%0.1f coarse_s=%0d fine_s=%0d violations=%0d",
+                     lock_ck, strobe_edges, slave_error_max, coarse_s, fine_s, violations));
+  endtask
+
+  // A read that ends as every idle window starts, during a drift across carries
+  task automatic read_before_idle_case();
+    real  lock_ck;
+    int   carries;
+    int   slave_moves;
+    int   n;
+    logic [3:0] start_coarse;
+    logic [3:0] previous_s;
+    logic pass;
+
+    set_line(2608.0, 0.5, 300.0, 70.0, 7.0);
+    restart(1'b1, 5, expected_short(5), 20);
+    idle_every = 60;
+    idle_len   = 12;
+    phy_on     = 1'b1;
+    wait_lock(1024.0, lock_ck);
+    slave_error_max = 0.0;
+    strobe_edges    = 0;
+    start_coarse    = coarse_m;
+    previous_s      = coarse_s;
+    slave_moves     = 0;
+    for (n = 0; n < 1600; n++) begin
+      @(posedge clk);
+      seg_min = seg_min - 0.1;
+      if ((phy_cycle % idle_every) == idle_every - 3)
+        fork
+          read_burst();
+        join_none
+      if (coarse_s != previous_s) begin
+        slave_moves++;
+        previous_s = coarse_s;
+      end
+    end
+    #(2.0 * idle_every * SYS_PERIOD);
+    carries = int'(coarse_m) - int'(start_coarse);
+    pass = lock_ck >= 0.0 && carries >= 1 && slave_moves >= carries && coarse_s == coarse_m
+           && strobe_edges > 0 && slave_error_max <= 20.0 && violations == 0;
+    report("read_before_idle", pass,
+           $sformatf("carries=%0d slave_coarse_loads=%0d strobe_edges=%0d slave_error_max_ps=%0.1f coarse=%0d coarse_s=%0d violations=%0d",
+                     carries, slave_moves, strobe_edges, slave_error_max, coarse_m, coarse_s, violations));
+    idle_every = 100;
+    idle_len   = 15;
+  endtask
+
+  // A preset above 2T must not lock at 5T/2
+  task automatic preset_above_2t_case();
+    real  lock_ck;
+    real  worst;
+    real  ab;
+    logic pass;
+
+    set_line(1876.0, 0.5, 449.0, 120.0, 240.0 / 22.0);
+    restart(1'b1, 14, 10, 22);
+    phy_on = 1'b1;
+    wait_lock(2048.0, lock_ck);
+    #(100.0 * SYS_PERIOD);
+    lock_error(100, worst);
+    ab   = line_delay();
+    pass = lock_ck >= 0.0 && ab < ck_period && worst <= fine_step && violations == 0;
+    report("preset_above_2t", pass,
+           $sformatf("lock_ck_cycles=%0.0f ab_ps=%0.1f period_ps=%0.1f ab_error_ps=%0.1f coarse=%0d F=%0d violations=%0d",
+                     lock_ck, ab, ck_period, worst, coarse_m, f_master, violations));
+  endtask
+
+  // Measure K with a wrong preset K, then cross a carry
+  task automatic search_without_k_case(input string name, input real coarse_step_ps, input int k,
+                                        input logic flagged);
+    real  lock_ck;
+    real  worst;
+    int   carries;
+    int   k_cal;
+    logic pass;
+
+    set_line(1876.0, 0.5, 260.0, coarse_step_ps, 7.0);
+    search_lock(12, 1'b1, lock_ck);
+    k_cal = int'(dut.k_value);
+    carry_reversals = 0;
+    drift_to_carry(0.1, 3000, carries);
+    lock_error(100, worst);
+    pass = lock_ck >= 0.0 && k_cal == k && carries == 1 && carry_reversals == 0 && worst <= fine_step
+           && cal_failed == flagged && !k_from_preset && violations == 0;
+    report(name, pass,
+           $sformatf("lock_ck_cycles=%0.0f line_k=%0d measured_k=%0d k_after=%0d carries=%0d carry_reversals=%0d ab_error_ps=%0.1f cal_failed=%0b k_from_preset=%0b violations=%0d",
+                     lock_ck, k, k_cal, dut.k_value, carries, carry_reversals, worst, cal_failed,
+                     k_from_preset, violations));
+  endtask
+
+  // A line too slow to reach T/2
+  task automatic cal_unreachable_case();
+    real  lock_ck;
+    logic pass;
+
+    set_line(1876.0, 0.5, 520.0, 70.0, 7.0);
+    search_lock(20, 1'b0, lock_ck);
+    pass = cal_failed && !locked;
+    report("cal_unreachable", pass, $sformatf("cal_failed=%0b locked=%0b coarse=%0d F=%0d",
+                                              cal_failed, locked, coarse_m, f_master));
+  endtask
+
+  // Lock point at a CK duty off 50%
+  task automatic duty_case(input string name, input real duty);
+    real  lock_ck;
+    real  worst;
+    logic pass;
+
+    set_line(1876.0, duty, 303.0, 70.0, 7.0);
+    search_lock(20, 1'b0, lock_ck);
+    #(400.0 * SYS_PERIOD);
+    lock_error(100, worst);
+    pass = lock_ck >= 0.0 && worst <= fine_step && violations == 0 && !loss_of_lock;
+    report(name, pass, $sformatf("lock_ck_cycles=%0.0f ab_ps=%0.1f half_period_ps=%0.1f ab_error_ps=%0.1f coarse=%0d F=%0d violations=%0d",
+                                 lock_ck, line_delay(), lock_target(), worst, coarse_m, f_master,
+                                 violations));
+  endtask
+
+  // Stop CK, hold, then relock from the held codes
+  task automatic ck_gap_case();
+    real  lock_ck;
+    int   n;
+    int   open_during_gap;
+    int   relock_cycles;
+    logic [3:0] held_coarse;
+    logic [4:0] held_f;
+    logic held;
+    logic pass;
+
+    set_line(1876.0, 0.5, 303.0, 70.0, 7.0);
+    search_lock(20, 1'b0, lock_ck);
+    #(20.0 * SYS_PERIOD);
+    gate_en_in  = 1'b1;
+    ck_stopped  = 1'b1;
+    fork
+      repeat (60) begin
+        dqs = 1'b1;
+        #(ck_period / 2.0);
+        dqs = 1'b0;
+        #(ck_period / 2.0);
+      end
+    join_none
+    for (n = 0; n < 10; n++)
+      @(posedge clk);
+    held_coarse     = coarse_m;
+    held_f          = f_master;
+    held            = 1'b1;
+    open_during_gap = 0;
+    for (n = 0; n < 200; n++) begin
+      @(posedge clk);
+      if (gate_en)
+        open_during_gap++;
+      if (coarse_m != held_coarse || f_master != held_f)
+        held = 1'b0;
+    end
+    ck_stopped    = 1'b0;
+    relock_cycles = 0;
+    while (!gate_en && relock_cycles < 200) begin
+      @(posedge clk);
+      relock_cycles++;
+    end
+    gate_en_in = 1'b0;
+    pass = lock_ck >= 0.0 && held && open_during_gap == 0 && relock_cycles <= 30 && strobe_runts == 0
+           && violations == 0;
+    report("ck_gap", pass, $sformatf("codes_held=%0b gate_open_cycles_in_gap=%0d relock_cycles=%0d strobe_runts=%0d violations=%0d",
+                                     held, open_during_gap, relock_cycles, strobe_runts, violations));
+  endtask
+
+  // A step in the line while locked raises loss_of_lock until cleared
+  task automatic loss_of_lock_case();
+    real  lock_ck;
+    logic raised;
+    logic error;
+    logic pass;
+
+    set_line(1876.0, 0.5, 303.0, 70.0, 7.0);
+    search_lock(20, 1'b0, lock_ck);
+    #(30.0 * SYS_PERIOD);
+    seg_min = seg_min + 45.0;
+    #(150.0 * SYS_PERIOD);
+    raised = loss_of_lock;
+    apb_write(8'h00, 32'h9, error);
+    #(3.0 * SYS_PERIOD);
+    pass = lock_ck >= 0.0 && raised && !loss_of_lock && !error;
+    report("loss_of_lock", pass, $sformatf("raised=%0b after_clear=%0b", raised, loss_of_lock));
+  endtask
+
+  // Write and read every register
+  task automatic registers_case();
+    real         lock_ck;
+    logic [31:0] data;
+    logic        error;
+    int          wrong;
+    logic pass;
+
+    set_line(1876.0, 0.5, 303.0, 70.0, 7.0);
+    search_lock(20, 1'b0, lock_ck);
+    wrong = 0;
+
+    // Check the reset values
+    apb_read(8'h00, data, error);
+    if (data != 32'h1 || error) wrong++;
+    apb_read(8'h0c, data, error);
+    if (data != 32'h0 || error) wrong++;
+    apb_read(8'h10, data, error);
+    if (data != 32'h665 || error) wrong++;
+
+    // Check status and codes against the ports
+    apb_read(8'h04, data, error);
+    if (data[3:0] != 4'(dut.state) || data[4] != locked || data[5] != loss_of_lock
+        || data[6] != cal_failed || data[7] != k_from_preset || data[8] != ck_active || error)
+      wrong++;
+    apb_read(8'h08, data, error);
+    if (data[3:0] != coarse_m || data[7:4] != fine_a || data[11:8] != fine_b
+        || data[16:12] != f_master || data[20:17] != coarse_s || data[24:21] != fine_s
+        || data[29:25] != dut.k_value || error)
+      wrong++;
+
+    // Write and read back the writable registers
+    apb_write(8'h0c, 32'h3_2d47, error);
+    if (error) wrong++;
+    apb_read(8'h0c, data, error);
+    if (data != 32'h3_2d47 || error) wrong++;
+    apb_write(8'h10, 32'h577, error);
+    apb_read(8'h10, data, error);
+    if (data != 32'h577 || error) wrong++;
+    apb_write(8'h10, 32'h665, error);
+    apb_write(8'h00, 32'h5, error);
+    apb_read(8'h00, data, error);
+    if (data != 32'h5 || error) wrong++;
+    #(20.0 * SYS_PERIOD);
+    if (dut.state != dut.HOLD) wrong++;
+    apb_write(8'h00, 32'h1, error);
+
+    // Check the error response
+    apb_write(8'h04, 32'h0, error);
+    if (!error) wrong++;
+    apb_read(8'h40, data, error);
+    if (!error) wrong++;
+
+    // Restart from the register preset with K marked valid
+    apb_write(8'h0c, 32'h0, error);
+    apb_write(8'h00, 32'h3, error);
+    #(5.0 * SYS_PERIOD);
+    if (dut.state != dut.WAIT) wrong++;
+    pass = lock_ck >= 0.0 && wrong == 0;
+    report("registers", pass, $sformatf("wrong_accesses=%0d", wrong));
+  endtask
+
+  // Report the vote-age monitor over the whole run
+  task automatic vote_age_case();
+    report("vote_age", stale_votes == 0 && counted_votes > 0,
+           $sformatf("counted_votes=%0d stale_votes=%0d", counted_votes, stale_votes));
   endtask
 
   initial begin
@@ -628,6 +1081,20 @@ module tb_dll_ctrl;
     drift_case();
     gate_hold_case();
     parked_open_case();
+    idle_from_reset_case();
+    read_before_idle_case();
+    preset_above_2t_case();
+    search_without_k_case("search_without_k", 70.0, 20, 1'b0);
+    search_without_k_case("k_22", 77.0, 22, 1'b0);
+    search_without_k_case("k_24", 84.0, 24, 1'b1);
+    search_without_k_case("k_26", 91.0, 26, 1'b1);
+    cal_unreachable_case();
+    duty_case("duty_47", 0.47);
+    duty_case("duty_53", 0.53);
+    ck_gap_case();
+    loss_of_lock_case();
+    registers_case();
+    vote_age_case();
 
     $display("bench_cases = %0d", cases);
     $display("bench_failures = %0d", failures);

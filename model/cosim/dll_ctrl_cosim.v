@@ -1,35 +1,53 @@
 // Controller wrapper for d_cosim
 
 // d_cosim takes the first node of a bracketed list as the most significant
-// bit, so a deck lists in[21] and out[29] first.
+// bit, so a deck lists in[24] and out[33] first. The register port is tied idle.
 module dll_ctrl_cosim (
-  input  wire [21:0] in,
-  output wire [29:0] out
+  input  wire [24:0] in,
+  output wire [33:0] out
 );
 
+  /* verilator lint_off PINCONNECTEMPTY */
   dll_ctrl core (
-    .clk           (in[0]),
-    .rstn          (in[1]),
-    .pd_main       (in[2]),
-    .pd_guard      (in[3]),
-    .gate_state    (in[4]),
-    .gate_en_in    (in[5]),
-    .phy_idle      (in[6]),
-    .preset_valid  (in[7]),
-    .preset_coarse (in[11:8]),
-    .preset_fine   (in[16:12]),
-    .preset_k      (in[21:17]),
-    .coarse_m      (out[3:0]),
-    .load_m        (out[4]),
-    .fine_a        (out[8:5]),
-    .fine_b        (out[12:9]),
-    .coarse_s      (out[16:13]),
-    .fine_s        (out[20:17]),
-    .load_s        (out[21]),
-    .dload_s       (out[22]),
-    .gate_en       (out[23]),
-    .locked        (out[24]),
-    .f_master      (out[29:25])
+    .clk            (in[0]),
+    .rstn           (in[1]),
+    .ck             (in[2]),
+    .pd_main        (in[3]),
+    .pd_guard       (in[4]),
+    .pd_fall        (in[5]),
+    .gate_state     (in[6]),
+    .gate_en_in     (in[7]),
+    .phy_idle       (in[8]),
+    .preset_valid   (in[9]),
+    .preset_coarse  (in[13:10]),
+    .preset_fine    (in[18:14]),
+    .preset_k       (in[23:19]),
+    .preset_k_valid (in[24]),
+    .psel           (1'b0),
+    .penable        (1'b0),
+    .pwrite         (1'b0),
+    .paddr          (8'h00),
+    .pwdata         (32'h0),
+    .coarse_m       (out[3:0]),
+    .coarse_b       (),
+    .load_m         (out[4]),
+    .fine_a         (out[8:5]),
+    .fine_b         (out[12:9]),
+    .coarse_s       (out[16:13]),
+    .fine_s         (out[20:17]),
+    .load_s         (out[21]),
+    .dload_s        (out[22]),
+    .gate_en        (out[23]),
+    .locked         (out[24]),
+    .f_master       (out[29:25]),
+    .loss_of_lock   (out[30]),
+    .cal_failed     (out[31]),
+    .k_from_preset  (out[32]),
+    .ck_active      (out[33]),
+    .prdata         (),
+    .pready         (),
+    .pslverr        ()
   );
+  /* verilator lint_on PINCONNECTEMPTY */
 
 endmodule
