@@ -171,7 +171,7 @@ module dll_ctrl (
   logic       stepped;
   logic       last_up;
   logic       tie_seen;
-  logic [4:0] band_edge;
+  logic signed [6:0] band_edge;
   logic       centred;
   logic [4:0] centre;
   logic       recentring;
@@ -244,6 +244,11 @@ module dll_ctrl (
     fine_found     = next_bit == 5'd0 || (state == FINE_SEARCH && next_trial > F_MAX);
   end
 
+  // Place the window for A one code up, clipped at F = 0
+  logic [4:0] up_window_low;
+
+  assign up_window_low = next_result >= HALF_K_HIGH ? next_result - HALF_K_HIGH : 5'd0;
+
   // Measure K from the calibration window
   logic [4:0] half_k;
   logic       k_measured;
@@ -251,7 +256,7 @@ module dll_ctrl (
   always_comb begin
     half_k     = cal_up ? cal_f - (window_low + next_result) : (window_low + next_result) - cal_f;
     k_measured = next_any_short && next_result != 5'd7
-                 && half_k > HALF_K_LOW && half_k <= HALF_K_HIGH;
+                 && half_k > HALF_K_LOW && half_k < HALF_K_HIGH;
   end
 
   // Set the carry points from K. A carry keeps A + B and lands K away, so the
@@ -262,6 +267,16 @@ module dll_ctrl (
 
   assign carry_down_at = 5'((6'd28 - {1'b0, k_value}) >> 1);
   assign carry_up_at   = carry_down_at + k_value + 5'd2;
+
+  // Limit F to its range
+  function automatic logic [4:0] clamp_f(input logic signed [6:0] value);
+    if (value < 0)
+      return 5'd0;
+    else if (value > $signed({2'b0, F_MAX}))
+      return F_MAX;
+    else
+      return value[4:0];
+  endfunction
 
   // Decide the tracking step
   logic       move_up;
@@ -275,7 +290,8 @@ module dll_ctrl (
     clear_vote  = judged_short || judged_long;
     reversal    = clear_vote && stepped && judged_short != last_up;
     band_left   = reversal && tie_seen && !centred;
-    band_centre = 5'(({1'b0, band_edge} + {1'b0, last_up ? f_code - 5'd1 : f_code + 5'd1}) >> 1);
+    band_centre = clamp_f((band_edge + $signed({2'b0, last_up ? f_code - 5'd1 : f_code + 5'd1}))
+                          >>> 1);
     move_up     = 1'b0;
     move_down   = 1'b0;
     if (clear_vote) begin
@@ -311,16 +327,6 @@ module dll_ctrl (
     else
       k_corrected = {1'b0, k_value} - {1'b0, run_length} + 6'd1;
   end
-
-  // Limit F to its range
-  function automatic logic [4:0] clamp_f(input logic signed [6:0] value);
-    if (value < 0)
-      return 5'd0;
-    else if (value > $signed({2'b0, F_MAX}))
-      return F_MAX;
-    else
-      return value[4:0];
-  endfunction
 
   // Sequencer
   logic coarse_write_m;
@@ -523,8 +529,8 @@ module dll_ctrl (
               cal_f      <= next_result;
               if (coarse_m != COARSE_MAX && next_result >= HALF_K_HIGH) begin
                 cal_up         <= 1'b1;
-                window_low     <= next_result - HALF_K_HIGH;
-                f_code         <= next_result - HALF_K_HIGH + 5'd4;
+                window_low     <= up_window_low;
+                f_code         <= up_window_low + 5'd4;
                 coarse_m       <= coarse_m + 4'd1;
                 coarse_write_m <= 1'b1;
                 trial_bit      <= 5'd4;
@@ -537,6 +543,17 @@ module dll_ctrl (
                 window_low     <= next_result + HALF_K_LOW;
                 f_code         <= next_result + HALF_K_LOW + 5'd4;
                 coarse_m       <= coarse_m - 4'd1;
+                coarse_write_m <= 1'b1;
+                trial_bit      <= 5'd4;
+                fine_result    <= '0;
+                any_short      <= 1'b0;
+                state          <= CALIBRATE;
+                start_step(coarse_settle);
+              end else if (coarse_m != COARSE_MAX && next_result >= HALF_K_HIGH - 5'd2) begin
+                cal_up         <= 1'b1;
+                window_low     <= up_window_low;
+                f_code         <= up_window_low + 5'd4;
+                coarse_m       <= coarse_m + 4'd1;
                 coarse_write_m <= 1'b1;
                 trial_bit      <= 5'd4;
                 fine_result    <= '0;
@@ -621,7 +638,7 @@ module dll_ctrl (
               centre  <= band_centre;
             end else if (!clear_vote && !tie_seen && !centred) begin
               tie_seen  <= 1'b1;
-              band_edge <= f_code;
+              band_edge <= $signed({2'b0, f_code});
             end
 
             // Count steps one way outside a carry's re-centring
@@ -652,8 +669,6 @@ module dll_ctrl (
 
             // Move coarse by one and F by K the other way
             if (carry_up || carry_down) begin
-              tie_seen       <= 1'b0;
-              centred        <= 1'b0;
               recentring     <= 1'b1;
               run_started    <= 1'b0;
               carried_up     <= carry_up;
@@ -662,6 +677,15 @@ module dll_ctrl (
             end else begin
               start_step(4'(TRACK_SETTLE));
             end
+            // Move the band's edge and centre with F
+            if (carry_up) begin
+              band_edge <= band_edge - $signed({2'b0, k_value});
+              centre    <= clamp_f($signed({2'b0, centre}) - $signed({2'b0, k_value}));
+            end else if (carry_down) begin
+              band_edge <= band_edge + $signed({2'b0, k_value});
+              centre    <= clamp_f($signed({2'b0, centre}) + $signed({2'b0, k_value}));
+            end
+
             if (carry_up) begin
               coarse_m <= coarse_m + 4'd1;
               coarse_b <= coarse_b + 4'd1;

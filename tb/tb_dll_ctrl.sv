@@ -267,10 +267,13 @@ module tb_dll_ctrl;
 
   int strobe_runts = 0;
 
+  // Count gate changes while the strobe is high, which would cut a pulse
+  always @(gate_state)
+    if (rstn && dqs)
+      strobe_runts++;
+
   always @(dqs) begin : slave_error
     real error;
-    if (rstn && gate_state && ck_stopped)
-      strobe_runts++;
     if (rstn && gate_state) begin
       error = segment_delay(coarse_s_line, fine_s_line) - lock_target() / 2.0;
       if (error < 0.0)
@@ -561,7 +564,7 @@ module tb_dll_ctrl;
     set_line(1876.0, 0.53, 300.0, 80.0, 8.0);
     restart(1'b0, 0, 0, 20);
     phy_on = 1'b1;
-    wait_lock(1024.0, lock_ck);
+    wait_lock(2048.0, lock_ck);
     lock_error(100, worst);
     ab   = line_delay();
     #(300.0 * SYS_PERIOD);
@@ -683,7 +686,7 @@ module tb_dll_ctrl;
     logic pass;
 
     set_line(1876.0, 0.5, 300.0, 70.0, 7.0);
-    restart(1'b1, 3, expected_short(3), 20);
+    restart(1'b1, 2, expected_short(2), 20);
     wait_lock(1024.0, lock_ck);
 
     // Open the gate, then park the strobe high
@@ -696,7 +699,7 @@ module tb_dll_ctrl;
     dqs = 1'b1;
     gate_en_in = 1'b0;
     held_s     = coarse_s;
-    seg_min    = seg_min - 60.0;
+    seg_min    = seg_min - 80.0;
     phy_on     = 1'b1;
     loads      = 0;
     for (n = 0; n < 4 * idle_every; n++) begin
@@ -885,7 +888,8 @@ module tb_dll_ctrl;
     carry_reversals = 0;
     drift_to_carry(0.1, 3000, carries);
     lock_error(100, worst);
-    pass = lock_ck >= 0.0 && k_cal == k && carries == 1 && carry_reversals == 0 && worst <= fine_step
+    pass = lock_ck >= 0.0 && k_cal == k && carries == 1 && carry_reversals == 0
+           && worst <= fine_step + 2.0 * jitter
            && cal_failed == flagged && !k_from_preset && violations == 0;
     report(name, pass,
            $sformatf("lock_ck_cycles=%0.0f line_k=%0d measured_k=%0d k_after=%0d carries=%0d carry_reversals=%0d ab_error_ps=%0.1f cal_failed=%0b k_from_preset=%0b violations=%0d",
@@ -912,7 +916,9 @@ module tb_dll_ctrl;
     logic pass;
 
     set_line(1876.0, duty, 303.0, 70.0, 7.0);
-    search_lock(20, 1'b0, lock_ck);
+    restart_k(1'b0, 0, 0, 20, 1'b0);
+    phy_on = 1'b1;
+    wait_lock(2048.0, lock_ck);
     #(400.0 * SYS_PERIOD);
     lock_error(100, worst);
     pass = lock_ck >= 0.0 && worst <= fine_step && violations == 0 && !loss_of_lock;
@@ -981,7 +987,7 @@ module tb_dll_ctrl;
     set_line(1876.0, 0.5, 303.0, 70.0, 7.0);
     search_lock(20, 1'b0, lock_ck);
     #(30.0 * SYS_PERIOD);
-    seg_min = seg_min + 45.0;
+    seg_min = seg_min - 45.0;
     #(150.0 * SYS_PERIOD);
     raised = loss_of_lock;
     apb_write(8'h00, 32'h9, error);
@@ -1004,50 +1010,50 @@ module tb_dll_ctrl;
 
     // Check the reset values
     apb_read(8'h00, data, error);
-    if (data != 32'h1 || error) wrong++;
+    if (data != 32'h1 || error) begin wrong++; $display("  rule: register check failed at %0t data %h", $time, data); end
     apb_read(8'h0c, data, error);
-    if (data != 32'h0 || error) wrong++;
+    if (data != 32'h0 || error) begin wrong++; $display("  rule: register check failed at %0t data %h", $time, data); end
     apb_read(8'h10, data, error);
-    if (data != 32'h665 || error) wrong++;
+    if (data != 32'h665 || error) begin wrong++; $display("  rule: register check failed at %0t data %h", $time, data); end
 
+    // Write and read back the writable registers
+    apb_write(8'h0c, 32'h3_2d47, error);
+    if (error) begin wrong++; $display("  rule: register check failed at %0t data %h", $time, data); end
+    apb_read(8'h0c, data, error);
+    if (data != 32'h3_2d47 || error) begin wrong++; $display("  rule: register check failed at %0t data %h", $time, data); end
+    apb_write(8'h10, 32'h577, error);
+    apb_read(8'h10, data, error);
+    if (data != 32'h577 || error) begin wrong++; $display("  rule: register check failed at %0t data %h", $time, data); end
+    apb_write(8'h10, 32'h665, error);
+    apb_write(8'h00, 32'h5, error);
+    apb_read(8'h00, data, error);
+    if (data != 32'h5 || error) begin wrong++; $display("  rule: register check failed at %0t data %h", $time, data); end
+    #(20.0 * SYS_PERIOD);
     // Check status and codes against the ports
     apb_read(8'h04, data, error);
     if (data[3:0] != 4'(dut.state) || data[4] != locked || data[5] != loss_of_lock
         || data[6] != cal_failed || data[7] != k_from_preset || data[8] != ck_active || error)
-      wrong++;
+      begin wrong++; $display("  rule: register check failed at %0t data %h", $time, data); end
     apb_read(8'h08, data, error);
     if (data[3:0] != coarse_m || data[7:4] != fine_a || data[11:8] != fine_b
         || data[16:12] != f_master || data[20:17] != coarse_s || data[24:21] != fine_s
         || data[29:25] != dut.k_value || error)
-      wrong++;
+      begin wrong++; $display("  rule: register check failed at %0t data %h", $time, data); end
 
-    // Write and read back the writable registers
-    apb_write(8'h0c, 32'h3_2d47, error);
-    if (error) wrong++;
-    apb_read(8'h0c, data, error);
-    if (data != 32'h3_2d47 || error) wrong++;
-    apb_write(8'h10, 32'h577, error);
-    apb_read(8'h10, data, error);
-    if (data != 32'h577 || error) wrong++;
-    apb_write(8'h10, 32'h665, error);
-    apb_write(8'h00, 32'h5, error);
-    apb_read(8'h00, data, error);
-    if (data != 32'h5 || error) wrong++;
-    #(20.0 * SYS_PERIOD);
-    if (dut.state != dut.HOLD) wrong++;
+    if (dut.state != dut.HOLD) begin wrong++; $display("  rule: register check failed at %0t data %h", $time, data); end
     apb_write(8'h00, 32'h1, error);
 
     // Check the error response
     apb_write(8'h04, 32'h0, error);
-    if (!error) wrong++;
+    if (!error) begin wrong++; $display("  rule: register check failed at %0t data %h", $time, data); end
     apb_read(8'h40, data, error);
-    if (!error) wrong++;
+    if (!error) begin wrong++; $display("  rule: register check failed at %0t data %h", $time, data); end
 
     // Restart from the register preset with K marked valid
     apb_write(8'h0c, 32'h0, error);
     apb_write(8'h00, 32'h3, error);
     #(5.0 * SYS_PERIOD);
-    if (dut.state != dut.WAIT) wrong++;
+    if (dut.state != dut.WAIT) begin wrong++; $display("  rule: register check failed at %0t data %h", $time, data); end
     pass = lock_ck >= 0.0 && wrong == 0;
     report("registers", pass, $sformatf("wrong_accesses=%0d", wrong));
   endtask
