@@ -214,3 +214,17 @@ Transistor loop far over its CPU budget
    60 ns of the loop took 754 s with the sparse solver. KLU, device bypass and lighter entry-net dummies (16
    devices instead of 76, input capacitance within 0.1%) brought 600 ns to 2,976 s, still about an hour for a
    lock from three half steps off, so the loop bench uses the specification's two-run form.
+
+Controller
+----------
+
+Lock point at the edge of the duty band (18 ps at 533 MHz and 53% duty)
+   With both edge pairs judged, a split vote is a tie that leaves F alone, so Track stopped at whichever edge
+   of the tie band it entered first. Track now crosses the band, records its far edge and walks back to the
+   centre. A carry inside the band first reset the record and put the centre three quarters of the way across
+   (14 ps), so the band's edge now moves by K with the carry instead.
+
+Calibration window out of reach (K read as 12 for a line with K of 26)
+   The window for A one code up started at F − 13, and the binary search never tries its lowest code, so a
+   half K of 13 was never seen and the wrong preset K was used. The up window now starts at F − 14, the down
+   move is tried before a clipped up window, and a result at either end of the window counts as not measured.

@@ -1,0 +1,140 @@
+Controller registers
+====================
+
+The controller runs on the 100 MHz system clock and is reached through an APB3 slave on the same clock
+(``pclk`` is ``clk``). Every register is 32 bits wide at a word address. An access completes in its access
+phase, because ``pready`` is always high. ``pslverr`` is raised for an address outside the table below and for
+a write to a read-only register. Reserved bits read as zero and should be written as zero.
+
+With every register at its reset value the DLL starts by itself after reset: it searches for the lock point,
+measures the fine step, tracks, and raises ``locked`` once the slave has taken its first code. The preset
+inputs of the block can still restore a stored lock point without a register write.
+
+Register map
+------------
+
+========  ==========  ======  =====================================================
+Address   Name        Access  Purpose
+========  ==========  ======  =====================================================
+0x00      CONTROL     RW      Enable, restart, hold and flag clearing
+0x04      STATUS      RO      Sequencer state and flags
+0x08      CODES       RO      Master, slave and calibration codes
+0x0C      PRESET      RW      Stored lock point and fine span of a coarse step
+0x10      SETTINGS    RW      Settling times of the search and of a carry
+========  ==========  ======  =====================================================
+
+CONTROL
+-------
+
+======  ============  =====  ===================================================================
+Bits    Field         Reset  Description
+======  ============  =====  ===================================================================
+0       enable        1      Clear to hold the sequencer at its start. Set to run.
+1       restart       0      Write 1 to start again from Wait. Reads as 0.
+2       hold          0      Set to freeze the codes and close the strobe gate, as for a CK gap.
+3       clear_flags   0      Write 1 to clear loss_of_lock and cal_failed. Reads as 0.
+31:4    reserved      0
+======  ============  =====  ===================================================================
+
+STATUS
+------
+
+======  =============  ==================================================================================
+Bits    Field          Description
+======  =============  ==================================================================================
+3:0     state          0 start, 1 Wait, 2 coarse search, 3 fine search, 4 step calibration, 5 return from
+                       calibration, 6 Track, 7 Hold, 8 Relock
+4       locked         The loop has reversed once in Track and the slave holds its first code
+5       loss_of_lock   Eight steps in a row one way while tracking, outside a carry's re-centring. Sticky.
+6       cal_failed     A code at its end with the detectors still asking for more, a fine span K outside
+                       the measurable range, or K of 24 or more. Sticky.
+7       k_from_preset  K was taken from the preset
+8       ck_active      CK is running
+9       slave_loaded   The slave has taken its first code
+31:10   reserved
+======  =============  ==================================================================================
+
+CODES
+-----
+
+======  ========  ===========================================================
+Bits    Field     Description
+======  ========  ===========================================================
+3:0     coarse_m  Master coarse code
+7:4     fine_a    Fine code of master segment A
+11:8    fine_b    Fine code of master segment B
+16:12   f         Master fine sum F (fine_a + fine_b)
+20:17   coarse_s  Slave coarse code
+24:21   fine_s    Slave fine code
+29:25   k         Fine span of one coarse step of both master segments, K
+31:30   reserved
+======  ========  ===========================================================
+
+PRESET
+------
+
+======  =============  =====  ===============================================================
+Bits    Field          Reset  Description
+======  =============  =====  ===============================================================
+3:0     coarse         0      Stored master coarse code
+8:4     fine           0      Stored master F
+13:9    k              0      Stored K
+15:14   reserved       0
+16      valid          0      Start from the stored codes instead of the block's preset inputs
+17      k_valid        0      Use the stored K instead of the block's preset K input
+31:18   reserved       0
+======  =============  =====  ===============================================================
+
+A stored lock point is taken at the next start (after reset or a restart). A stored coarse code above 8 is
+taken only after code 8 reads short at F = 4, and one above 12 only after code 12 does as well, because a
+preset between 2T and 5T/2 would otherwise lock at 5T/2. Otherwise the search runs. The stored K is used only
+when k_valid is set. With a stored lock point it is taken as it is, and after a search only where the step
+calibration cannot measure K.
+
+SETTINGS
+--------
+
+======  =============  =====  =================================================================
+Bits    Field          Reset  Description
+======  =============  =====  =================================================================
+3:0     coarse_settle  5      System cycles from a coarse code write to the first counted vote
+7:4     fine_settle    6      System cycles from a fine step in a search to the first vote
+11:8    carry_settle   6      System cycles of votes ignored after a carry
+31:12   reserved       0
+======  =============  =====  =================================================================
+
+Note that a coarse settle below 5 lets the first votes of a coarse probe read the previous code.
+
+Phase decision
+--------------
+
+Two sense-amplifier flip-flops judge the master line. ``pd_main`` samples delayed CK at the rising edge of CK#
+and ``pd_fall`` samples delayed CK# at the rising edge of CK, so one compares A + B with the high time of CK and
+the other with its low time. A sample counts as short only when both read short and as long when both read
+long (or when the guard detector reads the line past T). A split sample is a tie that does not move F. Each
+step takes the majority of five votes.
+
+When CK's duty is off 50%, the ties form a band of F codes around T/2. Track crosses the band once, finds its
+far edge, and returns to its centre, so the lock point is T/2 for any duty from 0.47 to 0.53 tCK. It crosses
+the band again whenever drift moves the line out of it.
+
+Slave loads and the strobe gate
+-------------------------------
+
+``locked`` and ``gate_en`` stay low until the slave has taken its first code, which happens in Track as soon
+as the strobe gate reads closed for 3 cycles. After that, the slave follows fine steps while its coarse code
+equals the master's. A carry is taken by the slave only in an idle window (``phy_idle`` high). The load is
+armed in the window's first 4 cycles, ``gate_en`` is forced low first, and the codes are loaded once the gate
+has read closed for 3 cycles. The gate is then held closed for 5 more cycles while the slave's vctrl settles.
+
+``phy_idle`` may come from any clock domain, because it is synchronised. An idle window must last at least 10
+system cycles for a pending carry to be taken.
+
+CK gaps
+-------
+
+The controller divides CK by eight in CK's own domain and calls CK absent when the synchronised divider has
+not moved for 4 system cycles. In Track it then enters Hold, which freezes the codes and closes the strobe
+gate. Once CK has been back for 4 cycles, Relock tracks from the held codes and reopens the gate after the
+first reversal, within 30 system cycles of CK's return. A CK gap during a search or calibration starts the
+sequence again from Wait.
