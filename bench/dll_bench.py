@@ -136,6 +136,96 @@ def segment_post():
     figure("select_settle_ps", select_settle(folder, volts) * 1e12)
 
 
+# Strobe gate cases
+
+GATE_NODES = ["v(in_p)", "v(in_n)", "v(out_p)", "v(out_n)", "v(en)", "v(state)", "v(xdut.d2c_p)", "v(xdut.d2c_n)"]
+GATE_START = 16e-9
+RUNT_SHARE = 0.4
+# BL8 bursts before and after the direct load, as the deck places them
+BURST_BEFORE = (24e-9, 36e-9)
+BURST_AFTER = (134e-9, 146e-9)
+
+
+def gate_figures(path, volts):
+    """Narrowest strobe pulse, runts, gate changes outside a low phase, edges through a closed gate, and the delay
+    before and after the direct load."""
+    period = 1e-6 / CK_MHZ
+    time_, values = measure.read_columns(path, GATE_NODES)
+    wave = dict(zip(GATE_NODES, values))
+    strobe = measure.crossings(time_, wave["v(out_p)"] - wave["v(out_n)"])
+    figures = {"min_pulse_pct": measure.narrowest_pulse(strobe, period, GATE_START),
+               "runts": measure.short_pulses(strobe, period, RUNT_SHARE, GATE_START)}
+
+    # every enable change must reach the state exactly once
+    enable = measure.crossings(time_, wave["v(en)"], volts / 2)
+    state = measure.crossings(time_, wave["v(state)"], volts / 2)
+    asked = sum(1 for when in enable[0] if when >= GATE_START)
+    wrong, changes = measure.wrong_phase_changes(state, time_, wave["v(xdut.d2c_p)"] - wave["v(xdut.d2c_n)"],
+                                                 GATE_START)
+    if changes != asked:
+        raise measure.MeasureError(f"the enable changed {asked} times and the gate state {changes} times")
+    figures["gate_changes"] = changes
+    figures["wrong_openings"] = wrong
+    # The edge that the gate passes as it closes lands just after the state falls, so every edge is judged by
+    # the state a quarter period before it.
+    later = strobe[0] >= GATE_START
+    figures["closed_edges"] = measure.edges_while_low((strobe[0][later], strobe[1][later]), time_,
+                                                      wave["v(state)"], volts / 2, period / 4)
+
+    # slave delay in the bursts on either side of the load
+    dqs = measure.crossings(time_, wave["v(in_p)"] - wave["v(in_n)"])
+    for name, (start, stop) in (("delay_before_ps", BURST_BEFORE), ("delay_after_ps", BURST_AFTER)):
+        picked = measure.window_delays(dqs, strobe, start, stop)
+        figures[name] = float(numpy.mean(picked["rise"] + picked["fall"])) * 1e12
+    return figures
+
+
+def gate_post():
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    volts = float(os.environ.get("SIGNOFF_VDD", "nan"))
+    say(f"reading the gate run in {folder}")
+    for name, value in gate_figures(folder / "gate.txt", volts).items():
+        figure(name, value)
+
+
+# Bias reference start-up
+
+BIAS_NODES = ["v(vdd)", "i(vsense0)", "i(vsense1)", "i(vsense2)"]
+SETTLE_SHARE = 0.01
+TAIL_S = 5e-6
+# Half the 20 uA design current. A reference that has not started carries leakage only.
+IBIAS_FLOOR = 10e-6
+
+
+def bias_start(path, volts):
+    """Start-up time from the supply crossing 90% of its final value, and the three outputs' final currents."""
+    time_, values = measure.read_columns(path, BIAS_NODES)
+    supply, outputs = values[0], [numpy.abs(wave) for wave in values[1:]]
+    finals = [measure.tail_mean(time_, wave, TAIL_S) for wave in outputs]
+    if min(finals) < IBIAS_FLOOR:
+        raise measure.MeasureError(f"{path}: an output ends at {min(finals) * 1e6:.3g} uA, so the reference did not start")
+    valid = [when for when, sense in zip(*measure.crossings(time_, supply, 0.9 * volts)) if sense > 0]
+    if not valid:
+        raise measure.MeasureError(f"{path}: the supply never reached 90% of {volts} V")
+    return measure.settle_time(time_, outputs, finals, SETTLE_SHARE, valid[0]), finals
+
+
+def bias_post():
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    volts = float(os.environ.get("SIGNOFF_VDD", "nan"))
+    say(f"reading the bias runs in {folder}")
+    slow, slow_finals = bias_start(folder / "bias_slow.txt", volts)
+    fast, fast_finals = bias_start(folder / "bias_fast.txt", volts)
+    # both ramps must end at the same currents
+    for slow_final, fast_final in zip(slow_finals, fast_finals):
+        if abs(fast_final / slow_final - 1) > SETTLE_SHARE:
+            raise measure.MeasureError(f"the ramps end at {slow_final * 1e6:.4g} and {fast_final * 1e6:.4g} uA")
+    figure("startup_slow_ns", slow * 1e9)
+    figure("startup_fast_ns", fast * 1e9)
+    figure("ibias_ua", float(numpy.mean(slow_finals)) * 1e6)
+    figure("ibias_spread_pct", measure.spread_pct(slow_finals))
+
+
 # Closed loop on transistors
 
 LOOP_NODES = ["v(ck)", "v(ckb)", "v(dqs)", "v(dqs_n)", "v(strobe)", "v(strobe_n)", "v(mid_p)", "v(xdut.end_p)",
@@ -591,10 +681,14 @@ def run_loop(env):
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("bench", choices=["segment", "loop", "loop-full"])
+    parser.add_argument("bench", choices=["segment", "gate", "bias", "loop", "loop-full"])
     args = parser.parse_args()
     if args.bench == "segment":
         segment_post()
+    elif args.bench == "gate":
+        gate_post()
+    elif args.bench == "bias":
+        bias_post()
     elif args.bench == "loop":
         run_loop(environment())
     else:

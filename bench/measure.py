@@ -289,3 +289,79 @@ def carry_span(first, second):
     """K, the F span of one coarse step of both segments."""
     step = sum(float(numpy.mean(numpy.diff(coarse))) for coarse, _ in (first, second))
     return max(1, min(31, round(step / master_step(first, second))))
+
+
+def short_pulses(edges, period, fraction, start=0.0):
+    """How many high or low pulses after start are narrower than fraction of period."""
+    widths = pulse_widths(edges, start)
+    every = widths["high"] + widths["low"]
+    if not every:
+        raise MeasureError("no whole pulse after the start")
+    return sum(1 for width in every if width < fraction * period)
+
+
+def wrong_phase_changes(state_edges, time, gate_input, start=0.0):
+    """How many state changes after start happened while the gate's input was high.
+
+    gate_input is the differential input of the gate, positive while high. Returns the count and the number of
+    state changes judged.
+    """
+    times, _ = state_edges
+    picked = [when for when in times if when >= start]
+    if not picked:
+        raise MeasureError("the gate state never changed after the start")
+    levels = numpy.interp(picked, time, gate_input)
+    return int(numpy.sum(levels > 0)), len(picked)
+
+
+def edges_while_low(edges, time, state, level, lead=0.0):
+    """How many edges fall where state was already below level lead before them."""
+    times, _ = edges
+    if len(times) == 0:
+        return 0
+    return int(numpy.sum(numpy.interp(numpy.asarray(times) - lead, time, state) < level))
+
+
+def settle_time(time, waves, finals, tolerance, start):
+    """Time from start until every wave stays within tolerance (a fraction) of its final value.
+
+    Fails where a wave is outside its band at the last sample, so a wave that never settles gives no figure.
+    """
+    time = numpy.asarray(time, dtype=float)
+    if len(waves) != len(finals) or not waves:
+        raise MeasureError("one final value is needed for each wave")
+    last = time[0]
+    for wave, final in zip(waves, finals):
+        wave = numpy.asarray(wave, dtype=float)
+        if not math.isfinite(final) or final == 0:
+            raise MeasureError("a final value is zero or not a number")
+        outside = numpy.abs(wave - final) > tolerance * abs(final)
+        if outside[-1]:
+            raise MeasureError(f"a wave ends {abs(wave[-1] / final - 1) * 100:.3g}% from its final value")
+        if numpy.any(outside):
+            index = int(numpy.nonzero(outside)[0][-1])
+            # Interpolate to where the wave comes back into its band
+            edge = final + math.copysign(tolerance * abs(final), wave[index] - final)
+            share = (edge - wave[index]) / (wave[index + 1] - wave[index])
+            last = max(last, time[index] + share * (time[index + 1] - time[index]))
+    return last - start
+
+
+def tail_mean(time, wave, length):
+    """Mean of a wave over its last length of time."""
+    time = numpy.asarray(time, dtype=float)
+    inside = time >= time[-1] - length
+    if numpy.count_nonzero(inside) < 2:
+        raise MeasureError("fewer than two samples in the tail")
+    return float(numpy.mean(numpy.asarray(wave, dtype=float)[inside]))
+
+
+def spread_pct(values):
+    """Largest minus smallest of a set of values, as a percentage of their mean."""
+    values = [float(value) for value in values]
+    if len(values) < 2 or any(not math.isfinite(value) for value in values):
+        raise MeasureError("fewer than two finite values to compare")
+    mean = sum(values) / len(values)
+    if mean == 0:
+        raise MeasureError("the values average to zero")
+    return 100.0 * (max(values) - min(values)) / abs(mean)

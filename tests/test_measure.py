@@ -325,3 +325,105 @@ def test_delay_longer_than_a_period_needs_skip():
     # Without skip the nearest later edge belongs to the input edge before, 300 ps; with skip 1 it is the right one.
     assert measure.delays(edges_in, edges_out, 1e-9)["rise"][0][1] == pytest.approx(0.3e-9, abs=0.5e-12)
     assert measure.delays(edges_in, edges_out, 1e-9, skip=1)["rise"][0][1] == pytest.approx(1.3e-9, abs=0.5e-12)
+
+
+def test_short_pulses_count_the_narrow_side():
+    time, value = square(2e-9, 0, duty=0.3, cycles=6)
+    edges = measure.crossings(time, value, 0.5)
+    # six whole high pulses of 30% lie between the edges, and the five lows are 70%
+    assert measure.short_pulses(edges, 2e-9, 0.4) == 6
+    assert measure.short_pulses(edges, 2e-9, 0.25) == 0
+    # inverted, the same six narrow pulses are lows
+    low = measure.crossings(time, 1 - value, 0.5)
+    assert measure.short_pulses(low, 2e-9, 0.4) == 6
+    assert measure.pulse_widths(low)["low"][0] == pytest.approx(600e-12, abs=0.5e-12)
+
+
+def test_short_pulses_of_a_half_period_clock():
+    time, value = square(2e-9, 0, duty=0.5)
+    edges = measure.crossings(time, value, 0.5)
+    assert measure.short_pulses(edges, 2e-9, 0.4) == 0
+    # the same clock judged against twice its period is all runts
+    assert measure.short_pulses(edges, 4e-9, 0.4) == len(edges[0]) - 1
+
+
+def test_wrong_phase_changes_read_the_input_level():
+    time, value = square(2e-9, 0, duty=0.5)
+    gate_input = value - 0.5
+    # input high from 0.02 to 1.02 ns of each cycle
+    state = (numpy.array([0.5e-9, 1.5e-9, 2.6e-9, 3.7e-9]), numpy.array([1, -1, 1, -1]))
+    assert measure.wrong_phase_changes(state, time, gate_input) == (2, 4)
+    state = (numpy.array([1.5e-9, 2.6e-9, 3.7e-9, 4.5e-9]), numpy.array([1, -1, 1, -1]))
+    assert measure.wrong_phase_changes(state, time, gate_input) == (2, 4)
+    assert measure.wrong_phase_changes(state, time, -gate_input) == (2, 4)
+    assert measure.wrong_phase_changes(state, time, gate_input, start=2e-9) == (2, 3)
+    with pytest.raises(measure.MeasureError):
+        measure.wrong_phase_changes(state, time, gate_input, start=5e-9)
+
+
+def test_edges_while_low_counts_closed_edges():
+    time = numpy.array([0.0, 1e-9, 1.01e-9, 3e-9, 3.01e-9, 5e-9])
+    state = numpy.array([0.0, 0.0, 1.8, 1.8, 0.0, 0.0])
+    edges = (numpy.array([0.5e-9, 2e-9, 2.5e-9, 4e-9, 4.5e-9]), numpy.array([1, -1, 1, -1, 1]))
+    assert measure.edges_while_low(edges, time, state, 0.9) == 3
+    assert measure.edges_while_low((numpy.array([]), numpy.array([])), time, state, 0.9) == 0
+    # judged 1.2 ns earlier, the edge at 2 ns counts and the one at 4 ns does not
+    assert measure.edges_while_low(edges, time, state, 0.9, 1.2e-9) == 3
+    shifted = (numpy.array([2e-9, 4e-9]), numpy.array([1, -1]))
+    assert measure.edges_while_low(shifted, time, state, 0.9) == 1
+    assert measure.edges_while_low(shifted, time, state, 0.9, 1.2e-9) == 1
+    assert measure.edges_while_low((numpy.array([4e-9]), numpy.array([1])), time, state, 0.9, 1.2e-9) == 0
+
+
+def test_settle_time_of_a_known_exponential():
+    time = numpy.linspace(0, 20e-6, 20001)
+    tau = 1e-6
+    rising = 20e-6 * (1 - numpy.exp(-time / tau))
+    falling = 10e-6 * (1 + numpy.exp(-time / (2 * tau)))
+    finals = [20e-6, 10e-6]
+    # 1% is reached after ln(100) time constants, the slower wave sets the time
+    expected = 2 * tau * numpy.log(100)
+    assert measure.settle_time(time, [rising, falling], finals, 0.01, 0) == pytest.approx(expected, rel=1e-3)
+    assert measure.settle_time(time, [falling, rising], finals[::-1], 0.01, 0) == pytest.approx(expected, rel=1e-3)
+    assert measure.settle_time(time, [rising], [20e-6], 0.01, 1e-6) == pytest.approx(tau * numpy.log(100) - 1e-6,
+                                                                                    rel=1e-3)
+
+
+def test_settle_time_fails_where_a_wave_never_settles():
+    time = numpy.linspace(0, 1e-6, 101)
+    with pytest.raises(measure.MeasureError):
+        measure.settle_time(time, [time * 20], [10e-6], 0.01, 0)
+    with pytest.raises(measure.MeasureError):
+        measure.settle_time(time, [numpy.ones(101)], [0.0], 0.01, 0)
+    with pytest.raises(measure.MeasureError):
+        measure.settle_time(time, [numpy.ones(101)], [], 0.01, 0)
+
+
+def test_tail_mean_and_spread():
+    time = numpy.linspace(0, 10e-6, 11)
+    wave = numpy.array([0, 0, 0, 0, 0, 0, 0, 0, 2, 4, 6]) * 1e-6
+    assert measure.tail_mean(time, wave, 2e-6) == pytest.approx(4e-6)
+    assert measure.spread_pct([10.0, 11.0, 12.0]) == pytest.approx(200 / 11)
+    assert measure.spread_pct([12.0, 10.0, 11.0]) == pytest.approx(200 / 11)
+    with pytest.raises(measure.MeasureError):
+        measure.spread_pct([10.0])
+    with pytest.raises(measure.MeasureError):
+        measure.spread_pct([10.0, float("nan")])
+
+
+CASES = Path(__file__).resolve().parent / "cases"
+
+
+def test_bias_that_never_started_fails():
+    sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "bench"))
+    import dll_bench
+    with pytest.raises(measure.MeasureError):
+        dll_bench.bias_start(CASES / "bias_not_started.txt", 1.8)
+
+
+def test_gate_run_without_its_state_fails():
+    import dll_bench
+    with pytest.raises(measure.MeasureError):
+        dll_bench.gate_figures(CASES / "gate_no_state.txt", 1.8)
+    with pytest.raises(measure.MeasureError):
+        dll_bench.gate_figures(CASES / "absent.txt", 1.8)
