@@ -190,7 +190,7 @@ def gate_post():
 
 # Bias reference start-up
 
-BIAS_NODES = ["v(vdd)", "i(vsense0)", "i(vsense1)", "i(vsense2)"]
+RAMP_NODES = ["v(vdd)", "i(vsense0)", "i(vsense1)", "i(vsense2)"]
 SETTLE_SHARE = 0.01
 TAIL_S = 5e-6
 # Half the 20 uA design current. A reference that has not started carries leakage only.
@@ -199,7 +199,7 @@ IBIAS_FLOOR = 10e-6
 
 def bias_start(path, volts):
     """Start-up time from the supply crossing 90% of its final value, and the three outputs' final currents."""
-    time_, values = measure.read_columns(path, BIAS_NODES)
+    time_, values = measure.read_columns(path, RAMP_NODES)
     supply, outputs = values[0], [numpy.abs(wave) for wave in values[1:]]
     finals = [measure.tail_mean(time_, wave, TAIL_S) for wave in outputs]
     if min(finals) < IBIAS_FLOOR:
