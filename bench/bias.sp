@@ -16,6 +16,10 @@ xdac0 0 0 0 vdd dac0 vctrl0 vdd 0 fine_dac
 xdac1 0 0 0 vdd dac1 vctrl1 vdd 0 fine_dac
 xdac2 0 0 0 vdd dac2 vctrl2 vdd 0 fine_dac
 
+* Integrate with Gear, because trapezoidal integration rang from sample to sample by 2% in the sensed
+* currents at ff.
+.options method=gear
+
 .save v(vdd) i(vsense0) i(vsense1) i(vsense2)
 
 .control
