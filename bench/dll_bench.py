@@ -223,7 +223,7 @@ def bias_post():
     figure("startup_slow_ns", slow * 1e9)
     figure("startup_fast_ns", fast * 1e9)
     figure("ibias_ua", float(numpy.mean(slow_finals)) * 1e6)
-    figure("ibias_spread_pct", measure.spread_pct(slow_finals))
+    # The outputs' spread is left unprinted, because without mismatch samples the three mirrors are identical.
 
 
 # Closed loop on transistors
