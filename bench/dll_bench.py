@@ -136,6 +136,45 @@ def segment_post():
     figure("select_settle_ps", select_settle(folder, volts) * 1e12)
 
 
+# Read bursts
+
+BURST_RUNS = {"533": 1e3 / 533.0, "333": 1e3 / 333.0}
+BURST_FEET = ["v(xdut.xd2cp.foot)", "v(xdut.xd2cn.foot)"]
+
+
+def burst_post():
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    say(f"reading the burst runs in {folder}")
+    every, firsts, spread, coarse_steps = [], [], 0.0, []
+    for name, period_ns in BURST_RUNS.items():
+        time_, (in_p, in_n, out_p, out_n, *feet) = measure.read_columns(folder / f"burst_{name}.txt",
+                                                                         [*PATH_NODES, *BURST_FEET])
+        # Split the edges at pauses of ten periods, which only the parked phases reach.
+        found = measure.burst_shifts(measure.crossings(time_, in_p - in_n), measure.crossings(time_, out_p - out_n),
+                                     10 * period_ns * 1e-9)
+        shifts = [shift for _, _, shift in found["shifts"]]
+
+        # Check the step near every input and output edge, since the run's step limit is loose for the parked phases.
+        edges = [*measure.crossings(time_, in_p - in_n)[0], *measure.crossings(time_, out_p - out_n)[0]]
+        step = measure.largest_step(time_, edges, 0.1 * period_ns * 1e-9)
+        say(f"{name} MHz: longest step near an edge {step * 1e12:.2f} ps")
+        if step > period_ns * 1e-9 / 200:
+            coarse_steps.append(name)
+        say(f"{name} MHz: reference rise {found['reference']['rise'] * 1e12:.1f} ps, fall "
+            f"{found['reference']['fall'] * 1e12:.1f} ps, shifts "
+            + " ".join(f"{shift * 1e12:+.1f}" for shift in shifts) + " ps")
+        say(f"{name} MHz: foot from {min(map(numpy.min, feet)):.4f} to {max(map(numpy.max, feet)):.4f} V")
+        figure(f"burst_shift_{name}_ps", abs(measure.worst(shifts)) * 1e12)
+        every += shifts
+        firsts += found["firsts"]
+        spread = max(spread, found["spread"])
+    figure("burst_shift_ps", abs(measure.worst(every)) * 1e12)
+    figure("first_shift_ps", measure.worst(firsts) * 1e12)
+    figure("burst_settle_spread_ps", spread * 1e12)
+    if coarse_steps:
+        raise SystemExit(f"dll_bench: a step over T/200 near an edge at {', '.join(coarse_steps)} MHz")
+
+
 # Closed loop on transistors
 
 LOOP_NODES = ["v(ck)", "v(ckb)", "v(dqs)", "v(dqs_n)", "v(strobe)", "v(strobe_n)", "v(mid_p)", "v(xdut.end_p)",
@@ -591,10 +630,12 @@ def run_loop(env):
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("bench", choices=["segment", "loop", "loop-full"])
+    parser.add_argument("bench", choices=["segment", "burst", "loop", "loop-full"])
     args = parser.parse_args()
     if args.bench == "segment":
         segment_post()
+    elif args.bench == "burst":
+        burst_post()
     elif args.bench == "loop":
         run_loop(environment())
     else:

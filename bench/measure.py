@@ -289,3 +289,67 @@ def carry_span(first, second):
     """K, the F span of one coarse step of both segments."""
     step = sum(float(numpy.mean(numpy.diff(coarse))) for coarse, _ in (first, second))
     return max(1, min(31, round(step / master_step(first, second))))
+
+
+def edge_runs(times, gap):
+    """Indices of the edges split into runs, a new run starting after a pause longer than gap."""
+    times = numpy.asarray(times, dtype=float)
+    if times.size == 0:
+        raise MeasureError("no edge to split")
+    starts = [0, *(int(index) + 1 for index in numpy.nonzero(numpy.diff(times) > gap)[0])]
+    return [list(range(first, last)) for first, last in zip(starts, [*starts[1:], times.size])]
+
+
+def burst_shifts(input_edges, output_edges, gap, settle_edges=4, tolerance=0.5e-12):
+    """Shift of every edge after the first pause against the settled delay of the continuous run before it.
+
+    The continuous run's last settle_edges delays of each sense must lie within tolerance. Returns the reference
+    delays by sense, their worst spread, every later edge as (input time, sense, shift) and the shift of the
+    first edge of each later run.
+    """
+    in_times, in_senses = input_edges
+    out_times, _ = output_edges
+    if len(out_times) != len(in_times):
+        raise MeasureError(f"{len(out_times)} output edges for {len(in_times)} input edges")
+    found = delays(input_edges, output_edges)
+    delay_at = {when: delay for sense in ("rise", "fall") for when, delay in found[sense]}
+    runs = edge_runs(in_times, gap)
+    if len(runs) < 2:
+        raise MeasureError(f"no pause longer than {gap:.3g} s after the continuous run")
+
+    reference, spread = {}, 0.0
+    for sense, name in ((1, "rise"), (-1, "fall")):
+        settled = [delay_at[float(in_times[index])] for index in runs[0] if in_senses[index] == sense]
+        if len(settled) < settle_edges:
+            raise MeasureError(f"fewer than {settle_edges} {name} edges in the continuous run")
+        tail = settled[-settle_edges:]
+        spread = max(spread, max(tail) - min(tail))
+        reference[name] = float(numpy.mean(tail))
+    if spread > tolerance:
+        raise MeasureError(f"the continuous run's delays still move {spread * 1e12:.2f} ps, it is not settled")
+
+    shifts, firsts = [], []
+    for run in runs[1:]:
+        for index in run:
+            when = float(in_times[index])
+            if when not in delay_at:
+                raise MeasureError(f"the input edge at {when:.4g} s reached no output edge")
+            name = "rise" if in_senses[index] > 0 else "fall"
+            shifts.append((when, int(in_senses[index]), delay_at[when] - reference[name]))
+        firsts.append(shifts[-len(run)][2])
+    return {"reference": reference, "spread": spread, "shifts": shifts, "firsts": firsts}
+
+
+def largest_step(time, edge_times, window):
+    """The longest time step that starts or ends within window of any of the edge times."""
+    time = numpy.asarray(time, dtype=float)
+    if time.size < 2 or len(edge_times) == 0:
+        raise MeasureError("no time step or no edge to judge")
+    steps = numpy.diff(time)
+    largest = 0.0
+    for when in edge_times:
+        near = (time[1:] >= when - window) & (time[:-1] <= when + window)
+        if not numpy.any(near):
+            raise MeasureError(f"no time point near the edge at {when:.4g} s")
+        largest = max(largest, float(numpy.max(steps[near])))
+    return largest

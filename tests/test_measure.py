@@ -325,3 +325,73 @@ def test_delay_longer_than_a_period_needs_skip():
     # Without skip the nearest later edge belongs to the input edge before, 300 ps; with skip 1 it is the right one.
     assert measure.delays(edges_in, edges_out, 1e-9)["rise"][0][1] == pytest.approx(0.3e-9, abs=0.5e-12)
     assert measure.delays(edges_in, edges_out, 1e-9, skip=1)["rise"][0][1] == pytest.approx(1.3e-9, abs=0.5e-12)
+
+
+def burst_edges(shift_of, delay=300e-12, half=1e-9, pause=50e-9):
+    """Twelve continuous edges, a pause, eight burst edges, a pause and eight more, with output edges delay later."""
+    times = [index * half for index in range(12)]
+    times += [times[-1] + pause + index * half for index in range(1, 9)]
+    times += [times[-1] + pause + index * half for index in range(1, 9)]
+    senses = [1 if index % 2 == 0 else -1 for index in range(len(times))]
+    out = [when + delay + shift_of(index) for index, when in enumerate(times)]
+    return (numpy.array(times), numpy.array(senses)), (numpy.array(out), numpy.array(senses))
+
+
+def test_edge_runs_split_at_pauses():
+    runs = measure.edge_runs([0, 1, 2, 10, 11, 30], 5)
+    assert runs == [[0, 1, 2], [3, 4], [5]]
+
+
+def test_burst_shifts_recover_known_shifts():
+    extra = {12: -15.7e-12, 13: -8.4e-12, 15: -2e-12, 20: 3e-12}
+    inputs, outputs = burst_edges(lambda index: extra.get(index, 0.0))
+    found = measure.burst_shifts(inputs, outputs, 10e-9)
+    assert found["reference"]["rise"] == pytest.approx(300e-12, abs=1e-15)
+    shifts = [shift for _, _, shift in found["shifts"]]
+    assert len(shifts) == 16
+    assert shifts[0] == pytest.approx(-15.7e-12, abs=1e-15)
+    assert shifts[1] == pytest.approx(-8.4e-12, abs=1e-15)
+    assert found["firsts"] == pytest.approx([-15.7e-12, 3e-12], abs=1e-15)
+    assert measure.worst(shifts) == pytest.approx(-15.7e-12, abs=1e-15)
+
+
+def test_burst_worst_is_found_in_either_burst():
+    early, late = {12: -2e-12, 20: 5e-12}, {12: -5e-12, 20: 2e-12}
+    for extra, expected in ((early, 5e-12), (late, -5e-12)):
+        inputs, outputs = burst_edges(lambda index: extra.get(index, 0.0))
+        found = measure.burst_shifts(inputs, outputs, 10e-9)
+        assert measure.worst(shift for _, _, shift in found["shifts"]) == pytest.approx(expected, abs=1e-15)
+
+
+def test_burst_reference_splits_rise_and_fall():
+    inputs, outputs = burst_edges(lambda index: 4e-12 if index % 2 else 0.0)
+    found = measure.burst_shifts(inputs, outputs, 10e-9)
+    # Falling edges run 4 ps late throughout, so no burst edge moves against its own sense.
+    assert found["reference"]["fall"] - found["reference"]["rise"] == pytest.approx(4e-12, abs=1e-15)
+    assert max(abs(shift) for _, _, shift in found["shifts"]) == pytest.approx(0, abs=1e-15)
+
+
+def test_burst_shifts_refuse_an_unsettled_run():
+    inputs, outputs = burst_edges(lambda index: -0.4e-12 * index if index < 12 else 0.0)
+    with pytest.raises(measure.MeasureError, match="not settled"):
+        measure.burst_shifts(inputs, outputs, 10e-9)
+
+
+def test_burst_shifts_refuse_missing_edges_and_no_pause():
+    inputs, outputs = burst_edges(lambda index: 0.0)
+    with pytest.raises(measure.MeasureError):
+        measure.burst_shifts(inputs, (outputs[0][:-1], outputs[1][:-1]), 10e-9)
+    with pytest.raises(measure.MeasureError, match="no pause"):
+        measure.burst_shifts(inputs, outputs, 100e-9)
+    with pytest.raises(measure.MeasureError):
+        measure.edge_runs([], 1e-9)
+
+
+def test_largest_step_near_edges_only():
+    time = numpy.concatenate([numpy.arange(0, 1e-9, 5e-12), numpy.arange(1e-9, 3e-9, 40e-12),
+                              numpy.arange(3e-9, 4e-9, 8e-12)])
+    assert measure.largest_step(time, [0.5e-9], 0.2e-9) == pytest.approx(5e-12, rel=1e-6)
+    assert measure.largest_step(time, [3.5e-9, 0.5e-9], 0.2e-9) == pytest.approx(8e-12, rel=1e-6)
+    assert measure.largest_step(time, [0.5e-9, 2e-9], 0.2e-9) == pytest.approx(40e-12, rel=1e-6)
+    with pytest.raises(measure.MeasureError):
+        measure.largest_step(time, [], 0.2e-9)
