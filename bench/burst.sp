@@ -89,8 +89,8 @@ set wr_singlescale
 set wr_vecnames
 option noinit
 
-* Run 533 MHz, then 333 MHz, each stopping 4 ns after its last burst. The step is held to T/200 at
-* 533 MHz and finer at 333 MHz.
+* Run 533 MHz, then 333 MHz, each stopping 4 ns after its last burst. Hold the step to T/200 at 533 MHz,
+* because a 50 ps step spread the continuous delays by 6 to 13 ps from cycle to cycle.
 tran 5p 470n 0 9p
 wrdata burst_533.txt v(in_p) v(in_n) v(out_p) v(out_n) v(xdut.xd2cp.foot) v(xdut.xd2cn.foot)
 destroy all

@@ -214,3 +214,19 @@ Transistor loop far over its CPU budget
    60 ns of the loop took 754 s with the sparse solver. KLU, device bypass and lighter entry-net dummies (16
    devices instead of 76, input capacitance within 0.1%) brought 600 ns to 2,976 s, still about an hour for a
    lock from three half steps off, so the loop bench uses the specification's two-run form.
+
+Burst bench
+-----------
+
+Converter foot without its capacitor
+   Taking the 86 um2 capacitor off the converter's diode-held foot, so that the foot would settle within each
+   edge, let the foot rise to 0.79 V during every edge (0.39 V with the capacitor). At tt with coarse 2 and
+   fine 8 the segment's continuous delay went from about 588 ps to about 800 ps (burst bench, schematic, 50 ps
+   largest step). The foot must stay held low while an edge draws current, so a fix has to hold it from a
+   resting replica or recharge it within T/2, not remove the hold.
+
+Burst runs with a loose time step
+   With a 50 ps largest step the burst runs took about 4.8 min of CPU each frequency at tt, but the continuous
+   delays spread by 6 to 13 ps from cycle to cycle and no edge ran at T/200, so the settled reference could not
+   be read. At 9 ps the parked phases set the cost (about 28 ms a time point), which puts a corner near 50 min
+   of CPU. The step has to be fine only near edges, and ngspice holds one largest step for a whole run.
