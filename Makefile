@@ -4,7 +4,7 @@ CONFIG := signoff/goddrstrobe.toml
 CORNER ?= tt
 PYTHON ?= python3
 
-.PHONY: all cosim test logic loop loop-full segment psr saff signoff pending ci plots clean
+.PHONY: all cosim test logic loop loop-full burst segment psr saff gate bias signoff pending ci plots clean
 
 all: cosim
 
@@ -36,8 +36,16 @@ loop-full: cosim
 		'"coarse_line", "entry_dummy", "fine_dac", "fine_stage", "d2c", "strobe_gate", "saff", "saff_dummy", "tap", "tap_dummy", "bias_ref"' >> build/loop_full.toml
 	signoff sim build/loop_full.toml loop_full --corner $(CORNER) --out build/loop_full
 
+# Run the burst bench at one corner, outside CI because a corner takes about 50 min of CPU at T/200. The
+# configuration is the project's own with one more bench, written under build/.
+burst:
+	mkdir -p build
+	cp $(CONFIG) build/burst.toml
+	printf '\n[[bench]]\nname = "burst"\ndeck = "bench/burst.sp"\npost = "python3 bench/dll_bench.py burst"\nminutes = 120\n' >> build/burst.toml
+	signoff sim build/burst.toml burst --corner $(CORNER) --out build/burst
+
 # Run one block bench at one corner
-segment psr saff:
+segment psr saff gate bias:
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
 # Run every check at every corner

@@ -228,3 +228,19 @@ Calibration window out of reach (K read as 12 for a line with K of 26)
    The window for A one code up started at F − 13, and the binary search never tries its lowest code, so a
    half K of 13 was never seen and the wrong preset K was used. The up window now starts at F − 14, the down
    move is tried before a clipped up window, and a result at either end of the window counts as not measured.
+
+Burst bench
+-----------
+
+Converter foot without its capacitor
+   Taking the 86 um2 capacitor off the converter's diode-held foot, so that the foot would settle within each
+   edge, let the foot rise to 0.79 V during every edge (0.39 V with the capacitor). At tt with coarse 2 and
+   fine 8 the segment's continuous delay went from about 588 ps to about 800 ps (burst bench, schematic, 50 ps
+   largest step). The foot must stay held low while an edge draws current, so a fix has to hold it from a
+   resting replica or recharge it within T/2, not remove the hold.
+
+Burst runs with a loose time step
+   With a 50 ps largest step the burst runs took about 4.8 min of CPU each frequency at tt, but the continuous
+   delays spread by 6 to 13 ps from cycle to cycle and no edge ran at T/200, so the settled reference could not
+   be read. At 9 ps the parked phases set the cost (about 28 ms a time point), which puts a corner near 50 min
+   of CPU. The step has to be fine only near edges, and ngspice holds one largest step for a whole run.
