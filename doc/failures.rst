@@ -214,3 +214,13 @@ Transistor loop far over its CPU budget
    60 ns of the loop took 754 s with the sparse solver. KLU, device bypass and lighter entry-net dummies (16
    devices instead of 76, input capacitance within 0.1%) brought 600 ns to 2,976 s, still about an hour for a
    lock from three half steps off, so the loop bench uses the specification's two-run form.
+
+Fine table read at a slower edge rate than the core runs
+   The segment bench read its fine codes at 250 MHz, where the fine range at tt came out 105 ps (codes 0 and
+   15 at 334.5 and 439.2 ps). The same two runs at 533 MHz settle to 345.2 and 463.2 ps, a range of 118 ps,
+   which is what the core showed. The cells' delay grows with the edge rate, by about 11 ps at code 0 and 24 ps
+   at code 15, and it takes about four 533 MHz edges from the operating point to repeat within 0.5 ps. The
+   fine runs now use 533 MHz and are refused unless their last two edges of each sense agree within 0.5 ps.
+   The coarse sweep and the top code's runs stay at 250 MHz, because the longest delay at ss is longer than a
+   533 MHz period. Note that a delay that depends on the edge rate is also a delay that depends on how long
+   ago the last edge was, which the slave's idle gaps expose.
