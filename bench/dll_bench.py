@@ -99,22 +99,12 @@ def code_delay(path, start=None):
     return 0.5 * (rise + fall), rise - fall
 
 
-def fine_delay(path):
-    """Settled delay of a 533 MHz fine run, and its rise-to-fall difference."""
-    time_, (in_p, in_n, out_p, out_n) = measure.read_columns(path, PATH_NODES)
-    try:
-        return measure.repeated_delay(measure.crossings(time_, in_p - in_n), measure.crossings(time_, out_p - out_n),
-                                      time_[0])
-    except measure.MeasureError as error:
-        raise measure.MeasureError(f"{path}: {error}") from None
-
-
 def segment_tables(folder, fine_codes=range(16)):
     """Delay tables (seconds), the longest delay, the end codes' rise-to-fall differences and the top code at fine 0."""
     # Code k of the coarse sweep is taken by the true chain at 19 + 8k ns and by the complement chain at 21 + 8k ns,
     # so the edges at 23 and 25 + 8k ns are the first that see it in both chains.
     coarse = [code_delay(folder / "segment_coarse.txt", (22.5 + 8 * code) * 1e-9) for code in range(16)]
-    fine = [fine_delay(folder / f"segment_fine{code}.txt") for code in fine_codes]
+    fine = [code_delay(folder / f"segment_fine{code}.txt") for code in fine_codes]
     longest = code_delay(folder / "segment_longest.txt")
     top = code_delay(folder / "segment_top.txt")
     return ([value for value, _ in coarse], [value for value, _ in fine], longest[0],
@@ -140,14 +130,9 @@ def segment_post():
     coarse, fine, longest, rise_fall, top = segment_tables(folder)
     # The top code's fine range compares two runs started alike, as the range at code 0 does. Against the
     # swept table it read 17 ps short at ss, because a run read 8.5 ns after its operating point is not settled.
-    # Align the fine table to the coarse table's start. The fine runs are read at 533 MHz and the coarse sweep at
-    # 250 MHz, so their starts differ by the cells' rate dependence, which is printed as fine_start_offset_ps.
-    offset = fine[0] - coarse[0]
-    aligned = [value - offset for value in fine]
-    for name, value in measure.segment_figures(coarse, aligned, longest, rise_fall, top).items():
+    for name, value in measure.segment_figures(coarse, fine, longest, rise_fall, top).items():
         figure(name, value)
-    figure("fine_start_offset_ps", offset * 1e12)
-    figure("fine_range_533_ps", (fine[-1] - fine[0]) * 1e12)
+    figure("fine_start_offset_ps", (fine[0] - coarse[0]) * 1e12)
     figure("select_settle_ps", select_settle(folder, volts) * 1e12)
 
 

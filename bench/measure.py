@@ -82,23 +82,6 @@ def settled_delay(input_edges, output_edges, start, sense):
     return float(numpy.mean(picked))
 
 
-def repeated_delay(input_edges, output_edges, start, tolerance=0.5e-12):
-    """Mean of the last two rising and last two falling delays after start, and rise minus fall.
-
-    Fails unless each sense has two delays that agree within tolerance, so that an unsettled run is never read.
-    """
-    found = delays(input_edges, output_edges, start)
-    last = {}
-    for sense in ("rise", "fall"):
-        picked = [delay for _, delay in found[sense]][-2:]
-        if len(picked) < 2:
-            raise MeasureError(f"fewer than two {sense} edges after {start:.4g} s")
-        if abs(picked[1] - picked[0]) > tolerance:
-            raise MeasureError(f"{sense} delay not settled: {picked[0] * 1e12:.2f} then {picked[1] * 1e12:.2f} ps")
-        last[sense] = 0.5 * (picked[0] + picked[1])
-    return 0.5 * (last["rise"] + last["fall"]), last["rise"] - last["fall"]
-
-
 def pulse_widths(edges, start=0.0):
     """Widths of the high and low pulses between successive edges after start."""
     times, senses = edges

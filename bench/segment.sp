@@ -83,13 +83,10 @@ wrdata segment_coarse.txt v(in_p) v(in_n) v(out_p) v(out_n)
 wrdata segment_select.txt v(in_p) v(in_n) v(xdut.xcoarse.sp0) v(xdut.xcoarse.sp1) v(xdut.xcoarse.sp2) v(xdut.xcoarse.sp3) v(xdut.xcoarse.sp4) v(xdut.xcoarse.sp5) v(xdut.xcoarse.sp6) v(xdut.xcoarse.sp7) v(xdut.xcoarse.sp8) v(xdut.xcoarse.sp9) v(xdut.xcoarse.sp10) v(xdut.xcoarse.sp11) v(xdut.xcoarse.sp12) v(xdut.xcoarse.sp13) v(xdut.xcoarse.sp14) v(xdut.xcoarse.sp15) v(xdut.xcoarse.sn0) v(xdut.xcoarse.sn1) v(xdut.xcoarse.sn2) v(xdut.xcoarse.sn3) v(xdut.xcoarse.sn4) v(xdut.xcoarse.sn5) v(xdut.xcoarse.sn6) v(xdut.xcoarse.sn7) v(xdut.xcoarse.sn8) v(xdut.xcoarse.sn9) v(xdut.xcoarse.sn10) v(xdut.xcoarse.sn11) v(xdut.xcoarse.sn12) v(xdut.xcoarse.sn13) v(xdut.xcoarse.sn14) v(xdut.xcoarse.sn15)
 destroy all
 
-* Sweep fine at coarse 0 at 533 MHz, each code from its own operating point, with the register held open. The
-* cells' delay grows with the edge rate (about 11 ps at code 0 and 24 ps at code 15 at tt against 250 MHz), so the
-* fine table is read at the core's rate. It repeats within 0.5 ps from 6.6 ns on.
+* Sweep fine at coarse 0, each code from its own operating point, with the register held open. The loop's
+* preset sets stride to 15 to take the end codes only.
 alter edload gain = 1
-let vhi = @vsup[dc]
-alter @vinp[pulse] = [ 0 $&vhi 1n 50p 50p 0.888n 1.876n ]
-alter @vinn[pulse] = [ $&vhi 0 1n 50p 50p 0.888n 1.876n ]
+let stride = 1
 let runs = 1
 let fine = 0
 while fine < 16
@@ -101,16 +98,12 @@ while fine < 16
   alter ef1 gain = $&bit1
   alter ef2 gain = $&bit2
   alter ef3 gain = $&bit3
-  tran 5p 10.1n 6.6n 9p
+  tran 5p 12n 8.5n 10p
   wrdata segment_fine{$&fine}.txt v(in_p) v(in_n) v(out_p) v(out_n)
   destroy all
   let runs = runs + 1
-  let fine = fine + 1
+  let fine = fine + stride
 end
-
-* Return to 250 MHz, because the longest delay at ss is longer than a 533 MHz period.
-alter @vinp[pulse] = [ 0 $&vhi 1n 50p 50p 1.95n 4n ]
-alter @vinn[pulse] = [ $&vhi 0 1n 50p 50p 1.95n 4n ]
 
 * Take the longest code, then the top coarse code at fine 0 in a run started alike.
 alter eh0 gain = 1

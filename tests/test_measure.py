@@ -325,34 +325,3 @@ def test_delay_longer_than_a_period_needs_skip():
     # Without skip the nearest later edge belongs to the input edge before, 300 ps; with skip 1 it is the right one.
     assert measure.delays(edges_in, edges_out, 1e-9)["rise"][0][1] == pytest.approx(0.3e-9, abs=0.5e-12)
     assert measure.delays(edges_in, edges_out, 1e-9, skip=1)["rise"][0][1] == pytest.approx(1.3e-9, abs=0.5e-12)
-
-
-def test_repeated_delay_of_known_shift():
-    period = 1.876e-9
-    time, clock = square(period, 0.2e-9)
-    _, late = square(period, 0.545e-9, duty=0.5 + 10e-12 / period)
-    mean, difference = measure.repeated_delay(measure.crossings(time, clock - 0.5), measure.crossings(time, late - 0.5), 0)
-    assert mean == pytest.approx(350e-12, abs=0.2e-12)
-    assert difference == pytest.approx(-10e-12, abs=0.2e-12)
-
-
-def test_repeated_delay_keeps_the_sign_in_both_orders():
-    inputs = (numpy.array([1e-9, 2e-9, 3e-9, 4e-9]), numpy.array([1, -1, 1, -1]))
-    rise_late = (inputs[0] + numpy.array([360e-12, 340e-12, 360e-12, 340e-12]), inputs[1])
-    fall_late = (inputs[0] + numpy.array([340e-12, 360e-12, 340e-12, 360e-12]), inputs[1])
-    assert measure.repeated_delay(inputs, rise_late, 0)[1] == pytest.approx(20e-12)
-    assert measure.repeated_delay(inputs, fall_late, 0)[1] == pytest.approx(-20e-12)
-
-
-def test_repeated_delay_refuses_a_drifting_run():
-    inputs = (numpy.array([1e-9, 2e-9, 3e-9, 4e-9]), numpy.array([1, -1, 1, -1]))
-    drifting = (inputs[0] + numpy.array([340e-12, 340e-12, 341e-12, 340.2e-12]), inputs[1])
-    with pytest.raises(measure.MeasureError, match="rise delay not settled"):
-        measure.repeated_delay(inputs, drifting, 0)
-
-
-def test_repeated_delay_needs_two_edges_of_each_sense():
-    inputs = (numpy.array([1e-9, 2e-9, 3e-9]), numpy.array([1, -1, 1]))
-    outputs = (inputs[0] + 340e-12, inputs[1])
-    with pytest.raises(measure.MeasureError, match="fewer than two fall"):
-        measure.repeated_delay(inputs, outputs, 0)
