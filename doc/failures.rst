@@ -215,12 +215,14 @@ Transistor loop far over its CPU budget
    devices instead of 76, input capacitance within 0.1%) brought 600 ns to 2,976 s, still about an hour for a
    lock from three half steps off, so the loop bench uses the specification's two-run form.
 
-Fine table read at a slower edge rate than the core runs
-   The segment bench read its fine codes at 250 MHz, where the fine range at tt came out 105 ps (codes 0 and
+Fine table read at a slower edge rate than the core
+   The segment bench reads its fine codes at 250 MHz, where the fine range at tt comes out 105 ps (codes 0 and
    15 at 334.5 and 439.2 ps). The same two runs at 533 MHz settle to 345.2 and 463.2 ps, a range of 118 ps,
    which is what the core showed. The cells' delay grows with the edge rate, by about 11 ps at code 0 and 24 ps
-   at code 15, and it takes about four 533 MHz edges from the operating point to repeat within 0.5 ps. The
-   fine runs now use 533 MHz and are refused unless their last two edges of each sense agree within 0.5 ps.
-   The coarse sweep and the top code's runs stay at 250 MHz, because the longest delay at ss is longer than a
-   533 MHz period. Note that a delay that depends on the edge rate is also a delay that depends on how long
-   ago the last edge was, which the slave's idle gaps expose.
+   at code 15 at tt, and takes about four 533 MHz edges from the operating point to repeat within 0.5 ps. At
+   ss the growth is larger and slower: code 0 reads 399 ps at 250 MHz, and at 533 MHz it is still rising by
+   about 1.5 ps an edge at 9.5 ns (429.7, 432.1, 433.4 and 435.0 ps on successive edges). A 533 MHz fine sweep
+   read from 6.6 to 10.1 ns was therefore withdrawn, because its ss runs do not settle. A delay that depends on
+   the edge rate is also a delay that depends on how long ago the last edge was, which the slave's idle gaps
+   expose, so the node that keeps this history must be found in the fine cells and their bias before the
+   fine table is read at the core's rate.
