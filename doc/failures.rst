@@ -244,3 +244,15 @@ Burst runs with a loose time step
    delays spread by 6 to 13 ps from cycle to cycle and no edge ran at T/200, so the settled reference could not
    be read. At 9 ps the parked phases set the cost (about 28 ms a time point), which puts a corner near 50 min
    of CPU. The step has to be fine only near edges, and ngspice holds one largest step for a whole run.
+
+Fine table read at a slower edge rate than the core
+   The segment bench reads its fine codes at 250 MHz, where the fine range at tt comes out 105 ps (codes 0 and
+   15 at 334.5 and 439.2 ps). The same two runs at 533 MHz settle to 345.2 and 463.2 ps, a range of 118 ps,
+   which is what the core showed. The cells' delay grows with the edge rate, by about 11 ps at code 0 and 24 ps
+   at code 15 at tt, and takes about four 533 MHz edges from the operating point to repeat within 0.5 ps. At
+   ss the growth is larger and slower: code 0 reads 399 ps at 250 MHz, and at 533 MHz it is still rising by
+   about 1.5 ps an edge at 9.5 ns (429.7, 432.1, 433.4 and 435.0 ps on successive edges). A 533 MHz fine sweep
+   read from 6.6 to 10.1 ns was therefore withdrawn, because its ss runs do not settle. A delay that depends on
+   the edge rate is also a delay that depends on how long ago the last edge was, which the slave's idle gaps
+   expose, so the node that keeps this history must be found in the fine cells and their bias before the
+   fine table is read at the core's rate.
