@@ -4,7 +4,7 @@ CONFIG := signoff/goddrstrobe.toml
 CORNER ?= tt
 PYTHON ?= python3
 
-.PHONY: all cosim test logic loop loop-full segment psr saff signoff pending ci plots clean
+.PHONY: all cosim test logic model loop loop-full segment psr saff signoff pending ci plots clean
 
 all: cosim
 
@@ -22,6 +22,10 @@ test:
 # Run the controller's bench and reset test
 logic:
 	$(PYTHON) tb/run_logic.py
+
+# Run the loop model at one corner
+model: cosim
+	signoff sim $(CONFIG) model --corner $(CORNER) --out build/model
 
 # Run the closed loop on transistors at one corner
 loop: cosim

@@ -589,14 +589,428 @@ def run_loop(env):
     figure(f"slave_error_mean{after}_ps", float(numpy.mean(errors)) * 1e12)
 
 
+# Loop model
+
+# d_cosim vector positions of the controller wrapper, least significant bit first
+CONTROLLER_IN = ["clk", "rstn", "pd_main", "pd_guard", "gate_state", "gate_en_in", "phy_idle", "preset_valid",
+                 *(f"preset_coarse{bit}" for bit in range(4)), *(f"preset_fine{bit}" for bit in range(5)),
+                 *(f"preset_k{bit}" for bit in range(5))]
+CONTROLLER_OUT = [*(f"cm{bit}" for bit in range(4)), "load_m", *(f"fa{bit}" for bit in range(4)),
+                  *(f"fb{bit}" for bit in range(4)), *(f"cs{bit}" for bit in range(4)),
+                  *(f"fs{bit}" for bit in range(4)), "load_s", "dload_s", "gate_en", "locked",
+                  *(f"fm{bit}" for bit in range(5))]
+MODEL_STEP_PS = 10
+RELEASE_NS = 10.0
+LOCK_RUN_NS = 2600.0
+TABLE_RUN_NODES = ["v(in_p)", "v(in_n)", "v(out_p)", "v(out_n)"]
+TABLE_CODE = 3
+FINE_SETTLE_NS = 25.0
+SEQUENCE_CYCLES = 12
+GAP_NS = 1800.0
+GAP_RUN_NS = 4200.0
+MODEL_SAVED = ["v(ck)", "v(dqs)", "v(strobe)", "v(locked)", "v(gate_state)", "v(s_control)",
+               *(f"v(fm{bit})" for bit in range(5))]
+
+
+def table_run_deck(env, period_ns, stop_ns, fine=0, change_ns=None, fine_ns=None):
+    """One segment with the core's loads, driven as segment B is, coarse 0 at the given fine code. change_ns moves
+    coarse to TABLE_CODE through its register, and fine_ns steps fine to 15."""
+    volts = float(env["SIGNOFF_VDD"])
+    high = period_ns / 2 - 0.05
+    codes = []
+    for bit in range(4):
+        level = volts * (TABLE_CODE >> bit & 1)
+        start = volts * (fine >> bit & 1)
+        if change_ns is None:
+            codes.append(f"vc{bit} c{bit} 0 0")
+        else:
+            codes.append(f"vc{bit} c{bit} 0 pwl(0 0 {change_ns:.4f}n 0 {change_ns + 0.05:.4f}n {level})")
+        if fine_ns is None:
+            codes.append(f"vf{bit} f{bit} 0 {start}")
+        else:
+            codes.append(f"vf{bit} f{bit} 0 pwl(0 {start} {fine_ns:.4f}n {start} {fine_ns + 0.05:.4f}n {volts})")
+    # Hold the code registers' latches at code 0 for the operating point, as the core's table runs do.
+    starts = [f".ic v(xdut.xcoarse.x{register}{bit}.m1)=0 v(xdut.xcoarse.x{register}{bit}.m2)={volts} "
+              f"v(xdut.xcoarse.x{register}{bit}.hq)=0 v(xdut.xcoarse.x{register}{bit}.hqb)={volts}"
+              for register in ("q", "r") for bit in range(4)]
+    return "\n".join([
+        "* segment table run for the loop model",
+        f".include {env['SIGNOFF_HEADER']}",
+        f".include {env['SIGNOFF_NETLIST']}",
+        *inline(ROOT / "cells" / "segment.sp"),
+        f"vsup vdd 0 {volts}",
+        "xbias ibias ibias_spare1 ibias_spare2 vdd 0 bias_ref",
+        f"vinp src_p 0 pulse(0 {volts} 1n 50p 50p {high:.4f}n {period_ns:.4f}n)",
+        f"vinn src_n 0 pulse({volts} 0 1n 50p 50p {high:.4f}n {period_ns:.4f}n)",
+        "xdrive src_p src_n vdd vdd in_p in_n drive_state vdd 0 strobe_gate",
+        *codes,
+        f"vload load 0 {volts}",
+        "vdload dload 0 0",
+        f"ven en 0 {volts}",
+        f"vrstn rstn 0 {volts}",
+        "xdut in_p in_n out_p out_n c0 c1 c2 c3 load dload f0 f1 f2 f3 en rstn state ibias vdd 0 segment",
+        "* loads as on segment B's nets",
+        "xtapin in_p in_n tin_p tin_n vdd 0 tap",
+        "xtin1 0 tin_p tin_n vdd 0 saff_dummy",
+        "xtin2 0 tin_n tin_p vdd 0 saff_dummy",
+        "xentp out_p vdd 0 entry_dummy",
+        "xentn out_n vdd 0 entry_dummy",
+        "xtapout out_p out_n tout_p tout_n vdd 0 tap",
+        "xtout1 0 tout_p tout_n vdd 0 saff_dummy",
+        "xtout2 0 tout_n tout_p vdd 0 saff_dummy",
+        *starts,
+        ".options method=trap klu bypass=0",
+        ".save " + " ".join(TABLE_RUN_NODES),
+        ".control",
+        "set num_threads=1",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        f"tran 5p {stop_ns:.3f}n 0 {period_ns / STEPS_A_CYCLE * 1e3:.2f}p",
+        "wrdata table.txt " + " ".join(TABLE_RUN_NODES),
+        ".endc",
+        ".end",
+        "",
+    ])
+
+
+def table_edges(folder):
+    time_, values = measure.read_columns(folder / "table.txt", TABLE_RUN_NODES)
+    in_p, in_n, out_p, out_n = values
+    return measure.crossings(time_, in_p - in_n), measure.crossings(time_, out_p - out_n)
+
+
+def repeated_delay(edges, start, end):
+    """Mean delay over a window and the larger spread of its rising and falling delays."""
+    picked = measure.window_delays(*edges, start * 1e-9, end * 1e-9)
+    return (float(numpy.mean(picked["rise"] + picked["fall"])),
+            max(measure.spread(picked["rise"]), measure.spread(picked["fall"])))
+
+
+def model_table(env, folder, mhz):
+    """A segment's delay table at one frequency, the input edge sense that first carries a coarse change, and
+    vctrl's lag constant, from two transistor runs judged where their delays repeat."""
+    period_ns = 1e3 / mhz
+    judged = TABLE_CYCLES * period_ns
+    first = math.ceil((TABLE_SETTLE_NS + judged) / period_ns) + 1
+    change = 1 + first * period_ns + period_ns / 8
+    fine_at = change + (TABLE_CYCLES + 4) * period_ns
+    stop = fine_at + FINE_SETTLE_NS
+    say(f"segment table run at {mhz:.0f} MHz: coarse {TABLE_CODE} from {change:.2f} ns, fine 15 from {fine_at:.2f} ns")
+    _, cpu = ngspice(table_run_deck(env, period_ns, stop, 0, change, fine_at), folder / "step", "table")
+    edges = table_edges(folder / "step")
+    zero, spread_zero = repeated_delay(edges, change - 0.1 - judged, change - 0.1)
+    coarse, spread_coarse = repeated_delay(edges, fine_at - 0.1 - judged, fine_at - 0.1)
+
+    # The fine end comes from its own operating point, because vctrl's slow tail after a step outlasts a short run.
+    say(f"segment table run at {mhz:.0f} MHz: coarse 0 fine 15")
+    end_stop = TABLE_SETTLE_NS + judged + 0.3
+    _, spent = ngspice(table_run_deck(env, period_ns, end_stop, 15), folder / "fine_end", "table")
+    cpu += spent
+    fine_end, spread_fine = repeated_delay(table_edges(folder / "fine_end"), TABLE_SETTLE_NS, TABLE_SETTLE_NS + judged)
+    worst = max(spread_zero, spread_coarse, spread_fine)
+    tag = f"{mhz:.0f}"
+    figure(f"model_table_spread_ps_{tag}", worst * 1e12)
+    if worst > SPREAD_LIMIT:
+        raise SystemExit(f"dll_bench: the segment's delays at {tag} MHz did not repeat within 0.5 ps")
+    table = measure.fitted_table(zero, fine_end, coarse, TABLE_CODE)
+
+    # Find the edge that first carries the coarse change, and fit the fine lag
+    found = measure.delays(*edges, start=(change - 0.1 - judged) * 1e-9)
+    sense, order = measure.first_changed_edge(found, change * 1e-9, zero, coarse - zero)
+    after = sorted((when, delay) for name in ("rise", "fall") for when, delay in found[name]
+                   if when > (fine_at - judged) * 1e-9)
+    lag = measure.lag_constant([when for when, _ in after], [delay for _, delay in after], fine_at * 1e-9,
+                               coarse + fine_end - zero)
+    figure(f"model_table_min_ps_{tag}", zero * 1e12)
+    figure(f"model_table_coarse_step_ps_{tag}", (coarse - zero) / TABLE_CODE * 1e12)
+    figure(f"model_table_fine_range_ps_{tag}", (fine_end - zero) * 1e12)
+    figure(f"model_coarse_edge_{tag}", sense)
+    figure(f"model_coarse_edge_order_{tag}", order)
+    figure(f"model_fine_lag_ns_{tag}", lag * 1e9)
+    return table, sense, lag, cpu
+
+
+def code_curve(name, delays, low, span):
+    """A pwl model from a code to the delay model's control share."""
+    codes = " ".join(str(code) for code in range(len(delays)))
+    shares = " ".join(f"{(delay - low) / span:.6f}" for delay in delays)
+    return f".model {name} pwl(x_array=[{codes}] y_array=[{shares}])"
+
+
+def loop_model_deck(volts, mhz, table, sense, lag, duty=0.5, offset=0.0, stop_ns=LOCK_RUN_NS, preset=None,
+                    phase_step=None, slave_codes=None, gap=None):
+    """The loop model: XSPICE delays for A, B and S, sampling flip-flops for the SAFFs, the controller in d_cosim.
+
+    preset = (coarse, F, K) starts from preset codes, and phase_step = ns delays CK# by 40 ps from that time.
+    slave_codes = [(ns, coarse, fine), ...] drives the slave's code and load request from a sequence instead of
+    the controller, with the gate held open. gap = (start, length) in ns stops CK, parked low, for that stretch.
+    """
+    period = 1e3 / mhz
+    coarse, fine = table
+    low = coarse[0]
+    span = coarse[-1] + fine[-1] - fine[0] - low
+    quarter = period / 4
+    ck_high = duty * period - 0.05
+    ckb_high = (1 - duty) * period - 0.05
+    lines = ["* loop model"]
+    ck_node, ckb_node = ("ck", "ckb") if gap is None else ("ck_free", "ckb_free")
+    lines += [f"vck {ck_node} 0 pulse(0 {volts} 1n 50p 50p {ck_high:.4f}n {period:.4f}n)"]
+    if gap is not None:
+        # Stop CK in a whole low phase: CK parked low and CK# high from the first CK falling edge after the start.
+        first = 1 + math.ceil((gap[0] - 1) / period) * period + duty * period
+        last = first + math.ceil(gap[1] / period) * period
+        lines += [f"vgap gap_on 0 pwl(0 1 {first + 0.03:.4f}n 1 {first + 0.031:.4f}n 0 {last - 0.031:.4f}n 0 "
+                  f"{last - 0.03:.4f}n 1)",
+                  "bck ck 0 v=v(ck_free)*v(gap_on)",
+                  f"bckb ckb 0 v=v(ckb_free)*v(gap_on)+{volts}*(1-v(gap_on))"]
+    if phase_step is None:
+        lines.append(f"vckb {ckb_node} 0 pulse(0 {volts} {1 + duty * period:.4f}n 50p 50p {ckb_high:.4f}n {period:.4f}n)")
+    else:
+        lines += [f"vckb ckb_early 0 pulse(0 {volts} {1 + duty * period:.4f}n 50p 50p {ckb_high:.4f}n {period:.4f}n)",
+                  f"vstep ckb_shift 0 pwl(0 0 {phase_step:.4f}n 0 {phase_step + 0.001:.4f}n 1)",
+                  f"ashift ckb_early {ckb_node} ckb_shift step_m",
+                  ".model step_m delay(has_delay_cnt=true delmin=1p delmax=41p)"]
+    lines += [
+        f"vdqs dqs 0 pulse(0 {volts} 1.3n 50p 50p {ck_high:.4f}n {period:.4f}n)",
+        f"vdqsn dqs_n 0 pulse(0 {volts} {1.3 + duty * period:.4f}n 50p 50p {ckb_high:.4f}n {period:.4f}n)",
+        f"vsys sysclk 0 pulse(0 {volts} 5n 100p 100p 4.9n 10n)",
+        f"vrst rstn 0 pwl(0 0 {RELEASE_NS}n 0 {RELEASE_NS + 0.1}n {volts})",
+        "* PHY idle windows of 100 ns every 500 ns, the gate closed from 20 ns before each",
+        f"vgate gate_en_in 0 pulse({volts} 0 380n 1n 1n 130n 500n)",
+        f"vidle phy_idle 0 pulse(0 {volts} 400n 1n 1n 100n 500n)",
+    ]
+    preset_bits = {"preset_valid": 0, **bits("preset_coarse", 0, 4), **bits("preset_fine", 0, 5),
+                   **bits("preset_k", 0, 5)}
+    if preset is not None:
+        preset_bits = {"preset_valid": 1, **bits("preset_coarse", preset[0], 4), **bits("preset_fine", preset[1], 5),
+                       **bits("preset_k", preset[2], 5)}
+    lines += [f"v{name} {name} 0 {volts * value}" for name, value in preset_bits.items()]
+
+    # Digital models
+    lines += [
+        f".model adc_m adc_bridge(in_low={volts / 2} in_high={volts / 2} rise_delay=1f fall_delay=1f)",
+        f".model dac_m dac_bridge(out_low=0 out_high={volts} out_undef={volts / 2} t_rise=1p t_fall=1p)",
+        ".model dff_m d_dff(clk_delay=1p set_delay=1p reset_delay=1p rise_delay=1p fall_delay=1p)",
+        ".model and_m d_and(rise_delay=1p fall_delay=1p)",
+        ".model or_m d_or(rise_delay=1p fall_delay=1p)",
+        ".model inv_m d_inverter(rise_delay=1p fall_delay=1p)",
+        f".model quarter_m d_buffer(rise_delay={quarter:.4f}n fall_delay={quarter:.4f}n)",
+        f".model offset_m d_buffer(rise_delay={max(offset, 0) + 1e-3:.4f}n fall_delay={max(offset, 0) + 1e-3:.4f}n)",
+        f".model lag_m s_xfer(num_coeff=[1] den_coeff=[1 1] denormalized_freq={1 / lag:.6g})",
+        f".model seg_m delay(has_delay_cnt=true delmin={low * 1e9:.6f}n delmax={(low + span) * 1e9:.6f}n)",
+        code_curve("coarse_curve", coarse, coarse[0], span),
+        code_curve("fine_curve", fine, fine[0], span),
+        ".model code4_m summer(in_offset=[0 0 0 0] in_gain=[1 2 4 8] out_gain=1 out_offset=0)",
+        ".model share_m summer(in_offset=[0 0] in_gain=[1 1] out_gain=1 out_offset=0)",
+    ]
+
+    # Segments: a coarse code register per segment, stepped a quarter period after the output edge that leaves
+    # before the measured first new-code input edge, so that the step of D never makes or loses an edge
+    segments = {"a": ("ck", "ckb", "mid_p", "mid_n", "cm", "load_m", "fa"),
+                "b": ("mid_p", "mid_n", "end_p", "end_n", "cm", "load_m", "fb"),
+                "s": ("dqs", "dqs_n", "seg_p", "seg_n", "cs", "load_s", "fs")}
+    if slave_codes is not None:
+        segments["s"] = ("dqs", "dqs_n", "seg_p", "seg_n", "sweep_c", "sweep_load", "sweep_f")
+        lines += sequence_sources(volts, slave_codes)
+    for name, (in_p, in_n, out_p, out_n, coarse_bus, load, fine_bus) in segments.items():
+        clock_edge = out_n if sense > 0 else out_p
+        lines += [
+            f"* segment {name}",
+            f"ain_{name} [{in_p} {clock_edge}] [d_{name}_in d_{name}_edge] adc_m",
+            f"aq_{name} d_{name}_edge d_{name}_step quarter_m",
+            f"asa_{name} d_{load} d_{name}_in NULL NULL d_{name}_sync1 NULL dff_m",
+            f"asb_{name} d_{name}_sync1 d_{name}_in NULL NULL d_{name}_sync2 NULL dff_m",
+            f"aninv_{name} d_{name}_step d_{name}_stepb inv_m",
+            f"asc_{name} d_{name}_sync2 d_{name}_stepb NULL NULL d_{name}_take NULL dff_m",
+            f"ag_{name} [d_{name}_step d_{name}_take] d_{name}_gated and_m",
+        ]
+        register_clock = f"d_{name}_gated"
+        if name == "s":
+            lines.append(f"agd_{name} [d_{name}_gated d_dload_s] d_{name}_clock or_m")
+            register_clock = f"d_{name}_clock"
+        for bit in range(4):
+            lines.append(f"ar_{name}{bit} d_{coarse_bus}{bit} {register_clock} NULL NULL d_{name}_c{bit} NULL dff_m")
+        lines += [
+            f"acd_{name} [" + " ".join(f"d_{name}_c{bit}" for bit in range(4)) + "] ["
+            + " ".join(f"{name}_c{bit}" for bit in range(4)) + "] dac_m",
+            f"afd_{name} [" + " ".join(f"d_{fine_bus}{bit}" for bit in range(4)) + "] ["
+            + " ".join(f"{name}_f{bit}" for bit in range(4)) + "] dac_m",
+            f"acs_{name} [" + " ".join(f"{name}_c{bit}" for bit in range(4)) + f"] {name}_coarse_v code4_m",
+            f"afs_{name} [" + " ".join(f"{name}_f{bit}" for bit in range(4)) + f"] {name}_fine_v code4_m",
+            f"ecn_{name} {name}_coarse_code 0 {name}_coarse_v 0 {1 / volts:.6f}",
+            f"efn_{name} {name}_fine_code 0 {name}_fine_v 0 {1 / volts:.6f}",
+            f"acc_{name} {name}_coarse_code {name}_coarse_share coarse_curve",
+            f"afc_{name} {name}_fine_code {name}_fine_now fine_curve",
+            f"alag_{name} {name}_fine_now {name}_fine_share lag_m",
+            f"ash_{name} [{name}_coarse_share {name}_fine_share] {name}_control share_m",
+            f"adp_{name} {in_p} {out_p} {name}_control seg_m",
+            f"adn_{name} {in_n} {out_n} {name}_control seg_m",
+        ]
+
+    # SAFFs and the strobe gate
+    lines += [
+        "* SAFFs sample at the CK# and CK rising edges, late by the aperture offset",
+        "ask [ck ckb end_p end_n mid_p] [d_ck d_ckb d_end_p d_end_n d_mid_p] adc_m",
+        "aoffm d_ckb d_ckb_late offset_m",
+        "aoffc d_ck d_ck_late offset_m",
+        "amain d_end_p d_ckb_late NULL NULL d_pd_main NULL dff_m",
+        "aguard d_mid_p d_ckb_late NULL NULL d_pd_guard NULL dff_m",
+        "afall d_end_n d_ck_late NULL NULL d_pd_fall NULL dff_m",
+        "* strobe gate, its enable taken on the slave's falling edge",
+        "asg [seg_p seg_n] [d_seg_p d_seg_n] adc_m",
+        f"agr {'d_gate_en' if slave_codes is None else 'd_sweep_load'} d_seg_n NULL d_rstn_n d_gate_state NULL dff_m",
+        "arn d_rstn d_rstn_n inv_m",
+        "agp [d_seg_p d_gate_state] d_strobe and_m",
+        "adq [d_strobe d_locked d_gate_state] [strobe locked gate_state] dac_m",
+        "rstrobe strobe 0 1meg",
+        "rlocked locked 0 1meg",
+        "rgate gate_state 0 1meg",
+    ]
+
+    # Controller
+    sources = {"clk": "sysclk", "gate_state": None}
+    inputs = [name for name in CONTROLLER_IN if name not in ("gate_state", "pd_main", "pd_guard", "pd_fall", "ck")]
+    lines += [
+        "* controller",
+        "actlin [" + " ".join(sources.get(name) or name for name in inputs) + "] ["
+        + " ".join(f"d_{name}" for name in inputs) + "] adc_m",
+        f'.model ctrl_m d_cosim(simulation="{cosim_library("dll_ctrl_cosim")}" delay=500p)',
+        "* d_cosim takes the first node of a vector as its most significant bit",
+        "actl [" + " ".join(f"d_{name}" for name in reversed(CONTROLLER_IN)) + "] ["
+        + " ".join(f"d_{name}" for name in reversed(CONTROLLER_OUT)) + "] ctrl_m",
+        "afm [" + " ".join(f"d_fm{bit}" for bit in range(5)) + "] [" + " ".join(f"fm{bit}" for bit in range(5)) + "] dac_m",
+        *(f"rfm{bit} fm{bit} 0 1meg" for bit in range(5)),
+    ]
+    lines += [
+        ".control",
+        "set num_threads=1",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        f"tran 5p {stop_ns:.1f}n 0 {MODEL_STEP_PS}p",
+        "wrdata model.txt " + " ".join(MODEL_SAVED),
+        ".endc",
+        ".end",
+        "",
+    ]
+    return "\n".join(lines)
+
+
+def sequence_sources(volts, codes):
+    """Digital code and load sources for the slave from a list of (ns, coarse, fine)."""
+    lines = ["* slave code sequence"]
+    names = [*(f"sweep_c{bit}" for bit in range(4)), *(f"sweep_f{bit}" for bit in range(4))]
+    for index, name in enumerate(names):
+        points = ["0 0"]
+        for when, coarse, fine in codes:
+            level = volts * ((coarse >> index if index < 4 else fine >> (index - 4)) & 1)
+            points.append(f"{when:.4f}n {points[-1].split()[1]} {when + 0.01:.4f}n {level}")
+        lines.append(f"v{name} {name} 0 pwl({' '.join(points)})")
+    lines += [f"vsweep_load sweep_load 0 pwl(0 0 20n 0 20.1n {volts})",
+              "asweep [" + " ".join(names) + " sweep_load] [" + " ".join(f"d_{name}" for name in names)
+              + " d_sweep_load] adc_m"]
+    return lines
+
+
+def transition_sequence(period_ns, start_ns, hold_cycles, k_fine=8):
+    """Every coarse load and carry of the slave, up and down, each held for hold_cycles.
+
+    A load moves coarse by one at fixed fine; a carry moves coarse by one and fine by k_fine the other way.
+    """
+    codes, when = [], start_ns
+    states = [(0, 0)]
+    for coarse in range(15):
+        states += [(coarse + 1, 0), (coarse, 0), (coarse, k_fine), (coarse + 1, 0), (coarse, k_fine)]
+    states += [(15, 15), (0, 15), (15, 0), (0, 0)]
+    for coarse, fine in states:
+        codes.append((when, coarse, fine))
+        when += hold_cycles * period_ns
+    return codes, when
+
+
+def carry_fine(table):
+    """Slave fine codes that one coarse step spans, as a carry moves them."""
+    coarse, fine = table
+    return max(1, min(15, round(float(numpy.mean(numpy.diff(coarse))) / ((fine[-1] - fine[0]) / 15))))
+
+
+def model_wave(path):
+    time_, values = measure.read_columns(path, MODEL_SAVED)
+    return time_, dict(zip(MODEL_SAVED, values))
+
+
+def gate_opened(time_, wave, volts):
+    opened = [when for when, sense in zip(*measure.crossings(time_, wave["v(gate_state)"] - volts / 2)) if sense > 0]
+    if not opened:
+        raise measure.MeasureError("the strobe gate never opened")
+    return opened[0]
+
+
+def run_model(env):
+    """Lock, pulse, gap and duty figures of the loop model, its tables from transistor runs at this corner."""
+    folder = Path(env["SIGNOFF_DIR"])
+    volts = float(env["SIGNOFF_VDD"])
+    cpu = 0.0
+    models = {}
+    for mhz in (CK_MHZ, 333.0):
+        tag = f"{mhz:.0f}"
+        table, sense, lag, spent = model_table(env, folder / f"table_{tag}", mhz)
+        models[tag] = (mhz, table, sense, lag)
+        cpu += spent
+
+    # Lock from reset, then every slave code transition with the gate open, at each duty
+    for duty, suffix in ((0.5, ""), (0.47, "_d47"), (0.53, "_d53")):
+        narrowest = []
+        for tag, (mhz, table, sense, lag) in models.items():
+            period = 1e-6 / mhz
+            say(f"loop model from reset at {tag} MHz, CK duty {duty:.2f}")
+            run = folder / f"lock_{tag}{suffix}"
+            _, spent = ngspice(loop_model_deck(volts, mhz, table, sense, lag, duty), run, "model")
+            cpu += spent
+            time_, wave = model_wave(run / "model.txt")
+            figure(f"lock_cycles_{tag}{suffix}", measure.lock_cycles(time_, wave["v(locked)"], RELEASE_NS * 1e-9,
+                                                                     period, time_[-1] - 200e-9))
+            narrowest.append(measure.narrowest_pulse(measure.crossings(time_, wave["v(strobe)"] - volts / 2),
+                                                     period, gate_opened(time_, wave, volts)))
+
+            say(f"slave code transitions at {tag} MHz, CK duty {duty:.2f}")
+            codes, stop = transition_sequence(1e3 / mhz, 60.0, SEQUENCE_CYCLES, carry_fine(table))
+            run = folder / f"pulse_{tag}{suffix}"
+            _, spent = ngspice(loop_model_deck(volts, mhz, table, sense, lag, duty, stop_ns=stop + 20,
+                                               slave_codes=codes), run, "model")
+            cpu += spent
+            time_, wave = model_wave(run / "model.txt")
+            narrowest.append(measure.narrowest_pulse(measure.crossings(time_, wave["v(strobe)"] - volts / 2),
+                                                     period, gate_opened(time_, wave, volts)))
+        figure(f"min_pulse_pct{suffix}", min(narrowest))
+
+    # One microsecond CK gap after lock at 533 MHz
+    mhz, table, sense, lag = models[f"{CK_MHZ:.0f}"]
+    period = 1e-6 / mhz
+    say("loop model with a 1 us CK gap from 1800 ns")
+    run = folder / "gap"
+    _, spent = ngspice(loop_model_deck(volts, mhz, table, sense, lag, stop_ns=GAP_RUN_NS, gap=(GAP_NS, 1000.0)),
+                       run, "model")
+    cpu += spent
+    time_, wave = model_wave(run / "model.txt")
+    strobe = measure.crossings(time_, wave["v(strobe)"] - volts / 2)
+    back = GAP_NS * 1e-9 + 1e-6
+    figure("gap_runts", measure.runt_count(strobe, period, 0.4, GAP_NS * 1e-9 - 200e-9, time_[-1]))
+    low, high = table[0][0], table[0][-1] + table[1][-1] - table[1][0]
+    slave = low + wave["v(s_control)"] * (high - low)
+    figure("relock_cycles", measure.settle_cycles(time_, slave, period / 4, 20e-12, back, period))
+    figure("model_cpu_s", cpu)
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("bench", choices=["segment", "loop", "loop-full"])
+    parser.add_argument("bench", choices=["segment", "loop", "loop-full", "model"])
     args = parser.parse_args()
     if args.bench == "segment":
         segment_post()
     elif args.bench == "loop":
         run_loop(environment())
+    elif args.bench == "model":
+        run_model(environment())
     else:
         run_loop_full(environment())
 

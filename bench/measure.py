@@ -289,3 +289,87 @@ def carry_span(first, second):
     """K, the F span of one coarse step of both segments."""
     step = sum(float(numpy.mean(numpy.diff(coarse))) for coarse, _ in (first, second))
     return max(1, min(31, round(step / master_step(first, second))))
+
+
+def first_changed_edge(edges, change, before, step):
+    """Sense and order of the first input edge after change whose delay left before by half of step or more.
+
+    edges maps 'rise' and 'fall' to (input time, delay) pairs. Returns (sense, order) with sense +1 for a rising
+    edge and order counting the edges after change from 1.
+    """
+    if step == 0 or not math.isfinite(step):
+        raise MeasureError("the code change has no delay step to look for")
+    after = sorted((when, sense, delay) for sense, name in ((1, "rise"), (-1, "fall"))
+                   for when, delay in edges[name] if when > change)
+    for order, (when, sense, delay) in enumerate(after, start=1):
+        if abs(delay - before) >= abs(step) / 2:
+            return sense, order
+    raise MeasureError(f"no edge after {change:.4g} s shows the new code")
+
+
+def lag_constant(times, values, start, final=None):
+    """Time constant of a first-order settling that starts at start, read where 63.2% of the change is reached.
+
+    times and values are per-edge samples; final is the settled level (by default the last value) and the last
+    value before start is the starting level.
+    """
+    times = numpy.asarray(times, dtype=float)
+    values = numpy.asarray(values, dtype=float)
+    before = values[times < start]
+    after = times >= start
+    if before.size == 0 or numpy.count_nonzero(after) < 3:
+        raise MeasureError("too few samples on one side of the step")
+    first, last = before[-1], values[-1] if final is None else final
+    if abs(last - first) <= 0:
+        raise MeasureError("the value did not move")
+    share = (values[after] - first) / (last - first)
+    reached = numpy.nonzero(share >= 1 - math.exp(-1))[0]
+    if reached.size == 0:
+        raise MeasureError("the settling never reached 63%")
+    index = reached[0]
+    if index == 0:
+        return float(times[after][0] - start)
+    low, high = share[index - 1], share[index]
+    earlier, later = times[after][index - 1], times[after][index]
+    return float(earlier + (1 - math.exp(-1) - low) / (high - low) * (later - earlier) - start)
+
+
+def lock_cycles(time, locked, release, period, stop_hold):
+    """CK cycles from reset release to the lock flag rising, the flag high from then to the end."""
+    time = numpy.asarray(time, dtype=float)
+    high = numpy.asarray(locked, dtype=float) > 0.5 * float(numpy.max(locked))
+    if numpy.ptp(locked) < 0.1 or not numpy.any(high):
+        raise MeasureError("the lock flag never rose")
+    rose = int(numpy.argmax(high))
+    if not numpy.all(high[rose:]) or time[rose] > stop_hold:
+        raise MeasureError(f"the lock flag rose at {time[rose]:.4g} s and did not hold to the end")
+    if time[rose] < release:
+        raise MeasureError("the lock flag was high before reset was released")
+    return float((time[rose] - release) / period)
+
+
+def runt_count(edges, period, share, start, stop):
+    """Number of high or low pulses between start and stop narrower than share of period."""
+    widths = pulse_widths(edges, start)
+    times = edges[0]
+    if len(times) < 2:
+        raise MeasureError("fewer than two edges in the window")
+    count = 0
+    for index in range(1, len(times)):
+        if start <= times[index - 1] and times[index] <= stop and times[index] - times[index - 1] < share * period:
+            count += 1
+    return count if widths else 0
+
+
+def settle_cycles(time, value, target, tolerance, start, period):
+    """Periods from start until value enters target +- tolerance and stays there to the end."""
+    time = numpy.asarray(time, dtype=float)
+    outside = numpy.abs(numpy.asarray(value, dtype=float) - target) > tolerance
+    after = time >= start
+    if not numpy.any(after):
+        raise MeasureError("no sample after the start")
+    if outside[-1]:
+        raise MeasureError(f"the value ends {float(value[-1] - target):.3g} from its target")
+    late = numpy.nonzero(outside & after)[0]
+    entered = start if late.size == 0 else time[late[-1] + 1]
+    return float((entered - start) / period)

@@ -325,3 +325,78 @@ def test_delay_longer_than_a_period_needs_skip():
     # Without skip the nearest later edge belongs to the input edge before, 300 ps; with skip 1 it is the right one.
     assert measure.delays(edges_in, edges_out, 1e-9)["rise"][0][1] == pytest.approx(0.3e-9, abs=0.5e-12)
     assert measure.delays(edges_in, edges_out, 1e-9, skip=1)["rise"][0][1] == pytest.approx(1.3e-9, abs=0.5e-12)
+
+
+def test_first_changed_edge_finds_the_rising_edge():
+    edges = {"rise": [(1e-9, 200e-12), (3e-9, 270e-12), (5e-9, 270e-12)],
+             "fall": [(2e-9, 200e-12), (4e-9, 270e-12)]}
+    assert measure.first_changed_edge(edges, 1.5e-9, 200e-12, 70e-12) == (1, 2)
+
+
+def test_first_changed_edge_finds_the_falling_edge_going_down():
+    edges = {"rise": [(1e-9, 270e-12), (3e-9, 270e-12), (5e-9, 200e-12)],
+             "fall": [(2e-9, 270e-12), (4e-9, 200e-12)]}
+    assert measure.first_changed_edge(edges, 1.5e-9, 270e-12, -70e-12) == (-1, 3)
+
+
+def test_first_changed_edge_fails_without_a_change():
+    edges = {"rise": [(3e-9, 201e-12)], "fall": [(4e-9, 199e-12)]}
+    with pytest.raises(measure.MeasureError):
+        measure.first_changed_edge(edges, 1.5e-9, 200e-12, 70e-12)
+
+
+def test_lag_constant_of_a_known_exponential():
+    times = numpy.arange(0, 200e-9, 1e-9)
+    values = numpy.where(times < 50e-9, 1.0, 1.0 + 3.0 * (1 - numpy.exp(-(times - 50e-9) / 12e-9)))
+    assert measure.lag_constant(times, values, 50e-9) == pytest.approx(12e-9, rel=0.05)
+    falling = 4.0 - values
+    assert measure.lag_constant(times, falling, 50e-9) == pytest.approx(12e-9, rel=0.05)
+    early = times < 80e-9
+    assert measure.lag_constant(times[early], values[early], 50e-9, 4.0) == pytest.approx(12e-9, rel=0.05)
+
+
+def test_lag_constant_fails_on_a_flat_line():
+    times = numpy.arange(0, 20e-9, 1e-9)
+    with pytest.raises(measure.MeasureError):
+        measure.lag_constant(times, numpy.ones_like(times), 5e-9)
+
+
+def test_lock_cycles_counts_from_release():
+    time = numpy.arange(0, 3e-6, 1e-9)
+    locked = numpy.where(time >= 1.01e-6, 1.8, 0.0)
+    assert measure.lock_cycles(time, locked, 10e-9, 2e-9, 2e-6) == pytest.approx(500, abs=1)
+
+
+def test_lock_cycles_fails_when_the_flag_drops_or_never_rises():
+    time = numpy.arange(0, 3e-6, 1e-9)
+    dropped = numpy.where((time >= 1e-6) & (time < 2.5e-6), 1.8, 0.0)
+    with pytest.raises(measure.MeasureError):
+        measure.lock_cycles(time, dropped, 10e-9, 2e-9, 2e-6)
+    with pytest.raises(measure.MeasureError):
+        measure.lock_cycles(time, numpy.zeros_like(time), 10e-9, 2e-9, 2e-6)
+
+
+def test_runt_count_finds_one_short_pulse():
+    edges = (numpy.array([0.0, 1.0, 2.0, 2.3, 3.3, 4.3]) * 1e-9, numpy.array([1, -1, 1, -1, 1, -1]))
+    assert measure.runt_count(edges, 2e-9, 0.4, 0, 5e-9) == 1
+    assert measure.runt_count(edges, 2e-9, 0.1, 0, 5e-9) == 0
+
+
+def test_runt_count_fails_on_a_garbled_edge_list():
+    edges = (numpy.array([0.0, 1.0, 2.0]) * 1e-9, numpy.array([1, 1, -1]))
+    with pytest.raises(measure.MeasureError):
+        measure.runt_count(edges, 2e-9, 0.4, 0, 5e-9)
+
+
+def test_settle_cycles_counts_to_the_last_excursion():
+    time = numpy.arange(0, 100e-9, 1e-9)
+    value = numpy.where(time < 40e-9, 10.0, 0.0)
+    value[60] = 5.0
+    assert measure.settle_cycles(time, value, 0.0, 1.0, 20e-9, 2e-9) == pytest.approx(20.5, abs=0.01)
+    assert measure.settle_cycles(time, -value, 0.0, 1.0, 20e-9, 2e-9) == pytest.approx(20.5, abs=0.01)
+
+
+def test_settle_cycles_fails_when_it_ends_outside():
+    time = numpy.arange(0, 100e-9, 1e-9)
+    with pytest.raises(measure.MeasureError):
+        measure.settle_cycles(time, numpy.full_like(time, 3.0), 0.0, 1.0, 20e-9, 2e-9)
