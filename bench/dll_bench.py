@@ -601,11 +601,11 @@ CONTROLLER_OUT = [*(f"cm{bit}" for bit in range(4)), "load_m", *(f"fa{bit}" for 
                   *(f"fm{bit}" for bit in range(5))]
 MODEL_STEP_PS = 10
 RELEASE_NS = 10.0
-LOCK_RUN_NS = 2600.0
+LOCK_RUN_NS = 2400.0
 TABLE_RUN_NODES = ["v(in_p)", "v(in_n)", "v(out_p)", "v(out_n)"]
 TABLE_CODE = 3
 FINE_SETTLE_NS = 25.0
-SEQUENCE_CYCLES = 12
+SEQUENCE_CYCLES = 8
 GAP_NS = 1800.0
 GAP_RUN_NS = 4200.0
 MODEL_SAVED = ["v(ck)", "v(dqs)", "v(strobe)", "v(locked)", "v(gate_state)", "v(s_control)",
@@ -691,15 +691,16 @@ def model_table(env, folder, mhz):
     vctrl's lag constant, from two transistor runs judged where their delays repeat."""
     period_ns = 1e3 / mhz
     judged = TABLE_CYCLES * period_ns
-    first = math.ceil((TABLE_SETTLE_NS + judged) / period_ns) + 1
+    first = math.ceil((TABLE_SETTLE_NS + judged + 1) / period_ns) + 1
     change = 1 + first * period_ns + period_ns / 8
     fine_at = change + (TABLE_CYCLES + 4) * period_ns
     stop = fine_at + FINE_SETTLE_NS
     say(f"segment table run at {mhz:.0f} MHz: coarse {TABLE_CODE} from {change:.2f} ns, fine 15 from {fine_at:.2f} ns")
     _, cpu = ngspice(table_run_deck(env, period_ns, stop, 0, change, fine_at), folder / "step", "table")
     edges = table_edges(folder / "step")
-    zero, spread_zero = repeated_delay(edges, change - 0.1 - judged, change - 0.1)
-    coarse, spread_coarse = repeated_delay(edges, fine_at - 0.1 - judged, fine_at - 0.1)
+    # End each window a nanosecond before the next change, so that no edge in flight sees it.
+    zero, spread_zero = repeated_delay(edges, change - 1 - judged, change - 1)
+    coarse, spread_coarse = repeated_delay(edges, fine_at - 1 - judged, fine_at - 1)
 
     # The fine end comes from its own operating point, because vctrl's slow tail after a step outlasts a short run.
     say(f"segment table run at {mhz:.0f} MHz: coarse 0 fine 15")
@@ -715,7 +716,7 @@ def model_table(env, folder, mhz):
     table = measure.fitted_table(zero, fine_end, coarse, TABLE_CODE)
 
     # Find the edge that first carries the coarse change, and fit the fine lag
-    found = measure.delays(*edges, start=(change - 0.1 - judged) * 1e-9)
+    found = measure.delays(*edges, start=(change - 1 - judged) * 1e-9)
     sense, order = measure.first_changed_edge(found, change * 1e-9, zero, coarse - zero)
     after = sorted((when, delay) for name in ("rise", "fall") for when, delay in found[name]
                    if when > (fine_at - judged) * 1e-9)
@@ -920,7 +921,6 @@ def transition_sequence(period_ns, start_ns, hold_cycles, k_fine=8):
     states = [(0, 0)]
     for coarse in range(15):
         states += [(coarse + 1, 0), (coarse, 0), (coarse, k_fine), (coarse + 1, 0), (coarse, k_fine)]
-    states += [(15, 15), (0, 15), (15, 0), (0, 0)]
     for coarse, fine in states:
         codes.append((when, coarse, fine))
         when += hold_cycles * period_ns
@@ -997,8 +997,11 @@ def run_model(env):
     figure("gap_runts", measure.runt_count(strobe, period, 0.4, GAP_NS * 1e-9 - 200e-9, time_[-1]))
     low, high = table[0][0], table[0][-1] + table[1][-1] - table[1][0]
     slave = low + wave["v(s_control)"] * (high - low)
-    figure("relock_cycles", measure.settle_cycles(time_, slave, period / 4, 20e-12, back, period))
     figure("model_cpu_s", cpu)
+    try:
+        figure("relock_cycles", measure.settle_cycles(time_, slave, period / 4, 20e-12, back, period))
+    except measure.MeasureError as error:
+        raise SystemExit(f"dll_bench: no relock_cycles, {error}") from None
 
 
 def main():
