@@ -4,7 +4,7 @@ CONFIG := signoff/goddrstrobe.toml
 CORNER ?= tt
 PYTHON ?= python3
 
-.PHONY: all cosim test logic loop loop-full burst segment psr saff gate bias signoff pending ci plots clean
+.PHONY: all cosim test logic model loop loop-full burst segment psr saff gate bias signoff pending ci plots clean
 
 all: cosim
 
@@ -22,6 +22,15 @@ test:
 # Run the controller's bench and reset test
 logic:
 	$(PYTHON) tb/run_logic.py
+
+# Run the loop model at one corner, outside CI until it runs whole. The configuration is the project's own
+# with one more bench, written under build/.
+model: cosim
+	mkdir -p build
+	cp $(CONFIG) build/model.toml
+	printf '\n[[bench]]\nname = "model"\ncommand = "python3 bench/dll_bench.py model"\ncell = [%s]\nminutes = 30\n' \
+		'"coarse_line", "entry_dummy", "fine_dac", "fine_stage", "d2c", "strobe_gate", "saff", "saff_dummy", "tap", "tap_dummy", "bias_ref"' >> build/model.toml
+	signoff sim build/model.toml model --corner $(CORNER) --out build/model
 
 # Run the closed loop on transistors at one corner
 loop: cosim
@@ -44,8 +53,15 @@ burst:
 	printf '\n[[bench]]\nname = "burst"\ndeck = "bench/burst.sp"\npost = "python3 bench/dll_bench.py burst"\nminutes = 120\n' >> build/burst.toml
 	signoff sim build/burst.toml burst --corner $(CORNER) --out build/burst
 
+# Run the gate bench at one corner, outside CI until it fits its 2 min of CPU a corner (4 to 5.5 min today)
+gate:
+	mkdir -p build
+	cp $(CONFIG) build/gate.toml
+	printf '\n[[bench]]\nname = "gate"\ndeck = "bench/gate.sp"\npost = "python3 bench/dll_bench.py gate"\n' >> build/gate.toml
+	signoff sim build/gate.toml gate --corner $(CORNER) --out build/gate
+
 # Run one block bench at one corner
-segment psr saff gate bias:
+segment psr saff bias:
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
 # Run every check at every corner
