@@ -54,24 +54,39 @@ Pins
      - supply
      - 1.8 V nominal
 
-The controller (``rtl/dll_ctrl.sv``) runs on a 100 MHz clock. Besides the core's codes it takes ``gate_en_in``
-from the PHY, ``phy_idle`` (an idle window of at least 100 ns, such as a refresh, at whose start a slave carry is
-loaded), and the preset codes ``preset_coarse``, ``preset_fine`` and ``preset_k`` with ``preset_valid``, which
-start tracking from a stored lock point without a search. ``locked`` rises at the first reversal in tracking.
+The controller (``rtl/dll_ctrl.sv``) runs on a 100 MHz clock and is reached through an APB3 register block,
+whose map is given in the controller's register guide (``doc/registers.rst``). Besides the core's codes and decisions it takes ``ck`` for its
+activity detector, ``gate_en_in`` from the PHY, ``phy_idle`` (synchronised, from any clock domain), and the preset
+codes ``preset_coarse``, ``preset_fine``, ``preset_k`` with ``preset_valid`` and ``preset_k_valid``, which start
+tracking from a stored lock point without a search. It raises ``locked``, ``loss_of_lock``, ``cal_failed`` and
+``k_from_preset``.
 
 Operation
 ---------
 
-After reset the controller waits 20 cycles for the bias and DAC, then searches the coarse code with F = 4,
-probing code 4 first and going to 8 and 12 only while judged short, so that no probe lands past T. It then
-searches F from 0 to 30 and tracks one F step each 8 cycles by a majority of 5 votes. The master's segments take
-fine codes ceil(F/2) and floor(F/2). The slave takes half of the last F judged short, rounded up, and takes a
-coarse change only at the start of an idle window with its gate closed, coarse and fine together, keeping the gate
-closed 50 ns afterwards.
+After reset the controller waits 20 cycles for the bias and DAC and for CK to be seen, then searches the coarse
+code with F = 4, probing code 4 first and going to 8 and 12 only while judged short, so that no probe lands past
+T. A coarse probe waits 5 cycles before its votes count. A preset above coarse 8 is taken only after code 8 (and
+code 12 for one above 12) reads short at F = 4. The controller then searches F from 0 to 30, measures K by moving
+A one coarse code and searching F again, and tracks one F step each 8 cycles by a majority of 5 votes. The carry
+points follow K, so that a landing sits at least two steps inside the other carry point, and K of 24 or more
+raises ``cal_failed``. A preset K is used only with ``preset_k_valid``, and then ``k_from_preset`` is raised.
 
-The PHY must open the gate only after the slave's first load, which happens at the first idle window after
-lock. The gate's enable latch is transparent only while the slave's signal is low, so gate_en may be asserted in
-the preamble and dropped after the postamble while DQS is idle.
+The master decides on both edge pairs: the main SAFF samples delayed CK at CK#'s rising edge, and the fall SAFF
+delayed CK# at CK's rising edge. A split vote is a tie. Track crosses the tie band, records its far edge and
+returns to its centre, which is T/2 at any CK duty from 0.47 to 0.53.
+
+The master's segments take fine codes ceil(F/2) and floor(F/2). The slave takes half of the last F judged short,
+rounded up. ``locked`` and the gate's enable stay low until the slave's first load, which is made as soon as the
+gate reads closed in Track. A later coarse change of the slave is armed for the first cycles of an idle window
+(at least 10 system cycles) and committed once the gate has read closed for 3 cycles.
+
+When CK stops for 4 system cycles (CK divided by eight, seen in the system clock's domain) the controller holds its
+codes and closes the gate. When CK has been back for 4 cycles it tracks again from the held codes and reopens the
+gate after the first reversal.
+
+The gate's enable latch is transparent only while the slave's signal is low, so gate_en may be asserted in the
+preamble and dropped after the postamble while DQS is idle.
 
 Segment
 -------
@@ -239,16 +254,57 @@ stepping VDD by 50 mV up and down at both end codes.
 Controller
 ----------
 
-Run: ``python3 tb/run_logic.py`` (Icarus), the logic bench. The self-checking bench closes the controller's loops
-around a behavioural delay line and runs ten cases (lock from reset at 333 and 533 MHz, a slow and a fast part,
-lock from a preset, the harmonic case with CK high for 0.53 T, a preset past T, a drift across a carry with reads
-in bursts, the gate held after a slave load, and the strobe parked high). All pass (``failures = 0``), and the
-reset test finds no unknown output (``unknown_outputs = 0``).
+Run: ``python3 tb/run_logic.py`` (Icarus), the logic bench, through ``signoff sim`` at tt. The self-checking bench
+closes the controller's loops around a behavioural delay line with separate coarse lines for A and B, a fall
+detector and a CK that can stop, and runs 24 cases: lock from reset at 333 and 533 MHz, slow and fast parts, a
+preset, the harmonic case, a preset past T, a drift across a carry, the gate held after a load, the strobe parked
+high, idle_from_reset, read_before_idle, preset_above_2t, search_without_k, K of 22, 24 and 26, calibration that
+cannot succeed, 47% and 53% duty, a CK gap with Hold and Relock, loss of lock, every register, and a vote-age
+monitor. All pass (``failures = 0``), and the reset test finds no unknown output on any of the 19 outputs
+(``unknown_outputs = 0``). In this bench lock takes 883 CK cycles at 533 MHz and 550 at 333 MHz, the lock point
+lies within 3.0 ps of T/2 at 47% and 53% duty, but lock then takes 1,571 CK cycles at 533 MHz, which is over
+1,024 and listed. The bench's figures come from its behavioural line, not from the model or the transistors.
 
-Run: ``bash flow/run_flow.sh``, the stock OpenROAD flow on sky130hd at 100 MHz with a 5% derate: 0 violations,
-worst setup slack 0.572 ns (slow corner, ss 1.60 V 100 C Liberty), worst hold slack 0.132 ns (fast corner,
-ff 1.95 V -40 C Liberty), 1,047 instances after routing. The controller's power from the flow's typical-corner
-report is 2.76 mW at the timer's default activity, which overstates a controller that mostly waits.
+Run: ``bash flow/run_flow.sh`` through ``signoff sim`` at tt, the stock OpenROAD flow on sky130hd at 100 MHz with a
+5% derate: 0 violations, worst setup slack 0.035 ns, worst hold slack 0.147 ns. The controller's power from the
+flow's typical-corner report is 1.81 mW at the timer's default activity. The flow's constraints define no clock
+on ``ck``, so the CK-domain divider is not timed yet.
+
+Block benches
+-------------
+
+Run: the bias bench (``bench/bias.sp``), ``signoff sim`` at each corner, schematic. Each output of the bias
+reference feeds a fine DAC at mid-code, and the supply ramps over 100 us and then over 100 ns. Start-up is the
+time from the supply reaching 90% until every output stays within 1% of its final current.
+
+=======  ==================  ==================  ==========
+Corner   Slow ramp (ns)      Fast ramp (ns)      ibias (uA)
+=======  ==================  ==================  ==========
+tt       5847                923                 19.85
+ss       7084                1257                21.67
+ff       5655                1053                17.58
+=======  ==================  ==================  ==========
+
+Run: the gate bench (``bench/gate.sp``, ``make gate``, outside CI because it takes 4 to 5.5 min of CPU a corner),
+schematic. The slave segment with the core's loads takes DQS at 533 MHz, and its enable, reset and codes come from
+kit flip-flops on the system clock: a BL8 burst with DQS parked low, one with DQS parked high, a direct load while
+the gate is closed, and a burst after it. At tt, ss and ff the narrowest strobe pulse is 49.1%, 49.8% and 49.1% of
+T, with no runt, no gate change while the gate's input is high, and no strobe edge while closed.
+
+The burst bench (``bench/burst.sp``, ``make burst``) parks DQS low and high for 200 ns around a BL8 read at 533
+and 333 MHz and compares every edge with the same segment running continuously. It is built, but no run at T/200
+has finished, because a corner takes about 50 min of CPU, so it gives no figure yet.
+
+Loop model
+----------
+
+Run: the model bench (``make model``, outside CI), model, at tt. Each segment is an XSPICE controlled delay
+through a code table measured on one transistor segment with the core's loads at 533 and 333 MHz (shortest 345.2
+and 337.5 ps, coarse step 72.9 and 73.3 ps, fine range 118.5 and 105.0 ps, vctrl lag 10.1 and 13.4 ns), the
+SAFFs are sampling flip-flops, and the controller runs in d_cosim. With the controller before its repairs it
+locked from reset in 616 CK cycles at 533 MHz and 411 at 333 MHz. Its pulse figures come from a fault in the
+model's slave code path and its gap run has no CK input to the controller, so the bench fails as a whole and
+none of the model's rows is signed. It took 768 s of CPU at tt.
 
 Closed loop
 -----------
@@ -391,11 +447,15 @@ Run: ``signoff sim signoff/goddrstrobe.toml loop --corner CORNER`` on the commit
      - 1529
      - table and reference runs
 
-At tt the model's lock point lies 0.2 to 0.3 master steps from the transistors' own, the SAFF called for a longer
-delay on every cycle three half steps short, and the slave stays within about 5 ps of T/4 on both edges, so
+At tt the model's lock point lies 0.2 to 0.3 master steps from the transistors' own, the SAFFs called for a
+longer delay on every cycle three half steps short, and the slave stays within about 5 ps of T/4 on both edges, so
 lock_tt is met. At ss the segments still move about 3 ps a cycle 10 ns into each run, so neither the tables nor
 the reference cycles repeat within 0.5 ps and ``locked`` is 0 there. The slow node is not found yet. At ff the
 loop bench's run is within its judging rules, but lock_corners stays open until ss is met.
+
+The tt run was repeated (``signoff sim`` at tt, ``build/loop_ctrl_tt``) with the fall SAFF in the core and the
+repaired controller in the settling run: locked 1, spread 0.04 ps, 9 of 9 cycles right on the main and guard
+SAFFs and 9 of 9 on the fall SAFF, slave error 5.2 ps, power 6.93 mW, 1,202 s of CPU.
 
 Plots
 -----

@@ -197,8 +197,10 @@ segment. Rows marked pending are on ``signoff/pending`` with their reason.
    * - V3
      - The first strobe edges of a burst came 15.7 ps early after 60 ns of idle DQS.
      - Serious
-     - Not built yet. Every stage's delay must be independent of how long ago its last edge was.
-     - ``burst_shift_ps`` (pending: ``burst``)
+     - Not fixed yet. Every stage's delay must be independent of how long ago its last edge was. Taking the
+       capacitor off the converter's foot slowed the segment by about 210 ps at tt, so the foot needs a resting
+       replica or a recharge within T/2.
+     - ``burst.burst_shift_ps`` (``make burst``, no run at T/200 finished yet; pending: ``burst``)
    * - V4
      - Transistor runs spread ±3 to 4 ps from cycle to cycle with codes held, from a 50 ps time step and device
        bypass.
@@ -220,8 +222,9 @@ segment. Rows marked pending are on ``signoff/pending`` with their reason.
    * - V6
      - With K above 22 a carry could land on the opposite carry point and cycle.
      - Serious
-     - Not built yet: carry points from K, the calibration flag at K of 24 or more.
-     - Logic bench cases with K at 22, 24 and 26 (pending: ``ctrl-calibration``)
+     - The carry points follow the measured K, so that a landing sits two steps inside the other carry point,
+       and K of 24 or more raises ``cal_failed``.
+     - Logic bench cases ``k_22``, ``k_24`` and ``k_26`` (pass, one carry each)
    * - V7
      - Power was over budget once 18 regenerating dummy SAFFs and the controller were counted.
      - Serious
@@ -236,18 +239,22 @@ segment. Rows marked pending are on ``signoff/pending`` with their reason.
    * - V9
      - The development benches of the SAFF, the gate and the bias reference were not committed.
      - Serious
-     - ``bench/saff.sp`` is committed and run by signoff. The gate and bias benches are not built yet.
-     - ``saff`` bench; gate and bias benches (pending: ``bench-gate``, ``bench-bias``)
+     - ``bench/saff.sp``, ``bench/bias.sp`` and ``bench/gate.sp`` are committed and run by signoff at every
+       corner. The gate bench runs outside CI until it fits its CPU.
+     - ``saff`` and ``bias`` benches in CI; ``make gate`` (pending: ``bench-gate``)
    * - V10
      - A CK duty error of 47% or 53% moved the slave by up to 28 ps.
      - Serious
-     - Not built yet. The clock tap's second output and the placeholder SAFF loads are in place for the decision
-       on the other edge pair.
-     - Loop bench at 47% and 53% duty (pending: ``duty``)
+     - A fall SAFF samples delayed CK# at CK's rising edge, and the controller crosses the tie band between the
+       two decisions to its centre.
+     - Loop bench ``fall_short_cycles`` at tt; logic bench ``duty_47`` and ``duty_53`` (within 3.0 ps of T/2);
+       the loop bench and the model at both duties are not run (pending: ``duty``, ``lock-off-duty``)
    * - V11 to V15
      - Lock before the slave's first load; a skipped idle-window load; K never measured; a preset above 2T
        locking to 5T/2; coarse votes read from the previous code.
      - Serious (V15 minor)
-     - Not built yet.
+     - locked and the gate's enable wait for the slave's first load; an idle-window load is armed for the
+       window's first cycles and commits on a gate read closed for 3 cycles; K is measured, and a preset K is used
+       only when valid; a preset above coarse 8 waits for short reads at 8 and 12; coarse votes wait 5 cycles.
      - Logic bench cases ``idle_from_reset``, ``read_before_idle``, ``search_without_k``, ``preset_above_2t`` and
-       a vote-age monitor (pending: ``ctrl-review``)
+       ``vote_age`` (pass; 0 stale votes of about 8,500)
