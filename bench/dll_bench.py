@@ -46,6 +46,12 @@ def environment():
     return {name: os.environ[name] for name in needed}
 
 
+
+def transient(command, output, nodes):
+    """The control block of a deck: one thread, one transient, the saved nodes written to output."""
+    return [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", command,
+            f"wrdata {output} " + " ".join(nodes), ".endc", ".end", ""]
+
 def inline(path, seen=()):
     """A project deck or subcircuit file with its own .include lines read in, title line dropped."""
     lines = []
@@ -328,15 +334,7 @@ def loop_deck(env, coarse, count, k_span, stop_ns, library):
         "",
         ".options method=trap klu bypass=0",
         ".save " + " ".join(LOOP_NODES),
-        ".control",
-        "set num_threads=1",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        f"tran 10p {stop_ns}n 0 {period / STEPS_A_CYCLE * 1e3:.2f}p",
-        "wrdata loop.txt " + " ".join(LOOP_NODES),
-        ".endc",
-        ".end",
-        "",
+        *transient(f"tran 10p {stop_ns}n 0 {period / STEPS_A_CYCLE * 1e3:.2f}p", "loop.txt", LOOP_NODES),
     ]
     return "\n".join(lines)
 
@@ -453,15 +451,7 @@ def model_deck(volts, coarse, count, k_span, library):
         "* model's delayed edges altogether.",
         "aout [" + " ".join(f"q_{name}" for name in MODEL_SEEN) + "] [" + " ".join(MODEL_SEEN) + "] dac_m",
         *(f"r{name} {name} 0 1meg" for name in MODEL_SEEN),
-        ".control",
-        "set num_threads=1",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        f"tran 5p {MODEL_NS}n 0 20p",
-        "wrdata model.txt " + " ".join(MODEL_NODES),
-        ".endc",
-        ".end",
-        "",
+        *transient(f"tran 5p {MODEL_NS}n 0 20p", "model.txt", MODEL_NODES),
     ])
 
 
@@ -556,15 +546,7 @@ def core_deck(env, codes, stop_ns, coarse_after=None):
         "* Device bypass moved settled delays by 4 ps here, so it is off, and the step is held to T/200.",
         ".options method=trap klu bypass=0",
         ".save " + " ".join(CORE_NODES),
-        ".control",
-        "set num_threads=1",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        f"tran 5p {stop_ns:.3f}n 0 {period / STEPS_A_CYCLE * 1e3:.2f}p",
-        "wrdata core.txt " + " ".join(CORE_NODES),
-        ".endc",
-        ".end",
-        "",
+        *transient(f"tran 5p {stop_ns:.3f}n 0 {period / STEPS_A_CYCLE * 1e3:.2f}p", "core.txt", CORE_NODES),
     ])
 
 
@@ -795,15 +777,7 @@ def table_run_deck(env, period_ns, stop_ns, fine=0, change_ns=None, fine_ns=None
         *starts,
         ".options method=trap klu bypass=0",
         ".save " + " ".join(TABLE_RUN_NODES),
-        ".control",
-        "set num_threads=1",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        f"tran 5p {stop_ns:.3f}n 0 {period_ns / STEPS_A_CYCLE * 1e3:.2f}p",
-        "wrdata table.txt " + " ".join(TABLE_RUN_NODES),
-        ".endc",
-        ".end",
-        "",
+        *transient(f"tran 5p {stop_ns:.3f}n 0 {period_ns / STEPS_A_CYCLE * 1e3:.2f}p", "table.txt", TABLE_RUN_NODES),
     ])
 
 
@@ -1017,15 +991,7 @@ def loop_model_deck(volts, mhz, table, sense, lag, duty=0.5, offset=0.0, stop_ns
         *(f"rfm{bit} fm{bit} 0 1meg" for bit in range(5)),
     ]
     lines += [
-        ".control",
-        "set num_threads=1",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        f"tran 5p {stop_ns:.1f}n 0 {MODEL_STEP_PS}p",
-        "wrdata model.txt " + " ".join(MODEL_SAVED),
-        ".endc",
-        ".end",
-        "",
+        *transient(f"tran 5p {stop_ns:.1f}n 0 {MODEL_STEP_PS}p", "model.txt", MODEL_SAVED),
     ]
     return "\n".join(lines)
 

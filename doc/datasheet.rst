@@ -260,10 +260,11 @@ detector and a CK that can stop, and runs 24 cases: lock from reset at 333 and 5
 preset, the harmonic case, a preset past T, a drift across a carry, the gate held after a load, the strobe parked
 high, idle_from_reset, read_before_idle, preset_above_2t, search_without_k, K of 22, 24 and 26, calibration that
 cannot succeed, 47% and 53% duty, a CK gap with Hold and Relock, loss of lock, every register, and a vote-age
-monitor. All pass (``failures = 0``), and the reset test finds no unknown output on any of the 19 outputs
-(``unknown_outputs = 0``). In this bench lock takes 883 CK cycles at 533 MHz and 550 at 333 MHz, the lock point
-lies within 3.0 ps of T/2 at 47% and 53% duty, but lock then takes 1,571 CK cycles at 533 MHz, which is over
-1,024 and listed. The bench's figures come from its behavioural line, not from the model or the transistors.
+monitor. 21 cases pass. Three fail and are listed misses, which ``run_logic.py`` prints and does not count
+(``failures = 0``): harmonic_533, duty_47 and duty_53 do not lock within 1,024 CK cycles, because Track crosses
+the tie band between the two SAFFs' decisions before it locks (about 1,571 CK cycles at 533 MHz). Their lock point
+still lies within 3.0 ps of T/2. The reset test finds no unknown output on any of the 19 outputs
+(``unknown_outputs = 0``). In this bench lock from reset takes 883 CK cycles at 533 MHz and 550 at 333 MHz. The bench's figures come from its behavioural line, not from the model or the transistors.
 
 Run: ``bash flow/run_flow.sh`` through ``signoff sim`` at tt, the stock OpenROAD flow on sky130hd at 100 MHz with a
 5% derate: 0 violations, worst setup slack 0.035 ns, worst hold slack 0.147 ns. The controller's power from the

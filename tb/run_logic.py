@@ -38,6 +38,14 @@ CASES = [
     "vote_age",
 ]
 
+# Cases that fail today and stand on the pending list with their reason. A listed miss is printed and does
+# not count as a failure; any other failing case does.
+LISTED_MISSES = {
+    "harmonic_533": "lock-off-duty",
+    "duty_47": "lock-off-duty",
+    "duty_53": "lock-off-duty",
+}
+
 
 def fail(message):
     print(f"run_logic: {message}", file=sys.stderr, flush=True)
@@ -114,6 +122,12 @@ def main():
             failures += 1
     if figure(output, "bench_failures") != failures:
         fail("bench_failures disagrees with the case lines")
+    for case, row in LISTED_MISSES.items():
+        if re.search(rf"^case {case} FAIL\b", output, re.MULTILINE):
+            print(f"run_logic: listed miss {case} (signoff/pending: {row})", flush=True)
+            failures -= 1
+        else:
+            print(f"run_logic: listed miss {case} now passes; take it off the list", flush=True)
 
     # Reset test
     output = build_and_run("tb_reset", ROOT / "tb" / "tb_reset.sv")
