@@ -47,6 +47,13 @@ def environment():
 
 
 
+
+def post_volts():
+    """The corner's supply for a deck's post step, which fails when signoff did not set it."""
+    if not os.environ.get("SIGNOFF_VDD"):
+        raise SystemExit("dll_bench: not run by signoff, SIGNOFF_VDD unset")
+    return float(os.environ["SIGNOFF_VDD"])
+
 def transient(command, output, nodes):
     """The control block of a deck: one thread, one transient, the saved nodes written to output."""
     return [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", command,
@@ -131,7 +138,7 @@ def select_settle(folder, volts):
 
 def segment_post():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
-    volts = float(os.environ.get("SIGNOFF_VDD", "nan"))
+    volts = post_volts()
     say(f"reading the segment runs in {folder}")
     coarse, fine, longest, rise_fall, top = segment_tables(folder)
     # The top code's fine range compares two runs started alike, as the range at code 0 does. Against the
@@ -188,7 +195,7 @@ def gate_figures(path, volts):
 
 def gate_post():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
-    volts = float(os.environ.get("SIGNOFF_VDD", "nan"))
+    volts = post_volts()
     say(f"reading the gate run in {folder}")
     for name, value in gate_figures(folder / "gate.txt", volts).items():
         figure(name, value)
@@ -218,7 +225,7 @@ def bias_start(path, volts):
 
 def bias_post():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
-    volts = float(os.environ.get("SIGNOFF_VDD", "nan"))
+    volts = post_volts()
     say(f"reading the bias runs in {folder}")
     slow, slow_finals = bias_start(folder / "bias_slow.txt", volts)
     fast, fast_finals = bias_start(folder / "bias_fast.txt", volts)
