@@ -256,11 +256,12 @@ Controller
 
 Run: ``python3 tb/run_logic.py`` (Icarus), the logic bench, through ``signoff sim`` at tt. The self-checking bench
 closes the controller's loops around a behavioural delay line with separate coarse lines for A and B, a fall
-detector and a CK that can stop, and runs 24 cases: lock from reset at 333 and 533 MHz, slow and fast parts, a
+detector and a CK that can stop, and runs 25 cases: lock from reset at 333 and 533 MHz, slow and fast parts, a
 preset, the harmonic case, a preset past T, a drift across a carry, the gate held after a load, the strobe parked
 high, idle_from_reset, read_before_idle, preset_above_2t, search_without_k, K of 22, 24 and 26, calibration that
 cannot succeed, 47% and 53% duty, a CK gap with Hold and Relock, loss of lock, every register, and a vote-age
-monitor. 21 cases pass. Three fail and are listed misses, which ``run_logic.py`` prints and does not count
+monitor, and harmonic_533_point, which judges where the harmonic case settles apart from its lock time. 22 cases
+pass. Three fail and are listed misses, which ``run_logic.py`` prints and does not count
 (``failures = 0``): harmonic_533, duty_47 and duty_53 do not lock within 1,024 CK cycles, because Track crosses
 the tie band between the two SAFFs' decisions before it locks (about 1,571 CK cycles at 533 MHz). Their lock point
 still lies within 3.0 ps of T/2. The reset test finds no unknown output on any of the 19 outputs

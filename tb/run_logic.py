@@ -18,6 +18,7 @@ CASES = [
     "lock_333_fast",
     "preset_533",
     "harmonic_533",
+    "harmonic_533_point",
     "preset_past_t",
     "drift_carry",
     "gate_hold",

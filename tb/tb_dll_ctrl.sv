@@ -575,6 +575,18 @@ module tb_dll_ctrl;
            $sformatf("lock_ck_cycles=%0.0f ab_ps=%0.1f ckb_edge_ps=%0.1f half_period_ps=%0.1f period_ps=%0.1f ab_error_ps=%0.1f coarse=%0d F=%0d violations=%0d",
                      lock_ck, ab, lock_target(), ck_period / 2.0, ck_period, worst, coarse_m, f_master,
                      violations));
+
+    // Judge where the loop settles apart from how long it took, so that a lock near T is caught even while
+    // the lock time above stays a listed miss.
+    if (!locked)
+      wait_lock(1024.0, lock_ck);
+    #(300.0 * SYS_PERIOD);
+    lock_error(100, worst);
+    ab   = line_delay();
+    pass = locked && worst <= fine_step && ab < 0.75 * ck_period && violations == 0;
+    report("harmonic_533_point", pass,
+           $sformatf("locked=%0b ab_ps=%0.1f half_period_ps=%0.1f period_ps=%0.1f ab_error_ps=%0.1f coarse=%0d F=%0d violations=%0d",
+                     locked, ab, ck_period / 2.0, ck_period, worst, coarse_m, f_master, violations));
   endtask
 
   // Slow drift across a carry with reads in bursts

@@ -47,7 +47,7 @@ every unmet row is listed in [signoff/pending](signoff/pending).
 | Steps the wrong way, carries included (monotonic) | 0 | 0 | | | segment bench |
 | Fine-stage shift for a 50 mV step, ps (psr_shift) | 3 | 2.71 | 3.14 | 2.66 | psr bench (cells unchanged since the earlier CI run) |
 | SAFF offset in place, 50 and 150 ps pin edges, ps (plan: 6) | | 7.69 | 7.86 | 4.38 | saff bench |
-| Controller bench failures, unknown outputs after reset | 0, 0 | 0, 0 | | | logic bench (Icarus), 24 cases: 21 pass, 3 listed misses (lock off 50% duty) |
+| Controller bench failures, unknown outputs after reset | 0, 0 | 0, 0 | | | logic bench (Icarus), 25 cases: 22 pass, 3 listed misses (lock off 50% duty) |
 | Flow violations, setup and hold slack (ns) | 0, 0, 0 | 0, 0.035, 0.147 | | | flow bench (stock OpenROAD flow, slow and fast corners, 5% derate) |
 | Lock from reset, CK cycles at 533 and 333 MHz (lock_533, lock_333) | 1024 | 616, 411 | | | model bench at tt (make model, outside CI), model with transistor tables, the controller before its repairs; the bench fails as a whole on its gap run |
 | Narrowest strobe pulse through the gate's cases, % of T | | 49.1 | 49.8 | 49.1 | gate bench (make gate, outside CI) |
