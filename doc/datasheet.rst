@@ -96,9 +96,8 @@ segment through a copy of a segment's own output stage, loads every input and ou
 entry net of the next chain and one tap stage input), sweeps the coarse code through the load path at fine code 0
 in one transient, and takes each fine code at coarse code 0 from its own operating point. The input runs at
 250 MHz so that every output edge pairs with the edge that caused it. A coarse code is read on the first edges
-that see it in both chains. The tt column is from ``signoff sim`` at tt with the cells as committed. The ss
-column was taken with the same cells and loads before the coarse sweep read both chains on the new code, so only
-its shortest segment, which that change does not touch, is given; the full ss and ff figures are in the CI run.
+that see it in both chains. The top code's fine range is read from two runs started alike, at fine 15 and fine 0.
+Every column is from the CI run of ``signoff run`` on commit 3b3cd75 (cells unchanged since).
 
 .. list-table::
    :header-rows: 1
@@ -107,38 +106,51 @@ its shortest segment, which that change does not touch, is given; the full ss an
      - Budget
      - tt
      - ss
+     - ff
    * - Shortest segment, min_delay_ps
      - 240 (tt), 395 (ss)
      - 338.5
      - 401.6
+     - 291.2
    * - Longest segment, max_delay_ps
      - 825 (ff) or more
      - 1531
-     -
+     - 1966
+     - 1234
    * - Coarse step, coarse_step_ps (mean)
      - 60 to 75 (tt), 120 (ss), 45 (ff)
      - 74.2
-     -
+     - 98.1
+     - 58.8
    * - Fine range in coarse steps, fine_range_steps
      - 1.3 (specification), 1.35 to 1.6 (plan)
-     - 1.05
-     -
+     - 1.38
+     - 1.09
+     - 1.48
    * - Largest fine step, fine_step_max_ps
      - 8 (tt), 11 (ss), 6 (ff)
      - 7.23
-     -
+     - 7.59
+     - 6.20
    * - Steps the wrong way, nonmonotonic_steps
      - 0
      - 0
-     -
+     - 0
+     - 0
    * - Rise-to-fall difference, rise_fall_ps
      - 2
      - 0.34
-     -
+     - 0.42
+     - 0.25
    * - Select settling, select_settle_ps
      - 530 (0.6 x 0.47 T at 533 MHz)
      - 379
-     -
+     - 505
+     - 299
+
+The fine range misses the specification at ss, and the largest fine step at ff is just over the plan's 6 ps.
+The fine table is read at 250 MHz. At 533 MHz the fine cells' delay grows with the edge rate, so the core's own
+fine range is larger (118 ps against 105 ps at tt), and at ss that growth does not settle within 9.5 ns.
 
 The fine range divides the smaller of the ranges at coarse codes 0 and 15 by the largest coarse step, so a carry
 is covered at every code. A step the wrong way counts a fine or coarse step that is not positive and a carry

@@ -38,13 +38,13 @@ every unmet row is listed in [signoff/pending](signoff/pending).
 | Row (specification) | Limit | tt | ss | ff | Source and run |
 |---|---|---|---|---|---|
 | Closed loop reaches and holds lock (lock_tt, lock_corners) | 1 | 1 | 0 (open) | 1 | loop bench, two-run form: tables and reference cycles on the transistor core, behavioural settling run with the controller; tt rerun with the fall SAFF and the full controller |
-| Slave delay error from T/4 at 533 MHz, ps (slave_t4) | 20 | 5.2 | not locked | 9.8 | loop bench, transistor reference cycles |
-| Narrowest strobe pulse, % of T (runt_loop) | 40 | 50.0 | 50.0 | 50.0 | loop bench, transistor reference cycles |
+| Slave delay error from T/4 at 533 MHz, ps (slave_t4) | 20 | 5.2 | not locked | 9.8 | loop bench, transistor reference cycles, CI run of 3b3cd75 |
+| Narrowest strobe pulse, % of T (runt_loop) | 40 | 50.0 | not run | 50.0 | loop bench, transistor reference cycles, CI run of 3b3cd75 |
 | Power at 533 MHz, mW (power) | 8 | 6.93 | | | loop bench, transistor reference cycles, with the fall SAFF |
 | Cycles three half steps short judged short by main, guard and fall SAFFs | 9 of 9 | 9 | | | loop bench at tt, transistor reference cycles |
 | Model's lock point against the transistors', master steps | | 0.22 | 0.75 | 0.29 | loop bench |
-| Fine range, coarse steps (fine_range) | 1.3 | 1.05 | | | segment bench |
-| Steps the wrong way, carries included (monotonic) | 0 | 0 | | | segment bench |
+| Fine range, coarse steps (fine_range) | 1.3 | 1.38 | 1.09 | 1.48 | segment bench, CI run of 3b3cd75 |
+| Steps the wrong way, carries included (monotonic) | 0 | 0 | 0 | 0 | segment bench, CI run of 3b3cd75 |
 | Fine-stage shift for a 50 mV step, ps (psr_shift) | 3 | 2.71 | 3.14 | 2.66 | psr bench (cells unchanged since the earlier CI run) |
 | SAFF offset in place, 50 and 150 ps pin edges, ps (plan: 6) | | 7.69 | 7.86 | 4.38 | saff bench |
 | Controller bench failures, unknown outputs after reset | 0, 0 | 0, 0 | | | logic bench (Icarus), 25 cases: 22 pass, 3 listed misses (lock off 50% duty) |
@@ -52,7 +52,7 @@ every unmet row is listed in [signoff/pending](signoff/pending).
 | Lock from reset, CK cycles at 533 and 333 MHz (lock_533, lock_333) | 1024 | 616, 411 | | | model bench at tt (make model, outside CI), model with transistor tables, the controller before its repairs; the bench fails as a whole on its gap run |
 | Narrowest strobe pulse through the gate's cases, % of T | | 49.1 | 49.8 | 49.1 | gate bench (make gate, outside CI) |
 | Bias start-up after a 100 us and a 100 ns supply ramp, ns | | 5847, 923 | 7084, 1257 | 5655, 1053 | bias bench |
-| Shortest segment, ps (plan's budget) | 240 tt, 395 ss | 338.5 | 401.6 | | segment bench |
+| Shortest segment, ps (plan's budget) | 240 tt, 395 ss | 338.5 | 401.6 | 291.2 | segment bench, CI run of 3b3cd75 |
 
 The loop figures come from `signoff sim` runs of the loop bench at each corner outside CI, the segment and saff
 figures from `signoff sim` at the corners shown; the datasheet says how each differs from the committed bench.
