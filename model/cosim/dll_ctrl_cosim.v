@@ -1,10 +1,16 @@
 // Controller wrapper for d_cosim
 
 // d_cosim takes the first node of a bracketed list as the most significant
-// bit, so a deck lists in[24] and out[33] first. The register port is tied idle.
+// bit, so a deck lists in[24] and out[31] first. The register port is tied idle.
+//
+// Both vectors stay within 32 bits, because ngspice's Verilator shim reads a
+// wider port with a 32-bit shift: bits 32 and up repeat bits 0 and up, and bit
+// 31 reads high whenever any bit above it is set. F is left out for that
+// reason, since fine_a + fine_b gives it exactly, and so is k_from_preset,
+// which the status register holds.
 module dll_ctrl_cosim (
   input  wire [24:0] in,
-  output wire [33:0] out
+  output wire [31:0] out
 );
 
   /* verilator lint_off PINCONNECTEMPTY */
@@ -29,7 +35,6 @@ module dll_ctrl_cosim (
     .paddr          (8'h00),
     .pwdata         (32'h0),
     .coarse_m       (out[3:0]),
-    .coarse_b       (),
     .load_m         (out[4]),
     .fine_a         (out[8:5]),
     .fine_b         (out[12:9]),
@@ -39,11 +44,12 @@ module dll_ctrl_cosim (
     .dload_s        (out[22]),
     .gate_en        (out[23]),
     .locked         (out[24]),
-    .f_master       (out[29:25]),
-    .loss_of_lock   (out[30]),
-    .cal_failed     (out[31]),
-    .k_from_preset  (out[32]),
-    .ck_active      (out[33]),
+    .coarse_b       (out[28:25]),
+    .loss_of_lock   (out[29]),
+    .cal_failed     (out[30]),
+    .ck_active      (out[31]),
+    .f_master       (),
+    .k_from_preset  (),
     .prdata         (),
     .pready         (),
     .pslverr        ()
