@@ -30,7 +30,7 @@ model: cosim
 	cp $(CONFIG) build/model.toml
 	printf '\n[[bench]]\nname = "model"\ncommand = "python3 bench/dll_bench.py model"\ncell = [%s]\nminutes = 30\n' \
 		'"coarse_line", "entry_dummy", "fine_dac", "fine_stage", "d2c", "strobe_gate", "saff", "saff_dummy", "tap", "tap_dummy", "bias_ref"' >> build/model.toml
-	signoff sim build/model.toml model --corner $(CORNER) --out build/model
+	signoff sim build/model.toml model --corner $(CORNER) --out build/model/$(CORNER)
 
 # Run the closed loop on transistors at one corner
 loop: cosim

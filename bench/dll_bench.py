@@ -714,83 +714,108 @@ def run_loop(env):
 
 # Loop model
 
-# d_cosim vector positions of the controller wrapper, least significant bit first
-CONTROLLER_IN = ["clk", "rstn", "pd_main", "pd_guard", "gate_state", "gate_en_in", "phy_idle", "preset_valid",
-                 *(f"preset_coarse{bit}" for bit in range(4)), *(f"preset_fine{bit}" for bit in range(5)),
-                 *(f"preset_k{bit}" for bit in range(5))]
+# d_cosim vector positions of the controller wrapper, least significant bit first. F is fine_a + fine_b.
+CONTROLLER_IN = ["clk", "rstn", "ck", "pd_main", "pd_guard", "pd_fall", "gate_state", "gate_en_in", "phy_idle",
+                 "preset_valid", *(f"preset_coarse{bit}" for bit in range(4)),
+                 *(f"preset_fine{bit}" for bit in range(5)), *(f"preset_k{bit}" for bit in range(5)),
+                 "preset_k_valid"]
 CONTROLLER_OUT = [*(f"cm{bit}" for bit in range(4)), "load_m", *(f"fa{bit}" for bit in range(4)),
                   *(f"fb{bit}" for bit in range(4)), *(f"cs{bit}" for bit in range(4)),
                   *(f"fs{bit}" for bit in range(4)), "load_s", "dload_s", "gate_en", "locked",
-                  *(f"fm{bit}" for bit in range(5))]
+                  *(f"cb{bit}" for bit in range(4)), "loss_of_lock", "cal_failed", "ck_active"]
+# Signals that the model itself makes, so they reach the controller without a bridge
+MODEL_MADE = ("ck", "pd_main", "pd_guard", "pd_fall", "gate_state")
 MODEL_STEP_PS = 10
 RELEASE_NS = 10.0
 LOCK_RUN_NS = 2400.0
-TABLE_RUN_NODES = ["v(in_p)", "v(in_n)", "v(out_p)", "v(out_n)"]
 TABLE_CODE = 3
-FINE_SETTLE_NS = 25.0
+CHANGE_CYCLES = 2
+LAG_STEP_NS = 2.0
+LAG_RUN_NS = 150.0
 SEQUENCE_CYCLES = 8
-GAP_NS = 1800.0
-GAP_RUN_NS = 4200.0
-MODEL_SAVED = ["v(ck)", "v(dqs)", "v(strobe)", "v(locked)", "v(gate_state)", "v(s_control)",
-               *(f"v(fm{bit})" for bit in range(5))]
+GAP_NS = 800.0
+GAP_LENGTH_NS = 1000.0
+GAP_RUN_NS = 2600.0
+RELOCK_TOLERANCE = 20e-12
+# The model's own nodes and the controller's outputs that the figures read
+MODEL_BRIDGED = ["dqs", "strobe", "gate_state", "locked", "ck_active", "loss_of_lock", "cal_failed",
+                 *(f"{bus}{bit}" for bus in ("cm", "cb", "fa", "fb", "cs", "fs") for bit in range(4))]
+MODEL_SAVED = ["v(ck)", "v(s_control)", *(f"v({name}_seen)" if name == "dqs" else f"v({name})"
+                                          for name in MODEL_BRIDGED)]
+SCHMITT_SHARE = 0.75
 
 
-def table_run_deck(env, period_ns, stop_ns, fine=0, change_ns=None, fine_ns=None):
-    """One segment with the core's loads, driven as segment B is, coarse 0 at the given fine code. change_ns moves
-    coarse to TABLE_CODE through its register, and fine_ns steps fine to 15."""
+def table_run_deck(env, period_ns, stop_ns, units, parked=False):
+    """Segments with the core's loads, each driven as segment B is, for the model's tables.
+
+    units maps a name to (coarse, fine, change), where change = (ns, coarse, fine) moves the codes once, the
+    coarse code through its register. parked holds every input low, so only the fine bias moves.
+    """
     volts = float(env["SIGNOFF_VDD"])
     high = period_ns / 2 - 0.05
-    codes = []
-    for bit in range(4):
-        level = volts * (TABLE_CODE >> bit & 1)
-        start = volts * (fine >> bit & 1)
-        if change_ns is None:
-            codes.append(f"vc{bit} c{bit} 0 0")
-        else:
-            codes.append(f"vc{bit} c{bit} 0 pwl(0 0 {change_ns:.4f}n 0 {change_ns + 0.05:.4f}n {level})")
-        if fine_ns is None:
-            codes.append(f"vf{bit} f{bit} 0 {start}")
-        else:
-            codes.append(f"vf{bit} f{bit} 0 pwl(0 {start} {fine_ns:.4f}n {start} {fine_ns + 0.05:.4f}n {volts})")
-    # Hold the code registers' latches at code 0 for the operating point, as the core's table runs do.
-    starts = [f".ic v(xdut.xcoarse.x{register}{bit}.m1)=0 v(xdut.xcoarse.x{register}{bit}.m2)={volts} "
-              f"v(xdut.xcoarse.x{register}{bit}.hq)=0 v(xdut.xcoarse.x{register}{bit}.hqb)={volts}"
-              for register in ("q", "r") for bit in range(4)]
-    return "\n".join([
+    if len(units) > 3:
+        raise SystemExit("dll_bench: one bias reference feeds at most three segments")
+    lines = [
         "* segment table run for the loop model",
         f".include {env['SIGNOFF_HEADER']}",
         f".include {env['SIGNOFF_NETLIST']}",
         *inline(ROOT / "cells" / "segment.sp"),
         f"vsup vdd 0 {volts}",
-        "xbias ibias ibias_spare1 ibias_spare2 vdd 0 bias_ref",
-        f"vinp src_p 0 pulse(0 {volts} 1n 50p 50p {high:.4f}n {period_ns:.4f}n)",
-        f"vinn src_n 0 pulse({volts} 0 1n 50p 50p {high:.4f}n {period_ns:.4f}n)",
-        "xdrive src_p src_n vdd vdd in_p in_n drive_state vdd 0 strobe_gate",
-        *codes,
-        f"vload load 0 {volts}",
-        "vdload dload 0 0",
-        f"ven en 0 {volts}",
-        f"vrstn rstn 0 {volts}",
-        "xdut in_p in_n out_p out_n c0 c1 c2 c3 load dload f0 f1 f2 f3 en rstn state ibias vdd 0 segment",
-        "* loads as on segment B's nets",
-        "xtapin in_p in_n tin_p tin_n vdd 0 tap",
-        "xtin1 0 tin_p tin_n vdd 0 saff_dummy",
-        "xtin2 0 tin_n tin_p vdd 0 saff_dummy",
-        "xentp out_p vdd 0 entry_dummy",
-        "xentn out_n vdd 0 entry_dummy",
-        "xtapout out_p out_n tout_p tout_n vdd 0 tap",
-        "xtout1 0 tout_p tout_n vdd 0 saff_dummy",
-        "xtout2 0 tout_n tout_p vdd 0 saff_dummy",
-        *starts,
-        ".options method=trap klu bypass=0",
-        ".save " + " ".join(TABLE_RUN_NODES),
-        *transient(f"tran 5p {stop_ns:.3f}n 0 {period_ns / STEPS_A_CYCLE * 1e3:.2f}p", "table.txt", TABLE_RUN_NODES),
-    ])
+        f"vhigh high 0 {volts}",
+        "xbias ibias_0 ibias_1 ibias_2 vdd 0 bias_ref",
+    ]
+    if parked:
+        lines += ["vinp src_p 0 0", f"vinn src_n 0 {volts}"]
+    else:
+        lines += [f"vinp src_p 0 pulse(0 {volts} 1n 50p 50p {high:.4f}n {period_ns:.4f}n)",
+                  f"vinn src_n 0 pulse({volts} 0 1n 50p 50p {high:.4f}n {period_ns:.4f}n)"]
+    for index, (name, (coarse, fine, change)) in enumerate(units.items()):
+        lines.append(f"* segment {name}, coarse {coarse} fine {fine}")
+        for bus, code, later in (("c", coarse, None if change is None else change[1]),
+                                 ("f", fine, None if change is None else change[2])):
+            for bit in range(4):
+                level = volts * (code >> bit & 1)
+                if change is None or later == code:
+                    lines.append(f"v{bus}{bit}_{name} {bus}{bit}_{name} 0 {level}")
+                else:
+                    lines.append(f"v{bus}{bit}_{name} {bus}{bit}_{name} 0 pwl(0 {level} {change[0]:.4f}n {level} "
+                                 f"{change[0] + 0.05:.4f}n {volts * (later >> bit & 1)})")
+        lines += [
+            f"xdrive_{name} src_p src_n high high in_p_{name} in_n_{name} drive_state_{name} vdd 0 strobe_gate",
+            f"xdut_{name} in_p_{name} in_n_{name} out_p_{name} out_n_{name} "
+            + " ".join(f"c{bit}_{name}" for bit in range(4)) + " high 0 "
+            + " ".join(f"f{bit}_{name}" for bit in range(4)) + f" high high state_{name} ibias_{index} vdd 0 segment",
+            "* loads as on segment B's nets",
+            f"xtapin_{name} in_p_{name} in_n_{name} tin_p_{name} tin_n_{name} vdd 0 tap",
+            f"xtin1_{name} 0 tin_p_{name} tin_n_{name} vdd 0 saff_dummy",
+            f"xtin2_{name} 0 tin_n_{name} tin_p_{name} vdd 0 saff_dummy",
+            f"xentp_{name} out_p_{name} vdd 0 entry_dummy",
+            f"xentn_{name} out_n_{name} vdd 0 entry_dummy",
+            f"xtapout_{name} out_p_{name} out_n_{name} tout_p_{name} tout_n_{name} vdd 0 tap",
+            f"xtout1_{name} 0 tout_p_{name} tout_n_{name} vdd 0 saff_dummy",
+            f"xtout2_{name} 0 tout_n_{name} tout_p_{name} vdd 0 saff_dummy",
+        ]
+        # Hold the code registers' latches at the unit's code for the operating point, as the core's table runs do.
+        for register in ("q", "r"):
+            for bit in range(4):
+                level = volts * (coarse >> bit & 1)
+                node = f"xdut_{name}.xcoarse.x{register}{bit}"
+                lines.append(f".ic v({node}.m1)={level} v({node}.m2)={volts - level} "
+                             f"v({node}.hq)={level} v({node}.hqb)={volts - level}")
+    if parked:
+        nodes = [f"v(xdut_{name}.vctrl)" for name in units]
+        command = f"tran 10p {stop_ns:.3f}n 0 100p"
+    else:
+        nodes = [f"v({node}_{name})" for name in units for node in ("in_p", "in_n", "out_p", "out_n")]
+        command = f"tran 5p {stop_ns:.3f}n 0 {period_ns / STEPS_A_CYCLE * 1e3:.2f}p"
+    return "\n".join([*lines, ".options method=trap klu bypass=0", ".save " + " ".join(nodes),
+                      *transient(command, "table.txt", nodes)])
 
 
-def table_edges(folder):
-    time_, values = measure.read_columns(folder / "table.txt", TABLE_RUN_NODES)
-    in_p, in_n, out_p, out_n = values
+def table_edges(folder, name):
+    """Input and output edges of one segment of a table run."""
+    nodes = [f"v({node}_{name})" for node in ("in_p", "in_n", "out_p", "out_n")]
+    time_, (in_p, in_n, out_p, out_n) = measure.read_columns(folder / "table.txt", nodes)
     return measure.crossings(time_, in_p - in_n), measure.crossings(time_, out_p - out_n)
 
 
@@ -801,49 +826,60 @@ def repeated_delay(edges, start, end):
             max(measure.spread(picked["rise"]), measure.spread(picked["fall"])))
 
 
-def model_table(env, folder, mhz):
-    """A segment's delay table at one frequency, the input edge sense that first carries a coarse change, and
-    vctrl's lag constant, from two transistor runs judged where their delays repeat."""
-    period_ns = 1e3 / mhz
-    judged = TABLE_CYCLES * period_ns
-    first = math.ceil((TABLE_SETTLE_NS + judged + 1) / period_ns) + 1
-    change = 1 + first * period_ns + period_ns / 8
-    fine_at = change + (TABLE_CYCLES + 4) * period_ns
-    stop = fine_at + FINE_SETTLE_NS
-    say(f"segment table run at {mhz:.0f} MHz: coarse {TABLE_CODE} from {change:.2f} ns, fine 15 from {fine_at:.2f} ns")
-    _, cpu = ngspice(table_run_deck(env, period_ns, stop, 0, change, fine_at), folder / "step", "table")
-    edges = table_edges(folder / "step")
-    # End each window a nanosecond before the next change, so that no edge in flight sees it.
-    zero, spread_zero = repeated_delay(edges, change - 1 - judged, change - 1)
-    coarse, spread_coarse = repeated_delay(edges, fine_at - 1 - judged, fine_at - 1)
+def fine_lag(env, folder):
+    """vctrl's first-order time constant for a fine step from code 0 to 15, from a run with the input parked."""
+    say(f"fine bias run: code 0 to 15 at {LAG_STEP_NS:.0f} ns, input parked")
+    _, cpu = ngspice(table_run_deck(env, 1.0, LAG_RUN_NS, {"lag": (0, 0, (LAG_STEP_NS, 0, 15))}, parked=True),
+                     folder, "table")
+    time_, (vctrl,) = measure.read_columns(folder / "table.txt", ["v(xdut_lag.vctrl)"])
+    lag = measure.lag_constant(time_, vctrl, LAG_STEP_NS * 1e-9)
+    figure("model_fine_lag_ns", lag * 1e9)
+    # The fit needs a settled end, so the last tenth of the run must hold within 1% of the swing.
+    tail = vctrl[time_ >= 0.9 * time_[-1]]
+    swing = abs(vctrl[-1] - numpy.interp(LAG_STEP_NS * 1e-9, time_, vctrl))
+    if swing == 0 or numpy.ptp(tail) > 0.01 * swing:
+        raise SystemExit(f"dll_bench: vctrl did not settle within {LAG_RUN_NS:.0f} ns of the fine step")
+    return lag, cpu
 
-    # The fine end comes from its own operating point, because vctrl's slow tail after a step outlasts a short run.
-    say(f"segment table run at {mhz:.0f} MHz: coarse 0 fine 15")
-    end_stop = TABLE_SETTLE_NS + judged + 0.3
-    _, spent = ngspice(table_run_deck(env, period_ns, end_stop, 15), folder / "fine_end", "table")
-    cpu += spent
-    fine_end, spread_fine = repeated_delay(table_edges(folder / "fine_end"), TABLE_SETTLE_NS, TABLE_SETTLE_NS + judged)
-    worst = max(spread_zero, spread_coarse, spread_fine)
+
+def model_table(env, folder, mhz):
+    """A segment's delay table at one frequency and the input edge sense that first carries a coarse change.
+
+    One transistor run holds three segments from their own operating points, at coarse 0 fine 0, coarse 0 fine 15
+    and coarse TABLE_CODE fine 0, and reads each where its delay repeats. The first then moves to coarse
+    TABLE_CODE through its register.
+    """
+    period_ns = 1e3 / mhz
     tag = f"{mhz:.0f}"
+    judged = TABLE_CYCLES * period_ns
+    start = TABLE_SETTLE_NS
+    # Move the code an eighth of a period after a rising input edge, a nanosecond after the window ends.
+    change = 1 + math.ceil((start + judged) / period_ns) * period_ns + period_ns / 8
+    stop = change + CHANGE_CYCLES * period_ns + 1.5
+    units = {"zero": (0, 0, (change, TABLE_CODE, 0)), "fine": (0, 15, None), "coarse": (TABLE_CODE, 0, None)}
+    say(f"segment table run at {tag} MHz: coarse 0 and {TABLE_CODE} at fine 0, coarse 0 at fine 15, judged from "
+        f"{start:.1f} to {start + judged:.2f} ns; coarse {TABLE_CODE} loaded at {change:.2f} ns")
+    _, cpu = ngspice(table_run_deck(env, period_ns, stop, units), folder, "table")
+    edges = {name: table_edges(folder, name) for name in units}
+    read = {name: repeated_delay(edges[name], start, start + judged) for name in units}
+    zero, fine_end, coarse = (read[name][0] for name in units)
+    worst = max(spread for _, spread in read.values())
     figure(f"model_table_spread_ps_{tag}", worst * 1e12)
     if worst > SPREAD_LIMIT:
         raise SystemExit(f"dll_bench: the segment's delays at {tag} MHz did not repeat within 0.5 ps")
     table = measure.fitted_table(zero, fine_end, coarse, TABLE_CODE)
 
-    # Find the edge that first carries the coarse change, and fit the fine lag
-    found = measure.delays(*edges, start=(change - 1 - judged) * 1e-9)
+    # Find the edge that first carries the coarse change, and how far it lands from the settled delay
+    found = measure.delays(*edges["zero"], start=start * 1e-9)
     sense, order = measure.first_changed_edge(found, change * 1e-9, zero, coarse - zero)
-    after = sorted((when, delay) for name in ("rise", "fall") for when, delay in found[name]
-                   if when > (fine_at - judged) * 1e-9)
-    lag = measure.lag_constant([when for when, _ in after], [delay for _, delay in after], fine_at * 1e-9,
-                               coarse + fine_end - zero)
+    first = measure.first_after(found, change * 1e-9, order)
     figure(f"model_table_min_ps_{tag}", zero * 1e12)
     figure(f"model_table_coarse_step_ps_{tag}", (coarse - zero) / TABLE_CODE * 1e12)
     figure(f"model_table_fine_range_ps_{tag}", (fine_end - zero) * 1e12)
     figure(f"model_coarse_edge_{tag}", sense)
     figure(f"model_coarse_edge_order_{tag}", order)
-    figure(f"model_fine_lag_ns_{tag}", lag * 1e9)
-    return table, sense, lag, cpu
+    figure(f"model_coarse_first_error_ps_{tag}", (first - coarse) * 1e12)
+    return table, sense, cpu
 
 
 def code_curve(name, delays, low, span):
@@ -859,7 +895,8 @@ def loop_model_deck(volts, mhz, table, sense, lag, duty=0.5, offset=0.0, stop_ns
 
     preset = (coarse, F, K) starts from preset codes, and phase_step = ns delays CK# by 40 ps from that time.
     slave_codes = [(ns, coarse, fine), ...] drives the slave's code and load request from a sequence instead of
-    the controller, with the gate held open. gap = (start, length) in ns stops CK, parked low, for that stretch.
+    the controller, with the gate held open. gap = (start, length) in ns stops CK, parked low, for that stretch,
+    and the PHY reads without a break from 100 ns before it.
     """
     period = 1e3 / mhz
     coarse, fine = table
@@ -891,20 +928,38 @@ def loop_model_deck(volts, mhz, table, sense, lag, duty=0.5, offset=0.0, stop_ns
         f"vdqsn dqs_n 0 pulse(0 {volts} {1.3 + duty * period:.4f}n 50p 50p {ckb_high:.4f}n {period:.4f}n)",
         f"vsys sysclk 0 pulse(0 {volts} 5n 100p 100p 4.9n 10n)",
         f"vrst rstn 0 pwl(0 0 {RELEASE_NS}n 0 {RELEASE_NS + 0.1}n {volts})",
-        "* PHY idle windows of 100 ns every 500 ns, the gate closed from 20 ns before each",
-        f"vgate gate_en_in 0 pulse({volts} 0 380n 1n 1n 130n 500n)",
-        f"vidle phy_idle 0 pulse(0 {volts} 400n 1n 1n 100n 500n)",
     ]
+    if gap is None:
+        lines += ["* PHY idle windows of 100 ns every 500 ns, the gate closed from 20 ns before each",
+                  f"vgate gate_en_in 0 pulse({volts} 0 380n 1n 1n 130n 500n)",
+                  f"vidle phy_idle 0 pulse(0 {volts} 400n 1n 1n 100n 500n)"]
+    else:
+        # Idle windows until the read that spans the gap. The last window ends at least 100 ns before it.
+        windows = [start for start in range(400, int(gap[0]) - 200, 500)]
+        gate_points, idle_points = [f"0 {volts}"], ["0 0"]
+        for start in windows:
+            gate_points.append(f"{start - 20}n {volts} {start - 19}n 0 {start + 110}n 0 {start + 111}n {volts}")
+            idle_points.append(f"{start}n 0 {start + 1}n {volts} {start + 100}n {volts} {start + 101}n 0")
+        lines += ["* PHY idle windows of 100 ns every 500 ns, then one read across the gap",
+                  f"vgate gate_en_in 0 pwl({' '.join(gate_points)})",
+                  f"vidle phy_idle 0 pwl({' '.join(idle_points)})"]
     preset_bits = {"preset_valid": 0, **bits("preset_coarse", 0, 4), **bits("preset_fine", 0, 5),
-                   **bits("preset_k", 0, 5)}
+                   **bits("preset_k", 0, 5), "preset_k_valid": 0}
     if preset is not None:
         preset_bits = {"preset_valid": 1, **bits("preset_coarse", preset[0], 4), **bits("preset_fine", preset[1], 5),
-                       **bits("preset_k", preset[2], 5)}
+                       **bits("preset_k", preset[2], 5), "preset_k_valid": 1}
     lines += [f"v{name} {name} 0 {volts * value}" for name, value in preset_bits.items()]
 
     # Digital models
     lines += [
         f".model adc_m adc_bridge(in_low={volts / 2} in_high={volts / 2} rise_delay=1f fall_delay=1f)",
+        f".model high_m adc_bridge(in_low={volts * SCHMITT_SHARE} in_high={volts * SCHMITT_SHARE} rise_delay=1f "
+        "fall_delay=1f)",
+        f".model low_m adc_bridge(in_low={volts * (1 - SCHMITT_SHARE)} in_high={volts * (1 - SCHMITT_SHARE)} "
+        "rise_delay=1f fall_delay=1f)",
+        ".model latch_m d_srlatch(sr_delay=1f enable_delay=1f set_delay=1f reset_delay=1f rise_delay=1f "
+        "fall_delay=1f)",
+        ".model pullup_m d_pullup",
         f".model dac_m dac_bridge(out_low=0 out_high={volts} out_undef={volts / 2} t_rise=1p t_fall=1p)",
         ".model dff_m d_dff(clk_delay=1p set_delay=1p reset_delay=1p rise_delay=1p fall_delay=1p)",
         ".model and_m d_and(rise_delay=1p fall_delay=1p)",
@@ -923,25 +978,40 @@ def loop_model_deck(volts, mhz, table, sense, lag, duty=0.5, offset=0.0, stop_ns
     # Segments: a coarse code register per segment, stepped a quarter period after the output edge that leaves
     # before the measured first new-code input edge, so that the step of D never makes or loses an edge
     segments = {"a": ("ck", "ckb", "mid_p", "mid_n", "cm", "load_m", "fa"),
-                "b": ("mid_p", "mid_n", "end_p", "end_n", "cm", "load_m", "fb"),
+                "b": ("mid_p", "mid_n", "end_p", "end_n", "cb", "load_m", "fb"),
                 "s": ("dqs", "dqs_n", "seg_p", "seg_n", "cs", "load_s", "fs")}
     if slave_codes is not None:
-        segments["s"] = ("dqs", "dqs_n", "seg_p", "seg_n", "sweep_c", "sweep_load", "sweep_f")
+        segments["s"] = ("dqs", "dqs_n", "seg_p", "seg_n", "sweep_held", "sweep_load", "sweep_f")
         lines += sequence_sources(volts, slave_codes)
+        # Hold each swept coarse code from half a period before the register takes it, as the controller holds
+        # its code while the load is requested, so that no register sees a code bit move.
+        lines += [f"asweep_hold{bit} d_sweep_c{bit} d_s_stepb NULL NULL d_sweep_held{bit} NULL dff_m"
+                  for bit in range(4)]
+    # Every analog edge enters the logic through the same latch with thresholds at a quarter and three quarters of
+    # the supply, which delays each edge alike. With one threshold, the delay model's output, which can step back
+    # and forth by one sample as its delay moves, made 2 ps pulses at the crossing.
+    seen = ["ck", "ckb", "dqs", "mid_p", "mid_n", "end_p", "end_n", "seg_p", "seg_n"]
+    lines += ["* digital copies of the analog edges", "aone d_one pullup_m"]
+    for node in seen:
+        lines += [f"ahi_{node} [{node}] [d_{node}_high] high_m", f"alo_{node} [{node}] [d_{node}_low] low_m",
+                  f"ainv_{node} d_{node}_low d_{node}_clear inv_m",
+                  f"alatch_{node} d_{node}_high d_{node}_clear d_one NULL NULL d_{node} NULL latch_m"]
+
     for name, (in_p, in_n, out_p, out_n, coarse_bus, load, fine_bus) in segments.items():
         clock_edge = out_n if sense > 0 else out_p
         lines += [
             f"* segment {name}",
-            f"ain_{name} [{in_p} {clock_edge}] [d_{name}_in d_{name}_edge] adc_m",
-            f"aq_{name} d_{name}_edge d_{name}_step quarter_m",
-            f"asa_{name} d_{load} d_{name}_in NULL NULL d_{name}_sync1 NULL dff_m",
-            f"asb_{name} d_{name}_sync1 d_{name}_in NULL NULL d_{name}_sync2 NULL dff_m",
+            f"aq_{name} d_{clock_edge} d_{name}_step quarter_m",
+            f"asa_{name} d_{load} d_{in_p} NULL NULL d_{name}_sync1 NULL dff_m",
+            f"asb_{name} d_{name}_sync1 d_{in_p} NULL NULL d_{name}_sync2 NULL dff_m",
             f"aninv_{name} d_{name}_step d_{name}_stepb inv_m",
             f"asc_{name} d_{name}_sync2 d_{name}_stepb NULL NULL d_{name}_take NULL dff_m",
             f"ag_{name} [d_{name}_step d_{name}_take] d_{name}_gated and_m",
         ]
         register_clock = f"d_{name}_gated"
-        if name == "s":
+        if name == "s" and slave_codes is None:
+            # The direct load clocks the slave's register at any phase, which the product does only with the
+            # gate closed, so a swept slave with its gate open takes the synchronised path alone.
             lines.append(f"agd_{name} [d_{name}_gated d_dload_s] d_{name}_clock or_m")
             register_clock = f"d_{name}_clock"
         for bit in range(4):
@@ -966,36 +1036,31 @@ def loop_model_deck(volts, mhz, table, sense, lag, duty=0.5, offset=0.0, stop_ns
     # SAFFs and the strobe gate
     lines += [
         "* SAFFs sample at the CK# and CK rising edges, late by the aperture offset",
-        "ask [ck ckb end_p end_n mid_p] [d_ck d_ckb d_end_p d_end_n d_mid_p] adc_m",
         "aoffm d_ckb d_ckb_late offset_m",
         "aoffc d_ck d_ck_late offset_m",
         "amain d_end_p d_ckb_late NULL NULL d_pd_main NULL dff_m",
         "aguard d_mid_p d_ckb_late NULL NULL d_pd_guard NULL dff_m",
         "afall d_end_n d_ck_late NULL NULL d_pd_fall NULL dff_m",
         "* strobe gate, its enable taken on the slave's falling edge",
-        "asg [seg_p seg_n] [d_seg_p d_seg_n] adc_m",
         f"agr {'d_gate_en' if slave_codes is None else 'd_sweep_load'} d_seg_n NULL d_rstn_n d_gate_state NULL dff_m",
         "arn d_rstn d_rstn_n inv_m",
         "agp [d_seg_p d_gate_state] d_strobe and_m",
-        "adq [d_strobe d_locked d_gate_state] [strobe locked gate_state] dac_m",
-        "rstrobe strobe 0 1meg",
-        "rlocked locked 0 1meg",
-        "rgate gate_state 0 1meg",
     ]
 
     # Controller
-    sources = {"clk": "sysclk", "gate_state": None}
-    inputs = [name for name in CONTROLLER_IN if name not in ("gate_state", "pd_main", "pd_guard", "pd_fall", "ck")]
+    inputs = [name for name in CONTROLLER_IN if name not in MODEL_MADE]
     lines += [
         "* controller",
-        "actlin [" + " ".join(sources.get(name) or name for name in inputs) + "] ["
+        "actlin [" + " ".join("sysclk" if name == "clk" else name for name in inputs) + "] ["
         + " ".join(f"d_{name}" for name in inputs) + "] adc_m",
         f'.model ctrl_m d_cosim(simulation="{cosim_library("dll_ctrl_cosim")}" delay=500p)',
         "* d_cosim takes the first node of a vector as its most significant bit",
         "actl [" + " ".join(f"d_{name}" for name in reversed(CONTROLLER_IN)) + "] ["
         + " ".join(f"d_{name}" for name in reversed(CONTROLLER_OUT)) + "] ctrl_m",
-        "afm [" + " ".join(f"d_fm{bit}" for bit in range(5)) + "] [" + " ".join(f"fm{bit}" for bit in range(5)) + "] dac_m",
-        *(f"rfm{bit} fm{bit} 0 1meg" for bit in range(5)),
+        "* bridge out what is measured",
+        "aseen [" + " ".join(f"d_{name}" for name in MODEL_BRIDGED) + "] [" + " ".join(f"{name}_seen" if name == "dqs"
+        else name for name in MODEL_BRIDGED) + "] dac_m",
+        *(f"r{name} {name}{'_seen' if name == 'dqs' else ''} 0 1meg" for name in MODEL_BRIDGED),
     ]
     lines += [
         *transient(f"tran 5p {stop_ns:.1f}n 0 {MODEL_STEP_PS}p", "model.txt", MODEL_SAVED),
@@ -1008,10 +1073,11 @@ def sequence_sources(volts, codes):
     lines = ["* slave code sequence"]
     names = [*(f"sweep_c{bit}" for bit in range(4)), *(f"sweep_f{bit}" for bit in range(4))]
     for index, name in enumerate(names):
-        points = ["0 0"]
+        points, level = ["0 0"], 0.0
         for when, coarse, fine in codes:
-            level = volts * ((coarse >> index if index < 4 else fine >> (index - 4)) & 1)
-            points.append(f"{when:.4f}n {points[-1].split()[1]} {when + 0.01:.4f}n {level}")
+            later = volts * ((coarse >> index if index < 4 else fine >> (index - 4)) & 1)
+            points.append(f"{when:.4f}n {level} {when + 0.01:.4f}n {later}")
+            level = later
         lines.append(f"v{name} {name} 0 pwl({' '.join(points)})")
     lines += [f"vsweep_load sweep_load 0 pwl(0 0 20n 0 20.1n {volts})",
               "asweep [" + " ".join(names) + " sweep_load] [" + " ".join(f"d_{name}" for name in names)
@@ -1052,32 +1118,46 @@ def gate_opened(time_, wave, volts):
     return opened[0]
 
 
+def final_codes(time_, wave, volts):
+    """The master's coarse code and F at the end of a model run."""
+    last = time_ >= time_[-1] - 1e-9
+    coarse = measure.bits_to_code([wave[f"v(cm{bit})"][last] for bit in range(4)], volts)
+    count = sum(measure.bits_to_code([wave[f"v({bus}{bit})"][last] for bit in range(4)], volts) for bus in ("fa", "fb"))
+    return int(coarse[-1]), int(count[-1])
+
+
 def run_model(env):
     """Lock, pulse, gap and duty figures of the loop model, its tables from transistor runs at this corner."""
     folder = Path(env["SIGNOFF_DIR"])
     volts = float(env["SIGNOFF_VDD"])
-    cpu = 0.0
+    say(f"loop model at {env['SIGNOFF_CORNER']}; every figure below the tables comes from the model")
+    lag, cpu = fine_lag(env, folder / "lag")
     models = {}
     for mhz in (CK_MHZ, 333.0):
         tag = f"{mhz:.0f}"
-        table, sense, lag, spent = model_table(env, folder / f"table_{tag}", mhz)
-        models[tag] = (mhz, table, sense, lag)
+        table, sense, spent = model_table(env, folder / f"table_{tag}", mhz)
+        models[tag] = (mhz, table, sense)
         cpu += spent
 
-    # Lock from reset, then every slave code transition with the gate open, at each duty
     for duty, suffix in ((0.5, ""), (0.47, "_d47"), (0.53, "_d53")):
         narrowest = []
-        for tag, (mhz, table, sense, lag) in models.items():
+
+        # Lock from reset, then every slave code transition with the gate open
+        for tag, (mhz, table, sense) in models.items():
             period = 1e-6 / mhz
             say(f"loop model from reset at {tag} MHz, CK duty {duty:.2f}")
             run = folder / f"lock_{tag}{suffix}"
             _, spent = ngspice(loop_model_deck(volts, mhz, table, sense, lag, duty), run, "model")
             cpu += spent
             time_, wave = model_wave(run / "model.txt")
-            figure(f"lock_cycles_{tag}{suffix}", measure.lock_cycles(time_, wave["v(locked)"], RELEASE_NS * 1e-9,
-                                                                     period, time_[-1] - 200e-9))
-            narrowest.append(measure.narrowest_pulse(measure.crossings(time_, wave["v(strobe)"] - volts / 2),
-                                                     period, gate_opened(time_, wave, volts)))
+            try:
+                figure(f"lock_cycles_{tag}{suffix}", measure.lock_cycles(time_, wave["v(locked)"], RELEASE_NS * 1e-9,
+                                                                         period, time_[-1] - 200e-9))
+            except measure.MeasureError as error:
+                say(f"no lock at {tag} MHz, CK duty {duty:.2f}: {error}")
+            say("master ends at coarse {}, F {}".format(*final_codes(time_, wave, volts)))
+            strobe = measure.crossings(time_, wave["v(strobe)"] - volts / 2)
+            narrowest.append(measure.narrowest_pulse(strobe, period, gate_opened(time_, wave, volts)))
 
             say(f"slave code transitions at {tag} MHz, CK duty {duty:.2f}")
             codes, stop = transition_sequence(1e3 / mhz, 60.0, SEQUENCE_CYCLES, carry_fine(table))
@@ -1086,29 +1166,40 @@ def run_model(env):
                                                slave_codes=codes), run, "model")
             cpu += spent
             time_, wave = model_wave(run / "model.txt")
-            narrowest.append(measure.narrowest_pulse(measure.crossings(time_, wave["v(strobe)"] - volts / 2),
-                                                     period, gate_opened(time_, wave, volts)))
+            strobe = measure.crossings(time_, wave["v(strobe)"] - volts / 2)
+            narrowest.append(measure.narrowest_pulse(strobe, period, gate_opened(time_, wave, volts)))
         figure(f"min_pulse_pct{suffix}", min(narrowest))
 
-    # One microsecond CK gap after lock at 533 MHz
-    mhz, table, sense, lag = models[f"{CK_MHZ:.0f}"]
-    period = 1e-6 / mhz
-    say("loop model with a 1 us CK gap from 1800 ns")
-    run = folder / "gap"
-    _, spent = ngspice(loop_model_deck(volts, mhz, table, sense, lag, stop_ns=GAP_RUN_NS, gap=(GAP_NS, 1000.0)),
-                       run, "model")
-    cpu += spent
-    time_, wave = model_wave(run / "model.txt")
-    strobe = measure.crossings(time_, wave["v(strobe)"] - volts / 2)
-    back = GAP_NS * 1e-9 + 1e-6
-    figure("gap_runts", measure.runt_count(strobe, period, 0.4, GAP_NS * 1e-9 - 200e-9, time_[-1]))
-    low, high = table[0][0], table[0][-1] + table[1][-1] - table[1][0]
-    slave = low + wave["v(s_control)"] * (high - low)
+        # One microsecond CK gap at 533 MHz, from preset codes at the tables' lock point
+        mhz, table, sense = models[f"{CK_MHZ:.0f}"]
+        period = 1e-6 / mhz
+        code, count = measure.lock_point(table, table, period)
+        k_span = measure.carry_span(table, table)
+        say(f"loop model with a 1 us CK gap from {GAP_NS:.0f} ns, CK duty {duty:.2f}, preset coarse {code}, F {count}, "
+            f"K {k_span}")
+        run = folder / f"gap{suffix}"
+        _, spent = ngspice(loop_model_deck(volts, mhz, table, sense, lag, duty, stop_ns=GAP_RUN_NS,
+                                           preset=(code, count, k_span), gap=(GAP_NS, GAP_LENGTH_NS)), run, "model")
+        cpu += spent
+        time_, wave = model_wave(run / "model.txt")
+        dqs = measure.crossings(time_, wave["v(dqs_seen)"] - volts / 2)
+        strobe = measure.crossings(time_, wave["v(strobe)"] - volts / 2)
+        locked = [when for when, rising in zip(*measure.crossings(time_, wave["v(locked)"] - volts / 2)) if rising > 0]
+        if not locked or locked[0] > GAP_NS * 1e-9:
+            raise SystemExit(f"dll_bench: the loop did not lock before the CK gap at CK duty {duty:.2f}")
+        # CK returns with the rising edge that ends the longest pause
+        rises = numpy.array([when for when, rising in zip(*measure.crossings(time_, wave["v(ck)"] - volts / 2))
+                             if rising > 0])
+        pause = int(numpy.argmax(numpy.diff(rises)))
+        back = rises[pause + 1]
+        stopped = [when for when, active in zip(*measure.crossings(time_, wave["v(ck_active)"] - volts / 2))
+                   if active < 0 and rises[pause] < when < back]
+        if back - rises[pause] < GAP_LENGTH_NS * 1e-9 or not stopped:
+            raise SystemExit("dll_bench: the CK gap did not reach the controller")
+        figure(f"gap_runts{suffix}", measure.runt_count(strobe, period, RUNT_SHARE, locked[0], time_[-1]))
+        figure(f"relock_cycles{suffix}", measure.relock_cycles(dqs, strobe, period / 4, RELOCK_TOLERANCE, back,
+                                                               period))
     figure("model_cpu_s", cpu)
-    try:
-        figure("relock_cycles", measure.settle_cycles(time_, slave, period / 4, 20e-12, back, period))
-    except measure.MeasureError as error:
-        raise SystemExit(f"dll_bench: no relock_cycles, {error}") from None
 
 
 def main():

@@ -511,3 +511,43 @@ def settle_cycles(time, value, target, tolerance, start, period):
     late = numpy.nonzero(outside & after)[0]
     entered = start if late.size == 0 else time[late[-1] + 1]
     return float((entered - start) / period)
+
+
+def first_after(edges, change, order):
+    """Delay of the order-th input edge after change, counting both senses from 1.
+
+    edges maps 'rise' and 'fall' to (input time, delay) pairs.
+    """
+    after = sorted((when, delay) for name in ("rise", "fall") for when, delay in edges[name] if when > change)
+    if order < 1 or len(after) < order:
+        raise MeasureError(f"no edge number {order} after {change:.4g} s")
+    return after[order - 1][1]
+
+
+def relock_cycles(dqs_edges, strobe_edges, target, tolerance, back, period, hold=8):
+    """Periods from back until the strobe follows every DQS edge again, to the end of the run.
+
+    An edge is followed when exactly one strobe edge of its sense comes before the next DQS edge, with a delay
+    within tolerance of target. At least hold DQS edges must be followed at the end.
+    """
+    in_times, in_senses = (numpy.asarray(values) for values in dqs_edges)
+    out_times, out_senses = (numpy.asarray(values) for values in strobe_edges)
+    if in_times.size != in_senses.size or out_times.size != out_senses.size:
+        raise MeasureError("edge times and senses differ in length")
+    picked = [index for index in range(in_times.size - 1) if in_times[index] >= back]
+    if len(picked) < hold:
+        raise MeasureError(f"fewer than {hold} DQS edges after {back:.4g} s")
+
+    entered = None
+    for index in picked:
+        when, later = in_times[index], in_times[index + 1]
+        inside = numpy.nonzero((out_times > when) & (out_times <= later))[0]
+        followed = (inside.size == 1 and out_senses[inside[0]] == in_senses[index]
+                    and abs(out_times[inside[0]] - when - target) <= tolerance)
+        if not followed:
+            entered = None
+        elif entered is None:
+            entered = index
+    if entered is None or len(picked) - picked.index(entered) < hold:
+        raise MeasureError(f"the strobe did not follow the last {hold} DQS edges within {tolerance * 1e12:.3g} ps")
+    return float((in_times[entered] - back) / period)
