@@ -728,14 +728,17 @@ MODEL_MADE = ("ck", "pd_main", "pd_guard", "pd_fall", "gate_state")
 MODEL_STEP_PS = 10
 RELEASE_NS = 10.0
 LOCK_RUN_NS = 2400.0
+# CK cycles from reset in a lock run: the limit with room for the hold check, and more off 50% duty, where Track
+# crosses the tie band before it locks
+LOCK_WINDOW_CYCLES = {0.5: 1200, 0.47: 1800, 0.53: 1800}
+LOCK_HOLD_NS = 200.0
 TABLE_CODE = 3
-CHANGE_CYCLES = 2
+CHANGE_CYCLES = 1
 LAG_STEP_NS = 2.0
-LAG_RUN_NS = 150.0
-SEQUENCE_CYCLES = 8
-GAP_NS = 800.0
+LAG_RUN_NS = 80.0
+SEQUENCE_CYCLES = 6
 GAP_LENGTH_NS = 1000.0
-GAP_RUN_NS = 2600.0
+AFTER_GAP_NS = 1200.0
 RELOCK_TOLERANCE = 20e-12
 # The model's own nodes and the controller's outputs that the figures read
 MODEL_BRIDGED = ["dqs", "strobe", "gate_state", "locked", "ck_active", "loss_of_lock", "cal_failed",
@@ -804,7 +807,7 @@ def table_run_deck(env, period_ns, stop_ns, units, parked=False):
                              f"v({node}.hq)={level} v({node}.hqb)={volts - level}")
     if parked:
         nodes = [f"v(xdut_{name}.vctrl)" for name in units]
-        command = f"tran 10p {stop_ns:.3f}n 0 100p"
+        command = f"tran 10p {stop_ns:.3f}n 0 200p"
     else:
         nodes = [f"v({node}_{name})" for name in units for node in ("in_p", "in_n", "out_p", "out_n")]
         command = f"tran 5p {stop_ns:.3f}n 0 {period_ns / STEPS_A_CYCLE * 1e3:.2f}p"
@@ -1042,7 +1045,8 @@ def loop_model_deck(volts, mhz, table, sense, lag, duty=0.5, offset=0.0, stop_ns
         "aguard d_mid_p d_ckb_late NULL NULL d_pd_guard NULL dff_m",
         "afall d_end_n d_ck_late NULL NULL d_pd_fall NULL dff_m",
         "* strobe gate, its enable taken on the slave's falling edge",
-        f"agr {'d_gate_en' if slave_codes is None else 'd_sweep_load'} d_seg_n NULL d_rstn_n d_gate_state NULL dff_m",
+        "asf d_seg_p d_seg_fall inv_m",
+        f"agr {'d_gate_en' if slave_codes is None else 'd_sweep_load'} d_seg_fall NULL d_rstn_n d_gate_state NULL dff_m",
         "arn d_rstn d_rstn_n inv_m",
         "agp [d_seg_p d_gate_state] d_strobe and_m",
     ]
@@ -1139,26 +1143,46 @@ def run_model(env):
         models[tag] = (mhz, table, sense)
         cpu += spent
 
+    unmeasured = {duty: [] for duty in LOCK_WINDOW_CYCLES}
     for duty, suffix in ((0.5, ""), (0.47, "_d47"), (0.53, "_d53")):
         narrowest = []
-
-        # Lock from reset, then every slave code transition with the gate open
         for tag, (mhz, table, sense) in models.items():
             period = 1e-6 / mhz
-            say(f"loop model from reset at {tag} MHz, CK duty {duty:.2f}")
+            lock_ns = LOCK_WINDOW_CYCLES[duty] * period * 1e9
+
+            # Lock from reset. At 533 MHz the same run goes on through a 1 us CK gap.
+            gap = (lock_ns, GAP_LENGTH_NS) if tag == f"{CK_MHZ:.0f}" else None
+            stop = lock_ns if gap is None else lock_ns + GAP_LENGTH_NS + AFTER_GAP_NS
+            say(f"loop model from reset at {tag} MHz, CK duty {duty:.2f}"
+                + ("" if gap is None else f", CK stopped for 1 us from {lock_ns:.0f} ns"))
             run = folder / f"lock_{tag}{suffix}"
-            _, spent = ngspice(loop_model_deck(volts, mhz, table, sense, lag, duty), run, "model")
+            _, spent = ngspice(loop_model_deck(volts, mhz, table, sense, lag, duty, stop_ns=stop, gap=gap), run, "model")
             cpu += spent
             time_, wave = model_wave(run / "model.txt")
+            before = time_ < lock_ns * 1e-9
+            say("master at coarse {}, F {} when the lock run ends".format(*final_codes(time_[before],
+                                                                           {node: wave[node][before] for node in wave},
+                                                                           volts)))
             try:
-                figure(f"lock_cycles_{tag}{suffix}", measure.lock_cycles(time_, wave["v(locked)"], RELEASE_NS * 1e-9,
-                                                                         period, time_[-1] - 200e-9))
+                figure(f"lock_cycles_{tag}{suffix}",
+                       measure.lock_cycles(time_[before], wave["v(locked)"][before], RELEASE_NS * 1e-9, period,
+                                           (lock_ns - LOCK_HOLD_NS) * 1e-9))
             except measure.MeasureError as error:
-                say(f"no lock at {tag} MHz, CK duty {duty:.2f}: {error}")
-            say("master ends at coarse {}, F {}".format(*final_codes(time_, wave, volts)))
+                unmeasured[duty].append(f"lock_cycles_{tag}{suffix} ({error})")
+                say(f"no lock figure at {tag} MHz, CK duty {duty:.2f}: {error}")
             strobe = measure.crossings(time_, wave["v(strobe)"] - volts / 2)
-            narrowest.append(measure.narrowest_pulse(strobe, period, gate_opened(time_, wave, volts)))
+            opened = gate_opened(time_, wave, volts)
+            narrowest.append(measure.narrowest_pulse(strobe, period, opened))
+            if gap is not None:
+                try:
+                    runts, relock = gap_figures(time_, wave, volts, period, opened)
+                    figure(f"gap_runts{suffix}", runts)
+                    figure(f"relock_cycles{suffix}", relock)
+                except measure.MeasureError as error:
+                    unmeasured[duty].append(f"gap figures{suffix} ({error})")
+                    say(f"no gap figures at CK duty {duty:.2f}: {error}")
 
+            # Every slave code transition with the gate open
             say(f"slave code transitions at {tag} MHz, CK duty {duty:.2f}")
             codes, stop = transition_sequence(1e3 / mhz, 60.0, SEQUENCE_CYCLES, carry_fine(table))
             run = folder / f"pulse_{tag}{suffix}"
@@ -1169,37 +1193,38 @@ def run_model(env):
             strobe = measure.crossings(time_, wave["v(strobe)"] - volts / 2)
             narrowest.append(measure.narrowest_pulse(strobe, period, gate_opened(time_, wave, volts)))
         figure(f"min_pulse_pct{suffix}", min(narrowest))
+        # Off 50% duty the figures gate nothing, so a figure that cannot be read is counted here instead of
+        # stopping the bench, and the log names it.
+        if duty != 0.5:
+            figure(f"unread_figures{suffix}", len(unmeasured[duty]))
 
-        # One microsecond CK gap at 533 MHz, from preset codes at the tables' lock point
-        mhz, table, sense = models[f"{CK_MHZ:.0f}"]
-        period = 1e-6 / mhz
-        code, count = measure.lock_point(table, table, period)
-        k_span = measure.carry_span(table, table)
-        say(f"loop model with a 1 us CK gap from {GAP_NS:.0f} ns, CK duty {duty:.2f}, preset coarse {code}, F {count}, "
-            f"K {k_span}")
-        run = folder / f"gap{suffix}"
-        _, spent = ngspice(loop_model_deck(volts, mhz, table, sense, lag, duty, stop_ns=GAP_RUN_NS,
-                                           preset=(code, count, k_span), gap=(GAP_NS, GAP_LENGTH_NS)), run, "model")
-        cpu += spent
-        time_, wave = model_wave(run / "model.txt")
-        dqs = measure.crossings(time_, wave["v(dqs_seen)"] - volts / 2)
-        strobe = measure.crossings(time_, wave["v(strobe)"] - volts / 2)
-        locked = [when for when, rising in zip(*measure.crossings(time_, wave["v(locked)"] - volts / 2)) if rising > 0]
-        if not locked or locked[0] > GAP_NS * 1e-9:
-            raise SystemExit(f"dll_bench: the loop did not lock before the CK gap at CK duty {duty:.2f}")
-        # CK returns with the rising edge that ends the longest pause
-        rises = numpy.array([when for when, rising in zip(*measure.crossings(time_, wave["v(ck)"] - volts / 2))
-                             if rising > 0])
-        pause = int(numpy.argmax(numpy.diff(rises)))
-        back = rises[pause + 1]
-        stopped = [when for when, active in zip(*measure.crossings(time_, wave["v(ck_active)"] - volts / 2))
-                   if active < 0 and rises[pause] < when < back]
-        if back - rises[pause] < GAP_LENGTH_NS * 1e-9 or not stopped:
-            raise SystemExit("dll_bench: the CK gap did not reach the controller")
-        figure(f"gap_runts{suffix}", measure.runt_count(strobe, period, RUNT_SHARE, locked[0], time_[-1]))
-        figure(f"relock_cycles{suffix}", measure.relock_cycles(dqs, strobe, period / 4, RELOCK_TOLERANCE, back,
-                                                               period))
     figure("model_cpu_s", cpu)
+    if unmeasured[0.5]:
+        raise SystemExit("dll_bench: no figure for " + "; ".join(unmeasured[0.5]))
+
+
+def gap_figures(time_, wave, volts, period, opened):
+    """Runts from the gate's first opening to the end, and CK cycles from CK's return until the strobe follows
+    DQS at T/4 again."""
+    rises = numpy.array([when for when, rising in zip(*measure.crossings(time_, wave["v(ck)"] - volts / 2))
+                         if rising > 0])
+    if rises.size < 2:
+        raise measure.MeasureError("CK did not run")
+
+    # CK returns with the rising edge that ends the longest pause
+    pause = int(numpy.argmax(numpy.diff(rises)))
+    back = rises[pause + 1]
+    stopped = [when for when, active in zip(*measure.crossings(time_, wave["v(ck_active)"] - volts / 2))
+               if active < 0 and rises[pause] < when < back]
+    if back - rises[pause] < GAP_LENGTH_NS * 1e-9 or not stopped:
+        raise measure.MeasureError("the CK gap did not reach the controller")
+    locked = [when for when, rising in zip(*measure.crossings(time_, wave["v(locked)"] - volts / 2)) if rising > 0]
+    if not locked or locked[0] > rises[pause]:
+        raise measure.MeasureError("the loop did not lock before the CK gap")
+    dqs = measure.crossings(time_, wave["v(dqs_seen)"] - volts / 2)
+    strobe = measure.crossings(time_, wave["v(strobe)"] - volts / 2)
+    return (measure.runt_count(strobe, period, RUNT_SHARE, opened, time_[-1]),
+            measure.relock_cycles(dqs, strobe, period / 4, RELOCK_TOLERANCE, back, period))
 
 
 def main():

@@ -185,6 +185,36 @@ Model edges lost with every output bridged
    instance went through one dac_bridge, while any subset of them worked. Only the measured outputs are
    bridged now.
 
+Controller outputs above bit 31 read wrong in d_cosim
+   ck_active, at bit 33 of the controller wrapper's output vector, never rose in the smoke deck although the
+   controller left Wait, which needs it. ngspice's Verilator shim reads each output bit with a shift of a 32-bit
+   int, so in a 34-bit vector bits 32 and 33 repeat bits 0 and 1, and bit 31 reads high whenever a bit above it
+   is set. A module whose only high output is bit 33 shows bit 31 high and bit 33 low, and a 32-bit vector reads
+   right. The wrapper now has 32 outputs. F is left out, because fine_a + fine_b gives it exactly, and so is
+   k_from_preset, which the status register holds.
+
+Slave code sweep that caught codes between steps (1.6% at tt)
+   Each code bit of the swept slave went back toward its earlier level between two steps, because every
+   breakpoint of its source started from the level before the last one. The register then took codes between
+   steps (coarse 4 to 0 where 4 to 3 was meant), and the strobe showed pulses of 12 ps. The controller's direct
+   load also still clocked the swept register at any phase. Each step now starts from the level before it, the
+   swept code is held from half a period before the register takes it, and the swept slave takes the
+   synchronised load alone, as the product does with its gate open.
+
+Pulses of 2 ps at a bridge with one threshold
+   The delay model's output can step back by one time point as its delay moves, so an analog-to-digital bridge
+   with one threshold at half the supply saw 1.5 to 3.5 ps pulses at a crossing while the fine code settled.
+   Every analog edge now enters the logic through a set-reset latch with thresholds at a quarter and three
+   quarters of the supply, which delays every edge alike, and the slave's delay is read from digital copies of
+   DQS and the strobe.
+
+Table runs over the model's CPU budget (768 s at tt)
+   Four transistor runs of one segment, two at each frequency, the first stepping fine from 0 to 15 and running
+   25 ns more to fit vctrl's lag, took most of the bench's CPU time. Each frequency now has one run of three
+   segments from their own operating points (coarse 0 and 3 at fine 0, coarse 0 at fine 15) on one bias
+   reference, read once the delay repeats, and vctrl's lag comes from a run with the input parked, where nothing
+   switches. The tables took 367 s at tt.
+
 Loop simulation time
 --------------------
 
