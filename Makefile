@@ -23,7 +23,7 @@ test:
 logic:
 	$(PYTHON) tb/run_logic.py
 
-# Run the loop model at one corner, outside CI until it runs whole. The configuration is the project's own
+# Run the loop model at one corner, outside CI until the configuration lists it. The configuration is the project's own
 # with one more bench, written under build/.
 model: cosim
 	mkdir -p build

@@ -99,3 +99,21 @@ def test_relock_fails_on_missing_or_garbled_edges():
         measure.relock_cycles((dqs[0], dqs[1][:-1]), follow(dqs, [QUARTER] * 60), QUARTER, 20e-12, 0.0, PERIOD)
     with pytest.raises(measure.MeasureError):
         measure.relock_cycles(dqs, follow(dqs, [QUARTER] * 60), QUARTER, 20e-12, dqs[0][-3], PERIOD)
+
+
+def test_slave_sequence_holds_each_code_until_the_next_step():
+    print("sequence_sources: every code bit holds its level between steps")
+    import dll_bench
+    codes = [(10.0, 1, 0), (20.0, 0, 0), (30.0, 0, 8), (40.0, 1, 0), (50.0, 0, 8)]
+    lines = dll_bench.sequence_sources(1.8, codes)
+    for index, name in enumerate([*(f"sweep_c{bit}" for bit in range(4)), *(f"sweep_f{bit}" for bit in range(4))]):
+        line = next(line for line in lines if line.startswith(f"v{name} "))
+        words = line[line.index("pwl(") + 4:line.rindex(")")].split()
+        levels = [float(word) for word in words[1::2]]
+        times = [float(word.rstrip("n")) for word in words[0::2]]
+        assert times == sorted(times)
+        # each step starts where the one before ended
+        for step in range(1, len(levels) - 1, 2):
+            assert levels[step] == levels[step - 1]
+        wanted = [(coarse >> index if index < 4 else fine >> (index - 4)) & 1 for _, coarse, fine in codes]
+        assert [level > 0.9 for level in levels[2::2]] == [bool(bit) for bit in wanted]
