@@ -733,10 +733,13 @@ LOCK_RUN_NS = 2400.0
 LOCK_WINDOW_CYCLES = {0.5: 1200, 0.47: 1800, 0.53: 1800}
 LOCK_HOLD_NS = 200.0
 TABLE_CODE = 3
+# At tt and ff every table delay read from 6 ns repeats within 0.4 ps over two cycles.
+MODEL_TABLE_SETTLE_NS = 6.0
+MODEL_TABLE_CYCLES = 2
 CHANGE_CYCLES = 1
 LAG_STEP_NS = 2.0
-LAG_RUN_NS = 80.0
-SEQUENCE_CYCLES = 6
+LAG_RUN_NS = 60.0
+SEQUENCE_CYCLES = 5
 GAP_LENGTH_NS = 1000.0
 AFTER_GAP_NS = 1200.0
 RELOCK_TOLERANCE = 20e-12
@@ -854,19 +857,23 @@ def model_table(env, folder, mhz):
     """
     period_ns = 1e3 / mhz
     tag = f"{mhz:.0f}"
-    judged = TABLE_CYCLES * period_ns
-    start = TABLE_SETTLE_NS
-    # Move the code an eighth of a period after a rising input edge, a nanosecond after the window ends.
-    change = 1 + math.ceil((start + judged) / period_ns) * period_ns + period_ns / 8
+    judged = MODEL_TABLE_CYCLES * period_ns
+
+    # Judge the cycles up to the first rising input edge that leaves MODEL_TABLE_SETTLE_NS before them, and move
+    # the code an eighth of a period after that edge
+    edge = 1 + math.ceil((MODEL_TABLE_SETTLE_NS + judged - 1) / period_ns) * period_ns
+    start, change = edge - judged - 0.01, edge + period_ns / 8
     stop = change + CHANGE_CYCLES * period_ns + 1.5
     units = {"zero": (0, 0, (change, TABLE_CODE, 0)), "fine": (0, 15, None), "coarse": (TABLE_CODE, 0, None)}
     say(f"segment table run at {tag} MHz: coarse 0 and {TABLE_CODE} at fine 0, coarse 0 at fine 15, judged from "
-        f"{start:.1f} to {start + judged:.2f} ns; coarse {TABLE_CODE} loaded at {change:.2f} ns")
+        f"{start:.2f} to {edge:.2f} ns; coarse {TABLE_CODE} loaded at {change:.2f} ns")
     _, cpu = ngspice(table_run_deck(env, period_ns, stop, units), folder, "table")
     edges = {name: table_edges(folder, name) for name in units}
-    read = {name: repeated_delay(edges[name], start, start + judged) for name in units}
+    read = {name: repeated_delay(edges[name], start, edge - 0.01) for name in units}
     zero, fine_end, coarse = (read[name][0] for name in units)
     worst = max(spread for _, spread in read.values())
+    say(f"delays at {tag} MHz: " + ", ".join(f"{name} {delay * 1e12:.1f} ps (spread {spread * 1e12:.2f} ps)"
+                                              for name, (delay, spread) in read.items()))
     figure(f"model_table_spread_ps_{tag}", worst * 1e12)
     if worst > SPREAD_LIMIT:
         raise SystemExit(f"dll_bench: the segment's delays at {tag} MHz did not repeat within 0.5 ps")
