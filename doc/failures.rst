@@ -208,12 +208,18 @@ Pulses of 2 ps at a bridge with one threshold
    quarters of the supply, which delays every edge alike, and the slave's delay is read from digital copies of
    DQS and the strobe.
 
+Strobe pulse of 4 ps as the gate opened (333 MHz, 47% duty, tt)
+   The model's gate register took its enable on the rising edge of the slave's complement output, which can
+   reach the logic a few ps before the true output's falling edge, so the gate opened while the strobe was still
+   high. The register is now clocked on the falling edge of the true output, as the strobe gate's own register
+   is.
+
 Table runs over the model's CPU budget (768 s at tt)
    Four transistor runs of one segment, two at each frequency, the first stepping fine from 0 to 15 and running
    25 ns more to fit vctrl's lag, took most of the bench's CPU time. Each frequency now has one run of three
    segments from their own operating points (coarse 0 and 3 at fine 0, coarse 0 at fine 15) on one bias
    reference, read once the delay repeats, and vctrl's lag comes from a run with the input parked, where nothing
-   switches. The tables took 367 s at tt.
+   switches. At tt the tables now take 283 s and the whole bench 560 s.
 
 Loop simulation time
 --------------------
