@@ -733,8 +733,9 @@ LOCK_RUN_NS = 2400.0
 LOCK_WINDOW_CYCLES = {0.5: 1200, 0.47: 1800, 0.53: 1800}
 LOCK_HOLD_NS = 200.0
 TABLE_CODE = 3
-# At tt and ff every table delay read from 6 ns repeats within 0.4 ps over two cycles.
-MODEL_TABLE_SETTLE_NS = 6.0
+# Settling before the judged cycles, by frequency. At tt and ff every table delay read from these times repeats
+# within 0.4 ps over two cycles and lies within 0.2 ps of its value 8 ns in.
+MODEL_TABLE_SETTLE_NS = {"533": 6.0, "333": 4.0}
 MODEL_TABLE_CYCLES = 2
 CHANGE_CYCLES = 1
 LAG_STEP_NS = 2.0
@@ -859,9 +860,9 @@ def model_table(env, folder, mhz):
     tag = f"{mhz:.0f}"
     judged = MODEL_TABLE_CYCLES * period_ns
 
-    # Judge the cycles up to the first rising input edge that leaves MODEL_TABLE_SETTLE_NS before them, and move
-    # the code an eighth of a period after that edge
-    edge = 1 + math.ceil((MODEL_TABLE_SETTLE_NS + judged - 1) / period_ns) * period_ns
+    # Judge the cycles up to the first rising input edge that leaves the settling time before them, and move the
+    # code an eighth of a period after that edge
+    edge = 1 + math.ceil((MODEL_TABLE_SETTLE_NS[tag] + judged - 1) / period_ns) * period_ns
     start, change = edge - judged - 0.01, edge + period_ns / 8
     stop = change + CHANGE_CYCLES * period_ns + 1.5
     units = {"zero": (0, 0, (change, TABLE_CODE, 0)), "fine": (0, 15, None), "coarse": (TABLE_CODE, 0, None)}

@@ -34,7 +34,7 @@ but the timing of the decisions is the model's. Any decision that differs fails 
 Cost
 ----
 
-At about 3 s of CPU per segment-nanosecond at 533 MHz (the table run of three segments over 19.6 ns took 175 to
-202 s at tt), six updates of 25 ns on three segments cost about 1,350 s, and the model's step run about 40 s.
-That is about 23 min at tt, inside the loop bench's 25 min only if the loop bench runs nothing else, so the
-replay would run as its own bench. On S alone the replay costs about 450 s.
+At about 3 s of CPU per segment-nanosecond at 533 MHz (the model bench's table run of three segments over 14 ns
+took 135 s at tt), six updates of 25 ns on three segments cost about 1,350 s, and the model's step run about
+40 s. That is about 23 min at tt, so the replay would run as its own bench rather than inside the loop bench's
+25 min. On S alone it costs about 450 s. CPU times on a loaded machine run up to twice these figures.
