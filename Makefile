@@ -23,8 +23,8 @@ test:
 logic:
 	$(PYTHON) tb/run_logic.py
 
-# Run the loop model at one corner, outside CI until the configuration lists it. The configuration is the project's own
-# with one more bench, written under build/.
+# Run the loop model at one corner, outside CI until the configuration lists it. The configuration is the
+# project's own with one more bench, written under build/.
 model: cosim
 	mkdir -p build
 	cp $(CONFIG) build/model.toml
