@@ -219,7 +219,8 @@ Table runs over the model's CPU budget (768 s at tt)
    25 ns more to fit vctrl's lag, took most of the bench's CPU time. Each frequency now has one run of three
    segments from their own operating points (coarse 0 and 3 at fine 0, coarse 0 at fine 15) on one bias
    reference, read once the delay repeats, and vctrl's lag comes from a run with the input parked, where nothing
-   switches. At tt the tables now take 283 s and the whole bench 560 s.
+   switches. At tt the tables now take 247 s of CPU and the whole bench 543 s, but at ff the bench still
+   took 800 s against 720 s.
 
 Loop simulation time
 --------------------
