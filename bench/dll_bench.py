@@ -97,31 +97,66 @@ def ngspice(deck, folder, name):
 
 PATH_NODES = ["v(in_p)", "v(in_n)", "v(out_p)", "v(out_n)"]
 SELECTS = [f"v(xdut.xcoarse.s{chain}{code})" for chain in "pn" for code in range(16)]
+SEGMENT_PERIOD = 1.876e-9
+SEGMENT_START = 0.2e-9
+SEGMENT_SETTLE = 4
+SEGMENT_JUDGED = 3
+SWEEP_CODE_CYCLES = 3
+SWEEP_CODE_SET = 0.45e-9
 
 
-def code_delay(path, start=None):
-    """Mean of the rising and falling differential delays after start, and their difference."""
+def cycle_window(first, last, first_half=0.0, last_half=0.5):
+    """Times that hold the input edges from half-cycle first + first_half to last + last_half of the segment bench."""
+    return (SEGMENT_START + (first + first_half - 0.25) * SEGMENT_PERIOD,
+            SEGMENT_START + (last + last_half + 0.25) * SEGMENT_PERIOD)
+
+
+def code_cycle(code):
+    """The cycle in whose high phase the coarse sweep sets a code from 1 on."""
+    return SEGMENT_SETTLE + SEGMENT_JUDGED + SWEEP_CODE_CYCLES * (code - 1)
+
+
+def path_edges(path):
+    """Input and output edges of one run, which fails where a time step exceeds T/200."""
     time_, (in_p, in_n, out_p, out_n) = measure.read_columns(path, PATH_NODES)
-    edges_in = measure.crossings(time_, in_p - in_n)
-    edges_out = measure.crossings(time_, out_p - out_n)
-    start = time_[0] if start is None else start
-    found = measure.delays(edges_in, edges_out, start)
-    if not found["rise"] or not found["fall"]:
-        raise measure.MeasureError(f"{path}: no rising or no falling edge after {start:.4g} s")
-    rise, fall = found["rise"][0][1], found["fall"][0][1]
-    return 0.5 * (rise + fall), rise - fall
+    largest = float(numpy.max(numpy.diff(time_)))
+    if largest > SEGMENT_PERIOD / 200 * 1.001:
+        raise measure.MeasureError(f"{path}: a time step of {largest * 1e12:.2f} ps, over T/200")
+    return measure.crossings(time_, in_p - in_n), measure.crossings(time_, out_p - out_n)
 
 
-def segment_tables(folder, fine_codes=range(16)):
-    """Delay tables (seconds), the longest delay, the end codes' rise-to-fall differences and the top code at fine 0."""
-    # Code k of the coarse sweep is taken by the true chain at 19 + 8k ns and by the complement chain at 21 + 8k ns,
-    # so the edges at 23 and 25 + 8k ns are the first that see it in both chains.
-    coarse = [code_delay(folder / "segment_coarse.txt", (22.5 + 8 * code) * 1e-9) for code in range(16)]
-    fine = [code_delay(folder / f"segment_fine{code}.txt") for code in fine_codes]
-    longest = code_delay(folder / "segment_longest.txt")
-    top = code_delay(folder / "segment_top.txt")
-    return ([value for value, _ in coarse], [value for value, _ in fine], longest[0],
-            [fine[0][1], longest[1]], top[0])
+def judged_points(path, windows, counts, reference=None):
+    """Delay, rise minus fall and repeat spread of each window of one run, with counts judged edges of each sense."""
+    try:
+        found = measure.tracked_delays(*path_edges(path), windows, SEGMENT_PERIOD, reference)
+        return [measure.table_point(picked, count) for picked, count in zip(found, counts)]
+    except measure.MeasureError as error:
+        raise measure.MeasureError(f"{path}: {error}") from None
+
+
+def segment_tables(folder, fine_codes=range(1, 16)):
+    """Delay tables (seconds), the longest delay, the end codes' rise-to-fall differences, the top code at fine 0
+    and the worst repeat spread with the table point that showed it."""
+    # Read code 0 on the fine table's cycles, then each code from the falling edge after its complement chain
+    # took it to the rising edge that closes its third cycle, two edges of each sense.
+    settled = cycle_window(SEGMENT_SETTLE, SEGMENT_SETTLE + SEGMENT_JUDGED - 1)
+    windows = [settled] + [cycle_window(code_cycle(code) + 1, code_cycle(code) + SWEEP_CODE_CYCLES, 0.5, 0.0)
+                           for code in range(1, 16)]
+    coarse = judged_points(folder / "segment_sweep.txt", windows, [SEGMENT_JUDGED] + [SWEEP_CODE_CYCLES - 1] * 15)
+    fine = [coarse[0]] + [judged_points(folder / f"segment_fine{code}.txt", [settled], [SEGMENT_JUDGED])[0]
+                          for code in fine_codes]
+
+    # Pair the top code's edges around the sweep's delay there, which may be longer than a period
+    reference = {"rise": coarse[-1][0] + coarse[-1][1] / 2, "fall": coarse[-1][0] - coarse[-1][1] / 2}
+    longest = judged_points(folder / "segment_longest.txt", [settled], [SEGMENT_JUDGED], reference)[0]
+    top = judged_points(folder / "segment_top.txt", [settled], [SEGMENT_JUDGED], reference)[0]
+
+    names = ["coarse 0 and fine 0", *(f"coarse {code}" for code in range(1, 16)),
+             *(f"fine {code}" for code in fine_codes), "the longest code", "the top code at fine 0"]
+    spreads = [point[2] for point in coarse + fine[1:] + [longest, top]]
+    worst = max(range(len(spreads)), key=lambda index: spreads[index])
+    return ([value for value, _, _ in coarse], [value for value, _, _ in fine], longest[0],
+            [fine[0][1], longest[1]], top[0], (spreads[worst], names[worst]))
 
 
 def select_settle(folder, volts):
@@ -130,8 +165,10 @@ def select_settle(folder, volts):
     worst = 0.0
     for chain, clock in (("p", values[0]), ("n", values[1])):
         lines = [wave for name, wave in zip(SELECTS, values[2:]) if f".s{chain}" in name]
-        # The true chain's register takes code k at 19 + 8k ns, the complement's at the next falling in_n.
-        starts = [(18.5 + 8 * code + (0 if chain == "p" else 2)) * 1e-9 for code in range(1, 16)]
+        # The true chain's register takes each code at the falling edge after it is set, the complement's half
+        # a cycle later.
+        starts = [SEGMENT_START + code_cycle(code) * SEGMENT_PERIOD + SWEEP_CODE_SET
+                  + (0 if chain == "p" else SEGMENT_PERIOD / 2) for code in range(1, 16)]
         worst = max(worst, max(measure.settle_times(time_, clock, lines, volts / 2, starts, 2e-9)))
     return worst
 
@@ -140,13 +177,14 @@ def segment_post():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     volts = post_volts()
     say(f"reading the segment runs in {folder}")
-    coarse, fine, longest, rise_fall, top = segment_tables(folder)
+    coarse, fine, longest, rise_fall, top, (spread, where) = segment_tables(folder)
     # The top code's fine range compares two runs started alike, as the range at code 0 does. Against the
-    # swept table it read 17 ps short at ss, because a run read 8.5 ns after its operating point is not settled.
+    # swept table it read 17 ps short at ss, because a run read soon after its operating point is not settled.
     for name, value in measure.segment_figures(coarse, fine, longest, rise_fall, top).items():
         figure(name, value)
-    figure("fine_start_offset_ps", (fine[0] - coarse[0]) * 1e12)
     figure("select_settle_ps", select_settle(folder, volts) * 1e12)
+    say(f"largest repeat spread of a table point: {spread * 1e12:.2f} ps, at {where}")
+    figure("table_spread_ps", spread * 1e12)
 
 
 # Strobe gate cases

@@ -82,6 +82,65 @@ def settled_delay(input_edges, output_edges, start, sense):
     return float(numpy.mean(picked))
 
 
+def tracked_delays(input_edges, output_edges, windows, period, reference=None):
+    """Rising and falling delays of the input edges in each window, for delays that may exceed a period.
+
+    windows are (start, stop) times in order. Each input edge takes the output edge of its sense nearest to the
+    input edge plus a reference delay, which must lie within half a period of it. The first window's reference is
+    reference (a dict with 'rise' and 'fall'), or without it the first output edge after each input edge, which
+    holds only while the delay is under a period. Each later window takes the mean delays of the window before,
+    so a delay is followed past a period while no step between windows reaches half a period. Returns one dict of
+    'rise' and 'fall' delay lists for each window.
+    """
+    in_times, in_senses = (numpy.asarray(values) for values in input_edges)
+    out_times, out_senses = (numpy.asarray(values) for values in output_edges)
+    if not period > 0:
+        raise MeasureError("the period must be positive")
+    found = []
+    for start, stop in windows:
+        picked = {}
+        for sense, name in ((1, "rise"), (-1, "fall")):
+            outputs = out_times[out_senses == sense]
+            used, delays = set(), []
+            for when in in_times[(in_senses == sense) & (in_times >= start) & (in_times <= stop)]:
+                if reference is None:
+                    later = numpy.nonzero(outputs > when)[0]
+                    if later.size == 0:
+                        raise MeasureError(f"no {name} output edge after the input edge at {when:.4g} s")
+                    index = int(later[0])
+                else:
+                    aim = when + reference[name]
+                    if outputs.size == 0:
+                        raise MeasureError(f"no {name} output edge")
+                    index = int(numpy.argmin(numpy.abs(outputs - aim)))
+                    if abs(outputs[index] - aim) >= period / 2 or outputs[index] <= when:
+                        raise MeasureError(f"no {name} output edge within half a period of {aim:.4g} s")
+                if index in used:
+                    raise MeasureError(f"two {name} input edges reached one output edge at {outputs[index]:.4g} s")
+                used.add(index)
+                delays.append(float(outputs[index] - when))
+            if not delays:
+                raise MeasureError(f"no {name} input edge between {start:.4g} and {stop:.4g} s")
+            picked[name] = delays
+        found.append(picked)
+        reference = {name: float(numpy.mean(values)) for name, values in picked.items()}
+    return found
+
+
+def table_point(picked, count):
+    """Mean of the rising and falling delays of one table point, rise minus fall, and the larger spread of the two.
+
+    picked holds 'rise' and 'fall' delay lists, each of which must hold exactly count delays.
+    """
+    for name in ("rise", "fall"):
+        if len(picked[name]) != count:
+            raise MeasureError(f"{len(picked[name])} {name} delays where {count} were to be judged")
+        if any(not math.isfinite(delay) or delay <= 0 for delay in picked[name]):
+            raise MeasureError(f"a {name} delay is not a positive number")
+    rise, fall = (float(numpy.mean(picked[name])) for name in ("rise", "fall"))
+    return 0.5 * (rise + fall), rise - fall, max(spread(picked["rise"]), spread(picked["fall"]))
+
+
 def pulse_widths(edges, start=0.0):
     """Widths of the high and low pulses between successive edges after start."""
     times, senses = edges

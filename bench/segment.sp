@@ -5,36 +5,33 @@ segment delay tables
 vsup vdd 0 {vdd}
 xbias ibias ibias_spare1 ibias_spare2 vdd 0 bias_ref
 
-* Complementary input at 250 MHz through a driver equal to a segment's own output stage, so the input edges are
-* those that segment B sees from segment A. The period is longer than the longest delay at ss, so every output
-* edge pairs with the input edge that caused it.
-vinp src_p 0 pulse(0 {vdd} 1n 50p 50p 1.95n 4n)
-vinn src_n 0 pulse({vdd} 0 1n 50p 50p 1.95n 4n)
+* Complementary input at 533 MHz through a driver equal to a segment's own output stage, so the input edges are
+* those that segment B sees from segment A. Cycle n rises at 0.2 + 1.876n ns.
+vinp src_p 0 pulse(0 {vdd} 0.2n 50p 50p 0.888n 1.876n)
+vinn src_n 0 pulse({vdd} 0 0.2n 50p 50p 0.888n 1.876n)
 xdrive src_p src_n vdd vdd in_p in_n drive_state vdd 0 strobe_gate
 
-* Coarse code k is set just after 18 + 8k ns, in a high phase of in_p. The true chain's register takes it at the
-* falling edge 1 ns later and the complement chain's at the next rising edge, so the edges from 23 + 8k ns show its
-* delay. The sweep rests at code 0 before 26 ns. Its edges sit off whole nanoseconds, because an edge on one
-* stopped ngspice with a time step too small.
-vsweep0 sweep0 0 pulse(0 {vdd} 26.0137n 50p 50p 7.95n 16n)
-vsweep1 sweep1 0 pulse(0 {vdd} 34.0137n 50p 50p 15.95n 32n)
-vsweep2 sweep2 0 pulse(0 {vdd} 50.0137n 50p 50p 31.95n 64n)
-vsweep3 sweep3 0 pulse(0 {vdd} 82.0137n 50p 50p 100n 200n)
-ec0 c0 held0 sweep0 0 1
-ec1 c1 held1 sweep1 0 1
-ec2 c2 held2 sweep2 0 1
-ec3 c3 held3 sweep3 0 1
-eh0 held0 0 vdd 0 0
-eh1 held1 0 vdd 0 0
-eh2 held2 0 vdd 0 0
-eh3 held3 0 vdd 0 0
+* Coarse code k from 1 to 15 is set 0.45 ns into cycle 4 + 3k, three cycles a code, after the fine table's
+* cycles 4 to 6 at code 0. The true chain's register takes it at that cycle's falling edge and the complement
+* chain's at the next rising edge, so the falling edge of the next cycle is the first that sees it in both.
+vsweep0 c0 held0 pulse(0 {vdd} 13.782n 50p 50p 5.578n 11.256n)
+vsweep1 c1 held1 pulse(0 {vdd} 19.410n 50p 50p 11.206n 22.512n)
+vsweep2 c2 held2 pulse(0 {vdd} 30.666n 50p 50p 22.462n 45.024n)
+vsweep3 c3 held3 pulse(0 {vdd} 53.178n 50p 50p 100n 200n)
+vheld0 held0 0 0
+vheld1 held1 0 0
+vheld2 held2 0 0
+vheld3 held3 0 0
 
-* fine code and direct load as gains of 0 or 1 on the supply
+* fine code as gains of 0 or 1 on the supply
 ef0 f0 0 vdd 0 0
 ef1 f1 0 vdd 0 0
 ef2 f2 0 vdd 0 0
 ef3 f3 0 vdd 0 0
-edload dload 0 vdd 0 0
+
+* Load the code registers directly through the operating point and release them before the first edge, so both
+* chains start on the held code. A register left to the operating point can settle with both latch sides equal.
+vdload dload 0 pwl(0 {vdd} 0.1n {vdd} 0.15n 0)
 vload load 0 {vdd}
 ven en 0 {vdd}
 vrstn rstn 0 {vdd}
@@ -52,43 +49,64 @@ xtapout out_p out_n tout_p tout_n vdd 0 tap
 xtout1 0 tout_p tout_n vdd 0 saff_dummy
 xtout2 0 tout_n tout_p vdd 0 saff_dummy
 
-.save v(in_p) v(in_n) v(out_p) v(out_n)
-.save v(xdut.xcoarse.sp0) v(xdut.xcoarse.sn0)
-.save v(xdut.xcoarse.sp1) v(xdut.xcoarse.sn1)
-.save v(xdut.xcoarse.sp2) v(xdut.xcoarse.sn2)
-.save v(xdut.xcoarse.sp3) v(xdut.xcoarse.sn3)
-.save v(xdut.xcoarse.sp4) v(xdut.xcoarse.sn4)
-.save v(xdut.xcoarse.sp5) v(xdut.xcoarse.sn5)
-.save v(xdut.xcoarse.sp6) v(xdut.xcoarse.sn6)
-.save v(xdut.xcoarse.sp7) v(xdut.xcoarse.sn7)
-.save v(xdut.xcoarse.sp8) v(xdut.xcoarse.sn8)
-.save v(xdut.xcoarse.sp9) v(xdut.xcoarse.sn9)
-.save v(xdut.xcoarse.sp10) v(xdut.xcoarse.sn10)
-.save v(xdut.xcoarse.sp11) v(xdut.xcoarse.sn11)
-.save v(xdut.xcoarse.sp12) v(xdut.xcoarse.sn12)
-.save v(xdut.xcoarse.sp13) v(xdut.xcoarse.sn13)
-.save v(xdut.xcoarse.sp14) v(xdut.xcoarse.sn14)
-.save v(xdut.xcoarse.sp15) v(xdut.xcoarse.sn15)
+* Device bypass off and at most T/200 a step, as in the loop bench. The code bits are plain voltage sources,
+* because with controlled sources on them KLU's operating points fell through gmin stepping.
+.options method=trap klu bypass=0
 
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option noinit
-setplot const
+let runs = 0
 
-* Sweep coarse through the load path in one transient, at fine code 0.
-tran 5p 148n 17n 20p
-wrdata segment_coarse.txt v(in_p) v(in_n) v(out_p) v(out_n)
+* Take fine code 0 and sweep coarse up through the load path in one run, with the select lines
+save v(in_p) v(in_n) v(out_p) v(out_n)
+save v(xdut.xcoarse.sp0) v(xdut.xcoarse.sp1) v(xdut.xcoarse.sp2) v(xdut.xcoarse.sp3) v(xdut.xcoarse.sp4)
+save v(xdut.xcoarse.sp5) v(xdut.xcoarse.sp6) v(xdut.xcoarse.sp7) v(xdut.xcoarse.sp8) v(xdut.xcoarse.sp9)
+save v(xdut.xcoarse.sp10) v(xdut.xcoarse.sp11) v(xdut.xcoarse.sp12) v(xdut.xcoarse.sp13) v(xdut.xcoarse.sp14)
+save v(xdut.xcoarse.sp15) v(xdut.xcoarse.sn0) v(xdut.xcoarse.sn1) v(xdut.xcoarse.sn2) v(xdut.xcoarse.sn3)
+save v(xdut.xcoarse.sn4) v(xdut.xcoarse.sn5) v(xdut.xcoarse.sn6) v(xdut.xcoarse.sn7) v(xdut.xcoarse.sn8)
+save v(xdut.xcoarse.sn9) v(xdut.xcoarse.sn10) v(xdut.xcoarse.sn11) v(xdut.xcoarse.sn12) v(xdut.xcoarse.sn13)
+save v(xdut.xcoarse.sn14) v(xdut.xcoarse.sn15)
+tran 5p 100.6n 0 9.38p
+wrdata segment_sweep.txt v(in_p) v(in_n) v(out_p) v(out_n)
 wrdata segment_select.txt v(in_p) v(in_n) v(xdut.xcoarse.sp0) v(xdut.xcoarse.sp1) v(xdut.xcoarse.sp2) v(xdut.xcoarse.sp3) v(xdut.xcoarse.sp4) v(xdut.xcoarse.sp5) v(xdut.xcoarse.sp6) v(xdut.xcoarse.sp7) v(xdut.xcoarse.sp8) v(xdut.xcoarse.sp9) v(xdut.xcoarse.sp10) v(xdut.xcoarse.sp11) v(xdut.xcoarse.sp12) v(xdut.xcoarse.sp13) v(xdut.xcoarse.sp14) v(xdut.xcoarse.sp15) v(xdut.xcoarse.sn0) v(xdut.xcoarse.sn1) v(xdut.xcoarse.sn2) v(xdut.xcoarse.sn3) v(xdut.xcoarse.sn4) v(xdut.xcoarse.sn5) v(xdut.xcoarse.sn6) v(xdut.xcoarse.sn7) v(xdut.xcoarse.sn8) v(xdut.xcoarse.sn9) v(xdut.xcoarse.sn10) v(xdut.xcoarse.sn11) v(xdut.xcoarse.sn12) v(xdut.xcoarse.sn13) v(xdut.xcoarse.sn14) v(xdut.xcoarse.sn15)
 destroy all
+delete all
+save v(in_p) v(in_n) v(out_p) v(out_n)
+let runs = runs + 1
 
-* Sweep fine at coarse 0, each code from its own operating point, with the register held open. The loop's
-* preset sets stride to 15 to take the end codes only.
-alter edload gain = 1
-let stride = 1
-let runs = 1
-let fine = 0
+* Hold the top coarse code and take it at fine 0 and fine 15, each from its own operating point as the fine
+* codes are
+let high = @vsup[dc]
+alter vheld0 dc = $&high
+alter vheld1 dc = $&high
+alter vheld2 dc = $&high
+alter vheld3 dc = $&high
+alter @vsweep0[pulse] = [ 0 0 13.782n 50p 50p 5.578n 11.256n ]
+alter @vsweep1[pulse] = [ 0 0 19.410n 50p 50p 11.206n 22.512n ]
+alter @vsweep2[pulse] = [ 0 0 30.666n 50p 50p 22.462n 45.024n ]
+alter @vsweep3[pulse] = [ 0 0 53.178n 50p 50p 100n 200n ]
+tran 5p 15.2n 0 9.38p
+wrdata segment_top.txt v(in_p) v(in_n) v(out_p) v(out_n)
+destroy all
+let runs = runs + 1
+alter ef0 gain = 1
+alter ef1 gain = 1
+alter ef2 gain = 1
+alter ef3 gain = 1
+tran 5p 15.2n 0 9.38p
+wrdata segment_longest.txt v(in_p) v(in_n) v(out_p) v(out_n)
+destroy all
+let runs = runs + 1
+
+* Take fine codes 1 to 15 at coarse 0, each from its own operating point, judged on cycles 4 to 6
+alter vheld0 dc = 0
+alter vheld1 dc = 0
+alter vheld2 dc = 0
+alter vheld3 dc = 0
+let fine = 1
 while fine < 16
   let bit0 = (fine % 2)
   let bit1 = (floor(fine / 2) % 2)
@@ -98,29 +116,12 @@ while fine < 16
   alter ef1 gain = $&bit1
   alter ef2 gain = $&bit2
   alter ef3 gain = $&bit3
-  tran 5p 12n 8.5n 10p
+  tran 5p 13.4n 0 9.38p
   wrdata segment_fine{$&fine}.txt v(in_p) v(in_n) v(out_p) v(out_n)
   destroy all
   let runs = runs + 1
-  let fine = fine + stride
+  let fine = fine + 1
 end
-
-* Take the longest code, then the top coarse code at fine 0 in a run started alike.
-alter eh0 gain = 1
-alter eh1 gain = 1
-alter eh2 gain = 1
-alter eh3 gain = 1
-tran 5p 14n 8.5n 10p
-wrdata segment_longest.txt v(in_p) v(in_n) v(out_p) v(out_n)
-destroy all
-let runs = runs + 1
-alter ef0 gain = 0
-alter ef1 gain = 0
-alter ef2 gain = 0
-alter ef3 gain = 0
-tran 5p 14n 8.5n 10p
-wrdata segment_top.txt v(in_p) v(in_n) v(out_p) v(out_n)
-let runs = runs + 1
 echo "segment_runs = $&runs"
 .endc
 .end

@@ -177,6 +177,82 @@ def test_segment_figures_refuse_bad_tables():
         measure.segment_figures(coarse, fine, float("nan"), [0.0])
 
 
+def stepped_edges(period, delays, cycles_each=4, rise_late=0.0):
+    """Input edges of a clock and output edges whose delay steps after every cycles_each cycles."""
+    inputs, outputs = [], []
+    for index, delay in enumerate(numpy.repeat(delays, cycles_each)):
+        for sense, offset in ((1, 0.0), (-1, period / 2)):
+            when = period * (index + 1) + offset
+            inputs.append((when, sense))
+            outputs.append((when + delay + (rise_late if sense > 0 else 0.0), sense))
+    outputs.sort()
+    return ((numpy.array([when for when, _ in inputs]), numpy.array([sense for _, sense in inputs])),
+            (numpy.array([when for when, _ in outputs]), numpy.array([sense for _, sense in outputs])))
+
+
+def code_windows(period, count, cycles_each=4):
+    return [((index * cycles_each + 1.75) * period, (index * cycles_each + 4.25) * period) for index in range(count)]
+
+
+def test_tracked_delays_follow_a_delay_past_two_periods():
+    period = 1e-9
+    delays = [300e-12, 700e-12, 1100e-12, 1500e-12, 1900e-12, 2300e-12]
+    inputs, outputs = stepped_edges(period, delays)
+    found = measure.tracked_delays(inputs, outputs, code_windows(period, len(delays)), period)
+    for picked, delay in zip(found, delays):
+        assert picked["rise"] == pytest.approx([delay] * 3, abs=0.1e-12)
+        assert picked["fall"] == pytest.approx([delay] * 2, abs=0.1e-12)
+    # The first output edge after each input edge reads the long delays less whole periods.
+    nearest = measure.delays(inputs, outputs, 18e-9)
+    assert nearest["rise"][0][1] == pytest.approx(900e-12, abs=0.1e-12)
+
+
+def test_tracked_delays_start_from_a_reference():
+    period = 1e-9
+    inputs, outputs = stepped_edges(period, [1700e-12], rise_late=20e-12)
+    window = code_windows(period, 1)
+    found = measure.tracked_delays(inputs, outputs, window, period, {"rise": 1.8e-9, "fall": 1.6e-9})[0]
+    assert found["rise"] == pytest.approx([1720e-12] * 3, abs=0.1e-12)
+    assert found["fall"] == pytest.approx([1700e-12] * 2, abs=0.1e-12)
+    with pytest.raises(measure.MeasureError, match="half a period"):
+        measure.tracked_delays(inputs, outputs, window, period, {"rise": 2.3e-9, "fall": 1.7e-9})
+
+
+def test_tracked_delays_refuse_a_missing_edge_and_a_long_step():
+    period = 1e-9
+    inputs, outputs = stepped_edges(period, [300e-12, 700e-12])
+    keep = numpy.ones(len(outputs[0]), dtype=bool)
+    keep[numpy.nonzero(outputs[1] > 0)[0][6]] = False
+    with pytest.raises(measure.MeasureError):
+        measure.tracked_delays(inputs, (outputs[0][keep], outputs[1][keep]), code_windows(period, 2), period)
+    inputs, outputs = stepped_edges(period, [300e-12, 900e-12])
+    with pytest.raises(measure.MeasureError, match="half a period"):
+        measure.tracked_delays(inputs, outputs, code_windows(period, 2), period)
+    with pytest.raises(measure.MeasureError, match="no rise input edge"):
+        measure.tracked_delays(inputs, outputs, [(0.2e-9, 0.4e-9)], period)
+
+
+def test_table_point_of_known_delays_in_both_orders():
+    rise_late = {"rise": [352e-12, 351e-12, 352e-12], "fall": [340e-12, 340.4e-12, 340e-12]}
+    fall_late = {"rise": rise_late["fall"], "fall": rise_late["rise"]}
+    delay, difference, spread = measure.table_point(rise_late, 3)
+    assert delay == pytest.approx(345.9e-12, abs=0.01e-12)
+    assert difference == pytest.approx(11.5333e-12, abs=0.01e-12)
+    assert spread == pytest.approx(1e-12, abs=0.01e-12)
+    delay, difference, spread = measure.table_point(fall_late, 3)
+    assert difference == pytest.approx(-11.5333e-12, abs=0.01e-12)
+    assert spread == pytest.approx(1e-12, abs=0.01e-12)
+
+
+def test_table_point_needs_every_judged_edge():
+    with pytest.raises(measure.MeasureError, match="2 fall delays where 3"):
+        measure.table_point({"rise": [1e-10] * 3, "fall": [1e-10] * 2}, 3)
+    with pytest.raises(measure.MeasureError):
+        measure.table_point({"rise": [1e-10, float("nan")], "fall": [1e-10] * 2}, 2)
+    with pytest.raises(measure.MeasureError):
+        measure.table_point({"rise": [1e-10, -1e-12], "fall": [1e-10] * 2}, 2)
+
+
 def test_settle_times_take_the_last_line():
     time = numpy.linspace(0, 10e-9, 10001)
     clock = numpy.where(time < 2e-9, 1.0, 0.0)
@@ -427,6 +503,32 @@ def test_gate_run_without_its_state_fails():
         dll_bench.gate_figures(CASES / "gate_no_state.txt", 1.8)
     with pytest.raises(measure.MeasureError):
         dll_bench.gate_figures(CASES / "absent.txt", 1.8)
+
+
+
+def segment_run(path, period=1.876e-9, step=9.38e-12, delay=345e-12, cycles=8):
+    """A segment run file in wrdata layout: a 533 MHz input pair and its output delay later."""
+    time = numpy.arange(0, (cycles + 1) * period, step)
+    _, clock = square(period, 0.2e-9, cycles=cycles + 1, step=step)
+    _, late = square(period, 0.2e-9 + delay, cycles=cycles + 1, step=step)
+    time, clock, late = time[:len(clock)], clock[:len(time)], late[:len(time)]
+    rows = numpy.column_stack([time, clock, 1 - clock, late, 1 - late])
+    path.write_text("time v(in_p) v(in_n) v(out_p) v(out_n)\n" + "\n".join(" ".join(f"{value:.9e}" for value in row)
+                                                                           for row in rows) + "\n")
+
+
+def test_segment_run_of_known_delay_and_its_time_step(tmp_path):
+    import dll_bench
+    segment_run(tmp_path / "good.txt")
+    window = dll_bench.cycle_window(dll_bench.SEGMENT_SETTLE, dll_bench.SEGMENT_SETTLE + 2)
+    delay, difference, spread = dll_bench.judged_points(tmp_path / "good.txt", [window], [3])[0]
+    assert delay == pytest.approx(345e-12, abs=1e-12)
+    assert abs(difference) < 0.5e-12 and spread < 0.5e-12
+    segment_run(tmp_path / "coarse.txt", step=20e-12)
+    with pytest.raises(measure.MeasureError, match="over T/200"):
+        dll_bench.judged_points(tmp_path / "coarse.txt", [window], [3])
+    with pytest.raises(measure.MeasureError):
+        dll_bench.segment_tables(tmp_path)
 
 def burst_edges(shift_of, delay=300e-12, half=1e-9, pause=50e-9):
     """Twelve continuous edges, a pause, eight burst edges, a pause and eight more, with output edges delay later."""
