@@ -106,7 +106,7 @@ SWEEP_CODE_SET = 0.45e-9
 
 
 def cycle_window(first, last, first_half=0.0, last_half=0.5):
-    """Times that hold the input edges from half-cycle first + first_half to last + last_half of the segment bench."""
+    """A window holding the segment bench's input edges from cycle first + first_half to cycle last + last_half."""
     return (SEGMENT_START + (first + first_half - 0.25) * SEGMENT_PERIOD,
             SEGMENT_START + (last + last_half + 0.25) * SEGMENT_PERIOD)
 

@@ -50,6 +50,18 @@ Time step too small at a code-sweep edge
    The coarse sweep stopped at 130 ns with a time step too small when several code sources switched on a whole
    nanosecond. The sweep's edges now sit off whole nanoseconds.
 
+Coarse table read on the first edges after each code change
+   The 250 MHz sweep read each coarse code on the first rising and falling edges that saw it in both chains. Its
+   code 15 came out 26.5 ps longer than a run started at code 15 at tt (1451.3 against 1424.8 ps) and 28.6 ps
+   longer at ff, and its steps ran from 71.7 to 75.8 ps at tt. The bench now runs at 533 MHz, holds each code
+   for three cycles and judges it on two edges of each sense, which repeat within 0.5 ps at tt. The steps then
+   lie between 72.2 and 73.3 ps at tt, and code 15 agrees with a run started there within 0.5 ps at tt and ff.
+
+KLU operating points with controlled sources on the code bits
+   With each coarse code bit driven by a controlled source that added the sweep to a held level, KLU's operating
+   points fell through dynamic and true gmin stepping into source stepping, while the sparse solver found them.
+   The code bits are plain voltage sources in series, and KLU then finds every operating point.
+
 Fine stage and DAC
 ------------------
 
