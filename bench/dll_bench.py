@@ -178,8 +178,8 @@ def segment_post():
     volts = post_volts()
     say(f"reading the segment runs in {folder}")
     coarse, fine, longest, rise_fall, top, (spread, where) = segment_tables(folder)
-    # The top code's fine range compares two runs started alike, as the range at code 0 does. Against the
-    # swept table it read 17 ps short at ss, because a run read soon after its operating point is not settled.
+    # The top code's fine range compares two runs started alike, as the range at code 0 does, because at ss a run
+    # read soon after its operating point is not settled.
     for name, value in measure.segment_figures(coarse, fine, longest, rise_fall, top).items():
         figure(name, value)
     figure("select_settle_ps", select_settle(folder, volts) * 1e12)
