@@ -10,9 +10,30 @@ xbias ibias ibias_spare1 ibias_spare2 vdd 0 bias_ref
 .param half = {period/2}
 .param edge = 50p
 .param start = 1.0137n
-.param idle = 200n
+* Park for a whole number of periods, at least 200 ns, so that every edge sits alike on the step grid below
+.param idle = {ceil(200n/period)*period}
 .param low_burst = {start+23.5*period+idle}
 .param high_burst = {low_burst+5*period+idle}
+
+* Force a time point every period/110 over the last ten cycles of the continuous run and over both bursts,
+* through the corners of pulse sources that drive nothing else. ngspice cuts the step to a tenth of the
+* spacing after each forced point, so the largest step there stays near period/210, while the parked
+* phases run at the coarse step of the tran line. Every stretch starts a whole number of grid steps
+* before a DQS edge, so every judged cycle is integrated alike.
+.param grid = {period/110}
+.param tail = 1.5n
+.param fine_from = {start+14*period-10*grid}
+.param fine_to = {start+24*period+tail}
+.param low_from = {low_burst+period-10*grid}
+.param low_to = {low_burst+5*period+edge+tail}
+.param high_from = {high_burst-10*grid}
+.param high_to = {high_burst+4.5*period+edge+tail}
+vgrid_fine grid_fine 0 pulse(0 1 {fine_from} {grid} {grid} {grid} {4*grid} {ceil((fine_to-fine_from)/(4*grid))})
+vgrid_low grid_low 0 pulse(0 1 {low_from} {grid} {grid} {grid} {4*grid} {ceil((low_to-low_from)/(4*grid))})
+vgrid_high grid_high 0 pulse(0 1 {high_from} {grid} {grid} {grid} {4*grid} {ceil((high_to-high_from)/(4*grid))})
+rgrid_fine grid_fine 0 1k
+rgrid_low grid_low 0 1k
+rgrid_high grid_high 0 1k
 
 * DQS runs 24 cycles, parks low, sends preamble, BL8 and postamble, parks high and repeats the read.
 * The driver is a segment's own output stage, so the input edges are those of the PHY's strobe path.
@@ -80,7 +101,7 @@ xtapout out_p out_n tout_p tout_n vdd 0 tap
 xtout1 0 tout_p tout_n vdd 0 saff_dummy
 xtout2 0 tout_n tout_p vdd 0 saff_dummy
 
-.save v(in_p) v(in_n) v(out_p) v(out_n) v(xdut.xd2cp.foot) v(xdut.xd2cn.foot)
+.save v(in_p) v(in_n) v(out_p) v(out_n) v(xdut.xd2cp.out_b) v(xdut.xd2cn.out_b)
 .options method=trap klu bypass=0
 
 .control
@@ -89,14 +110,15 @@ set wr_singlescale
 set wr_vecnames
 option noinit
 
-* Run 533 MHz, then 333 MHz, each stopping 4 ns after its last burst. Hold the step to T/200 at 533 MHz,
-* because a 50 ps step spread the continuous delays by 6 to 13 ps from cycle to cycle.
-tran 5p 470n 0 9p
-wrdata burst_533.txt v(in_p) v(in_n) v(out_p) v(out_n) v(xdut.xd2cp.foot) v(xdut.xd2cn.foot)
+* Run 533 MHz, then 333 MHz, each stopping after its last burst's output edges
+tran 5p 467n 0 250p
+wrdata burst_533.txt v(in_p) v(in_n) v(out_p) v(out_n) v(xdut.xd2cp.out_b) v(xdut.xd2cn.out_b)
+rusage time
 destroy all
 alterparam period = 3.003n
 reset
-tran 5p 507n 0 9p
-wrdata burst_333.txt v(in_p) v(in_n) v(out_p) v(out_n) v(xdut.xd2cp.foot) v(xdut.xd2cn.foot)
+tran 5p 505n 0 250p
+wrdata burst_333.txt v(in_p) v(in_n) v(out_p) v(out_n) v(xdut.xd2cp.out_b) v(xdut.xd2cn.out_b)
+rusage time
 .endc
 .end

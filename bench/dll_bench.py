@@ -241,31 +241,67 @@ def bias_post():
 # Read bursts
 
 BURST_RUNS = {"533": 1e3 / 533.0, "333": 1e3 / 333.0}
-BURST_FEET = ["v(xdut.xd2cp.foot)", "v(xdut.xd2cn.foot)"]
+BURST_LATCH = ["v(xdut.xd2cp.out_b)", "v(xdut.xd2cn.out_b)"]
+# the continuous run's last cycles, which give the reference, and its first, which load the codes
+BURST_REFERENCE_EDGES = 8
+BURST_LOAD_CYCLES = 3
+BURST_ELAPSED = re.compile(r"Total analysis time \(seconds\) = ([0-9.eE+-]+)")
+
+
+def burst_elapsed(folder):
+    """ngspice's elapsed analysis time of the deck's two transients, from its log. It is wall time, so it
+    reads above the CPU time on a busy machine."""
+    try:
+        log = (folder / "run.log").read_text()
+    except OSError as error:
+        raise SystemExit(f"dll_bench: no ngspice log in {folder}: {error}") from None
+    times = [float(value) for value in BURST_ELAPSED.findall(log)]
+    if len(times) != len(BURST_RUNS):
+        raise SystemExit(f"dll_bench: {len(times)} analysis times in {folder / 'run.log'}, expected {len(BURST_RUNS)}")
+    return sum(times)
 
 
 def burst_post():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    post_volts()
     say(f"reading the burst runs in {folder}")
     every, firsts, spread, coarse_steps = [], [], 0.0, []
     for name, period_ns in BURST_RUNS.items():
-        time_, (in_p, in_n, out_p, out_n, *feet) = measure.read_columns(folder / f"burst_{name}.txt",
-                                                                         [*PATH_NODES, *BURST_FEET])
+        period = period_ns * 1e-9
+        time_, (in_p, in_n, out_p, out_n, *latch) = measure.read_columns(folder / f"burst_{name}.txt",
+                                                                          [*PATH_NODES, *BURST_LATCH])
+        dqs = measure.crossings(time_, in_p - in_n)
+        strobe = measure.crossings(time_, out_p - out_n)
+
+        # Drop the first cycles, in which the code registers load and the gate's register opens, from a rising
+        # DQS edge and the rising strobe edge that it makes.
+        first = [when for when, sense in zip(*dqs) if sense > 0 and when >= dqs[0][0] + BURST_LOAD_CYCLES * period]
+        made = [when for when, sense in zip(*strobe) if sense > 0 and first and when > first[0]]
+        if not made:
+            raise measure.MeasureError(f"{name} MHz: no rising strobe edge after the first {BURST_LOAD_CYCLES} cycles")
+        dqs = tuple(part[dqs[0] >= first[0]] for part in dqs)
+        strobe = tuple(part[strobe[0] >= made[0]] for part in strobe)
+
         # Split the edges at pauses of ten periods, which only the parked phases reach.
-        found = measure.burst_shifts(measure.crossings(time_, in_p - in_n), measure.crossings(time_, out_p - out_n),
-                                     10 * period_ns * 1e-9)
+        found = measure.burst_shifts(dqs, strobe, 10 * period)
         shifts = [shift for _, _, shift in found["shifts"]]
 
-        # Check the step near every input and output edge, since the run's step limit is loose for the parked phases.
-        edges = [*measure.crossings(time_, in_p - in_n)[0], *measure.crossings(time_, out_p - out_n)[0]]
-        step = measure.largest_step(time_, edges, 0.1 * period_ns * 1e-9)
-        say(f"{name} MHz: longest step near an edge {step * 1e12:.2f} ps")
-        if step > period_ns * 1e-9 / 200:
+        # Check the step near every judged edge and its output edge, because the deck holds a fine step only there.
+        runs = measure.edge_runs(dqs[0], 10 * period)
+        judged = [float(dqs[0][index]) for run in (runs[0][-BURST_REFERENCE_EDGES:], *runs[1:]) for index in run]
+        paired = measure.delays(dqs, strobe)
+        outputs = [when + delay for sense in ("rise", "fall") for when, delay in paired[sense] if when in judged]
+        if len(outputs) != len(judged):
+            raise measure.MeasureError(f"{name} MHz: {len(judged)} judged input edges and {len(outputs)} output edges")
+        step = measure.largest_step(time_, judged + outputs, 0.1 * period)
+        say(f"{name} MHz: longest step near a judged edge {step * 1e12:.2f} ps")
+        if step > period / 200:
             coarse_steps.append(name)
         say(f"{name} MHz: reference rise {found['reference']['rise'] * 1e12:.1f} ps, fall "
             f"{found['reference']['fall'] * 1e12:.1f} ps, shifts "
             + " ".join(f"{shift * 1e12:+.1f}" for shift in shifts) + " ps")
-        say(f"{name} MHz: foot from {min(map(numpy.min, feet)):.4f} to {max(map(numpy.max, feet)):.4f} V")
+        say(f"{name} MHz: converter latch nodes from {min(map(numpy.min, latch)):.4f} to "
+            f"{max(map(numpy.max, latch)):.4f} V")
         figure(f"burst_shift_{name}_ps", abs(measure.worst(shifts)) * 1e12)
         every += shifts
         firsts += found["firsts"]
@@ -273,8 +309,9 @@ def burst_post():
     figure("burst_shift_ps", abs(measure.worst(every)) * 1e12)
     figure("first_shift_ps", measure.worst(firsts) * 1e12)
     figure("burst_settle_spread_ps", spread * 1e12)
+    figure("burst_elapsed_s", burst_elapsed(folder))
     if coarse_steps:
-        raise SystemExit(f"dll_bench: a step over T/200 near an edge at {', '.join(coarse_steps)} MHz")
+        raise SystemExit(f"dll_bench: a step over T/200 near a judged edge at {', '.join(coarse_steps)} MHz")
 
 
 # Closed loop on transistors
