@@ -126,6 +126,29 @@ Converter power-up state
    At fs and 105 C the converter could start in the wrong state with its inputs parked. The foot was widened
    from 2.6 to 10 um.
 
+Converter foot that remembered the last edge (first edge 46 ps early at ss)
+   The foot rested near 0.14 V, held through the conducting pair device by a minimum sink of about 3 kohm, so
+   its 0.7 pF capacitor recovered with a time constant of about 2 ns at tt and longer at ss, while every edge
+   discharged the gate's 35 fF input through it. Running at 533 MHz lifted the foot to 0.19 to 0.31 V, and the
+   first edge after DQS parked for 30 ns came 11.8 ps early at tt and 46.2 ps early at ss (105 C), with the
+   difference halving only every two to four edges. The pair's sources now sit on ground and the pair has a
+   regular threshold, so the converter holds no node between its rail-to-rail latch outputs and the rails. In
+   the same short-path runs (coarse 0, fine 0) the shift fell below 0.1 ps at tt, ss and ss at -40 C, and the
+   converter got faster (69.6 against 84.8 ps at tt). The cost is static current in the side whose input rests
+   at vctrl: 111 uA a converter at tt with vctrl at 0.81 V, against 55 uA with the foot.
+
+Fine range lost with the foot (1.38 to 1.29 coarse steps at tt)
+   The foot rested higher as vctrl rose with the fine code, so the old converter slowed by about 7 ps at fine
+   code 15 and added that to the fine range. The converter without a foot barely depends on the code, so the
+   segment bench's fine range fell to 1.29 steps at tt and 0.99 at ss, where three carries now leave a gap.
+   The range has to come from the fine cells.
+
+Tapered driver slower than the single stage
+   Splitting the gate into a small gated stage and a plain driver, or into three stages with the gating in NMOS
+   stacks only, made the shortest path 15 to 63 ps slower at ss. Each added stage costs 55 to 60 ps at ss, while
+   the converter, whose pair sees the full supply on its gate, drives the single stage at fan-out 7 in about
+   90 ps. The driver stays a single stage with its gating devices in series, now twice as wide.
+
 SAFF and bias reference
 -----------------------
 
@@ -244,6 +267,14 @@ Burst runs with a loose time step
    delays spread by 6 to 13 ps from cycle to cycle and no edge ran at T/200, so the settled reference could not
    be read. At 9 ps the parked phases set the cost (about 28 ms a time point), which puts a corner near 50 min
    of CPU. The step has to be fine only near edges, and ngspice holds one largest step for a whole run.
+
+Burst runs paid the fine step through the parked phases
+   Four parked phases of 200 ns at a 9 ps step set most of the cost. The deck now runs at a 250 ps largest step
+   and forces a time point every period/110 over the judged stretches, through pulse sources that drive
+   nothing. ngspice cuts the step to a tenth of the spacing after each forced point, so the step there stays
+   under T/200, and each stretch starts a whole number of grid steps before a DQS edge, so that the reference
+   and the bursts are integrated alike. The parked phases last a whole number of periods for the same reason.
+   A uniform step is cheaper inside a stretch, but ngspice cannot change its largest step within a run.
 
 Fine table read at a slower edge rate than the core
    The segment bench reads its fine codes at 250 MHz, where the fine range at tt comes out 105 ps (codes 0 and
