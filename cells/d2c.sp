@@ -4,11 +4,11 @@ Differential to CMOS converter
 * Steer the latch from the inputs
 * The pair's sources sit on ground, so no node here keeps a level from the last edge. Regular threshold
 * keeps the side whose input rests at vctrl (0.58 to 0.95 V) weak against the pull-up.
-xpair_p out_b in_p vss vss sky130_fd_pr__nfet_01v8 w=2.4 l=0.15 ad=0.696 as=0.696 pd=5.38 ps=5.38 $ each fine output carries two pairs and two lifts, so kept small for the second fine cell
-xpair_n out in_n vss vss sky130_fd_pr__nfet_01v8 w=2.4 l=0.15 ad=0.696 as=0.696 pd=5.38 ps=5.38 $ matches pair_p
+xpair_p out_b in_p vss vss sky130_fd_pr__nfet_01v8 w=1.6 l=0.15 ad=0.464 as=0.464 pd=3.78 ps=3.78 $ the side resting at vctrl draws current in proportion, and 2.4 um added 0.4 mW a segment at tt
+xpair_n out in_n vss vss sky130_fd_pr__nfet_01v8 w=1.6 l=0.15 ad=0.464 as=0.464 pd=3.78 ps=3.78 $ matches pair_p
 
 * Restore the high side
-xup out out_b vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ carries the rising edge into the gate inputs, wider slows the flip of out_b
+xup out out_b vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ carries the rising edge into the gate inputs, wider fights the pair longer at each flip
 xup_b out_b out vdd vdd sky130_fd_pr__pfet_01v8 w=1.4 l=0.15 ad=0.406 as=0.406 pd=3.38 ps=3.38 $ lighter, out_b drives only gates inside the cell
 
 * Start the rising edge
