@@ -133,15 +133,22 @@ Converter foot that remembered the last edge (first edge 46 ps early at ss)
    first edge after DQS parked for 30 ns came 11.8 ps early at tt and 46.2 ps early at ss (105 C), with the
    difference halving only every two to four edges. The pair's sources now sit on ground and the pair has a
    regular threshold, so the converter holds no node between its rail-to-rail latch outputs and the rails. In
-   the same short-path runs (coarse 0, fine 0) the shift fell below 0.1 ps at tt, ss and ss at -40 C, and the
-   converter got faster (69.6 against 84.8 ps at tt). The cost is static current in the side whose input rests
-   at vctrl: 111 uA a converter at tt with vctrl at 0.81 V, against 55 uA with the foot.
+   the same short-path runs (coarse 0, fine 0) the shift fell below 0.1 ps at tt, ss and ss at -40 C.
 
-Fine range lost with the foot (1.38 to 1.29 coarse steps at tt)
-   The foot rested higher as vctrl rose with the fine code, so the old converter slowed by about 7 ps at fine
-   code 15 and added that to the fine range. The converter without a foot barely depends on the code, so the
-   segment bench's fine range fell to 1.29 steps at tt and 0.99 at ss, where three carries now leave a gap.
-   The range has to come from the fine cells.
+Converter without a foot drew 0.4 mW more a segment
+   The side whose input rests at vctrl now conducts from the supply to ground, 111 uA a converter at tt with
+   vctrl at 0.81 V against 55 uA with the foot, and the pair fights the pull-up harder at each flip. With a
+   2.4 um pair the short path at tt and 533 MHz drew 3.22 mW against 2.81 mW before, which over three segments
+   would have taken the loop past 8 mW. A 1.6 um pair and a 3 um pull-up bring it to 3.07 mW, and the
+   lighter converter inputs speed the fine cells (101 against 107 ps at tt), so the short path still gains 18 ps
+   at tt (324.4 against 342.3 ps).
+
+Fine range lost with the foot (1.38 to 1.20 coarse steps at tt)
+   The foot rested higher as vctrl rose with the fine code, so the old converter slowed at the high fine codes
+   and added to the fine range, and its wider inputs loaded the second fine cell more. Without the foot and with
+   the 1.6 um pair the segment bench's fine range fell from 1.38 to 1.20 steps at tt, from 1.48 to 1.25 at ff
+   and from 1.09 to 0.93 at ss, where every carry now leaves a gap (15 steps the wrong way). With the 2.4 um
+   pair it was 1.29 at tt and 0.99 at ss. The range has to come from the fine cells.
 
 Tapered driver slower than the single stage
    Splitting the gate into a small gated stage and a plain driver, or into three stages with the gating in NMOS

@@ -36,18 +36,23 @@ against 338.5 ps at tt).
      - 368.9
      - 412.8
      - no, see below
-   * - Converter pair on ground with no foot, regular-threshold pair, committed gate
+   * - Converter pair on ground with no foot, regular-threshold pair of 2.4 um, committed gate
      - 379.5
      - 437.7
-     - yes
+     - no, 0.4 mW more a segment at tt
+   * - The same with a 1.2 um pair, which draws 0.2 mW more a segment at tt
+     - 408.5
+     - not run
+     - no
    * - As above with a three-stage gate (inverter, gated NAND, driver, gating only in NMOS stacks)
      - 442.8
      - 493.8
      - no
-   * - Regular-threshold pair with gating and tie devices twice as wide, the input driver still as before
+   * - Regular-threshold pair of 2.4 um with gating and tie devices twice as wide, the input driver still as
+       before
      - not run
      - 431.4
-     - yes
+     - the gating devices are kept
    * - Low-threshold pair of 0.2 um length, wide gating devices
      - not run
      - 428.9
@@ -72,29 +77,39 @@ converter and 82 ps in the gate. The fine cells alone take 40 ps more than at 10
 Segment bench
 -------------
 
-The kept design (regular-threshold converter pair on ground, wide gating and tie devices, the committed
-single-stage driver) in the segment bench, run as ``signoff sim signoff/goddrstrobe.toml segment --corner
-CORNER``:
+Two designs went through the segment bench, both with the converter pair on ground and the wide gating and tie
+devices: first a 2.4 um pair with a 4 um pull-up, then the kept 1.6 um pair with a 3 um pull-up, which draws
+less power. The runs are ``signoff sim signoff/goddrstrobe.toml segment --corner CORNER``, with ``--at
+temp=-40`` for ss at -40 C.
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
-     - min_delay_ps
-     - rise_fall_ps
-     - coarse_step_ps
+     - min_delay_ps, 2.4 um pair
+     - min_delay_ps, kept
+     - rise_fall_ps, kept
+     - coarse_step_ps, kept
    * - tt
      - 321.0
-     - 0.23
+     - 330.5
+     - 0.24
      - 74.1
    * - ss, 105 C
      - 374.7
-     - 0.35
+     - 389.4
+     - 0.36
      - 98.0
-   * - ss, -40 C (``--at temp=-40``)
+   * - ss, -40 C
      - 434.2
-     - 0.28
+     - 446.4
+     - 0.30
      - 93.3
+   * - ff
+     - 274.3
+     - 279.8
+     - 0.15
+     - 58.9
 
-The budget is met at 105 C and missed by 39 ps at -40 C, where the fine cells alone take about 150 ps. Against
-the committed path before this work the shortest segment fell by 17.5 ps at tt and 26.9 ps at ss 105 C.
+The budget is met at 105 C and missed by 51 ps at -40 C, where the fine cells alone take about 150 ps. Against
+the committed path before this work the shortest segment fell by 8.0 ps at tt and 12.2 ps at ss 105 C.
