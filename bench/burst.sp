@@ -17,7 +17,7 @@ xbias ibias ibias_spare1 ibias_spare2 vdd 0 bias_ref
 
 * Force a time point every period/110 over the last ten cycles of the continuous run and over both bursts,
 * through the corners of pulse sources that drive nothing else. ngspice cuts the step to a tenth of the
-* spacing after each forced point, so the largest step there stays near period/210, while the parked
+* spacing after each forced point, so the largest step there stays under period/200, while the parked
 * phases run at the coarse step of the tran line. Every stretch starts a whole number of grid steps
 * before a DQS edge, so every judged cycle is integrated alike.
 .param grid = {period/110}
