@@ -138,6 +138,36 @@ Converter power-up state
    At fs and 105 C the converter could start in the wrong state with its inputs parked. The foot was widened
    from 2.6 to 10 um.
 
+Converter foot that remembered the last edge (first edge 46 ps early at ss)
+   The foot rested near 0.14 V, held through the conducting pair device by a minimum sink of about 3 kohm, so
+   its 0.7 pF capacitor recovered with a time constant of about 2 ns at tt and longer at ss, while every edge
+   discharged the gate's 35 fF input through it. Running at 533 MHz lifted the foot to 0.19 to 0.31 V, and the
+   first edge after DQS parked for 30 ns came 11.8 ps early at tt and 46.2 ps early at ss (105 C), with the
+   difference halving only every two to four edges. The pair's sources now sit on ground and the pair has a
+   regular threshold, so the converter holds no node between its rail-to-rail latch outputs and the rails. In
+   the same short-path runs (coarse 0, fine 0) the shift fell below 0.1 ps at tt, ss and ss at -40 C.
+
+Converter without a foot drew 0.4 mW more a segment
+   The side whose input rests at vctrl now conducts from the supply to ground, 111 uA a converter at tt with
+   vctrl at 0.81 V against 55 uA with the foot, and the pair fights the pull-up harder at each flip. With a
+   2.4 um pair the short path at tt and 533 MHz drew 3.22 mW against 2.81 mW before, which over three segments
+   would have taken the loop past 8 mW. A 1.6 um pair and a 3 um pull-up bring it to 3.07 mW, and the
+   lighter converter inputs speed the fine cells (101 against 107 ps at tt), so the short path still gains 18 ps
+   at tt (324.4 against 342.3 ps).
+
+Fine range lost with the foot (1.38 to 1.20 coarse steps at tt)
+   The foot rested higher as vctrl rose with the fine code, so the old converter slowed at the high fine codes
+   and added to the fine range, and its wider inputs loaded the second fine cell more. Without the foot and with
+   the 1.6 um pair the segment bench's fine range fell from 1.38 to 1.20 steps at tt, from 1.48 to 1.25 at ff
+   and from 1.09 to 0.93 at ss, where every carry now leaves a gap (15 steps the wrong way). With the 2.4 um
+   pair it was 1.29 at tt and 0.99 at ss. The range has to come from the fine cells.
+
+Tapered driver slower than the single stage
+   Splitting the gate into a small gated stage and a plain driver, or into three stages with the gating in NMOS
+   stacks only, made the shortest path 15 to 63 ps slower at ss. Each added stage costs 55 to 60 ps at ss, while
+   the converter, whose pair sees the full supply on its gate, drives the single stage at fan-out 7 in about
+   90 ps. The driver stays a single stage with its gating devices in series, now twice as wide.
+
 SAFF and bias reference
 -----------------------
 
@@ -293,6 +323,14 @@ Burst runs with a loose time step
    delays spread by 6 to 13 ps from cycle to cycle and no edge ran at T/200, so the settled reference could not
    be read. At 9 ps the parked phases set the cost (about 28 ms a time point), which puts a corner near 50 min
    of CPU. The step has to be fine only near edges, and ngspice holds one largest step for a whole run.
+
+Burst runs paid the fine step through the parked phases
+   Four parked phases of 200 ns at a 9 ps step set most of the cost. The deck now runs at a 250 ps largest step
+   and forces a time point every period/110 over the judged stretches, through pulse sources that drive
+   nothing. ngspice cuts the step to a tenth of the spacing after each forced point, so the step there stays
+   under T/200, and each stretch starts a whole number of grid steps before a DQS edge, so that the reference
+   and the bursts are integrated alike. The parked phases last a whole number of periods for the same reason.
+   A uniform step is cheaper inside a stretch, but ngspice cannot change its largest step within a run.
 
 Fine table read at a slower edge rate than the core
    The segment bench reads its fine codes at 250 MHz, where the fine range at tt comes out 105 ps (codes 0 and
