@@ -15,15 +15,19 @@ xinv3_p fb3 f3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 p
 xinv3_n fb3 f3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum inverter
 
 * always-on share, sets code 15
-* A quarter of it comes from a device gated by the filtered supply, so that the fine range follows gate speed over
-* process and temperature. The filter keeps supply steps faster than the loop out of the fine current.
-xbase vctrl ibias vss vss sky130_fd_pr__nfet_01v8 w=13.28 l=5 ad=3.851 as=3.851 pd=27.14 ps=27.14 $ three quarters of the code 15 current, fixed
-xtrack vctrl quiet vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=6 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ a quarter of the code 15 current at tt, about 0.6 of that at ss (105 C)
+* The code 15 current is built from three parts so that the slow end follows gate speed over the corners. A fixed
+* mirror moves with the bias reference, which runs about 9% high at ss and 11% low at ff, the opposite of gate
+* speed. A device gated by the filtered supply falls to about 0.6 at ss and rises to about 1.7 at ff. A second
+* supply-gated device runs into a mirror that caps its current, so it falls at ss but cannot rise at ff.
+xbase vctrl ibias vss vss sky130_fd_pr__nfet_01v8 w=7.7 l=5 ad=2.233 as=2.233 pd=15.98 ps=15.98 $ about 15 uA at tt, the fixed part of the code 15 current
+xtrack vctrl quiet vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=6.6 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ about 8 uA at tt, sets the rise at ff against the fall at ss
+xtrack_capped vctrl quiet capped vss sky130_fd_pr__nfet_01v8 w=0.8 l=6 ad=0.232 as=0.232 pd=2.18 ps=2.18 $ just strong enough at tt to hold the ceiling saturated
+xceiling capped ibias vss vss sky130_fd_pr__nfet_01v8 w=6.63 l=5 ad=1.923 as=1.923 pd=13.84 ps=13.84 $ caps the capped share near 12 uA at tt
 xquiet_r vdd quiet vss sky130_fd_pr__res_xhigh_po_0p35 l=175 $ about 1 Mohm, with quiet_c a 1 us filter
 xquiet_c vss quiet vss vss sky130_fd_pr__nfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ MOS capacitor, about 1 pF
 
 * graded units, unit k feeds vctrl while the code is below k and the dump otherwise
-xunit1 u1 ibias vss vss sky130_fd_pr__nfet_01v8 w=2.2 l=5 ad=0.638 as=0.638 pd=4.98 ps=4.98 $ graded for an equal delay step
+xunit1 u1 ibias vss vss sky130_fd_pr__nfet_01v8 w=2.486 l=5 ad=0.721 as=0.721 pd=5.55 ps=5.55 $ graded for an equal delay step
 xsw1_1 u1 fb3 s1_3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ switch, carries a few uA
 xsw1_2 s1_3 fb2 s1_2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ switch, carries a few uA
 xsw1_3 s1_2 fb1 s1_1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ switch, carries a few uA
@@ -32,14 +36,14 @@ xsw1d_5 u1 f3 dump vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 p
 xsw1d_6 u1 f2 dump vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ switch, carries a few uA
 xsw1d_7 u1 f1 dump vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ switch, carries a few uA
 xsw1d_8 u1 f0 dump vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ switch, carries a few uA
-xunit2 u2 ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ graded for an equal delay step
+xunit2 u2 ibias vss vss sky130_fd_pr__nfet_01v8 w=2.26 l=5 ad=0.655 as=0.655 pd=5.1 ps=5.1 $ graded for an equal delay step
 xsw2_1 u2 fb3 s2_3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ switch, carries a few uA
 xsw2_2 s2_3 fb2 s2_2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ switch, carries a few uA
 xsw2_3 s2_2 fb1 vctrl vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ switch, carries a few uA
 xsw2d_4 u2 f3 dump vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ switch, carries a few uA
 xsw2d_5 u2 f2 dump vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ switch, carries a few uA
 xsw2d_6 u2 f1 dump vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ switch, carries a few uA
-xunit3 u3 ibias vss vss sky130_fd_pr__nfet_01v8 w=1.84 l=5 ad=0.534 as=0.534 pd=4.26 ps=4.26 $ graded for an equal delay step
+xunit3 u3 ibias vss vss sky130_fd_pr__nfet_01v8 w=2.079 l=5 ad=0.603 as=0.603 pd=4.74 ps=4.74 $ graded for an equal delay step
 xsw3_1 u3 fb3 s3_3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ switch, carries a few uA
 xsw3_2 s3_3 fb2 s3_2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ switch, carries a few uA
 xsw3_3 s3_2 fb1 vctrl vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ switch, carries a few uA
@@ -48,12 +52,12 @@ xsw3d_5 u3 f3 dump vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 p
 xsw3d_6 u3 f2 dump vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ switch, carries a few uA
 xsw3d_7 u3 f1 o3d_1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ switch, carries a few uA
 xsw3d_8 o3d_1 f0 dump vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ switch, carries a few uA
-xunit4 u4 ibias vss vss sky130_fd_pr__nfet_01v8 w=1.65 l=5 ad=0.478 as=0.478 pd=3.88 ps=3.88 $ graded for an equal delay step
+xunit4 u4 ibias vss vss sky130_fd_pr__nfet_01v8 w=1.864 l=5 ad=0.541 as=0.541 pd=4.31 ps=4.31 $ graded for an equal delay step
 xsw4_1 u4 fb3 s4_3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ switch, carries a few uA
 xsw4_2 s4_3 fb2 vctrl vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ switch, carries a few uA
 xsw4d_3 u4 f3 dump vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ switch, carries a few uA
 xsw4d_4 u4 f2 dump vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ switch, carries a few uA
-xunit5 u5 ibias vss vss sky130_fd_pr__nfet_01v8 w=1.52 l=5 ad=0.441 as=0.441 pd=3.62 ps=3.62 $ graded for an equal delay step
+xunit5 u5 ibias vss vss sky130_fd_pr__nfet_01v8 w=1.718 l=5 ad=0.498 as=0.498 pd=4.02 ps=4.02 $ graded for an equal delay step
 xsw5_1 u5 fb3 s5_3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ switch, carries a few uA
 xsw5_2 s5_3 fb2 vctrl vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ switch, carries a few uA
 xsw5_3 s5_3 fb1 s5_1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ switch, carries a few uA
@@ -62,14 +66,14 @@ xsw5d_5 u5 f3 dump vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 p
 xsw5d_6 u5 f2 o5d_2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ switch, carries a few uA
 xsw5d_7 o5d_2 f1 dump vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ switch, carries a few uA
 xsw5d_8 o5d_2 f0 dump vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ switch, carries a few uA
-xunit6 u6 ibias vss vss sky130_fd_pr__nfet_01v8 w=1.43 l=5 ad=0.415 as=0.415 pd=3.44 ps=3.44 $ graded for an equal delay step
+xunit6 u6 ibias vss vss sky130_fd_pr__nfet_01v8 w=1.616 l=5 ad=0.469 as=0.469 pd=3.81 ps=3.81 $ graded for an equal delay step
 xsw6_1 u6 fb3 s6_3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ switch, carries a few uA
 xsw6_2 s6_3 fb2 vctrl vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ switch, carries a few uA
 xsw6_3 s6_3 fb1 vctrl vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ switch, carries a few uA
 xsw6d_4 u6 f3 dump vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ switch, carries a few uA
 xsw6d_5 u6 f2 o6d_2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ switch, carries a few uA
 xsw6d_6 o6d_2 f1 dump vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ switch, carries a few uA
-xunit7 u7 ibias vss vss sky130_fd_pr__nfet_01v8 w=1.34 l=5 ad=0.389 as=0.389 pd=3.26 ps=3.26 $ graded for an equal delay step
+xunit7 u7 ibias vss vss sky130_fd_pr__nfet_01v8 w=1.514 l=5 ad=0.439 as=0.439 pd=3.61 ps=3.61 $ graded for an equal delay step
 xsw7_1 u7 fb3 s7_3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ switch, carries a few uA
 xsw7_2 s7_3 fb2 vctrl vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ switch, carries a few uA
 xsw7_3 s7_3 fb1 vctrl vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ switch, carries a few uA
@@ -78,10 +82,10 @@ xsw7d_5 u7 f3 dump vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 p
 xsw7d_6 u7 f2 o7d_2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ switch, carries a few uA
 xsw7d_7 o7d_2 f1 o7d_1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ switch, carries a few uA
 xsw7d_8 o7d_1 f0 dump vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ switch, carries a few uA
-xunit8 u8 ibias vss vss sky130_fd_pr__nfet_01v8 w=1.24 l=5 ad=0.36 as=0.36 pd=3.06 ps=3.06 $ graded for an equal delay step
+xunit8 u8 ibias vss vss sky130_fd_pr__nfet_01v8 w=1.401 l=5 ad=0.406 as=0.406 pd=3.38 ps=3.38 $ graded for an equal delay step
 xsw8_1 u8 fb3 vctrl vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ switch, carries a few uA
 xsw8d_2 u8 f3 dump vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ switch, carries a few uA
-xunit9 u9 ibias vss vss sky130_fd_pr__nfet_01v8 w=1.14 l=5 ad=0.331 as=0.331 pd=2.86 ps=2.86 $ graded for an equal delay step
+xunit9 u9 ibias vss vss sky130_fd_pr__nfet_01v8 w=1.288 l=5 ad=0.374 as=0.374 pd=3.16 ps=3.16 $ graded for an equal delay step
 xsw9_1 u9 fb3 vctrl vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ switch, carries a few uA
 xsw9_2 u9 fb2 s9_2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ switch, carries a few uA
 xsw9_3 s9_2 fb1 s9_1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ switch, carries a few uA
@@ -90,14 +94,14 @@ xsw9d_5 u9 f3 o9d_3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 
 xsw9d_6 o9d_3 f2 dump vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ switch, carries a few uA
 xsw9d_7 o9d_3 f1 dump vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ switch, carries a few uA
 xsw9d_8 o9d_3 f0 dump vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ switch, carries a few uA
-xunit10 u10 ibias vss vss sky130_fd_pr__nfet_01v8 w=1.07 l=5 ad=0.31 as=0.31 pd=2.72 ps=2.72 $ graded for an equal delay step
+xunit10 u10 ibias vss vss sky130_fd_pr__nfet_01v8 w=1.209 l=5 ad=0.351 as=0.351 pd=3 ps=3 $ graded for an equal delay step
 xsw10_1 u10 fb3 vctrl vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ switch, carries a few uA
 xsw10_2 u10 fb2 s10_2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ switch, carries a few uA
 xsw10_3 s10_2 fb1 vctrl vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ switch, carries a few uA
 xsw10d_4 u10 f3 o10d_3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ switch, carries a few uA
 xsw10d_5 o10d_3 f2 dump vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ switch, carries a few uA
 xsw10d_6 o10d_3 f1 dump vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ switch, carries a few uA
-xunit11 u11 ibias vss vss sky130_fd_pr__nfet_01v8 w=1 l=5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ graded for an equal delay step
+xunit11 u11 ibias vss vss sky130_fd_pr__nfet_01v8 w=1.13 l=5 ad=0.328 as=0.328 pd=2.84 ps=2.84 $ graded for an equal delay step
 xsw11_1 u11 fb3 vctrl vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ switch, carries a few uA
 xsw11_2 u11 fb2 s11_2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ switch, carries a few uA
 xsw11_3 s11_2 fb1 vctrl vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ switch, carries a few uA
@@ -106,12 +110,12 @@ xsw11d_5 u11 f3 o11d_3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.1
 xsw11d_6 o11d_3 f2 dump vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ switch, carries a few uA
 xsw11d_7 o11d_3 f1 o11d_1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ switch, carries a few uA
 xsw11d_8 o11d_1 f0 dump vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ switch, carries a few uA
-xunit12 u12 ibias vss vss sky130_fd_pr__nfet_01v8 w=0.93 l=5 ad=0.27 as=0.27 pd=2.44 ps=2.44 $ graded for an equal delay step
+xunit12 u12 ibias vss vss sky130_fd_pr__nfet_01v8 w=1.051 l=5 ad=0.305 as=0.305 pd=2.68 ps=2.68 $ graded for an equal delay step
 xsw12_1 u12 fb3 vctrl vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ switch, carries a few uA
 xsw12_2 u12 fb2 vctrl vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ switch, carries a few uA
 xsw12d_3 u12 f3 o12d_3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ switch, carries a few uA
 xsw12d_4 o12d_3 f2 dump vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ switch, carries a few uA
-xunit13 u13 ibias vss vss sky130_fd_pr__nfet_01v8 w=0.87 l=5 ad=0.252 as=0.252 pd=2.32 ps=2.32 $ graded for an equal delay step
+xunit13 u13 ibias vss vss sky130_fd_pr__nfet_01v8 w=0.983 l=5 ad=0.285 as=0.285 pd=2.55 ps=2.55 $ graded for an equal delay step
 xsw13_1 u13 fb3 vctrl vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ switch, carries a few uA
 xsw13_2 u13 fb2 vctrl vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ switch, carries a few uA
 xsw13_3 u13 fb1 s13_1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ switch, carries a few uA
@@ -120,14 +124,14 @@ xsw13d_5 u13 f3 o13d_3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.1
 xsw13d_6 o13d_3 f2 o13d_2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ switch, carries a few uA
 xsw13d_7 o13d_2 f1 dump vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ switch, carries a few uA
 xsw13d_8 o13d_2 f0 dump vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ switch, carries a few uA
-xunit14 u14 ibias vss vss sky130_fd_pr__nfet_01v8 w=0.82 l=5 ad=0.238 as=0.238 pd=2.22 ps=2.22 $ graded for an equal delay step
+xunit14 u14 ibias vss vss sky130_fd_pr__nfet_01v8 w=0.927 l=5 ad=0.269 as=0.269 pd=2.43 ps=2.43 $ graded for an equal delay step
 xsw14_1 u14 fb3 vctrl vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ switch, carries a few uA
 xsw14_2 u14 fb2 vctrl vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ switch, carries a few uA
 xsw14_3 u14 fb1 vctrl vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ switch, carries a few uA
 xsw14d_4 u14 f3 o14d_3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ switch, carries a few uA
 xsw14d_5 o14d_3 f2 o14d_2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ switch, carries a few uA
 xsw14d_6 o14d_2 f1 dump vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ switch, carries a few uA
-xunit15 u15 ibias vss vss sky130_fd_pr__nfet_01v8 w=0.78 l=5 ad=0.226 as=0.226 pd=2.14 ps=2.14 $ graded for an equal delay step
+xunit15 u15 ibias vss vss sky130_fd_pr__nfet_01v8 w=0.881 l=5 ad=0.255 as=0.255 pd=2.34 ps=2.34 $ graded for an equal delay step
 xsw15_1 u15 fb3 vctrl vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ switch, carries a few uA
 xsw15_2 u15 fb2 vctrl vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ switch, carries a few uA
 xsw15_3 u15 fb1 vctrl vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ switch, carries a few uA
