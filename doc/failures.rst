@@ -79,9 +79,28 @@ Fine stage slowed by the converters' inputs (184 ps at tt)
 
 Fine range that did not follow the corners
    With a constant 20 uA reference the range was 0.82 coarse steps at ss, and the bias reference moves the wrong
-   way with temperature. A quarter of the code-15 base current now comes from a device whose gate sees VDD through
-   a 1 us filter, which gives 0.96 steps at ss and 1.18 at ff. A larger share widened the ss range but broke the
-   395 ps budget of the shortest segment, so the range is still short of 1.3 steps at ss and ff.
+   way with temperature. A quarter of the code-15 base current from a device whose gate sees VDD through a 1 us
+   filter gave 1.09 steps at ss, 1.38 at tt and 1.48 at ff. The reference runs about 9% high at ss and 11% low
+   at ff, while the coarse step grows from 60 ps at ff to 100 ps at ss, so the range in picoseconds stayed near
+   flat (89 to 110 ps). A larger share of the supply-gated device widens ss but narrows ff almost as much,
+   because its current rises to 1.7 times at ff as it falls to 0.6 at ss. The code-15 current is now about 15 uA
+   from the reference, 8 uA from the supply-gated device and 12 uA from a second supply-gated device in series
+   with a mirror that caps it. The capped part falls at ss but cannot rise at ff. The units are 13% wider so
+   that the code-0 current at ss is kept, which holds the shortest segment. The range is now 1.50 steps at tt
+   and 1.41 at ss. With the old grading the steps grew from 6.9 to 8.3 ps at tt and from 7.7 to 11.2 ps at ss,
+   so the units were graded again from the measured steps at tt, keeping their total width.
+
+Edge-rate history traced to the converters
+   At ss with codes held, a segment's delay at 533 MHz rose by 138 ps at fine code 15 over 28 ns after the
+   operating point (36 ps at code 0 with the earlier DAC). Splitting the delay by stage put the rise in the
+   converter (115 to 245 ps) and its driver (117 to 130 ps), while the converters' foot climbed from 0.20 to
+   0.49 V. The fine cells' own delay moved 5 ps, and vctrl and vbn less than 0.4 mV. With the converters'
+   foot held at a fixed voltage in a copy used only for this test, the fine stage repeated within 0.4 ps from
+   the first edge at ss and tt, and after 200 ns parked low or high its first edge at ss was within 0.21 ps
+   of continuous running. The fine cells' drift is their load, the converters' input capacitance, which
+   follows the foot. The fine stage and its bias were left as they were. At ff, after 200 ns parked, the
+   fine stage's output crossing comes 2.7 ps late on the first edge and repeats from the second, while the
+   whole segment stays within 0.5 ps, because the converter's share moves the other way.
 
 Half-size replica with halved fingers
    The fine range fell from 108 to 97 ps through the narrow-width threshold shift between replica and cell
