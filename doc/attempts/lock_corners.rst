@@ -18,7 +18,7 @@ Attempt 1: find the node that keeps the history
 One segment with the core's loads was run at 533 MHz from its operating point with the codes held, saving
 vctrl, vbn, the replica and amplifier nodes, the tails, the DAC's filter and dump nodes, the bias reference and
 the converters' foot, and each edge's delay was split into the coarse line, the fine stage, the converter and
-the gate/driver. The decks are kept under ``build/diag`` and run as ``signoff sim build/diag/diag.toml BENCH
+the gate/driver. The decks are written under ``build/diag``, outside the repository, and run as ``signoff sim build/diag/diag.toml BENCH
 --corner ss``, where ``diag.toml`` is the project's configuration with the decks added.
 
 .. list-table::
