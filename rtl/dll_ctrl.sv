@@ -78,7 +78,8 @@ module dll_ctrl (
     CAL_RETURN    = 4'd5,
     TRACK         = 4'd6,
     HOLD          = 4'd7,
-    RELOCK        = 4'd8
+    RELOCK        = 4'd8,
+    BAND_SEARCH   = 4'd9
   } state_t;
 
   // Register fields
@@ -167,6 +168,13 @@ module dll_ctrl (
   logic [4:0] window_low;
   logic       cal_up;
 
+  // Far edge of the tie band, in master steps above the search's coarse code
+  logic       edge_found;
+  logic [6:0] band_low;
+  logic [6:0] band_high;
+  logic       band_high_seen;
+  logic [6:0] band_trial;
+
   // Track
   logic       stepped;
   logic       last_up;
@@ -184,19 +192,31 @@ module dll_ctrl (
 
   // Votes
   logic       tracking;
+  logic       searching;
   logic       step_done;
   logic [2:0] short_total;
   logic [2:0] long_total;
+  logic [3:0] votes_after;
   logic       judged_short;
   logic       judged_long;
+  logic       judged_tie;
 
   assign tracking     = state == TRACK || state == RELOCK;
-  assign step_done    = (state == COARSE_SEARCH || state == FINE_SEARCH || state == CALIBRATE
-                         || tracking) && settle_left == 0 && votes_left == 1;
+  assign searching    = state == COARSE_SEARCH || state == FINE_SEARCH || state == CALIBRATE
+                        || state == BAND_SEARCH;
   assign short_total  = short_votes + {2'b0, sample_short};
   assign long_total   = long_votes + {2'b0, sample_long};
+  assign votes_after  = {1'b0, votes_left} - 4'd1;
   assign judged_short = short_total >= 3'd3;
   assign judged_long  = long_total >= 3'd3;
+  assign judged_tie   = {1'b0, short_total} + votes_after < 4'd3
+                        && {1'b0, long_total} + votes_after < 4'd3;
+
+  // End a search step as soon as its majority of five is decided. Track always
+  // takes all five, because its step rate sets the loop's dynamics.
+  assign step_done = settle_left == 0 && votes_left != 0
+                     && ((searching && (judged_short || judged_long || judged_tie))
+                         || (tracking && votes_left == 1));
 
   // Pick the next coarse probe. The search climbs from 4 to 8 and 12 only while
   // short, then halves the interval, because a longer first probe can land past T
@@ -268,6 +288,18 @@ module dll_ctrl (
   assign carry_down_at = 5'((6'd28 - {1'b0, k_value}) >> 1);
   assign carry_up_at   = carry_down_at + k_value + 5'd2;
 
+  // Settle a search trial. A trial within two master steps of the last one
+  // moves each segment's fine code by one at most, as a Track step does, so it
+  // takes Track's settling.
+  function automatic logic [3:0] trial_settle(input logic [4:0] from, input logic [4:0] to);
+    logic [4:0] distance;
+    distance = from > to ? from - to : to - from;
+    if (distance <= 5'd2 && fine_settle > 4'(TRACK_SETTLE))
+      return 4'(TRACK_SETTLE);
+    else
+      return fine_settle;
+  endfunction
+
   // Limit F to its range
   function automatic logic [4:0] clamp_f(input logic signed [6:0] value);
     if (value < 0)
@@ -317,6 +349,110 @@ module dll_ctrl (
   assign at_end     = (judged_short && f_code == F_MAX && coarse_m == COARSE_MAX)
                       || (judged_long && f_code == 5'd0 && coarse_m == 4'd0);
 
+  // Reach of the band search. Each segment coarse step above the search's code,
+  // A first, stands for half of K, so four of them reach 30 + 2 K.
+  logic [4:0] half_span;
+  logic [2:0] frame_limit;
+  logic [6:0] band_reach;
+
+  assign half_span   = k_value >> 1;
+  assign frame_limit = cal_coarse == COARSE_MAX ? 3'd0 : cal_coarse == COARSE_MAX - 4'd1 ? 3'd2 : 3'd4;
+  assign band_reach  = 7'(F_MAX) + 7'(frame_limit) * {2'b0, half_span};
+
+  // Bracket the far edge of the tie band, the lowest X judged long. X counts
+  // master steps above the search's coarse code, and the near edge is the fine
+  // search's result. Until a trial reads long, the bracket's top is taken
+  // 5K/4 + 4 above the near edge, which holds the widest band at 533 MHz (6% of
+  // T against two coarse steps of at least 45 ps) with K read two steps short,
+  // and checked once the floor reaches it. Past it the top moves up by K/2.
+  logic [6:0] band_span;
+  logic [6:0] next_band_low;
+  logic [6:0] next_band_high;
+  logic       next_band_high_seen;
+
+  assign band_span = {2'b0, k_value} + {4'b0, k_value[4:2]} + 7'd4;
+
+  always_comb begin
+    next_band_low       = band_low;
+    next_band_high      = band_high;
+    next_band_high_seen = band_high_seen;
+    if (state == CAL_RETURN) begin
+      if ({2'b0, cal_f} > band_low)
+        next_band_low = {2'b0, cal_f};
+      if (!band_high_seen)
+        next_band_high = {2'b0, cal_f} + band_span > next_band_low + 7'd1
+                         ? {2'b0, cal_f} + band_span : next_band_low + 7'd2;
+    end
+    if (state == BAND_SEARCH) begin
+      if (judged_long) begin
+        next_band_high      = band_trial;
+        next_band_high_seen = 1'b1;
+      end else begin
+        next_band_low = band_trial;
+        if (!band_high_seen && band_trial >= band_high)
+          next_band_high = band_trial + {2'b0, half_span};
+      end
+    end
+  end
+
+  // Close the bracket, or find it out of reach. A band one step wide means a
+  // CK duty of 50%, and Track takes over from the near edge.
+  logic band_found;
+  logic band_narrow;
+  logic band_open;
+
+  assign band_found  = next_band_high_seen && next_band_high <= next_band_low + 7'd1;
+  assign band_narrow = band_found && next_band_low == {2'b0, cal_f};
+  assign band_open   = !band_found && !next_band_high_seen && next_band_low >= band_reach;
+
+  // Halve the bracket, or check its top where it is still taken
+  logic [6:0] band_next;
+  logic [2:0] trial_frame;
+  logic [4:0] trial_f;
+
+  always_comb begin
+    if (!next_band_high_seen && next_band_high <= next_band_low + 7'd1)
+      band_next = next_band_high;
+    else
+      band_next = 7'(({1'b0, next_band_low} + {1'b0, next_band_high}) >> 1);
+    if (band_next > band_reach)
+      band_next = band_reach;
+    trial_frame = 3'd4;
+    for (int n = 3; n >= 0; n--)
+      if (band_next <= 7'(F_MAX) + 7'(n) * {2'b0, half_span})
+        trial_frame = 3'(n);
+    trial_f = 5'(band_next - 7'(trial_frame) * {2'b0, half_span});
+  end
+
+  // Land at the band's centre, in a frame of both segments that keeps F
+  // between the carry points. A band out of reach lands at its highest tie, and
+  // Track walks on across it from there.
+  logic [6:0] land_x;
+  logic [1:0] land_frame;
+  logic [4:0] land_f;
+
+  always_comb begin
+    land_x = band_open ? next_band_low : 7'(({3'b0, cal_f} + {1'b0, next_band_low} + 8'd1) >> 1);
+    if (land_x <= {2'b0, carry_up_at} || cal_coarse == COARSE_MAX)
+      land_frame = 2'd0;
+    else if (land_x - {2'b0, k_value} <= {2'b0, carry_up_at} || cal_coarse == COARSE_MAX - 4'd1)
+      land_frame = 2'd1;
+    else
+      land_frame = 2'd2;
+    land_f = clamp_f($signed(land_x) - $signed(7'(land_frame) * {2'b0, k_value}));
+  end
+
+  // Settle a band trial or the landing, either of which may move coarse and
+  // fine together
+  logic [3:0] land_settle;
+  logic       band_stays;
+  logic [3:0] band_settle;
+
+  assign land_settle = fine_settle > coarse_settle ? fine_settle : coarse_settle;
+  assign band_stays  = coarse_m == cal_coarse + 4'((trial_frame + 3'd1) >> 1)
+                       && coarse_b == cal_coarse + 4'(trial_frame >> 1);
+  assign band_settle = band_stays ? trial_settle(f_code, trial_f) : land_settle;
+
   // Correct K from the run of steps after a carry. A run against the carry
   // means K was short by its length, a run with it that K was long by one less.
   logic [5:0] k_corrected;
@@ -347,6 +483,43 @@ module dll_ctrl (
     run_started <= 1'b0;
   endtask
 
+  task automatic start_fine_search(input logic [3:0] settle);
+    trial_bit      <= 5'd16;
+    fine_result    <= '0;
+    any_short      <= 1'b0;
+    f_code         <= 5'd16;
+    band_low       <= '0;
+    band_high_seen <= 1'b0;
+    state          <= FINE_SEARCH;
+    start_step(settle);
+  endtask
+
+  task automatic try_band();
+    band_trial     <= band_next;
+    coarse_m       <= cal_coarse + 4'((trial_frame + 3'd1) >> 1);
+    coarse_b       <= cal_coarse + 4'(trial_frame >> 1);
+    coarse_write_m <= 1'b1;
+    f_code         <= trial_f;
+    state          <= BAND_SEARCH;
+    start_step(band_settle);
+  endtask
+
+  task automatic land_band();
+    coarse_m       <= cal_coarse + 4'(land_frame);
+    coarse_b       <= cal_coarse + 4'(land_frame);
+    coarse_write_m <= 1'b1;
+    f_code         <= land_f;
+    f_short        <= land_f;
+    centre         <= land_f;
+    centred        <= !band_open;
+    tie_seen       <= band_open;
+    stepped        <= band_open;
+    last_up        <= 1'b1;
+    band_edge      <= $signed({2'b0, cal_f}) - $signed(7'(land_frame) * {2'b0, k_value});
+    state          <= TRACK;
+    start_step(land_settle);
+  endtask
+
   always_ff @(posedge clk or negedge rstn) begin
     if (!rstn) begin
       state          <= START;
@@ -368,6 +541,11 @@ module dll_ctrl (
       trial_bit      <= '0;
       fine_result    <= '0;
       any_short      <= 1'b0;
+      edge_found     <= 1'b0;
+      band_low       <= '0;
+      band_high      <= '0;
+      band_high_seen <= 1'b0;
+      band_trial     <= '0;
       cal_coarse     <= '0;
       cal_f          <= '0;
       window_low     <= '0;
@@ -443,22 +621,20 @@ module dll_ctrl (
           if (wait_left != 0) begin
             wait_left <= wait_left - 5'd1;
           end else if (ck_active) begin
-            probe_low  <= -6'sd1;
-            probe_high <= 5'd16;
-            expanding  <= 1'b1;
+            // Request the first coarse load again, because the start's request
+            // is lost when CK was not yet running
+            coarse_write_m <= 1'b1;
+            probe_low      <= -6'sd1;
+            probe_high     <= 5'd16;
+            expanding      <= 1'b1;
             if (preset_pending && start_coarse <= PRESET_CHECK) begin
               preset_pending <= 1'b0;
               if (k_preset_valid) begin
                 k_from_preset <= 1'b1;
                 state         <= TRACK;
-                start_step(4'(TRACK_SETTLE));
+                start_step(coarse_settle);
               end else begin
-                trial_bit   <= 5'd16;
-                fine_result <= '0;
-                any_short   <= 1'b0;
-                f_code      <= 5'd16;
-                state       <= FINE_SEARCH;
-                start_step(fine_settle);
+                start_fine_search(fine_settle);
               end
             end else begin
               state <= COARSE_SEARCH;
@@ -484,23 +660,13 @@ module dll_ctrl (
                 state         <= TRACK;
                 start_step(carry_settle);
               end else begin
-                trial_bit   <= 5'd16;
-                fine_result <= '0;
-                any_short   <= 1'b0;
-                f_code      <= 5'd16;
-                state       <= FINE_SEARCH;
-                start_step(coarse_settle);
+                start_fine_search(coarse_settle);
               end
             end else if (coarse_found) begin
               preset_pending <= 1'b0;
-              coarse_m    <= next_low < 0 ? 4'd0 : next_low[3:0];
-              coarse_b    <= next_low < 0 ? 4'd0 : next_low[3:0];
-              trial_bit   <= 5'd16;
-              fine_result <= '0;
-              any_short   <= 1'b0;
-              f_code      <= 5'd16;
-              state       <= FINE_SEARCH;
-              start_step(coarse_settle);
+              coarse_m       <= next_low < 0 ? 4'd0 : next_low[3:0];
+              coarse_b       <= next_low < 0 ? 4'd0 : next_low[3:0];
+              start_fine_search(coarse_settle);
             end else begin
               if (!judged_short)
                 preset_pending <= 1'b0;
@@ -523,10 +689,20 @@ module dll_ctrl (
             fine_result <= next_result;
             any_short   <= next_any_short;
             trial_bit   <= next_bit;
+
+            // Note ties and longs for the band's far edge
+            if (judged_tie && {2'b0, f_code} > band_low)
+              band_low <= {2'b0, f_code};
+            if (judged_long && (!band_high_seen || {2'b0, f_code} < band_high)) begin
+              band_high      <= {2'b0, f_code};
+              band_high_seen <= 1'b1;
+            end
+
             if (fine_found) begin
               // Move A alone by one code, up where F has room below
               cal_coarse <= coarse_m;
               cal_f      <= next_result;
+              edge_found <= next_any_short;
               if (coarse_m != COARSE_MAX && next_result >= HALF_K_HIGH) begin
                 cal_up         <= 1'b1;
                 window_low     <= up_window_low;
@@ -565,14 +741,11 @@ module dll_ctrl (
                   k_from_preset <= 1'b1;
                 else
                   cal_failed <= 1'b1;
-                f_code  <= next_result;
-                stepped <= 1'b0;
-                state   <= TRACK;
-                start_step(4'(TRACK_SETTLE));
+                state <= CAL_RETURN;
               end
             end else begin
               f_code <= next_trial;
-              start_step(fine_settle);
+              start_step(trial_settle(f_code, next_trial));
             end
           end
         end
@@ -593,22 +766,46 @@ module dll_ctrl (
               end else begin
                 cal_failed <= 1'b1;
               end
-              coarse_m       <= cal_coarse;
-              coarse_write_m <= 1'b1;
-              f_code         <= cal_f;
-              f_short        <= cal_f;
-              stepped        <= 1'b0;
-              state          <= CAL_RETURN;
-              start_step(coarse_settle);
+              state <= CAL_RETURN;
             end else begin
               f_code <= window_low + next_trial;
-              start_step(fine_settle);
+              start_step(trial_settle(f_code, window_low + next_trial));
             end
           end
         end
 
+        // Return to the search's code, or go on to find the band's far edge
         CAL_RETURN: begin
-          state <= TRACK;
+          band_low  <= next_band_low;
+          band_high <= next_band_high;
+          tie_seen  <= 1'b0;
+          centred   <= 1'b0;
+          stepped   <= 1'b0;
+          if (!edge_found || band_narrow) begin
+            coarse_m       <= cal_coarse;
+            coarse_b       <= cal_coarse;
+            coarse_write_m <= 1'b1;
+            f_code         <= cal_f;
+            f_short        <= cal_f;
+            state          <= TRACK;
+            start_step(coarse_settle);
+          end else if (band_found || band_open) begin
+            land_band();
+          end else begin
+            try_band();
+          end
+        end
+
+        BAND_SEARCH: begin
+          if (step_done) begin
+            band_low       <= next_band_low;
+            band_high      <= next_band_high;
+            band_high_seen <= next_band_high_seen;
+            if (band_found || band_open)
+              land_band();
+            else
+              try_band();
+          end
         end
 
         TRACK, RELOCK: begin
@@ -621,7 +818,7 @@ module dll_ctrl (
             end
             if (judged_short || (centred && f_code == centre && !clear_vote))
               f_short <= f_code;
-            if (reversal) begin
+            if (reversal || (centred && !clear_vote && f_code == centre)) begin
               locked_state <= 1'b1;
               if (state == RELOCK)
                 state <= TRACK;
@@ -730,7 +927,7 @@ module dll_ctrl (
       // Go back to the start on request or when CK stops before Track
       if (!enable || restart_request
           || (!ck_active && (state == COARSE_SEARCH || state == FINE_SEARCH || state == CALIBRATE
-                             || state == CAL_RETURN)))
+                             || state == CAL_RETURN || state == BAND_SEARCH)))
         state <= START;
     end
   end

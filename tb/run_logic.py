@@ -33,6 +33,9 @@ CASES = [
     "cal_unreachable",
     "duty_47",
     "duty_53",
+    "duty_47_333",
+    "duty_53_333",
+    "ck_late",
     "ck_gap",
     "loss_of_lock",
     "registers",
@@ -41,11 +44,7 @@ CASES = [
 
 # Cases that fail today and stand on the pending list with their reason. A listed miss is printed and does
 # not count as a failure; any other failing case does.
-LISTED_MISSES = {
-    "harmonic_533": "lock-off-duty",
-    "duty_47": "lock-off-duty",
-    "duty_53": "lock-off-duty",
-}
+LISTED_MISSES = {}
 
 
 def fail(message):

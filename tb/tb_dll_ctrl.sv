@@ -398,15 +398,17 @@ module tb_dll_ctrl;
   end
 
   // Check the first F step after each carry. With the exact K of this model a
-  // reversal means that votes were read in the carry's transient.
+  // reversal means that votes were read in the carry's transient. The codes
+  // that Track starts from are a landing, not a carry.
   int   carry_direction = 0;
   int   carry_reversals = 0;
   logic [3:0] step_coarse;
   logic [4:0] step_f;
+  logic       step_tracking = 1'b0;
 
   always @(posedge clk) begin
     #1000;
-    if (rstn && dut.state == dut.TRACK) begin
+    if (rstn && dut.state == dut.TRACK && step_tracking) begin
       if (coarse_m != step_coarse) begin
         carry_direction = coarse_m > step_coarse ? 1 : -1;
       end else if (f_master != step_f && carry_direction != 0) begin
@@ -419,8 +421,9 @@ module tb_dll_ctrl;
     end else begin
       carry_direction = 0;
     end
-    step_coarse = coarse_m;
-    step_f      = f_master;
+    step_coarse   = coarse_m;
+    step_f        = f_master;
+    step_tracking = rstn && dut.state == dut.TRACK;
   end
 
   // Record F and coarse at the end of the search
@@ -922,12 +925,12 @@ module tb_dll_ctrl;
   endtask
 
   // Lock point at a CK duty off 50%
-  task automatic duty_case(input string name, input real duty);
+  task automatic duty_case(input string name, input real period, input real shortest, input real duty);
     real  lock_ck;
     real  worst;
     logic pass;
 
-    set_line(1876.0, duty, 303.0, 70.0, 7.0);
+    set_line(period, duty, shortest, 70.0, 7.0);
     restart_k(1'b0, 0, 0, 20, 1'b0);
     phy_on = 1'b1;
     wait_lock(1024.0, lock_ck);
@@ -937,6 +940,30 @@ module tb_dll_ctrl;
     report(name, pass, $sformatf("lock_ck_cycles=%0.0f ab_ps=%0.1f half_period_ps=%0.1f ab_error_ps=%0.1f coarse=%0d F=%0d violations=%0d",
                                  lock_ck, line_delay(), lock_target(), worst, coarse_m, f_master,
                                  violations));
+  endtask
+
+  // Start CK only after the first coarse load request has passed
+  task automatic ck_late_case();
+    real  lock_ck;
+    real  worst;
+    logic pass;
+
+    set_line(1876.0, 0.5, 303.0, 70.0, 7.0);
+    search_f      = -1;
+    search_coarse = -1;
+    restart(1'b0, 0, 0, 20);
+    ck_stopped = 1'b1;
+    #(15.0 * SYS_PERIOD);
+    ck_stopped = 1'b0;
+    phy_on     = 1'b1;
+    wait_lock(1024.0, lock_ck);
+    #(1.5 * idle_every * SYS_PERIOD);
+    lock_error(100, worst);
+    pass = lock_ck >= 0.0 && worst <= fine_step && search_f == expected_short(search_coarse)
+           && violations == 0 && !cal_failed;
+    report("ck_late", pass, $sformatf("lock_ck_cycles=%0.0f ab_error_ps=%0.1f coarse=%0d F=%0d search_coarse=%0d search_F=%0d search_expected_F=%0d cal_failed=%0b violations=%0d",
+                                      lock_ck, worst, coarse_m, f_master, search_coarse, search_f,
+                                      expected_short(search_coarse), cal_failed, violations));
   endtask
 
   // Stop CK, hold, then relock from the held codes
@@ -1107,8 +1134,11 @@ module tb_dll_ctrl;
     search_without_k_case("k_24", 84.0, 24, 1'b1);
     search_without_k_case("k_26", 91.0, 26, 1'b1);
     cal_unreachable_case();
-    duty_case("duty_47", 0.47);
-    duty_case("duty_53", 0.53);
+    duty_case("duty_47", 1876.0, 303.0, 0.47);
+    duty_case("duty_53", 1876.0, 303.0, 0.53);
+    duty_case("duty_47_333", 3003.0, 301.0, 0.47);
+    duty_case("duty_53_333", 3003.0, 301.0, 0.53);
+    ck_late_case();
     ck_gap_case();
     loss_of_lock_case();
     registers_case();
