@@ -336,7 +336,8 @@ def loop_deck(env, coarse, count, k_span, stop_ns, library):
         *(f"r{name} {name}_src {name} 500" for name in OUT_BITS if not name.startswith(("fm", "locked"))),
         *(f"r{name} {name}_src {name} 1" for name in OUT_BITS if name.startswith(("fm", "locked"))),
         "",
-        "xdut ck ckb dqs dqs_n strobe strobe_n cm0 cm1 cm2 cm3 load_m fa0 fa1 fa2 fa3 fb0 fb1 fb2 fb3",
+        "* The controller's d_cosim wrapper has no bits for B's coarse code, so B takes A's.",
+        "xdut ck ckb dqs dqs_n strobe strobe_n cm0 cm1 cm2 cm3 cm0 cm1 cm2 cm3 load_m fa0 fa1 fa2 fa3 fb0 fb1 fb2 fb3",
         "+ cs0 cs1 cs2 cs3 load_s dload_s fs0 fs1 fs2 fs3 gate_en rstn gate_state pd_main pd_guard pd_fall mid_p vdd 0 dll_core",
         "",
         ".options method=trap klu bypass=0",
@@ -502,14 +503,15 @@ def bits(name, code, width):
 def core_deck(env, codes, stop_ns, coarse_after=None):
     """The transistor core at 533 MHz with its codes held, the slave loaded directly at the start.
 
-    codes holds coarse, fine_a, fine_b, coarse_s and fine_s. coarse_after = (time in ns, code) moves both coarse
-    codes through their load paths, which stay requested all run.
+    codes holds coarse (A's and B's), fine_a, fine_b, coarse_s and fine_s. coarse_after = (time in ns, code) moves
+    every coarse code through its load path, which stays requested all run.
     """
     volts = float(env["SIGNOFF_VDD"])
     period = 1e3 / CK_MHZ
     levels = {**bits("fa", codes["fine_a"], 4), **bits("fb", codes["fine_b"], 4), **bits("fs", codes["fine_s"], 4),
               "load_m": 1, "load_s": 1, "gate_en": 1, "rstn": 1}
-    coarse = {**bits("cm", codes["coarse"], 4), **bits("cs", codes["coarse_s"], 4)}
+    coarse = {**bits("cm", codes["coarse"], 4), **bits("cb", codes["coarse"], 4),
+              **bits("cs", codes["coarse_s"], 4)}
     sources = []
     for name, value in coarse.items():
         if coarse_after is None:
@@ -547,7 +549,7 @@ def core_deck(env, codes, stop_ns, coarse_after=None):
         *(f"v{name} {name} 0 {volts * value}" for name, value in levels.items()),
         *sources,
         f"vdload dload_s 0 pwl(0 {volts} 3n {volts} 3.1n 0)",
-        "xdut ck ckb dqs dqs_n strobe strobe_n cm0 cm1 cm2 cm3 load_m fa0 fa1 fa2 fa3 fb0 fb1 fb2 fb3",
+        "xdut ck ckb dqs dqs_n strobe strobe_n cm0 cm1 cm2 cm3 cb0 cb1 cb2 cb3 load_m fa0 fa1 fa2 fa3 fb0 fb1 fb2 fb3",
         "+ cs0 cs1 cs2 cs3 load_s dload_s fs0 fs1 fs2 fs3 gate_en rstn gate_state pd_main pd_guard pd_fall mid_p vdd 0 dll_core",
         *starts,
         "* Device bypass moved settled delays by 4 ps here, so it is off, and the step is held to T/200.",

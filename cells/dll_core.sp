@@ -2,7 +2,7 @@
 .include segment.sp
 
 .subckt dll_core ck ckb dqs dqs_n strobe strobe_n
-+ cm0 cm1 cm2 cm3 load_m fa0 fa1 fa2 fa3 fb0 fb1 fb2 fb3
++ cm0 cm1 cm2 cm3 cb0 cb1 cb2 cb3 load_m fa0 fa1 fa2 fa3 fb0 fb1 fb2 fb3
 + cs0 cs1 cs2 cs3 load_s dload_s fs0 fs1 fs2 fs3
 + gate_en rstn gate_state pd_main pd_guard pd_fall mid_p vdd vss
 
@@ -12,8 +12,8 @@ xbias ibias_a ibias_b ibias_s vdd vss bias_ref
 * master segment A, gate held open
 xsega ck ckb mid_p mid_n cm0 cm1 cm2 cm3 load_m vss fa0 fa1 fa2 fa3 vdd vdd state_a ibias_a vdd vss segment
 
-* master segment B, gate held open
-xsegb mid_p mid_n end_p end_n cm0 cm1 cm2 cm3 load_m vss fb0 fb1 fb2 fb3 vdd vdd state_b ibias_b vdd vss segment
+* master segment B, own coarse code on A's load request, gate held open
+xsegb mid_p mid_n end_p end_n cb0 cb1 cb2 cb3 load_m vss fb0 fb1 fb2 fb3 vdd vdd state_b ibias_b vdd vss segment
 
 * slave segment
 xsegs dqs dqs_n strobe strobe_n cs0 cs1 cs2 cs3 load_s dload_s fs0 fs1 fs2 fs3 gate_en rstn gate_state ibias_s vdd vss segment
