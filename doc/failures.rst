@@ -229,6 +229,19 @@ Calibration window out of reach (K read as 12 for a line with K of 26)
    half K of 13 was never seen and the wrong preset K was used. The up window now starts at F − 14, the down
    move is tried before a clipped up window, and a result at either end of the window counts as not measured.
 
+Lock off 50% duty too slow (about 1,571 CK cycles at 533 MHz and 47% duty)
+   Track crossed the tie band one master step per 8 system cycles, about 16 steps at 3% duty error, before
+   its first reversal, so the logic bench's duty cases did not lock within 1,024 CK cycles. The fine search
+   now notes its ties and longs, and a band search after the step calibration closes the far edge by
+   halving, across A's and B's coarse codes where the band reaches past F = 30. Track starts at the centre
+   and locks on a tie there. With search steps that end once their majority of five is decided, the duty
+   cases lock in 830 CK cycles at 533 MHz and 555 at 333 MHz.
+
+First coarse probe read at the reset code when CK started late
+   The start's coarse load request lasts three system cycles. With CK stopped then and started during Wait,
+   the coarse line kept its reset code, the first probe at code 4 read short, and the search ended at code 4
+   with the calibration failed. Wait now requests the load again as it ends (logic bench case ck_late).
+
 Burst bench
 -----------
 

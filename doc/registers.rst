@@ -43,8 +43,9 @@ STATUS
 Bits    Field          Description
 ======  =============  ==================================================================================
 3:0     state          0 start, 1 Wait, 2 coarse search, 3 fine search, 4 step calibration, 5 return from
-                       calibration, 6 Track, 7 Hold, 8 Relock
-4       locked         The loop has reversed once in Track and the slave holds its first code
+                       calibration, 6 Track, 7 Hold, 8 Relock, 9 band search
+4       locked         Track has reversed once or read a tie at the band's centre, and the slave holds its
+                       first code
 5       loss_of_lock   Eight steps in a row one way while tracking, outside a carry's re-centring. Sticky.
 6       cal_failed     A code at its end with the detectors still asking for more, a fine span K outside
                        the measurable range, or K of 24 or more. Sticky.
@@ -103,7 +104,10 @@ Bits    Field          Reset  Description
 31:12   reserved       0
 ======  =============  =====  =================================================================
 
-Note that a coarse settle below 5 lets the first votes of a coarse probe read the previous code.
+Note that a coarse settle below 5 lets the first votes of a coarse probe read the previous code. A search
+trial within two master steps of the last one moves each segment's fine code by one at most, so it settles for
+3 cycles, as a Track step does. A band search trial that moves a coarse code, and the move to the band's
+centre, wait for the larger of coarse_settle and fine_settle.
 
 Phase decision
 --------------
@@ -112,11 +116,23 @@ Two sense-amplifier flip-flops judge the master line. ``pd_main`` samples delaye
 and ``pd_fall`` samples delayed CK# at the rising edge of CK, so one compares A + B with the high time of CK and
 the other with its low time. A sample counts as short only when both read short and as long when both read
 long (or when the guard detector reads the line past T). A split sample is a tie that does not move F. Each
-step takes the majority of five votes.
+step takes the majority of five votes. A search step ends as soon as that majority is decided, which is after
+three votes when they agree. Track always takes all five.
 
-When CK's duty is off 50%, the ties form a band of F codes around T/2. Track crosses the band once, finds its
-far edge, and returns to its centre, so the lock point is T/2 for any duty from 0.47 to 0.53 tCK. It crosses
-the band again whenever drift moves the line out of it.
+When CK's duty is off 50%, the ties form a band of F codes around T/2, about 16 master steps wide at 533 MHz
+and 47% duty with a 7 ps step. The fine search finds the band's near edge, the last F that reads short, and
+notes where its trials read a tie or long. After the step calibration, the band search finds the far edge,
+the first F that reads long, by halving that bracket. Until a trial reads long, the bracket's top is taken
+5K/4 + 4 steps above the near edge. Where the band reaches past F = 30, a trial raises A's coarse code and
+then B's, and each such step stands for K/2. Track then starts at the band's centre, in the search's coarse
+code wherever F reaches it, and locks on the first tie there, so the lock point is T/2 for any duty from 0.47
+to 0.53 tCK. A band whose far edge lies one step above the near edge means a duty of 50%, and Track
+starts from the near edge and locks at its first reversal. Later, when drift moves the line out of the band,
+Track crosses it one step at a time and returns to its centre.
+
+Note that a far edge or a centre in another coarse code rests on K. An error of two steps in K moves the
+centre by half a step for each such coarse step of one segment, and by two steps where the centre itself lies
+one code of both segments up.
 
 Slave loads and the strobe gate
 -------------------------------
@@ -136,5 +152,6 @@ CK gaps
 The controller divides CK by eight in CK's own domain and calls CK absent when the synchronised divider has
 not moved for 4 system cycles. In Track it then enters Hold, which freezes the codes and closes the strobe
 gate. Once CK has been back for 4 cycles, Relock tracks from the held codes and reopens the gate after the
-first reversal, within 30 system cycles of CK's return. A CK gap during a search or calibration starts the
-sequence again from Wait.
+first reversal, within 30 system cycles of CK's return. A CK gap during a search, the calibration or the band
+search starts the sequence again from Wait. Wait requests the load of the first coarse code again as it ends,
+because the request made at the start is lost while CK is not running.

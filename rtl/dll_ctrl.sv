@@ -424,8 +424,9 @@ module dll_ctrl (
     trial_f = 5'(band_next - 7'(trial_frame) * {2'b0, half_span});
   end
 
-  // Land at the band's centre, in a frame of both segments that keeps F
-  // between the carry points. A band out of reach lands at its highest tie, and
+  // Land at the band's centre. The search's own coarse code is kept wherever F
+  // reaches, even past a carry point, because any other code puts K's error
+  // into the lock point. A band out of reach lands at its highest tie, and
   // Track walks on across it from there.
   logic [6:0] land_x;
   logic [1:0] land_frame;
@@ -433,9 +434,9 @@ module dll_ctrl (
 
   always_comb begin
     land_x = band_open ? next_band_low : 7'(({3'b0, cal_f} + {1'b0, next_band_low} + 8'd1) >> 1);
-    if (land_x <= {2'b0, carry_up_at} || cal_coarse == COARSE_MAX)
+    if (land_x <= 7'(F_MAX) || cal_coarse == COARSE_MAX)
       land_frame = 2'd0;
-    else if (land_x - {2'b0, k_value} <= {2'b0, carry_up_at} || cal_coarse == COARSE_MAX - 4'd1)
+    else if (land_x - {2'b0, k_value} <= 7'(F_MAX) || cal_coarse == COARSE_MAX - 4'd1)
       land_frame = 2'd1;
     else
       land_frame = 2'd2;

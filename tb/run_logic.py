@@ -35,6 +35,7 @@ CASES = [
     "duty_53",
     "duty_47_333",
     "duty_53_333",
+    "duty_drift",
     "ck_late",
     "ck_gap",
     "loss_of_lock",
@@ -44,7 +45,9 @@ CASES = [
 
 # Cases that fail today and stand on the pending list with their reason. A listed miss is printed and does
 # not count as a failure; any other failing case does.
-LISTED_MISSES = {}
+LISTED_MISSES = {
+    "duty_drift": "duty-drift",
+}
 
 
 def fail(message):

@@ -942,6 +942,31 @@ module tb_dll_ctrl;
                                  violations));
   endtask
 
+  // Drift the line slowly by less than half the tie band after a lock off 50% duty
+  task automatic duty_drift_case();
+    real  lock_ck;
+    real  worst;
+    int   n;
+    logic pass;
+
+    set_line(1876.0, 0.47, 303.0, 70.0, 7.0);
+    restart_k(1'b0, 0, 0, 20, 1'b0);
+    phy_on = 1'b1;
+    wait_lock(1024.0, lock_ck);
+
+    // Lengthen A + B by 40 ps over 20 us
+    for (n = 0; n < 2000; n++) begin
+      @(posedge clk);
+      seg_min = seg_min + 0.01;
+    end
+    #(400.0 * SYS_PERIOD);
+    lock_error(100, worst);
+    pass = lock_ck >= 0.0 && worst <= fine_step && violations == 0;
+    report("duty_drift", pass, $sformatf("lock_ck_cycles=%0.0f ab_ps=%0.1f half_period_ps=%0.1f ab_error_ps=%0.1f coarse=%0d F=%0d violations=%0d",
+                                         lock_ck, line_delay(), lock_target(), worst, coarse_m, f_master,
+                                         violations));
+  endtask
+
   // Start CK only after the first coarse load request has passed
   task automatic ck_late_case();
     real  lock_ck;
@@ -1138,6 +1163,7 @@ module tb_dll_ctrl;
     duty_case("duty_53", 1876.0, 303.0, 0.53);
     duty_case("duty_47_333", 3003.0, 301.0, 0.47);
     duty_case("duty_53_333", 3003.0, 301.0, 0.53);
+    duty_drift_case();
     ck_late_case();
     ck_gap_case();
     loss_of_lock_case();
