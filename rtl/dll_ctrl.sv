@@ -79,7 +79,9 @@ module dll_ctrl (
     TRACK         = 4'd6,
     HOLD          = 4'd7,
     RELOCK        = 4'd8,
-    BAND_SEARCH   = 4'd9
+    BAND_SEARCH   = 4'd9,
+    BAND_PLAN     = 4'd10,
+    BAND_MOVE     = 4'd11
   } state_t;
 
   // Register fields
@@ -174,6 +176,10 @@ module dll_ctrl (
   logic [6:0] band_high;
   logic       band_high_seen;
   logic [6:0] band_trial;
+  logic       band_landing;
+  logic       band_walk;
+  logic       band_searched;
+  logic       band_near;
 
   // Track
   logic       stepped;
@@ -290,11 +296,9 @@ module dll_ctrl (
 
   // Settle a search trial. A trial within two master steps of the last one
   // moves each segment's fine code by one at most, as a Track step does, so it
-  // takes Track's settling.
-  function automatic logic [3:0] trial_settle(input logic [4:0] from, input logic [4:0] to);
-    logic [4:0] distance;
-    distance = from > to ? from - to : to - from;
-    if (distance <= 5'd2 && fine_settle > 4'(TRACK_SETTLE))
+  // takes Track's settling. A binary trial moves by its next bit.
+  function automatic logic [3:0] step_settle(input logic near);
+    if (near && fine_settle > 4'(TRACK_SETTLE))
       return 4'(TRACK_SETTLE);
     else
       return fine_settle;
@@ -349,15 +353,25 @@ module dll_ctrl (
   assign at_end     = (judged_short && f_code == F_MAX && coarse_m == COARSE_MAX)
                       || (judged_long && f_code == 5'd0 && coarse_m == 4'd0);
 
-  // Reach of the band search. Each segment coarse step above the search's code,
-  // A first, stands for half of K, so four of them reach 30 + 2 K.
+  // Frames of the band search, set once K is final. Frame n raises n segment
+  // coarse codes above the search's, A first, each standing for half of K, and
+  // reaches X = 30 + n K/2. A landing raises both segments alike, by K a code.
   logic [4:0] half_span;
   logic [2:0] frame_limit;
+  logic [6:0] frame_top_1;
+  logic [6:0] frame_top_2;
+  logic [6:0] frame_top_3;
+  logic [6:0] frame_shift_1;
+  logic [6:0] frame_shift_2;
+  logic [6:0] frame_shift_3;
+  logic [6:0] frame_shift_4;
   logic [6:0] band_reach;
+  logic [6:0] land_top;
+  logic [6:0] land_shift_1;
+  logic [6:0] land_shift_2;
 
   assign half_span   = k_value >> 1;
   assign frame_limit = cal_coarse == COARSE_MAX ? 3'd0 : cal_coarse == COARSE_MAX - 4'd1 ? 3'd2 : 3'd4;
-  assign band_reach  = 7'(F_MAX) + 7'(frame_limit) * {2'b0, half_span};
 
   // Bracket the far edge of the tie band, the lowest X judged long. X counts
   // master steps above the search's coarse code, and the near edge is the fine
@@ -396,55 +410,81 @@ module dll_ctrl (
   end
 
   // Close the bracket, or find it out of reach. A band one step wide means a
-  // CK duty of 50%, and Track takes over from the near edge.
-  logic band_found;
-  logic band_narrow;
-  logic band_open;
-
-  assign band_found  = next_band_high_seen && next_band_high <= next_band_low + 7'd1;
-  assign band_narrow = band_found && next_band_low == {2'b0, cal_f};
-  assign band_open   = !band_found && !next_band_high_seen && next_band_low >= band_reach;
-
-  // Halve the bracket, or check its top where it is still taken
+  // CK duty of 50%, and Track takes over from the near edge. The band search
+  // plans its next move and makes it in two cycles of their own, from
+  // registers, to keep its arithmetic off the vote paths.
+  logic       band_found;
+  logic       band_narrow;
+  logic       band_open;
   logic [6:0] band_next;
+  logic [6:0] land_x;
+
+  always_comb begin
+    band_found  = band_high_seen && band_high <= band_low + 7'd1;
+    band_narrow = band_found && band_low == {2'b0, cal_f};
+    band_open   = !band_found && !band_high_seen && band_low >= band_reach;
+
+    // Halve the bracket, or check its top where it is still taken
+    if (!band_high_seen && band_high <= band_low + 7'd1)
+      band_next = band_high;
+    else
+      band_next = 7'(({1'b0, band_low} + {1'b0, band_high}) >> 1);
+    if (band_next > band_reach)
+      band_next = band_reach;
+
+    // Aim at the centre, or at the highest tie of a band out of reach
+    land_x = band_open ? band_low : 7'(({3'b0, cal_f} + {1'b0, band_low} + 8'd1) >> 1);
+  end
+
+  // Place a trial in its frame
   logic [2:0] trial_frame;
+  logic [6:0] trial_shift;
   logic [4:0] trial_f;
 
   always_comb begin
-    if (!next_band_high_seen && next_band_high <= next_band_low + 7'd1)
-      band_next = next_band_high;
+    if (band_trial <= 7'(F_MAX))
+      trial_frame = 3'd0;
+    else if (band_trial <= frame_top_1)
+      trial_frame = 3'd1;
+    else if (band_trial <= frame_top_2)
+      trial_frame = 3'd2;
+    else if (band_trial <= frame_top_3)
+      trial_frame = 3'd3;
     else
-      band_next = 7'(({1'b0, next_band_low} + {1'b0, next_band_high}) >> 1);
-    if (band_next > band_reach)
-      band_next = band_reach;
-    trial_frame = 3'd4;
-    for (int n = 3; n >= 0; n--)
-      if (band_next <= 7'(F_MAX) + 7'(n) * {2'b0, half_span})
-        trial_frame = 3'(n);
-    trial_f = 5'(band_next - 7'(trial_frame) * {2'b0, half_span});
+      trial_frame = 3'd4;
+    case (trial_frame)
+      3'd1:    trial_shift = frame_shift_1;
+      3'd2:    trial_shift = frame_shift_2;
+      3'd3:    trial_shift = frame_shift_3;
+      3'd4:    trial_shift = frame_shift_4;
+      default: trial_shift = '0;
+    endcase
+    trial_f = 5'(band_trial - trial_shift);
   end
 
-  // Land at the band's centre. The search's own coarse code is kept wherever F
+  // Place the landing. The search's own coarse code is kept wherever F
   // reaches, even past a carry point, because any other code puts K's error
-  // into the lock point. A band out of reach lands at its highest tie, and
-  // Track walks on across it from there.
-  logic [6:0] land_x;
+  // into the lock point.
   logic [1:0] land_frame;
   logic [4:0] land_f;
 
   always_comb begin
-    land_x = band_open ? next_band_low : 7'(({3'b0, cal_f} + {1'b0, next_band_low} + 8'd1) >> 1);
-    if (land_x <= 7'(F_MAX) || cal_coarse == COARSE_MAX)
+    if (band_trial <= 7'(F_MAX) || cal_coarse == COARSE_MAX)
       land_frame = 2'd0;
-    else if (land_x - {2'b0, k_value} <= 7'(F_MAX) || cal_coarse == COARSE_MAX - 4'd1)
+    else if (band_trial <= land_top || cal_coarse == COARSE_MAX - 4'd1)
       land_frame = 2'd1;
     else
       land_frame = 2'd2;
-    land_f = clamp_f($signed(land_x) - $signed(7'(land_frame) * {2'b0, k_value}));
+    case (land_frame)
+      2'd1:    land_f = clamp_f($signed(band_trial) - $signed(land_shift_1));
+      2'd2:    land_f = clamp_f($signed(band_trial) - $signed(land_shift_2));
+      default: land_f = clamp_f($signed(band_trial));
+    endcase
   end
 
-  // Settle a band trial or the landing, either of which may move coarse and
-  // fine together
+  // Settle a trial or the landing, either of which may move coarse and fine
+  // together. A trial two steps or less from the last one in the same frame
+  // takes Track's settling.
   logic [3:0] land_settle;
   logic       band_stays;
   logic [3:0] band_settle;
@@ -452,7 +492,7 @@ module dll_ctrl (
   assign land_settle = fine_settle > coarse_settle ? fine_settle : coarse_settle;
   assign band_stays  = coarse_m == cal_coarse + 4'((trial_frame + 3'd1) >> 1)
                        && coarse_b == cal_coarse + 4'(trial_frame >> 1);
-  assign band_settle = band_stays ? trial_settle(f_code, trial_f) : land_settle;
+  assign band_settle = band_stays ? step_settle(band_near) : land_settle;
 
   // Correct K from the run of steps after a carry. A run against the carry
   // means K was short by its length, a run with it that K was long by one less.
@@ -489,14 +529,11 @@ module dll_ctrl (
     fine_result    <= '0;
     any_short      <= 1'b0;
     f_code         <= 5'd16;
-    band_low       <= '0;
-    band_high_seen <= 1'b0;
     state          <= FINE_SEARCH;
     start_step(settle);
   endtask
 
   task automatic try_band();
-    band_trial     <= band_next;
     coarse_m       <= cal_coarse + 4'((trial_frame + 3'd1) >> 1);
     coarse_b       <= cal_coarse + 4'(trial_frame >> 1);
     coarse_write_m <= 1'b1;
@@ -512,9 +549,9 @@ module dll_ctrl (
     f_code         <= land_f;
     f_short        <= land_f;
     centre         <= land_f;
-    centred        <= !band_open;
-    tie_seen       <= band_open;
-    stepped        <= band_open;
+    centred        <= !band_walk;
+    tie_seen       <= band_walk;
+    stepped        <= band_walk;
     last_up        <= 1'b1;
     band_edge      <= $signed({2'b0, cal_f}) - $signed(7'(land_frame) * {2'b0, k_value});
     state          <= TRACK;
@@ -547,6 +584,21 @@ module dll_ctrl (
       band_high      <= '0;
       band_high_seen <= 1'b0;
       band_trial     <= '0;
+      band_landing   <= 1'b0;
+      band_walk      <= 1'b0;
+      band_searched  <= 1'b0;
+      band_near      <= 1'b0;
+      frame_top_1    <= '0;
+      frame_top_2    <= '0;
+      frame_top_3    <= '0;
+      frame_shift_1  <= '0;
+      frame_shift_2  <= '0;
+      frame_shift_3  <= '0;
+      frame_shift_4  <= '0;
+      band_reach     <= '0;
+      land_top       <= '0;
+      land_shift_1   <= '0;
+      land_shift_2   <= '0;
       cal_coarse     <= '0;
       cal_f          <= '0;
       window_low     <= '0;
@@ -595,6 +647,8 @@ module dll_ctrl (
           tie_seen       <= 1'b0;
           centred        <= 1'b0;
           same_steps     <= '0;
+          band_low       <= '0;
+          band_high_seen <= 1'b0;
           end_run();
           preset_pending <= use_preset;
           if (use_preset && start_coarse > PRESET_CHECK) begin
@@ -746,7 +800,7 @@ module dll_ctrl (
               end
             end else begin
               f_code <= next_trial;
-              start_step(trial_settle(f_code, next_trial));
+              start_step(step_settle(next_bit <= 5'd2));
             end
           end
         end
@@ -770,18 +824,35 @@ module dll_ctrl (
               state <= CAL_RETURN;
             end else begin
               f_code <= window_low + next_trial;
-              start_step(trial_settle(f_code, window_low + next_trial));
+              start_step(step_settle(next_bit <= 5'd2));
             end
           end
         end
 
-        // Return to the search's code, or go on to find the band's far edge
+        // Open the band's bracket from the fine search
         CAL_RETURN: begin
-          band_low  <= next_band_low;
-          band_high <= next_band_high;
-          tie_seen  <= 1'b0;
-          centred   <= 1'b0;
-          stepped   <= 1'b0;
+          band_low      <= next_band_low;
+          band_high     <= next_band_high;
+          band_searched <= 1'b0;
+          frame_top_1   <= 7'(F_MAX) + {2'b0, half_span};
+          frame_top_2   <= 7'(F_MAX) + {1'b0, half_span, 1'b0};
+          frame_top_3   <= 7'(F_MAX) + {1'b0, half_span, 1'b0} + {2'b0, half_span};
+          frame_shift_1 <= {2'b0, half_span};
+          frame_shift_2 <= {1'b0, half_span, 1'b0};
+          frame_shift_3 <= {1'b0, half_span, 1'b0} + {2'b0, half_span};
+          frame_shift_4 <= {half_span, 2'b0};
+          band_reach    <= 7'(F_MAX) + 7'(frame_limit) * {2'b0, half_span};
+          land_top      <= 7'(F_MAX) + {2'b0, k_value};
+          land_shift_1  <= {2'b0, k_value};
+          land_shift_2  <= {1'b0, k_value, 1'b0};
+          tie_seen      <= 1'b0;
+          centred       <= 1'b0;
+          stepped       <= 1'b0;
+          state         <= BAND_PLAN;
+        end
+
+        // Return to the search's code, or plan the band search's next move
+        BAND_PLAN: begin
           if (!edge_found || band_narrow) begin
             coarse_m       <= cal_coarse;
             coarse_b       <= cal_coarse;
@@ -790,11 +861,20 @@ module dll_ctrl (
             f_short        <= cal_f;
             state          <= TRACK;
             start_step(coarse_settle);
-          end else if (band_found || band_open) begin
-            land_band();
           end else begin
-            try_band();
+            band_trial   <= band_found || band_open ? land_x : band_next;
+            band_landing <= band_found || band_open;
+            band_walk    <= band_open;
+            band_near    <= band_searched && band_high - band_low <= 7'd4;
+            state        <= BAND_MOVE;
           end
+        end
+
+        BAND_MOVE: begin
+          if (band_landing)
+            land_band();
+          else
+            try_band();
         end
 
         BAND_SEARCH: begin
@@ -802,10 +882,8 @@ module dll_ctrl (
             band_low       <= next_band_low;
             band_high      <= next_band_high;
             band_high_seen <= next_band_high_seen;
-            if (band_found || band_open)
-              land_band();
-            else
-              try_band();
+            band_searched  <= 1'b1;
+            state          <= BAND_PLAN;
           end
         end
 
@@ -928,7 +1006,8 @@ module dll_ctrl (
       // Go back to the start on request or when CK stops before Track
       if (!enable || restart_request
           || (!ck_active && (state == COARSE_SEARCH || state == FINE_SEARCH || state == CALIBRATE
-                             || state == CAL_RETURN || state == BAND_SEARCH)))
+                             || state == CAL_RETURN || state == BAND_SEARCH || state == BAND_PLAN
+                             || state == BAND_MOVE)))
         state <= START;
     end
   end
@@ -1149,13 +1228,15 @@ module dll_ck_monitor (
   output logic active
 );
 
-  logic [2:0] divider;
+  // Divide by a twisted ring, which has no logic between its flops and so
+  // meets 533 MHz at the slow corner
+  logic [3:0] divider;
 
   always_ff @(posedge ck or negedge rstn) begin
     if (!rstn)
       divider <= '0;
     else
-      divider <= divider + 3'd1;
+      divider <= {divider[2:0], ~divider[3]};
   end
 
   // Call CK absent after 4 system cycles without a move
@@ -1166,7 +1247,7 @@ module dll_ck_monitor (
   dll_sync divider_sync (
     .clk  (clk),
     .rstn (rstn),
-    .in   (divider[2]),
+    .in   (divider[3]),
     .out  (divided)
   );
 

@@ -226,7 +226,7 @@ module tb_dll_ctrl;
   always @(posedge clk) begin
     if (rstn && dut.settle_left == 0 && dut.votes_left != 0
         && (dut.state == dut.COARSE_SEARCH || dut.state == dut.FINE_SEARCH
-             || dut.state == dut.CALIBRATE || dut.state == dut.TRACK)) begin
+             || dut.state == dut.CALIBRATE || dut.state == dut.BAND_SEARCH || dut.state == dut.TRACK)) begin
       counted_votes++;
       if (!tag_main_sync[1] || !tag_fall_sync[1]) begin
         if (stale_votes < 5)
