@@ -235,7 +235,17 @@ Lock off 50% duty too slow (about 1,571 CK cycles at 533 MHz and 47% duty)
    now notes its ties and longs, and a band search after the step calibration closes the far edge by
    halving, across A's and B's coarse codes where the band reaches past F = 30. Track starts at the centre
    and locks on a tie there. With search steps that end once their majority of five is decided, the duty
-   cases lock in 830 CK cycles at 533 MHz and 555 at 333 MHz.
+   cases lock in 888 to 894 CK cycles at 533 MHz and 595 at 333 MHz.
+
+Band search over its cycle at the slow corner (setup slack -12.5 ns)
+   The first band search placed each trial in the cycle of its last vote: the vote, the bracket, K's
+   multiples, the trial's frame and F, and the trial's settling formed one path of about 22 ns at the slow
+   corner. The bracket is now registered at the vote, the next move is planned from registers in the next
+   cycle and placed in the one after, from frame tables set once K is final. This costs two cycles a trial.
+
+CK divider at the edge of its cycle at the slow corner
+   Once CK had its 533 MHz clock in the flow, the three-bit binary divider met setup by 0.04 ns after
+   routing. A four-flop twisted ring, with one inverter between its flops, divides by eight as well.
 
 First coarse probe read at the reset code when CK started late
    The start's coarse load request lasts three system cycles. With CK stopped then and started during Wait,

@@ -43,7 +43,8 @@ STATUS
 Bits    Field          Description
 ======  =============  ==================================================================================
 3:0     state          0 start, 1 Wait, 2 coarse search, 3 fine search, 4 step calibration, 5 return from
-                       calibration, 6 Track, 7 Hold, 8 Relock, 9 band search
+                       calibration, 6 Track, 7 Hold, 8 Relock, 9 band search trial, 10 and 11 band
+                       search between trials
 4       locked         Track has reversed once or read a tie at the band's centre, and the slave holds its
                        first code
 5       loss_of_lock   Eight steps in a row one way while tracking, outside a carry's re-centring. Sticky.
@@ -122,7 +123,8 @@ three votes when they agree. Track always takes all five.
 When CK's duty is off 50%, the ties form a band of F codes around T/2, about 16 master steps wide at 533 MHz
 and 47% duty with a 7 ps step. The fine search finds the band's near edge, the last F that reads short, and
 notes where its trials read a tie or long. After the step calibration, the band search finds the far edge,
-the first F that reads long, by halving that bracket. Until a trial reads long, the bracket's top is taken
+the first F that reads long, by halving that bracket. Each trial takes two cycles to plan and place after its
+votes, so that its arithmetic stays off the vote paths. Until a trial reads long, the bracket's top is taken
 5K/4 + 4 steps above the near edge. Where the band reaches past F = 30, a trial raises A's coarse code and
 then B's, and each such step stands for K/2. Track then starts at the band's centre, in the search's coarse
 code wherever F reaches it, and locks on the first tie there, so the lock point is T/2 for any duty from 0.47
@@ -149,8 +151,8 @@ system cycles for a pending carry to be taken.
 CK gaps
 -------
 
-The controller divides CK by eight in CK's own domain and calls CK absent when the synchronised divider has
-not moved for 4 system cycles. In Track it then enters Hold, which freezes the codes and closes the strobe
+The controller divides CK by eight in CK's own domain, with a four-flop twisted ring, and calls CK absent when
+the synchronised divider has not moved for 4 system cycles. In Track it then enters Hold, which freezes the codes and closes the strobe
 gate. Once CK has been back for 4 cycles, Relock tracks from the held codes and reopens the gate after the
 first reversal, within 30 system cycles of CK's return. A CK gap during a search, the calibration or the band
 search starts the sequence again from Wait. Wait requests the load of the first coarse code again as it ends,
