@@ -202,21 +202,27 @@ module dll_ctrl (
   logic       step_done;
   logic [2:0] short_total;
   logic [2:0] long_total;
-  logic [3:0] votes_after;
+  logic [3:0] short_reach;
+  logic [3:0] long_reach;
   logic       judged_short;
   logic       judged_long;
   logic       judged_tie;
 
-  assign tracking     = state == TRACK || state == RELOCK;
-  assign searching    = state == COARSE_SEARCH || state == FINE_SEARCH || state == CALIBRATE
-                        || state == BAND_SEARCH;
-  assign short_total  = short_votes + {2'b0, sample_short};
-  assign long_total   = long_votes + {2'b0, sample_long};
-  assign votes_after  = {1'b0, votes_left} - 4'd1;
-  assign judged_short = short_total >= 3'd3;
-  assign judged_long  = long_total >= 3'd3;
-  assign judged_tie   = {1'b0, short_total} + votes_after < 4'd3
-                        && {1'b0, long_total} + votes_after < 4'd3;
+  assign tracking    = state == TRACK || state == RELOCK;
+  assign searching   = state == COARSE_SEARCH || state == FINE_SEARCH || state == CALIBRATE
+                       || state == BAND_SEARCH;
+  assign short_total = short_votes + {2'b0, sample_short};
+  assign long_total  = long_votes + {2'b0, sample_long};
+
+  // Judge from the counts so far, with this cycle's sample only selecting, to
+  // keep adders off the path from the synchronisers. A tie is decided once
+  // neither side can reach three with the votes still to come.
+  assign short_reach  = {1'b0, short_votes} + {1'b0, votes_left};
+  assign long_reach   = {1'b0, long_votes} + {1'b0, votes_left};
+  assign judged_short = short_votes >= 3'd3 || (short_votes == 3'd2 && sample_short);
+  assign judged_long  = long_votes >= 3'd3 || (long_votes == 3'd2 && sample_long);
+  assign judged_tie   = (sample_short ? short_reach <= 4'd2 : short_reach <= 4'd3)
+                        && (sample_long ? long_reach <= 4'd2 : long_reach <= 4'd3);
 
   // End a search step as soon as its majority of five is decided. Track always
   // takes all five, because its step rate sets the loop's dynamics.
