@@ -28,7 +28,9 @@ export SETUP_SLACK_MARGIN = 0.1
 export CORE_UTILIZATION = 25
 export CORE_ASPECT_RATIO = 1
 export CORE_MARGIN = 2
-export PLACE_DENSITY = 0.45
+# Spread the cells, because at 0.45 the detailed router spent about 950 s
+# clearing its first-pass violations
+export PLACE_DENSITY = 0.30
 
 # Fix the run settings
 export NUM_CORES := $(shell nproc)
