@@ -23,14 +23,9 @@ test:
 logic:
 	$(PYTHON) tb/run_logic.py
 
-# Run the loop model at one corner, outside CI until the configuration lists it. The configuration is the
-# project's own with one more bench, written under build/.
+# Run the loop model at one corner
 model: cosim
-	mkdir -p build
-	cp $(CONFIG) build/model.toml
-	printf '\n[[bench]]\nname = "model"\ncommand = "python3 bench/dll_bench.py model"\ncell = [%s]\nminutes = 30\n' \
-		'"coarse_line", "entry_dummy", "fine_dac", "fine_stage", "d2c", "strobe_gate", "saff", "saff_dummy", "tap", "tap_dummy", "bias_ref"' >> build/model.toml
-	signoff sim build/model.toml model --corner $(CORNER) --out build/model/$(CORNER)
+	signoff sim $(CONFIG) model --corner $(CORNER) --out build/model/$(CORNER)
 
 # Run the closed loop on transistors at one corner
 loop: cosim
@@ -45,24 +40,9 @@ loop-full: cosim
 		'"coarse_line", "entry_dummy", "fine_dac", "fine_stage", "d2c", "strobe_gate", "saff", "saff_dummy", "tap", "tap_dummy", "bias_ref"' >> build/loop_full.toml
 	signoff sim build/loop_full.toml loop_full --corner $(CORNER) --out build/loop_full
 
-# Run the burst bench at one corner, outside CI because a corner takes about 50 min of CPU at T/200. The
-# configuration is the project's own with one more bench, written under build/.
-burst:
-	mkdir -p build
-	cp $(CONFIG) build/burst.toml
-	printf '\n[[bench]]\nname = "burst"\ndeck = "bench/burst.sp"\npost = "python3 bench/dll_bench.py burst"\nminutes = 120\n' >> build/burst.toml
-	signoff sim build/burst.toml burst --corner $(CORNER) --out build/burst
-
-# Run the gate bench at one corner, outside CI until it fits its 2 min of CPU a corner (4 to 5.5 min today)
-gate:
-	mkdir -p build
-	cp $(CONFIG) build/gate.toml
-	printf '\n[[bench]]\nname = "gate"\ndeck = "bench/gate.sp"\npost = "python3 bench/dll_bench.py gate"\n' >> build/gate.toml
-	signoff sim build/gate.toml gate --corner $(CORNER) --out build/gate
-
-# Run one block bench at one corner
-segment psr saff bias:
-	signoff sim $(CONFIG) $@ --corner $(CORNER)
+# Run one block bench at one corner. No row reads the gate and burst figures, so CI leaves them out.
+segment psr saff bias gate burst:
+	signoff sim $(CONFIG) $@ --corner $(CORNER) --out build/$@/$(CORNER)
 
 # Run every check at every corner
 signoff: cosim
