@@ -19,7 +19,7 @@ xinv3_n fb3 f3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 p
 * mirror moves with the bias reference, which runs about 9% high at ss and 11% low at ff, the opposite of gate
 * speed. A device gated by the filtered supply falls to about 0.6 at ss and rises to about 1.7 at ff. A second
 * supply-gated device runs into a mirror that caps its current, so it falls at ss but cannot rise at ff.
-xbase vctrl ibias vss vss sky130_fd_pr__nfet_01v8 w=6.5 l=5 ad=1.885 as=1.885 pd=13.58 ps=13.58 $ about 13 uA at tt, the fixed part of the code 15 current
+xbase vctrl ibias vss vss sky130_fd_pr__nfet_01v8 w=7.14 l=5 ad=2.071 as=2.071 pd=14.86 ps=14.86 $ about 14 uA at tt, the fixed part of the code 15 current
 xtrack vctrl quiet vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=6.6 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ about 8 uA at tt, sets the rise at ff against the fall at ss
 xtrack_capped vctrl quiet capped vss sky130_fd_pr__nfet_01v8 w=0.8 l=6 ad=0.232 as=0.232 pd=2.18 ps=2.18 $ just strong enough at tt to hold the ceiling saturated
 xceiling capped ibias vss vss sky130_fd_pr__nfet_01v8 w=6.63 l=5 ad=1.923 as=1.923 pd=13.84 ps=13.84 $ caps the capped share near 12 uA at tt
@@ -27,7 +27,7 @@ xquiet_r vdd quiet vss sky130_fd_pr__res_xhigh_po_0p35 l=175 $ about 1 Mohm, wit
 xquiet_c vss quiet vss vss sky130_fd_pr__nfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ MOS capacitor, about 1 pF
 
 * graded units, unit k feeds vctrl while the code is below k and the dump otherwise
-xunit1 u1 ibias vss vss sky130_fd_pr__nfet_01v8 w=2.785 l=5 ad=0.808 as=0.808 pd=6.15 ps=6.15 $ graded for an equal delay step
+xunit1 u1 ibias vss vss sky130_fd_pr__nfet_01v8 w=2.713 l=5 ad=0.787 as=0.787 pd=6.01 ps=6.01 $ graded for an equal delay step
 xsw1_1 u1 fb3 s1_3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ switch, carries a few uA
 xsw1_2 s1_3 fb2 s1_2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ switch, carries a few uA
 xsw1_3 s1_2 fb1 s1_1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ switch, carries a few uA
@@ -36,14 +36,14 @@ xsw1d_5 u1 f3 dump vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 p
 xsw1d_6 u1 f2 dump vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ switch, carries a few uA
 xsw1d_7 u1 f1 dump vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ switch, carries a few uA
 xsw1d_8 u1 f0 dump vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ switch, carries a few uA
-xunit2 u2 ibias vss vss sky130_fd_pr__nfet_01v8 w=2.501 l=5 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ graded for an equal delay step
+xunit2 u2 ibias vss vss sky130_fd_pr__nfet_01v8 w=2.437 l=5 ad=0.707 as=0.707 pd=5.45 ps=5.45 $ graded for an equal delay step
 xsw2_1 u2 fb3 s2_3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ switch, carries a few uA
 xsw2_2 s2_3 fb2 s2_2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ switch, carries a few uA
 xsw2_3 s2_2 fb1 vctrl vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ switch, carries a few uA
 xsw2d_4 u2 f3 dump vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ switch, carries a few uA
 xsw2d_5 u2 f2 dump vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ switch, carries a few uA
 xsw2d_6 u2 f1 dump vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ switch, carries a few uA
-xunit3 u3 ibias vss vss sky130_fd_pr__nfet_01v8 w=2.273 l=5 ad=0.659 as=0.659 pd=5.13 ps=5.13 $ graded for an equal delay step
+xunit3 u3 ibias vss vss sky130_fd_pr__nfet_01v8 w=2.215 l=5 ad=0.642 as=0.642 pd=5.01 ps=5.01 $ graded for an equal delay step
 xsw3_1 u3 fb3 s3_3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ switch, carries a few uA
 xsw3_2 s3_3 fb2 s3_2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ switch, carries a few uA
 xsw3_3 s3_2 fb1 vctrl vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ switch, carries a few uA
@@ -52,12 +52,12 @@ xsw3d_5 u3 f3 dump vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 p
 xsw3d_6 u3 f2 dump vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ switch, carries a few uA
 xsw3d_7 u3 f1 o3d_1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ switch, carries a few uA
 xsw3d_8 o3d_1 f0 dump vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ switch, carries a few uA
-xunit4 u4 ibias vss vss sky130_fd_pr__nfet_01v8 w=2.014 l=5 ad=0.584 as=0.584 pd=4.61 ps=4.61 $ graded for an equal delay step
+xunit4 u4 ibias vss vss sky130_fd_pr__nfet_01v8 w=1.962 l=5 ad=0.569 as=0.569 pd=4.5 ps=4.5 $ graded for an equal delay step
 xsw4_1 u4 fb3 s4_3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ switch, carries a few uA
 xsw4_2 s4_3 fb2 vctrl vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ switch, carries a few uA
 xsw4d_3 u4 f3 dump vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ switch, carries a few uA
 xsw4d_4 u4 f2 dump vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ switch, carries a few uA
-xunit5 u5 ibias vss vss sky130_fd_pr__nfet_01v8 w=1.834 l=5 ad=0.532 as=0.532 pd=4.25 ps=4.25 $ graded for an equal delay step
+xunit5 u5 ibias vss vss sky130_fd_pr__nfet_01v8 w=1.787 l=5 ad=0.518 as=0.518 pd=4.15 ps=4.15 $ graded for an equal delay step
 xsw5_1 u5 fb3 s5_3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ switch, carries a few uA
 xsw5_2 s5_3 fb2 vctrl vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ switch, carries a few uA
 xsw5_3 s5_3 fb1 s5_1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ switch, carries a few uA
@@ -66,14 +66,14 @@ xsw5d_5 u5 f3 dump vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 p
 xsw5d_6 u5 f2 o5d_2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ switch, carries a few uA
 xsw5d_7 o5d_2 f1 dump vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ switch, carries a few uA
 xsw5d_8 o5d_2 f0 dump vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ switch, carries a few uA
-xunit6 u6 ibias vss vss sky130_fd_pr__nfet_01v8 w=1.705 l=5 ad=0.494 as=0.494 pd=3.99 ps=3.99 $ graded for an equal delay step
+xunit6 u6 ibias vss vss sky130_fd_pr__nfet_01v8 w=1.661 l=5 ad=0.482 as=0.482 pd=3.9 ps=3.9 $ graded for an equal delay step
 xsw6_1 u6 fb3 s6_3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ switch, carries a few uA
 xsw6_2 s6_3 fb2 vctrl vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ switch, carries a few uA
 xsw6_3 s6_3 fb1 vctrl vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ switch, carries a few uA
 xsw6d_4 u6 f3 dump vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ switch, carries a few uA
 xsw6d_5 u6 f2 o6d_2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ switch, carries a few uA
 xsw6d_6 o6d_2 f1 dump vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ switch, carries a few uA
-xunit7 u7 ibias vss vss sky130_fd_pr__nfet_01v8 w=1.579 l=5 ad=0.458 as=0.458 pd=3.74 ps=3.74 $ graded for an equal delay step
+xunit7 u7 ibias vss vss sky130_fd_pr__nfet_01v8 w=1.539 l=5 ad=0.446 as=0.446 pd=3.66 ps=3.66 $ graded for an equal delay step
 xsw7_1 u7 fb3 s7_3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ switch, carries a few uA
 xsw7_2 s7_3 fb2 vctrl vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ switch, carries a few uA
 xsw7_3 s7_3 fb1 vctrl vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ switch, carries a few uA
@@ -82,10 +82,10 @@ xsw7d_5 u7 f3 dump vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 p
 xsw7d_6 u7 f2 o7d_2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ switch, carries a few uA
 xsw7d_7 o7d_2 f1 o7d_1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ switch, carries a few uA
 xsw7d_8 o7d_1 f0 dump vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ switch, carries a few uA
-xunit8 u8 ibias vss vss sky130_fd_pr__nfet_01v8 w=1.445 l=5 ad=0.419 as=0.419 pd=3.47 ps=3.47 $ graded for an equal delay step
+xunit8 u8 ibias vss vss sky130_fd_pr__nfet_01v8 w=1.408 l=5 ad=0.408 as=0.408 pd=3.4 ps=3.4 $ graded for an equal delay step
 xsw8_1 u8 fb3 vctrl vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ switch, carries a few uA
 xsw8d_2 u8 f3 dump vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ switch, carries a few uA
-xunit9 u9 ibias vss vss sky130_fd_pr__nfet_01v8 w=1.314 l=5 ad=0.381 as=0.381 pd=3.21 ps=3.21 $ graded for an equal delay step
+xunit9 u9 ibias vss vss sky130_fd_pr__nfet_01v8 w=1.28 l=5 ad=0.371 as=0.371 pd=3.14 ps=3.14 $ graded for an equal delay step
 xsw9_1 u9 fb3 vctrl vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ switch, carries a few uA
 xsw9_2 u9 fb2 s9_2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ switch, carries a few uA
 xsw9_3 s9_2 fb1 s9_1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ switch, carries a few uA
@@ -94,14 +94,14 @@ xsw9d_5 u9 f3 o9d_3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 
 xsw9d_6 o9d_3 f2 dump vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ switch, carries a few uA
 xsw9d_7 o9d_3 f1 dump vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ switch, carries a few uA
 xsw9d_8 o9d_3 f0 dump vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ switch, carries a few uA
-xunit10 u10 ibias vss vss sky130_fd_pr__nfet_01v8 w=1.219 l=5 ad=0.354 as=0.354 pd=3.02 ps=3.02 $ graded for an equal delay step
+xunit10 u10 ibias vss vss sky130_fd_pr__nfet_01v8 w=1.188 l=5 ad=0.345 as=0.345 pd=2.96 ps=2.96 $ graded for an equal delay step
 xsw10_1 u10 fb3 vctrl vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ switch, carries a few uA
 xsw10_2 u10 fb2 s10_2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ switch, carries a few uA
 xsw10_3 s10_2 fb1 vctrl vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ switch, carries a few uA
 xsw10d_4 u10 f3 o10d_3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ switch, carries a few uA
 xsw10d_5 o10d_3 f2 dump vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ switch, carries a few uA
 xsw10d_6 o10d_3 f1 dump vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ switch, carries a few uA
-xunit11 u11 ibias vss vss sky130_fd_pr__nfet_01v8 w=1.127 l=5 ad=0.327 as=0.327 pd=2.83 ps=2.83 $ graded for an equal delay step
+xunit11 u11 ibias vss vss sky130_fd_pr__nfet_01v8 w=1.098 l=5 ad=0.318 as=0.318 pd=2.78 ps=2.78 $ graded for an equal delay step
 xsw11_1 u11 fb3 vctrl vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ switch, carries a few uA
 xsw11_2 u11 fb2 s11_2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ switch, carries a few uA
 xsw11_3 s11_2 fb1 vctrl vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ switch, carries a few uA
@@ -110,12 +110,12 @@ xsw11d_5 u11 f3 o11d_3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.1
 xsw11d_6 o11d_3 f2 dump vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ switch, carries a few uA
 xsw11d_7 o11d_3 f1 o11d_1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ switch, carries a few uA
 xsw11d_8 o11d_1 f0 dump vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ switch, carries a few uA
-xunit12 u12 ibias vss vss sky130_fd_pr__nfet_01v8 w=1.036 l=5 ad=0.3 as=0.3 pd=2.65 ps=2.65 $ graded for an equal delay step
+xunit12 u12 ibias vss vss sky130_fd_pr__nfet_01v8 w=1.01 l=5 ad=0.293 as=0.293 pd=2.6 ps=2.6 $ graded for an equal delay step
 xsw12_1 u12 fb3 vctrl vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ switch, carries a few uA
 xsw12_2 u12 fb2 vctrl vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ switch, carries a few uA
 xsw12d_3 u12 f3 o12d_3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ switch, carries a few uA
 xsw12d_4 o12d_3 f2 dump vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ switch, carries a few uA
-xunit13 u13 ibias vss vss sky130_fd_pr__nfet_01v8 w=0.96 l=5 ad=0.278 as=0.278 pd=2.5 ps=2.5 $ graded for an equal delay step
+xunit13 u13 ibias vss vss sky130_fd_pr__nfet_01v8 w=0.935 l=5 ad=0.271 as=0.271 pd=2.45 ps=2.45 $ graded for an equal delay step
 xsw13_1 u13 fb3 vctrl vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ switch, carries a few uA
 xsw13_2 u13 fb2 vctrl vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ switch, carries a few uA
 xsw13_3 u13 fb1 s13_1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ switch, carries a few uA
@@ -124,14 +124,14 @@ xsw13d_5 u13 f3 o13d_3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.1
 xsw13d_6 o13d_3 f2 o13d_2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ switch, carries a few uA
 xsw13d_7 o13d_2 f1 dump vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ switch, carries a few uA
 xsw13d_8 o13d_2 f0 dump vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ switch, carries a few uA
-xunit14 u14 ibias vss vss sky130_fd_pr__nfet_01v8 w=0.895 l=5 ad=0.26 as=0.26 pd=2.37 ps=2.37 $ graded for an equal delay step
+xunit14 u14 ibias vss vss sky130_fd_pr__nfet_01v8 w=0.872 l=5 ad=0.253 as=0.253 pd=2.32 ps=2.32 $ graded for an equal delay step
 xsw14_1 u14 fb3 vctrl vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ switch, carries a few uA
 xsw14_2 u14 fb2 vctrl vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ switch, carries a few uA
 xsw14_3 u14 fb1 vctrl vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ switch, carries a few uA
 xsw14d_4 u14 f3 o14d_3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ switch, carries a few uA
 xsw14d_5 o14d_3 f2 o14d_2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ switch, carries a few uA
 xsw14d_6 o14d_2 f1 dump vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ switch, carries a few uA
-xunit15 u15 ibias vss vss sky130_fd_pr__nfet_01v8 w=0.842 l=5 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ graded for an equal delay step
+xunit15 u15 ibias vss vss sky130_fd_pr__nfet_01v8 w=0.82 l=5 ad=0.238 as=0.238 pd=2.22 ps=2.22 $ graded for an equal delay step
 xsw15_1 u15 fb3 vctrl vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ switch, carries a few uA
 xsw15_2 u15 fb2 vctrl vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ switch, carries a few uA
 xsw15_3 u15 fb1 vctrl vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ switch, carries a few uA

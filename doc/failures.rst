@@ -126,6 +126,17 @@ Noisy fine steps in the segment bench
    With a 50 ps largest time step, single fine steps read 3.4 to 9.4 ps and the rise-to-fall difference jumped by
    5 ps at single codes. The fine runs now take at most 10 ps a step and the coarse sweep 20 ps.
 
+Fine range short at ss with the foot-free converter (1.22 coarse steps)
+   The code-15 current had been set with the earlier converter, whose foot added delay at the high fine codes.
+   With the foot-free converter the segment bench gave 1.34 coarse steps at tt and 1.22 at ss, and a run of the
+   two end codes alone gave about 1.33 at ff. Cutting the fixed share of the code-15 current lengthens code 15 by
+   nearly the same share at every corner, and widening every unit keeps the code-0 current. A cut from 7.7 to
+   6.5 um with units 5% wider gave 1.52 steps at tt, 1.41 at ss and 1.54 at ff, but the fine stage's supply
+   shift at code 15 then rose to 3.05, 3.24 and 3.08 ps, over the specification's 3 ps at every corner. The kept
+   DAC has the fixed share at 7.14 um and units 2.3% wider, which meets both rows with almost no margin at ss
+   (1.30 steps and 2.99 ps). Moving part of the fixed share into the capped supply-gated share gained less at ss
+   than cutting it.
+
 Converter and strobe gate
 -------------------------
 

@@ -3,9 +3,9 @@ Fine-stage supply rejection at ss
 
 The psr bench steps VDD by 50 mV up and down at fine codes 0 and 15 and prints the largest change of the fine
 stage's delay over the 50 ns after each step. The specification allows 3 ps. Every figure below is from the
-schematic at ss (1.71 V, 105 C), run as ``signoff sim CONFIG psr --corner ss``. Where a cell was changed for a
-trial, CONFIG is a copy of the project's configuration that points at a copy of the cells with that one change.
-Neither copy is kept in the repository.
+schematic, at ss (1.71 V, 105 C) unless a corner is named, run as ``signoff sim CONFIG psr --corner ss``. Where a
+cell was changed for a trial, CONFIG is a copy of the project's configuration that points at a copy of the cells
+with that one change. Neither copy is kept in the repository.
 
 At code 0 the worst edge is the first after a step down, and the shift decays over about 20 ns to a settled part
 near 2 ps. The decay is the replica loop moving vbn (by about 6 mV on a step down). The cells' tails are close to
@@ -55,10 +55,42 @@ the tails. Code 0 fell to 2.57 ps and code 15 rose to 3.82 ps. With the compensa
 um), a copy of the bench at code 15 alone read 3.10 ps on the step down, still over 3 ps. Runs into ``build/diag/P3_psr_ss``
 and, for code 15 alone, ``build/diag/P3c_psr15_ss``.
 
+With the foot-free converter
+----------------------------
+
+The converter without its capacitor-held foot keeps no history, so the code 15 part no longer follows a foot. With
+the DAC of attempt 1 as graded and the foot-free converter, shift_ps is 2.99 at ss (code 0 2.99 ps, code 15 2.77
+ps), 2.67 at tt and 2.81 at ff, so the row is met at every corner, with little margin at ss. Runs ``signoff sim
+CONFIG psr --corner CORNER`` into ``build/explore/psr_base_CORNER``, where CONFIG points at a copy of the cells
+as they were before the DAC changes below.
+
+Attempt 5: a DAC for a fine range of 1.41 steps at ss
+-----------------------------------------------------
+
+The fine range with the foot-free converter was 1.22 coarse steps at ss. The DAC's fixed code-15 share was cut
+from 7.7 to 6.5 um and every unit widened by 5%, which gives 1.41 steps at ss, 1.52 at tt and 1.54 at ff. Code
+15 is then about 7% slower, and its shift grows faster than its delay. shift_ps 3.24 at ss (code 0 2.99 ps, code
+15 3.24 ps), 3.05 at tt and 3.08 at ff, each from code 15. Runs ``signoff sim signoff/goddrstrobe.toml psr
+--corner CORNER`` into ``build/psr_M_CORNER``.
+
+A copy of the bench at code 15 alone that writes the waves (``build/explore/psr15_M_ss``) shows that most of the
+code 15 shift is static. At ss the delay rises by 3.2 ps on the first edge of a step down and settles 2.4 ps above
+its level before the step within about 5 ns. VDD minus vctrl and vbn each move by about 1.5 mV, so the shift is
+not a slow settling of the bias.
+
+Attempt 6: half the DAC change
+------------------------------
+
+The fixed share at 7.14 um and every unit 2.3% wider, which gives a fine range of 1.30 steps at ss. shift_ps 2.99
+at ss (code 0 2.99 ps, code 15 2.97 ps), 2.83 at tt and 2.92 at ff. Runs ``signoff sim CONFIG psr --corner
+CORNER`` into ``build/psr_P_CORNER``, where CONFIG points at a copy of the cells with this DAC. This is the DAC
+that was kept.
+
 Where this stands
 -----------------
 
-Every change that took the tails out of triode at code 0 also lowered their overdrive at code 15, and the code 15
-shift grew each time, on top of the part that follows the converters' foot. The code 15 part cannot be judged
-until the converters' foot no longer holds a history. The best figure is the starting point's 3.14 ps, and the
-kept cells give 3.18 ps. The fine stage is unchanged.
+The row is met at every corner with the kept cells, by 0.01 ps at ss. Code 0 and code 15 now set nearly the same
+shift at ss. The code 0 part is the tails' near-triode operation described above, and the code 15 part is a
+static sensitivity that grows as code 15 is made slower. Any further widening of the fine range at ss through
+the code-15 current costs this row, so a margin here has to come from the fine cells' own supply sensitivity at
+low current.
