@@ -129,7 +129,7 @@ Noisy fine steps in the segment bench
 Fine range short at ss with the foot-free converter (1.22 coarse steps)
    The code-15 current had been set with the earlier converter, whose foot added delay at the high fine codes.
    With the foot-free converter the segment bench gave 1.34 coarse steps at tt and 1.22 at ss, and a run of the
-   two end codes alone gave about 1.33 at ff. Cutting the fixed share of the code-15 current lengthens code 15 by
+   two end codes alone gave about 1.38 at ff. Cutting the fixed share of the code-15 current lengthens code 15 by
    nearly the same share at every corner, and widening every unit keeps the code-0 current. A cut from 7.7 to
    6.5 um with units 5% wider gave 1.52 steps at tt, 1.41 at ss and 1.54 at ff, but the fine stage's supply
    shift at code 15 then rose to 3.05, 3.24 and 3.08 ps, over the specification's 3 ps at every corner. The kept

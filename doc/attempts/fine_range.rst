@@ -8,14 +8,14 @@ run on a deck of the segment bench's own stimulus and loads that reads only fine
 through a copy of the project's configuration that points at a copy of the cells with the one change. The deck
 and the copies are not kept in the repository. The short deck reproduced the segment bench's delays at tt and ss
 to 0.1 ps, and its ranges below use the segment bench's largest coarse steps (73.6 ps at tt, 98.0 ps at ss and
-60.3 ps at ff).
+58.0 ps at ff, from the kept cells' run).
 
 Starting point
 --------------
 
 The fine DAC of "Fine range that did not follow the corners" with the foot-free converter. The segment bench gave
 1.338 steps at tt and 1.215 at ss (``signoff sim signoff/goddrstrobe.toml segment --corner CORNER``). The short
-deck gave the same ranges, 98.5 ps at tt and 119.1 ps at ss, and 80.0 ps at ff, about 1.33 steps. Code 0 read
+deck gave the same ranges, 98.5 ps at tt and 119.1 ps at ss, and 80.0 ps at ff, about 1.38 steps. Code 0 read
 321.1 ps at tt, 386.5 ps at ss and 272.9 ps at ff.
 
 Trials
@@ -44,7 +44,7 @@ code-0 current. Widths are for the whole device.
      - 387.3
      - 143.8, 1.47
      - 115.9, 1.57
-     - 91.9, 1.52
+     - 91.9, 1.58
    * - C
      - xbase 5.2 um, ceiling 7.3 um, capped device 1.1 um wide, units 9% wider
      - 385.2
