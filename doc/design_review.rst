@@ -180,11 +180,11 @@ segment. Rows marked pending are on ``signoff/pending`` with their reason.
    * - V1
      - The shortest segment missed 395 ps at ss (449 ps hot, 498 ps cold), leaving no lock point at ss.
      - Serious
-     - The SAFF and buffer loads moved off the driven nets onto one tap stage a net (401.6 ps at ss hot with
-       only that change). The driver taper and the gating devices out of the fast series path are still to
-       come.
-     - ``segment.min_delay_ps`` at ss, hot and cold; a lock point at ss in the loop bench (pending:
-       ``lock_corners``)
+     - The SAFF and buffer loads moved off the driven nets onto one tap stage a net. The converter's pair now
+       sits on ground with no foot, and the gate's gating devices are twice as wide. Tapered drivers of two and
+       three stages were slower and were not kept (``doc/attempts/short_path.rst``).
+     - ``segment.min_delay_ps`` at ss (met at 105 C); ss at -40 C with ``--at temp=-40`` misses (pending:
+       ``short-path``); the loop bench locks at ss (``lock_corners``)
    * - V2
      - Both SAFFs were clocked by ckb alone, so they sampled at the tail's threshold, about a third of an edge
        before the CK/CK# crossing. In place the main SAFF read long with the master 9 ps short.
@@ -197,10 +197,11 @@ segment. Rows marked pending are on ``signoff/pending`` with their reason.
    * - V3
      - The first strobe edges of a burst came 15.7 ps early after 60 ns of idle DQS.
      - Serious
-     - Not fixed yet. Every stage's delay must be independent of how long ago its last edge was. Taking the
-       capacitor off the converter's foot slowed the segment by about 210 ps at tt, so the foot needs a resting
-       replica or a recharge within T/2.
-     - ``burst.burst_shift_ps`` (``make burst``, no run at T/200 finished yet; pending: ``burst``)
+     - The node was the converter's capacitor-held foot, shown by a run that split each edge's delay by stage
+       and by one with the foot held from a source. The converter's pair now sits on ground with no foot, so no
+       converter node keeps the last edge. About 2 ps of history remains in the coarse chain at codes above 0.
+     - ``burst.burst_shift_ps`` (``make burst``: 1.59, 2.58 and 1.00 ps at tt, ss and ff; pending: ``burst``);
+       ``segment.table_spread_ps`` and ``loop.table_spread_ps`` at every corner
    * - V4
      - Transistor runs spread ±3 to 4 ps from cycle to cycle with codes held, from a 50 ps time step and device
        bypass.
@@ -209,8 +210,8 @@ segment. Rows marked pending are on ``signoff/pending`` with their reason.
        20 ps step by 3 to 5 ps, and a 10 ps step came within 0.8 ps of a 5 ps step on A + B). Every code
        register starts at its code, and a run is judged only after 8 ns (table points) or 10 ns (reference
        cycles) of settling; vctrl and vbn are saved.
-     - ``loop.spread_ps`` and ``loop.table_spread_ps`` (at most 0.5 ps, part of ``loop.locked``);
-       ``loop.vctrl_drift_mv``
+     - ``loop.spread_ps`` and ``loop.table_spread_ps`` (at most 0.5 ps, part of ``loop.locked``, met at tt, ss
+       and ff once the converter lost its foot); ``loop.vctrl_drift_mv``
    * - V5
      - The model, fitted from the 250 MHz segment bench, missed the transistors' lock point by 12 to 28 master
        steps.
@@ -218,13 +219,16 @@ segment. Rows marked pending are on ``signoff/pending`` with their reason.
      - The settling run's tables of A, B and S come from the transistor core itself at 533 MHz, codes held,
        each point judged once its delay repeats. B is 8 to 15 ps slower than A at equal codes (tt), because
        its input edges come from A's driver, so each segment keeps its own table.
-     - ``loop.model_offset_steps`` (within two master steps is part of ``loop.locked``)
+     - ``loop.model_offset_steps`` (within two master steps is part of ``loop.locked``). The segment bench and
+       the model bench also read their tables at 533 MHz (and 333 MHz for the model) once the edges repeat, and
+       print their spread.
    * - V6
      - With K above 22 a carry could land on the opposite carry point and cycle.
      - Serious
      - The carry points follow the measured K, so that a landing sits two steps inside the other carry point,
        and K of 24 or more raises ``cal_failed``.
-     - Logic bench cases ``k_22``, ``k_24`` and ``k_26`` (pass, one carry each)
+     - Logic bench cases ``k_22``, ``k_24`` and ``k_26`` (pass, one carry each); the loop bench prints
+       ``k_span`` at each corner
    * - V7
      - Power was over budget once 18 regenerating dummy SAFFs and the controller were counted.
      - Serious
@@ -247,8 +251,10 @@ segment. Rows marked pending are on ``signoff/pending`` with their reason.
      - Serious
      - A fall SAFF samples delayed CK# at CK's rising edge, and the controller crosses the tie band between the
        two decisions to its centre.
-     - Loop bench ``fall_short_cycles`` at tt; logic bench ``duty_47`` and ``duty_53`` (within 3.0 ps of T/2);
-       the loop bench and the model at both duties are not run (pending: ``duty``, ``lock-off-duty``)
+     - Loop bench ``fall_short_cycles`` at every corner; logic bench ``duty_47``, ``duty_53``,
+       ``duty_47_333`` and ``duty_53_333`` (within 3.5 ps of T/2, locked within 894 CK cycles after the band
+       search); the model bench at 47% and 53% duty at every corner; the loop bench at both duties is not run
+       (pending: ``duty``)
    * - V11 to V15
      - Lock before the slave's first load; a skipped idle-window load; K never measured; a preset above 2T
        locking to 5T/2; coarse votes read from the previous code.
@@ -258,3 +264,10 @@ segment. Rows marked pending are on ``signoff/pending`` with their reason.
        only when valid; a preset above coarse 8 waits for short reads at 8 and 12; coarse votes wait 5 cycles.
      - Logic bench cases ``idle_from_reset``, ``read_before_idle``, ``search_without_k``, ``preset_above_2t`` and
        ``vote_age`` (pass; 0 stale votes of about 8,500)
+   * - V16
+     - After a lock at 47% duty, 40 ps of A + B drift inside the duty tie band left the master 37 ps from T/2,
+       because both SAFFs keep their split vote across the band (about 16 master steps at 533 MHz).
+     - Serious
+     - None yet. The fix needs a decision that does not depend on duty, or periodic re-measurement of the band's
+       edges with the slave held.
+     - Logic bench case ``duty_drift`` (listed miss; pending: ``duty-drift``)
