@@ -7,8 +7,8 @@ sense-amplifier flip-flop that samples the delayed CK on the rising edge of CK#.
 a delay past T from one short of T/2. The slave segment S copies the master's coarse code and half of its fine
 count, rounded up, and delays DQS by T/4. A strobe gate after S passes the strobe only while the PHY asks for it.
 
-Every figure below is from the schematic: hand-written SPICE with junction areas and estimated wire loads.
-Nothing is drawn or extracted yet. A figure names the run that made it; ``signoff sim`` runs are
+Every figure below is from the schematic (hand-written SPICE with junction areas and estimated wire loads) or
+from the loop model, and each table says which. Nothing is drawn or extracted yet. A figure names the run that made it; ``signoff sim`` runs are
 ``signoff sim signoff/goddrstrobe.toml BENCH --corner CORNER``.
 
 Pins
@@ -29,9 +29,9 @@ Pins
    * - strobe, strobe_n
      - out
      - Delayed strobe pair, each specified for one sky130_fd_sc_hd__clkbuf_4 input
-   * - cm0..cm3, load_m
+   * - cm0..cm3, cb0..cb3, load_m
      - in
-     - Master coarse code and its load request (controller)
+     - Coarse codes of A and B and their shared load request (controller)
    * - fa0..fa3, fb0..fb3
      - in
      - Fine codes of A and B (controller)
@@ -44,9 +44,10 @@ Pins
    * - gate_state
      - out
      - High while the gate is open
-   * - pd_main, pd_guard
+   * - pd_main, pd_guard, pd_fall
      - out
-     - Main and guard SAFF decisions, high for a delay short of T/2 and short of T
+     - Main, guard and fall SAFF decisions, high for a delay short of T/2, short of T, and (fall) delayed CK#
+       short of T/2 at CK's rising edge
    * - mid_p
      - out
      - A's output, for test
@@ -68,13 +69,15 @@ After reset the controller waits 20 cycles for the bias and DAC and for CK to be
 code with F = 4, probing code 4 first and going to 8 and 12 only while judged short, so that no probe lands past
 T. A coarse probe waits 5 cycles before its votes count. A preset above coarse 8 is taken only after code 8 (and
 code 12 for one above 12) reads short at F = 4. The controller then searches F from 0 to 30, measures K by moving
-A one coarse code and searching F again, and tracks one F step each 8 cycles by a majority of 5 votes. The carry
+A one coarse code and searching F again, finds the far edge of the duty tie band by halving, and tracks from the
+band's centre one F step each 8 cycles by a majority of 5 votes. The carry
 points follow K, so that a landing sits at least two steps inside the other carry point, and K of 24 or more
 raises ``cal_failed``. A preset K is used only with ``preset_k_valid``, and then ``k_from_preset`` is raised.
 
 The master decides on both edge pairs: the main SAFF samples delayed CK at CK#'s rising edge, and the fall SAFF
-delayed CK# at CK's rising edge. A split vote is a tie. Track crosses the tie band, records its far edge and
-returns to its centre, which is T/2 at any CK duty from 0.47 to 0.53.
+delayed CK# at CK's rising edge. A split vote is a tie. The fine search notes where the ties begin, a band
+search after calibration finds where they end, and Track starts at the band's centre, which is T/2 at any CK duty
+from 0.47 to 0.53. Note that a drift that stays inside the band changes no vote, so it is not followed.
 
 The master's segments take fine codes ceil(F/2) and floor(F/2). The slave takes half of the last F judged short,
 rounded up. ``locked`` and the gate's enable stay low until the slave's first load, which is made as soon as the
@@ -91,13 +94,13 @@ preamble and dropped after the postamble while DQS is idle.
 Segment
 -------
 
-Run: the segment bench (``bench/segment.sp`` with ``bench/dll_bench.py segment``), schematic. The bench drives the
-segment through a copy of a segment's own output stage, loads every input and output net as the core does (the
-entry net of the next chain and one tap stage input), sweeps the coarse code through the load path at fine code 0
-in one transient, and takes each fine code at coarse code 0 from its own operating point. The input runs at
-250 MHz so that every output edge pairs with the edge that caused it. A coarse code is read on the first edges
-that see it in both chains. The top code's fine range is read from two runs started alike, at fine 15 and fine 0.
-Every column is from the CI run of ``signoff run`` on commit 3b3cd75 (cells unchanged since).
+Run: the segment bench (``bench/segment.sp`` with ``bench/dll_bench.py segment``) in the CI run of ``signoff run``
+on commit 3c1b4d0, schematic. The bench drives the segment at 533 MHz through a copy of a segment's own output
+stage and loads every input and output net as the core does (the entry net of the next chain and one tap stage
+input). Fine code 0 and then the coarse sweep through the load path run in one transient, three cycles a code.
+Each other fine code at coarse 0, the top coarse code at fine 0 and the longest code each start from their own
+operating point. A point is read on three cycles after four cycles of settling (two edges of each sense after a
+swept code change), and ``table_spread_ps`` is the largest spread of one edge sense over any point's judged edges.
 
 .. list-table::
    :header-rows: 1
@@ -109,29 +112,29 @@ Every column is from the CI run of ``signoff run`` on commit 3b3cd75 (cells unch
      - ff
    * - Shortest segment, min_delay_ps
      - 240 (tt), 395 (ss)
-     - 338.5
-     - 401.6
-     - 291.2
+     - 321.3
+     - 386.7
+     - 273.1
    * - Longest segment, max_delay_ps
      - 825 (ff) or more
-     - 1531
-     - 1966
-     - 1234
-   * - Coarse step, coarse_step_ps (mean)
+     - 1515
+     - 1970
+     - 1213
+   * - Coarse step, coarse_step_ps (mean) and coarse_step_max_ps
      - 60 to 75 (tt), 120 (ss), 45 (ff)
-     - 74.2
-     - 98.1
-     - 58.8
+     - 72.5, 73.6
+     - 96.7, 98.0
+     - 57.1, 58.0
    * - Fine range in coarse steps, fine_range_steps
      - 1.3 (specification), 1.35 to 1.6 (plan)
-     - 1.38
-     - 1.09
-     - 1.48
+     - 1.418
+     - 1.301
+     - 1.450
    * - Largest fine step, fine_step_max_ps
      - 8 (tt), 11 (ss), 6 (ff)
-     - 7.23
-     - 7.59
-     - 6.20
+     - 7.15
+     - 9.29
+     - 6.02
    * - Steps the wrong way, nonmonotonic_steps
      - 0
      - 0
@@ -139,24 +142,29 @@ Every column is from the CI run of ``signoff run`` on commit 3b3cd75 (cells unch
      - 0
    * - Rise-to-fall difference, rise_fall_ps
      - 2
-     - 0.34
-     - 0.42
      - 0.25
+     - 0.37
+     - 0.12
    * - Select settling, select_settle_ps
      - 530 (0.6 x 0.47 T at 533 MHz)
-     - 379
-     - 505
-     - 299
+     - 373
+     - 498
+     - 295
+   * - Repeat spread of the table points, table_spread_ps
+     - 0.5
+     - 0.46
+     - 0.92
+     - 0.34
 
-The fine range misses the specification at ss, and the largest fine step at ff is just over the plan's 6 ps.
-The fine table is read at 250 MHz. At 533 MHz the fine cells' delay grows with the edge rate, so the core's own
-fine range is larger (118 ps against 105 ps at tt), and at ss that growth does not settle within 9.5 ns.
+The fine range meets the specification at every corner, with little margin at ss, and stays below the plan's
+1.35 there. Cutting the code-15 current further widens it, but raises the fine stage's supply shift past 3 ps at
+every corner (``doc/attempts/fine_range.rst``). The coarse points at ss repeat only within about 0.9 ps, because
+the coarse chain keeps about 2 ps of history for the first edges after a code change. The fine points repeat
+within 0.15 ps.
 
 The fine range divides the smaller of the ranges at coarse codes 0 and 15 by the largest coarse step, so a carry
 is covered at every code. A step the wrong way counts a fine or coarse step that is not positive and a carry
-that leaves a gap. Before the coarse sweep read both chains on the swept code, the first edge after a code change
-passed the complement chain with the previous code, which made coarse code 15 look about a quarter step short and
-the fine range 1.22 steps at tt.
+that leaves a gap.
 
 Short path at ss
 ~~~~~~~~~~~~~~~~
@@ -180,12 +188,19 @@ steps within T/2 at 533 MHz.
    * - Second cut, a segment's own output stage as driver, each net loaded by SAFFs and a clkbuf_4
      - 448.6
      - 498.1
-   * - Tap stages: each net loaded by an entry net and one tap input (current)
+   * - Tap stages: each net loaded by an entry net and one tap input (250 MHz bench)
      - 401.6
+     - 450.7
+   * - Converter with no foot, wider gating devices (250 MHz bench)
+     - 389.4
+     - 446.4
+   * - The same cells with the present DAC, 533 MHz bench (CI run; ss cold not rerun)
+     - 386.7
      - not run
 
-The budget is still missed at ss hot, by 7 ps. The converter and driver taper and the gating devices out of the
-fast series path are the next steps, and the cold figure with the tap loads is not measured yet.
+The budget is met at ss hot and missed at ss cold by about 50 ps. Tapered drivers of two and three stages were
+slower than the single stage, and a low-threshold converter pair failed at ff (``doc/attempts/short_path.rst``).
+At -40 C the fine cells alone take about 150 ps.
 
 Phase detector
 --------------
@@ -236,8 +251,8 @@ The offset misses 6 ps at tt and ss, because the tap's input stage, held to a cl
 Fine stage supply rejection
 ---------------------------
 
-Run: the psr bench (``bench/psr.sp``) in the CI run of ``signoff run``, schematic, the fine stage with its DAC, both converters and the strobe gate,
-stepping VDD by 50 mV up and down at both end codes.
+Run: the psr bench (``bench/psr.sp``) in the CI run of ``signoff run`` on commit 3c1b4d0, schematic, the fine
+stage with its DAC, both converters and the strobe gate, stepping VDD by 50 mV up and down at both end codes.
 
 .. list-table::
    :header-rows: 1
@@ -249,40 +264,46 @@ stepping VDD by 50 mV up and down at both end codes.
      - ff
    * - shift_ps, largest delay change after a 50 mV step
      - 3 (stretch 1.5)
-     - 2.71
-     - 3.14
-     - 2.66
+     - 2.83
+     - 2.99
+     - 2.92
    * - ota_margin_mv, OTA pair saturation margin at both end codes
      - 50 (plan)
-     - 172.9
-     - 173.1
-     - 165.2
+     - 171.2
+     - 165.1
+     - 164.5
    * - fine_power_mw, fine stage, DAC and converters at code 0
      - 1.3 (plan)
-     - 1.37
-     - 1.26
-     - 1.63
+     - 1.66
+     - 1.41
+     - 2.17
+
+The shift meets 3 ps at every corner, with almost no margin at ss. At ss code 0 the cells' tails sit near
+triode, and code 15 moves mostly with the static change of vctrl and vbn (``doc/attempts/psr_shift.rst``).
 
 Controller
 ----------
 
-Run: ``python3 tb/run_logic.py`` (Icarus), the logic bench, through ``signoff sim`` at tt. The self-checking bench
-closes the controller's loops around a behavioural delay line with separate coarse lines for A and B, a fall
-detector and a CK that can stop, and runs 25 cases: lock from reset at 333 and 533 MHz, slow and fast parts, a
-preset, the harmonic case, a preset past T, a drift across a carry, the gate held after a load, the strobe parked
-high, idle_from_reset, read_before_idle, preset_above_2t, search_without_k, K of 22, 24 and 26, calibration that
-cannot succeed, 47% and 53% duty, a CK gap with Hold and Relock, loss of lock, every register, and a vote-age
-monitor, and harmonic_533_point, which judges where the harmonic case settles apart from its lock time. 22 cases
-pass. Three fail and are listed misses, which ``run_logic.py`` prints and does not count
-(``failures = 0``): harmonic_533, duty_47 and duty_53 do not lock within 1,024 CK cycles, because Track crosses
-the tie band between the two SAFFs' decisions before it locks (about 1,571 CK cycles at 533 MHz). Their lock point
-still lies within 3.0 ps of T/2. The reset test finds no unknown output on any of the 19 outputs
-(``unknown_outputs = 0``). In this bench lock from reset takes 883 CK cycles at 533 MHz and 550 at 333 MHz. The bench's figures come from its behavioural line, not from the model or the transistors.
+Run: ``python3 tb/run_logic.py`` (Icarus), the logic bench, in the CI run on commit 3c1b4d0. The self-checking
+bench closes the controller's loops around a behavioural delay line with separate coarse lines for A and B, a
+fall detector and a CK that can stop, and runs 29 cases: lock from reset at 333 and 533 MHz, slow and fast parts,
+a preset, the harmonic case and its lock point, a preset past T, a drift across a carry, the gate held after a
+load, the strobe parked high, idle_from_reset, read_before_idle, preset_above_2t, search_without_k, K of 22, 24
+and 26, calibration that cannot succeed, 47% and 53% duty at 533 and 333 MHz, CK starting late, a CK gap with Hold
+and Relock, loss of lock, every register, a vote-age monitor, and a drift inside the duty tie band. 28 cases
+pass. duty_drift fails and is a listed miss, which ``run_logic.py`` prints and does not count (``failures = 0``):
+after a lock at 47% duty, a 40 ps drift of A + B inside the tie band changes no SAFF vote, so the master stays
+37 ps from T/2. The reset test finds no unknown output (``unknown_outputs = 0``). In this bench lock from reset
+takes 702 CK cycles at 533 MHz and 437 at 333 MHz, and 888 to 894 at 47% and 53% duty. These figures come from
+the bench's behavioural line, not from the model or the transistors.
 
-Run: ``bash flow/run_flow.sh`` through ``signoff sim`` at tt, the stock OpenROAD flow on sky130hd at 100 MHz with a
-5% derate: 0 violations, worst setup slack 0.035 ns, worst hold slack 0.147 ns. The controller's power from the
-flow's typical-corner report is 1.81 mW at the timer's default activity. The flow's constraints define no clock
-on ``ck``, so the CK-domain divider is not timed yet.
+Run: ``bash flow/run_flow.sh`` in the same CI run, the stock OpenROAD flow on sky130hd at 100 MHz, with ``ck``
+timed at 533 MHz and its crossings to the system clock declared asynchronous, at a placement density of 0.30:
+0 violations, worst setup slack 0.182 ns, worst hold slack
+0.143 ns at the slow and fast corners with a 5% derate. The controller's power from the
+flow's typical-corner report at the timer's default activity was 5.30 mW in a ``signoff sim`` run of the same
+flow, most of it from ``ck`` now being a 533 MHz clock. Its power at the logic bench's tracking activity is not
+reported yet.
 
 Block benches
 -------------
@@ -299,26 +320,107 @@ ss       7084                1257                21.67
 ff       5655                1053                17.58
 =======  ==================  ==================  ==========
 
-Run: the gate bench (``bench/gate.sp``, ``make gate``, outside CI because it takes 4 to 5.5 min of CPU a corner),
-schematic. The slave segment with the core's loads takes DQS at 533 MHz, and its enable, reset and codes come from
+Run: the gate bench (``bench/gate.sp``, ``make gate``), schematic. CI does not run it, because no row reads its
+figures. The slave segment with the core's loads takes DQS at 533 MHz, and its enable, reset and codes come from
 kit flip-flops on the system clock: a BL8 burst with DQS parked low, one with DQS parked high, a direct load while
-the gate is closed, and a burst after it. At tt, ss and ff the narrowest strobe pulse is 49.1%, 49.8% and 49.1% of
-T, with no runt, no gate change while the gate's input is high, and no strobe edge while closed.
+the gate is closed, and a burst after it. With the foot-free converter and the wider gating devices, at tt the
+narrowest strobe pulse is 48.5% of T (74 s of CPU), and at ss and ff 49.2% and 49.0% (the converter's first,
+wider pair), with no runt, no gate change while the gate's input is high, and no strobe edge while closed.
 
-The burst bench (``bench/burst.sp``, ``make burst``) parks DQS low and high for 200 ns around a BL8 read at 533
-and 333 MHz and compares every edge with the same segment running continuously. It is built, but no run at T/200
-has finished, because a corner takes about 50 min of CPU, so it gives no figure yet.
+Run: the burst bench (``bench/burst.sp``, ``make burst``), schematic, on the foot-free converter with the DAC
+before its last two changes. It parks DQS low and high for at least 200 ns around a BL8 read at 533 and 333 MHz
+and compares every edge with the same segment running continuously. The largest step is 250 ps while parked, and
+a time point is forced every T/110 or finer over the judged stretches. ``burst_shift_ps`` is 1.59 ps at tt,
+2.58 ps at ss and 1.00 ps at ff against the plan's 2 ps, at about 4 min of CPU a corner. Only the first edge after
+each parked phase moves, and at ss that comes from the coarse chain at codes above 0.
 
 Loop model
 ----------
 
-Run: the model bench (``make model``, outside CI), model, at tt. Each segment is an XSPICE controlled delay
-through a code table measured on one transistor segment with the core's loads at 533 and 333 MHz (shortest 345.2
-and 337.5 ps, coarse step 72.9 and 73.3 ps, fine range 118.5 and 105.0 ps, vctrl lag 10.1 and 13.4 ns), the
-SAFFs are sampling flip-flops, and the controller runs in d_cosim. With the controller before its repairs it
-locked from reset in 616 CK cycles at 533 MHz and 411 at 333 MHz. Its pulse figures come from a fault in the
-model's slave code path and its gap run has no CK input to the controller, so the bench fails as a whole and
-none of the model's rows is signed. It took 768 s of CPU at tt.
+Run: the model bench (``python3 bench/dll_bench.py model``, ``make model``) in the CI run on commit 3c1b4d0,
+model. Each segment is an XSPICE controlled delay through a ``pwl`` code table, vctrl's settling a first-order lag,
+the SAFFs sampling flip-flops, and the controller runs alone in d_cosim through Verilator. The tables come from
+one transistor run of three segments with the core's loads at each frequency (533 and 333 MHz), at coarse 0 and
+fine 0, coarse 0 and fine 15 and coarse 3 and fine 0, read on two cycles once they repeat within 0.5 ps, and the
+lag from a parked run of one segment. At 533 MHz the run from reset goes on through a 1 us CK gap, parked low,
+while DQS keeps running. A separate run at each frequency sweeps the slave through every coarse load and carry,
+up and down, through the product's load path with the gate open.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - tt
+     - ss
+     - ff
+   * - lock_cycles_533, from reset
+     - 1024
+     - 664
+     - 659
+     - 712
+   * - lock_cycles_333, from reset
+     - 1024
+     - 448
+     - 415
+     - 438
+   * - min_pulse_pct, every code transition
+     - 40
+     - 45.7
+     - 44.6
+     - 46.6
+   * - gap_runts, 1 us CK gap
+     - 0
+     - 0
+     - 0
+     - 0
+   * - relock_cycles, after the gap
+     - 200
+     - 167
+     - 167
+     - 125
+   * - lock_cycles_533 at 47% and 53% duty
+     - 
+     - 920, 925
+     - 909, 888
+     - 946, 946
+   * - lock_cycles_333 at 47% and 53% duty
+     - 
+     - 585, 571
+     - 568, 585
+     - 711, 708
+   * - min_pulse_pct at 47% and 53% duty
+     - 
+     - 46.0, 42.8
+     - 46.1, 41.5
+     - 46.0, 43.6
+   * - relock_cycles at 47% and 53% duty
+     - 
+     - 522, 564
+     - not read, not read
+     - not read, not read
+   * - Table at 533 MHz: shortest, coarse step, fine range, ps
+     - 
+     - 321.3, 72.8, 104.4
+     - 386.7, 96.9, 127.5
+     - 273.1, 57.2, 84.2
+   * - vctrl lag, model_fine_lag_ns
+     - 
+     - 5.59
+     - 7.50
+     - 4.06
+   * - model_cpu_s
+     - 720 (plan)
+     - 534
+     - 569
+     - 769
+
+Off 50% duty the controller first finds both edges of the tie band, so lock takes longer. Relock after a gap
+takes longer than 200 CK cycles at tt, and at ss and ff the off-duty relock was not read (the bench counts it in
+``unread_figures_d47`` and ``unread_figures_d53``), because Relock reopens the gate only after the first reversal, which comes after
+Track has crossed the band. The specification's gap row is set at 50% duty, and the off-duty relock is listed.
+The first edge after a coarse load lands about 55 to 64 ps short of the settled delay on transistors, which the
+model, stepping its delay where the line takes the code, does not show.
 
 Closed loop
 -----------
@@ -333,21 +435,21 @@ time, where each segment's delay must repeat within 0.5 ps.
 
 * The table runs measure A, B and S in the transistor core at coarse 0 and fine 0, at coarse 3 and fine 0, and at
   coarse 0 and fine 15, each over three cycles after 8 ns of settling. Each segment's table is linear between
-  those points. B gets its own table, because its input edges come from A's driver and it runs 8 to 15 ps slower
-  than A and S at equal codes at tt.
+  those points. B gets its own table, because its input edges come from A's driver.
 * The settling run is the behavioural loop (``model/loop_model.sv``) in ngspice through d_cosim, with the real
   controller RTL and those tables. It starts three half steps short of the lock point that the tables predict
   and runs 1.5 us.
 * The reference cycles run the transistor core at the codes where the settling run locked, with A and B three
   half steps short and the slave at its share of the last F judged short. They last ten CK cycles after 10 ns of
-  settling. Every cycle must call for a longer delay (main and guard SAFF both high), and the master error there
+  settling. Every cycle must call for a longer delay on the main, guard and fall SAFFs, and the master error there
   places the transistors' own lock point, which gives ``model_offset_steps``.
 
 ``locked`` is 1 when the settling run locked and held, every judged cycle called for a longer delay, the table
 points and the judged cycles repeated within 0.5 ps, and the transistors' lock point lies within two master steps
 of the model's. The slave error, the narrowest strobe pulse and the core's power come from the reference cycles.
 
-Run: ``signoff sim signoff/goddrstrobe.toml loop --corner CORNER`` on the committed cells (schematic), outside CI, with the table runs settling 10 ns instead of the 8 ns the bench now uses. At ss and ff the coarse point was read two cycles after its change instead of three. Those runs printed the slave error under its plain name at every corner; the bench now prints it as after lock only where ``locked`` is 1. The README gives the same figures.
+Run: the loop bench in the CI run of ``signoff run`` on commit 3c1b4d0, schematic. The README gives the same
+figures.
 
 .. list-table::
    :header-rows: 1
@@ -358,77 +460,71 @@ Run: ``signoff sim signoff/goddrstrobe.toml loop --corner CORNER`` on the commit
      - ss
      - ff
      - Run
-   * - Table A at coarse 0 fine 0, table_a_min_ps
+   * - Table A at coarse 0 fine 0, coarse step and fine range, ps
      - 
-     - 345.1
-     - 437.2
-     - 288.6
+     - 321.3, 72.7, 104.4
+     - 386.7, 96.8, 127.5
+     - 273.1, 57.2, 84.2
      - core table runs
-   * - Table A coarse step and fine range, ps
+   * - Table B and S at coarse 0 fine 0, ps
      - 
-     - 72.8, 118.6
-     - 97.0, 155.1
-     - 57.5, 93.3
-     - core table runs
-   * - Table B at coarse 0 fine 0, table_b_min_ps
-     - 
-     - 352.8
-     - 447.4
-     - 300.2
-     - core table runs
-   * - Table S at coarse 0 fine 0, table_s_min_ps
-     - 
-     - 344.8
-     - 436.8
-     - 288.3
+     - 323.8, 321.0
+     - 389.4, 386.4
+     - 274.0, 272.9
      - core table runs
    * - table_spread_ps, worst spread of a table point
      - 0.5
-     - 0.14
-     - 10.86
-     - 0.11
+     - 0.10
+     - 0.10
+     - 0.09
+     - core table runs
+   * - master_step_ps and k_span
+     - K 22 or less (plan)
+     - 6.74, 22
+     - 8.27, 23
+     - 5.50, 21
      - core table runs
    * - model_locked, model_lock_ns
      - 1
-     - 1, 535
-     - 1, 625
-     - 1, 455
+     - 1, 635
+     - 1, 555
+     - 1, 555
      - settling run (model)
    * - Model's lock point (coarse, F)
      - 
-     - (1, 12)
-     - (0, 6)
-     - (2, 18)
+     - (1, 21)
+     - (0, 19)
+     - (3, 8)
      - settling run (model)
    * - spread_ps, judged cycles
      - 0.5
-     - 0.04
-     - 4.67
-     - 0.05
+     - 0.08
+     - 0.12
+     - 0.02
      - reference cycles (transistors)
    * - master_error_ps, three half steps short
      - 
-     - -22.6
-     - -23.4
-     - -18.2
+     - -22.7
+     - -35.0
+     - -17.7
      - reference cycles (transistors)
    * - model_offset_steps
      - 
-     - 0.22
-     - 0.75
-     - 0.29
+     - -0.37
+     - -1.24
+     - -0.22
      - reference cycles (transistors)
-   * - short_right_cycles of short_cycles
+   * - short_right_cycles, fall_short_cycles of short_cycles
      - every cycle
-     - 9 of 9
-     - 9 of 9
-     - 9 of 9
+     - 9, 9 of 9
+     - 9, 9 of 9
+     - 9, 9 of 9
      - reference cycles (transistors)
    * - slave_error_ps (worst of both edges), slave_error_mean_ps
      - 20
-     - 5.2, -5.1
-     - 7.8, -4.5
-     - 9.8, -9.7
+     - 3.00, 2.87
+     - 0.69, -0.53
+     - 0.51, -0.46
      - reference cycles (transistors)
    * - min_pulse_pct
      - 40
@@ -438,44 +534,40 @@ Run: ``signoff sim signoff/goddrstrobe.toml loop --corner CORNER`` on the commit
      - reference cycles (transistors)
    * - power_mw, core at 533 MHz
      - 8 (tt)
-     - 6.81
-     - 6.05
-     - 8.24
+     - 7.86
+     - 6.22
+     - 10.78
      - reference cycles (transistors)
    * - vctrl_drift_mv, judged cycles
      - 
-     - 0.42
-     - 0.46
-     - 0.36
+     - 0.44
+     - 0.48
+     - 0.37
      - reference cycles (transistors)
    * - locked
      - 1
      - 1
-     - 0
+     - 1
      - 1
      - both
    * - loop_cpu_s, transistor runs
      - 1,500 (25 min)
-     - 1243
-     - 917
-     - 1529
+     - 564
+     - 582
+     - 920
      - table and reference runs
 
-At tt the model's lock point lies 0.2 to 0.3 master steps from the transistors' own, the SAFFs called for a
-longer delay on every cycle three half steps short, and the slave stays within about 5 ps of T/4 on both edges, so
-lock_tt is met. At ss the segments still move about 3 ps a cycle 10 ns into each run, so neither the tables nor
-the reference cycles repeat within 0.5 ps and ``locked`` is 0 there. The slow node is not found yet. At ff the
-loop bench's run is within its judging rules, but lock_corners stays open until ss is met.
-
-The tt run was repeated (``signoff sim`` at tt, ``build/loop_ctrl_tt``) with the fall SAFF in the core and the
-repaired controller in the settling run: locked 1, spread 0.04 ps, 9 of 9 cycles right on the main and guard
-SAFFs and 9 of 9 on the fall SAFF, slave error 5.2 ps, power 6.93 mW, 1,202 s of CPU.
+The loop locks at every corner. Lock at ss came once the converter lost its capacitor-held foot, the node that
+kept the history of past edges (``doc/failures.rst``). The core's power at tt is close to the specification's
+8 mW, because the foot-free converters draw more static and crowbar current. The power at ff is not held to a
+limit. ``model_agreement`` is not measured: the loop bench prints no ``step_error_pct`` yet.
 
 Plots
 -----
 
 The plots are drawn by ``make plots`` (``doc/plots/make_plots.py``) and committed as generated files. They were
-drawn from the runs of the cells before the tap stages and the core's tables, and are not redrawn yet.
+drawn from the runs of the cells before the tap stages and the core's tables, and are not redrawn yet, because the
+generator does not read the present segment bench's files.
 
 .. image:: plots/tuning.png
 

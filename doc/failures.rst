@@ -394,5 +394,6 @@ Fine table read at a slower edge rate than the core
    about 1.5 ps an edge at 9.5 ns (429.7, 432.1, 433.4 and 435.0 ps on successive edges). A 533 MHz fine sweep
    read from 6.6 to 10.1 ns was therefore withdrawn, because its ss runs do not settle. A delay that depends on
    the edge rate is also a delay that depends on how long ago the last edge was, which the slave's idle gaps
-   expose, so the node that keeps this history must be found in the fine cells and their bias before the
-   fine table is read at the core's rate.
+   expose. The node turned out to be the converters' capacitor-held foot, not the fine cells or their bias
+   (see "Edge-rate history traced to the converters"). With the foot gone, the segment bench reads its tables at
+   533 MHz once they repeat.

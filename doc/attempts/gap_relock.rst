@@ -1,6 +1,10 @@
 Relock after a CK gap
 =====================
 
+The row is now met at every corner: 167, 167, 125 at tt, ss and ff in the CI run of commit 3c1b4d0 (model). The
+attempts below were made before the converter lost its capacitor-held foot, which was the node that kept the
+segments' history at ss.
+
 The row (gap_relock) asks the loop model for the strobe back within 20 ps of T/4 on every DQS edge within 200 CK
 cycles after a 1 us CK gap, at tt, ss and ff. The loop model bench (make model) prints relock_cycles. Its tables
 come from transistor runs of segments with the core's loads at the same corner, read once their delays repeat

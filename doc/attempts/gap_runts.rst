@@ -1,6 +1,10 @@
 Runts around a CK gap
 =====================
 
+The row is now met at every corner: 0, 0, 0 at tt, ss and ff in the CI run of commit 3c1b4d0 (model). The attempts
+below were made before the converter lost its capacitor-held foot, which was the node that kept the segments'
+history at ss.
+
 The row (gap_runts) asks the loop model for no strobe pulse under 40% of T around a 1 us CK gap, at tt, ss and ff.
 The loop model bench (make model) prints gap_runts. Its tables come from transistor runs of segments with the
 core's loads at the same corner, read once their delays repeat within 0.5 ps, so the bench prints no model figure

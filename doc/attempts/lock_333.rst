@@ -1,6 +1,10 @@
 Lock from reset at 333 MHz
 ==========================
 
+The row is now met at every corner: 448, 415, 438 at tt, ss and ff in the CI run of commit 3c1b4d0 (model). The
+attempts below were made before the converter lost its capacitor-held foot, which was the node that kept the
+segments' history at ss.
+
 The row (lock_333) asks the loop model for lock from reset within 1,024 CK cycles at 333 MHz, at tt, ss and ff. The
 loop model bench (make model) prints lock_cycles_333. Its tables come from transistor runs of segments with the
 core's loads at the same corner, read once their delays repeat within 0.5 ps, so the bench prints no model figure

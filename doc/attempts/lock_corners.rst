@@ -1,6 +1,10 @@
 Lock on transistors at ss
 =========================
 
+The row is now met at every corner: locked 1 at tt, ss and ff in the CI run of commit 3c1b4d0, with table_spread_ps
+0.10 and slave_error_ps 0.69 at ss (schematic). It came once the converter's pair was put on ground with no foot.
+The attempts below were made before that.
+
 The loop bench takes A's, B's and S's delay tables from the transistor core at 533 MHz, each read over three
 cycles after 8 ns of settling, and judges the loop only where those points repeat within 0.5 ps
 (``table_spread_ps``). At ss the points do not repeat, so the bench prints ``locked = 0`` and no slave error or

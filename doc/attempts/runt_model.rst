@@ -1,6 +1,10 @@
 Narrowest strobe pulse in the model
 ===================================
 
+The row is now met at every corner: 45.7%, 44.6%, 46.6% at tt, ss and ff in the CI run of commit 3c1b4d0 (model).
+The attempts below were made before the converter lost its capacitor-held foot, which was the node that kept the
+segments' history at ss.
+
 The row (runt_model) asks the loop model for no strobe pulse narrower than 40% of T over every slave code load and
 carry, up and down, with the gate open, at tt, ss and ff. The loop model bench (make model) prints min_pulse_pct.
 Its tables come from transistor runs of segments with the core's loads at the same corner, read once their delays

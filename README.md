@@ -30,37 +30,39 @@ pins, the PHY's clkbuf_4).
 
 ## Results
 
-Every figure is from the schematic (SPICE netlists with junction areas and estimated wire loads); nothing is
-drawn or extracted yet. The run is `signoff sim signoff/goddrstrobe.toml BENCH --corner CORNER` unless named
-otherwise. The full table, with every corner and the runs, is in [doc/datasheet.rst](doc/datasheet.rst), and
+Every figure is from the schematic (SPICE netlists with junction areas and estimated wire loads) or from the
+loop model, as the table says; nothing is drawn or extracted yet. The full table, with every corner and the runs, is in [doc/datasheet.rst](doc/datasheet.rst), and
 every unmet row is listed in [signoff/pending](signoff/pending).
 
 | Row (specification) | Limit | tt | ss | ff | Source and run |
 |---|---|---|---|---|---|
-| Closed loop reaches and holds lock (lock_tt, lock_corners) | 1 | 1 | 0 (open) | 1 | loop bench, two-run form: tables and reference cycles on the transistor core, behavioural settling run with the controller; tt rerun with the fall SAFF and the full controller |
-| Slave delay error from T/4 at 533 MHz, ps (slave_t4) | 20 | 5.2 | not locked | 9.8 | loop bench, transistor reference cycles, CI run of 3b3cd75 |
-| Narrowest strobe pulse, % of T (runt_loop) | 40 | 50.0 | not run | 50.0 | loop bench, transistor reference cycles, CI run of 3b3cd75 |
-| Power at 533 MHz, mW (power) | 8 | 6.93 | | | loop bench, transistor reference cycles, with the fall SAFF |
-| Cycles three half steps short judged short by main, guard and fall SAFFs | 9 of 9 | 9 | | | loop bench at tt, transistor reference cycles |
-| Model's lock point against the transistors', master steps | | 0.22 | 0.75 | 0.29 | loop bench |
-| Fine range, coarse steps (fine_range) | 1.3 | 1.38 | 1.09 | 1.48 | segment bench, CI run of 3b3cd75 |
-| Steps the wrong way, carries included (monotonic) | 0 | 0 | 0 | 0 | segment bench, CI run of 3b3cd75 |
-| Fine-stage shift for a 50 mV step, ps (psr_shift) | 3 | 2.71 | 3.14 | 2.66 | psr bench (cells unchanged since the earlier CI run) |
-| SAFF offset in place, 50 and 150 ps pin edges, ps (plan: 6) | | 7.69 | 7.86 | 4.38 | saff bench |
-| Controller bench failures, unknown outputs after reset | 0, 0 | 0, 0 | | | logic bench (Icarus), 25 cases: 22 pass, 3 listed misses (lock off 50% duty) |
-| Flow violations, setup and hold slack (ns) | 0, 0, 0 | 0, 0.035, 0.147 | | | flow bench (stock OpenROAD flow, slow and fast corners, 5% derate) |
-| Lock from reset, CK cycles at 533 and 333 MHz (lock_533, lock_333) | 1024 | 616, 411 | | | model bench at tt (make model, outside CI), model with transistor tables, the controller before its repairs; the bench fails as a whole on its gap run |
-| Narrowest strobe pulse through the gate's cases, % of T | | 49.1 | 49.8 | 49.1 | gate bench (make gate, outside CI) |
-| Bias start-up after a 100 us and a 100 ns supply ramp, ns | | 5847, 923 | 7084, 1257 | 5655, 1053 | bias bench |
-| Shortest segment, ps (plan's budget) | 240 tt, 395 ss | 338.5 | 401.6 | 291.2 | segment bench, CI run of 3b3cd75 |
+| Closed loop reaches and holds lock (lock_tt, lock_corners) | 1 | 1 | 1 | 1 | loop bench, two-run form: tables and reference cycles on the transistor core, behavioural settling run with the controller |
+| Slave delay error from T/4 at 533 MHz, ps (slave_t4) | 20 | 3.00 | 0.69 | 0.51 | loop bench, transistor reference cycles |
+| Narrowest strobe pulse, % of T (runt_loop) | 40 | 50.0 | 50.0 | 50.0 | loop bench, transistor reference cycles |
+| Power at 533 MHz, mW (power) | 8 | 7.86 | | | loop bench, transistor reference cycles |
+| Model's lock point against the transistors', master steps | 2 | -0.37 | -1.24 | -0.22 | loop bench |
+| Fine range, coarse steps (fine_range) | 1.3 | 1.418 | 1.301 | 1.450 | segment bench at 533 MHz |
+| Steps the wrong way, carries included (monotonic) | 0 | 0 | 0 | 0 | segment bench at 533 MHz |
+| Fine-stage shift for a 50 mV step, ps (psr_shift) | 3 | 2.83 | 2.99 | 2.92 | psr bench |
+| Lock from reset, CK cycles at 533 MHz (lock_533) | 1024 | 664 | 659 | 712 | model bench (model, tables from transistor runs) |
+| Lock from reset, CK cycles at 333 MHz (lock_333) | 1024 | 448 | 415 | 438 | model bench |
+| Narrowest strobe pulse over every code transition, % of T (runt_model) | 40 | 45.7 | 44.6 | 46.6 | model bench |
+| Runts around a 1 us CK gap (gap_runts) | 0 | 0 | 0 | 0 | model bench |
+| CK cycles to meet T/4 again after the gap (gap_relock) | 200 | 167 | 167 | 125 | model bench |
+| Model against transistors on a phase step, % (model_agreement) | 20 | not built | not built | not built | pending |
+| Controller bench failures, unknown outputs after reset | 0, 0 | 0, 0 | | | logic bench (Icarus), 29 cases: 28 pass, 1 listed miss (duty_drift) |
+| Flow violations, setup and hold slack (ns) | 0, 0, 0 | 0, 0.182, 0.143 | | | flow bench (stock OpenROAD flow, slow and fast corners, 5% derate, ck timed at 533 MHz) |
+| Shortest segment, ps (plan's budget) | 240 tt, 395 ss | 321.3 | 386.7 | 273.1 | segment bench at 533 MHz; ss at -40 C misses (446.4 ps, 250 MHz bench, pending short-path) |
+| First strobe edge after 200 ns idle against continuous, ps (plan: 2) | | 1.59 | 2.58 | 1.00 | burst bench (make burst), DAC before its last two changes |
 
-The loop figures come from `signoff sim` runs of the loop bench at each corner outside CI, the segment and saff
-figures from `signoff sim` at the corners shown; the datasheet says how each differs from the committed bench.
+Every figure in the table comes from the CI run of `signoff run` on commit 3c1b4d0, except the burst row
+(`make burst` on the cells before the DAC's last two changes) and the ss cold short path; the datasheet names the
+run of each.
 
-Not yet met or built, and listed in `signoff/pending`: the mismatch bench, the jitter estimate, the loop model's
-rows in CI (the model bench runs by `make model`, but not yet whole), the model's agreement with the transistors
-on a phase step, a burst figure at T/200 (the burst bench runs by `make burst`), the drawn fine stage, the fine
-range, and lock at ss.
+Not yet met or built, and listed in `signoff/pending`: the mismatch bench, the jitter estimate, the model's
+agreement with the transistors on a phase step, the drawn fine stage, the circuit and layout faults, the
+crossings, the loop bench at 47% and 53% duty, a drift inside the duty tie band, the short path at ss cold, and
+the plan's burst budget at ss.
 
 ## Quick start
 
@@ -74,8 +76,9 @@ bash .ci/run                    # every test and check, as CI runs them
 
 `make loop` builds the controller for ngspice's d_cosim and runs the loop bench at tt. `bash .ci/run` installs
 what the project uses, runs the measurement code's tests, then `signoff run signoff/goddrstrobe.toml` at every
-corner, and prints the pending list. Other targets: `make segment CORNER=ss`, `make psr`, `make saff`, `make bias`,
-`make logic`, `make test`, and outside CI `make model`, `make gate`, `make burst` and `make loop-full`.
+corner, and prints the pending list. Other targets: `make segment CORNER=ss`, `make model`, `make psr`, `make saff`,
+`make bias`, `make logic` and `make test`, and outside CI `make gate`, `make burst` (no row reads their figures)
+and `make loop-full` (hours of CPU).
 
 ## Sign-off
 
