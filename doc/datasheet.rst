@@ -247,6 +247,8 @@ the data crossing less the pin crossing at the flip, for data rising and falling
 
 The offset misses 6 ps at tt and ss, because the tap's input stage, held to a clkbuf_4 input, still delays a
 150 ps pin edge 6 to 9 ps more than a 50 ps one. The taps draw about 0.25 mA each at tt, from a run of one tap on its own.
+These saff figures were taken before the converter and DAC changes and were not rerun; CI does not run the
+saff bench, because no row reads it.
 
 Fine stage supply rejection
 ---------------------------
