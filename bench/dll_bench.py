@@ -575,6 +575,18 @@ def bits(name, code, width):
     return {f"{name}{bit}": code >> bit & 1 for bit in range(width)}
 
 
+def register_starts(line, code, volts):
+    """.ic lines that start both code registers of one coarse line with their latches at the code."""
+    starts = []
+    for register in ("q", "r"):
+        for bit in range(4):
+            level = volts * (code >> bit & 1)
+            node = f"{line}.x{register}{bit}"
+            starts.append(f".ic v({node}.m1)={level} v({node}.m2)={volts - level} "
+                          f"v({node}.hq)={level} v({node}.hqb)={volts - level}")
+    return starts
+
+
 def core_deck(env, codes, stop_ns, coarse_after=None):
     """The transistor core at 533 MHz with its codes held, the slave loaded directly at the start.
 
@@ -601,12 +613,7 @@ def core_deck(env, codes, stop_ns, coarse_after=None):
     # kicked A's vbn by 16 mV, which then took tens of ns to recover. A .nodeset did not prevent it.
     starts = []
     for segment, code in (("a", codes["coarse"]), ("b", codes["coarse"]), ("s", codes["coarse_s"])):
-        for register in ("q", "r"):
-            for bit in range(4):
-                level = volts * (code >> bit & 1)
-                node = f"xdut.xseg{segment}.xcoarse.x{register}{bit}"
-                starts.append(f".ic v({node}.m1)={level} v({node}.m2)={volts - level} "
-                              f"v({node}.hq)={level} v({node}.hqb)={volts - level}")
+        starts += register_starts(f"xdut.xseg{segment}.xcoarse", code, volts)
     return "\n".join([
         "* transistor core, codes held",
         f".include {env['SIGNOFF_HEADER']}",
@@ -880,12 +887,7 @@ def table_run_deck(env, period_ns, stop_ns, units, parked=False):
             f"xtout2_{name} 0 tout_n_{name} tout_p_{name} vdd 0 saff_dummy",
         ]
         # Hold the code registers' latches at the unit's code for the operating point, as the core's table runs do.
-        for register in ("q", "r"):
-            for bit in range(4):
-                level = volts * (coarse >> bit & 1)
-                node = f"xdut_{name}.xcoarse.x{register}{bit}"
-                lines.append(f".ic v({node}.m1)={level} v({node}.m2)={volts - level} "
-                             f"v({node}.hq)={level} v({node}.hqb)={volts - level}")
+        lines += register_starts(f"xdut_{name}.xcoarse", coarse, volts)
     if parked:
         nodes = [f"v(xdut_{name}.vctrl)" for name in units]
         command = f"tran 10p {stop_ns:.3f}n 0 200p"
