@@ -81,4 +81,4 @@ minimum() { python3 -c 'import sys; print(min(float(a) for a in sys.argv[1:]))' 
 echo "violations = $((drc + antenna))"
 echo "setup_slack_ns = $(minimum "$setup_slow" "$setup_fast")"
 echo "hold_slack_ns = $(minimum "$hold_slow" "$hold_fast")"
-echo "power_mw = $power"
+echo "power_default_mw = $power"
