@@ -183,8 +183,8 @@ segment. Rows marked pending are on ``signoff/pending`` with their reason.
      - The SAFF and buffer loads moved off the driven nets onto one tap stage a net. The converter's pair now
        sits on ground with no foot, and the gate's gating devices are twice as wide. Tapered drivers of two and
        three stages were slower and were not kept (``doc/attempts/short_path.rst``).
-     - ``segment.min_delay_ps`` at ss (met at 105 C); ss at -40 C with ``--at temp=-40`` misses (pending:
-       ``short-path``); the loop bench locks at ss (``lock_corners``)
+     - ``segment.min_delay_ps`` at ss (met at 105 C); ss at -40 C with ``--at temp=-40`` misses at 432.9 ps on
+       the 533 MHz bench (pending: ``short-path``); the loop bench locks at ss (``lock_corners``)
    * - V2
      - Both SAFFs were clocked by ckb alone, so they sampled at the tail's threshold, about a third of an edge
        before the CK/CK# crossing. In place the main SAFF read long with the master 9 ps short.
@@ -192,15 +192,16 @@ segment. Rows marked pending are on ``signoff/pending`` with their reason.
      - Clock and data reach each SAFF through equal tap stages (``cells/tap.sp``), every tap output carrying two
        SAFF inputs. The SAFF's own clock and data inverters are equal, with a gate load on the data side that
        centres the offset.
-     - ``saff.offset_ps`` at 50 and 150 ps pin edges, every corner (7.7 ps at tt and 7.9 ps at ss against 6 ps,
-       pending: ``saff-offset``); the loop bench's ``short_right_cycles``
+     - ``saff.offset_ps`` at 50 and 150 ps pin edges, every corner (9.55 ps at tt against 6 ps, 5.18 ps at ss
+       and 3.48 ps at ff on the present cells, pending: ``saff-offset``); the loop bench's ``short_right_cycles``
    * - V3
      - The first strobe edges of a burst came 15.7 ps early after 60 ns of idle DQS.
      - Serious
      - The node was the converter's capacitor-held foot, shown by a run that split each edge's delay by stage
        and by one with the foot held from a source. The converter's pair now sits on ground with no foot, so no
        converter node keeps the last edge. About 2 ps of history remains in the coarse chain at codes above 0.
-     - ``burst.burst_shift_ps`` (``make burst``: 1.59, 2.58 and 1.00 ps at tt, ss and ff; pending: ``burst``);
+     - ``burst.burst_shift_ps`` (``make burst`` on the present cells: 1.58, 2.63 and 0.99 ps at tt, ss and ff;
+       pending: ``burst``);
        ``segment.table_spread_ps`` and ``loop.table_spread_ps`` at every corner
    * - V4
      - Transistor runs spread ±3 to 4 ps from cycle to cycle with codes held, from a 50 ps time step and device
@@ -246,7 +247,9 @@ segment. Rows marked pending are on ``signoff/pending`` with their reason.
      - Serious
      - ``bench/saff.sp``, ``bench/bias.sp`` and ``bench/gate.sp`` are committed and run by signoff at every
        corner. The gate bench runs outside CI until it fits its CPU.
-     - ``saff`` and ``bias`` benches in CI; ``make gate`` (pending: ``bench-gate``)
+     - ``saff``, ``bias`` and ``gate`` benches, each run by ``make`` at one corner (no locked row reads their
+       figures, so CI leaves them out); on the present cells the gate bench gives a narrowest pulse of 48.5, 49.2
+       and 49.3% at tt, ss and ff with no runt and no wrong opening
    * - V10
      - A CK duty error of 47% or 53% moved the slave by up to 28 ps.
      - Serious

@@ -21,7 +21,7 @@ def tuning(runs, out):
     """Delay against coarse code at fine 0, and against fine code at coarse 0, one line a corner."""
     figure, (left, right) = plt.subplots(1, 2, figsize=(7, 3), dpi=100)
     for label, folder in runs:
-        coarse, fine, _, _ = dll_bench.segment_tables(Path(folder))
+        coarse, fine, *_ = dll_bench.segment_tables(Path(folder))
         left.plot(range(16), numpy.array(coarse) * 1e12, marker=".", label=label)
         right.plot(range(16), (numpy.array(fine) - fine[0]) * 1e12, marker=".", label=label)
     left.set(xlabel="coarse code", ylabel="segment delay (ps)", title="Coarse, fine code 0")
