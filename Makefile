@@ -4,7 +4,7 @@ CONFIG := signoff/goddrstrobe.toml
 CORNER ?= tt
 PYTHON ?= python3
 
-.PHONY: all cosim test logic model loop loop-full burst segment psr saff gate bias signoff pending ci plots clean
+.PHONY: all cosim test logic model saff-offset loop loop-full burst segment psr saff gate bias signoff pending ci plots clean
 
 all: cosim
 
@@ -39,6 +39,14 @@ loop-full: cosim
 	printf '\n[[bench]]\nname = "loop_full"\ncommand = "python3 bench/dll_bench.py loop-full"\ncell = [%s]\nminutes = 600\n' \
 		'"coarse_line", "entry_dummy", "fine_dac", "fine_stage", "d2c", "strobe_gate", "saff", "saff_dummy", "tap", "tap_dummy", "bias_ref"' >> build/loop_full.toml
 	signoff sim build/loop_full.toml loop_full --corner $(CORNER) --out build/loop_full
+
+# Run the loop model's SAFF aperture search alone at one corner, from a configuration written under build/
+saff-offset:
+	mkdir -p build
+	cp $(CONFIG) build/saff_offset.toml
+	printf '\n[[bench]]\nname = "saff_offset"\ncommand = "python3 bench/dll_bench.py saff-offset"\ncell = [%s]\nminutes = 5\n' \
+		'"entry_dummy", "strobe_gate", "saff", "saff_dummy", "tap"' >> build/saff_offset.toml
+	signoff sim build/saff_offset.toml saff_offset --corner $(CORNER) --out build/saff_offset/$(CORNER)
 
 # Run one block bench at one corner. No row reads the gate and burst figures, so CI leaves them out.
 segment psr saff bias gate burst:

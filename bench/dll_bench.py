@@ -928,6 +928,146 @@ def fine_lag(env, folder):
     return lag, cpu
 
 
+# The main SAFF's aperture in place: the data's edge is shifted against CK#'s by a bisection over this
+# bracket, so an offset outside it fails the search.
+OFFSET_BRACKET_PS = 200.0
+OFFSET_HALVINGS = 10
+OFFSET_FIRST_CK_NS = 0.3
+OFFSET_READ_NS = 0.65
+OFFSET_TRIAL = re.compile(r"^offset_trial\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s*$", re.M)
+
+
+def saff_offset_deck(env, period_ns):
+    """The main SAFF with the core's nets and loads, its pins and data driven by copies of a segment's output
+    stage, and a bisection of the data's rising edge against the second rising edge of CK#."""
+    volts = float(env["SIGNOFF_VDD"])
+    first = OFFSET_FIRST_CK_NS
+    judged = first + 1.5 * period_ns
+    high = period_ns / 2 - 0.05
+
+    # The data pair rests low, so the sample before the judged one reads low, and rises once near the judged
+    # CK# edge.
+    start, end = (f"{{{when:.4f}e-9+shift}}" for when in (judged - 0.025, judged + 0.025))
+    data_p = f"0 0 {start} 0 {end} {volts}"
+    data_n = f"0 {volts} {start} {volts} {end} 0"
+    return "\n".join([
+        "* main SAFF aperture in place",
+        f".include {env['SIGNOFF_HEADER']}",
+        f".include {env['SIGNOFF_NETLIST']}",
+        f"vsup vdd 0 {volts}",
+        f"vext vdd_ext 0 {volts}",
+        ".param shift = 0",
+        "* CK and CK# through copies of a segment's output stage, as the core's pins are driven",
+        f"vck ck_src 0 pulse(0 {volts} {first - 0.025:.4f}n 50p 50p {high:.4f}n {period_ns:.4f}n)",
+        f"vckb ckb_src 0 pulse({volts} 0 {first - 0.025:.4f}n 50p 50p {high:.4f}n {period_ns:.4f}n)",
+        "xdrvck ck_src ckb_src vdd_ext vdd_ext ck ckb drvck_state vdd_ext 0 strobe_gate",
+        "xentck ck vdd 0 entry_dummy",
+        "xentckb ckb vdd 0 entry_dummy",
+        "xtapck ckb ck clock clock_b vdd 0 tap",
+        "* segment B's output stage and its loads",
+        f"vsrcp src_p 0 pwl({data_p})",
+        f"vsrcn src_n 0 pwl({data_n})",
+        "xdrive src_p src_n vdd vdd seg_p seg_n drive_state vdd 0 strobe_gate",
+        "xentp seg_p vdd 0 entry_dummy",
+        "xentn seg_n vdd 0 entry_dummy",
+        "xtapd seg_p seg_n data_p data_n vdd 0 tap",
+        "* main SAFF, with the guard and fall SAFFs' inputs as loads",
+        "xmain clock data_p data_n q qb vdd 0 saff",
+        "xguard clock guard_p guard_n vdd 0 saff_dummy",
+        "xfall clock_b data_n data_p vdd 0 saff_dummy",
+        "xguard2 clock_b guard_n guard_p vdd 0 saff_dummy",
+        "vguardp guard_p 0 0",
+        f"vguardn guard_n 0 {volts}",
+        ".options method=trap klu bypass=0",
+        ".save v(ck) v(ckb) v(seg_p) v(seg_n) v(q) v(qb)",
+        ".control",
+        "set num_threads=1",
+        f"let lo = {-OFFSET_BRACKET_PS:g}e-12",
+        f"let hi = {OFFSET_BRACKET_PS:g}e-12",
+        "let trial = 0",
+        f"while trial < {OFFSET_HALVINGS + 2}",
+        "  if trial = 0",
+        "    let point = lo",
+        "  else",
+        "    if trial = 1",
+        "      let point = hi",
+        "    else",
+        "      let point = (lo + hi) / 2",
+        "    end",
+        "  end",
+        "  alterparam shift = $&point",
+        "  reset",
+        f"  tran 1p {judged + OFFSET_READ_NS + 0.05:.4f}n 0 4p",
+        "  let pins = v(ckb) - v(ck)",
+        "  let data = v(seg_p) - v(seg_n)",
+        "  let out = v(q) - v(qb)",
+        "  unlet pin_cross",
+        "  unlet data_cross",
+        "  unlet decision",
+        "  unlet before",
+        "  meas tran pin_cross when pins=0 rise=2",
+        f"  meas tran data_cross when data=0 rise=1 td={judged - period_ns / 4:.4f}n",
+        f"  meas tran decision find out at={judged + OFFSET_READ_NS:.4f}n",
+        f"  meas tran before find out at={judged - period_ns / 2:.4f}n",
+        "  * A failed measure leaves its vector unset, so the next line stops the run with an error.",
+        "  let skew = data_cross - pin_cross",
+        "  let taken = (decision gt 0)",
+        "  set skew_text = \"$&skew\"",
+        "  set taken_text = \"$&taken\"",
+        "  set decision_text = \"$&decision\"",
+        "  set before_text = \"$&before\"",
+        "  echo offset_trial $skew_text $taken_text $decision_text $before_text",
+        "  destroy all",
+        "  let taken = $taken_text",
+        "  if trial > 1",
+        "    if taken = 1",
+        "      let lo = point",
+        "    else",
+        "      let hi = point",
+        "    end",
+        "  end",
+        "  let trial = trial + 1",
+        "end",
+        ".endc",
+        ".end",
+        "",
+    ])
+
+
+def offset_trials(log, volts):
+    """The (skew, taken) pairs of the offset search's log. Every sample must have resolved to a full level, and
+    the one before the judged sample must have read the data low."""
+    found = OFFSET_TRIAL.findall(log)
+    if len(found) != OFFSET_HALVINGS + 2:
+        raise measure.MeasureError(f"{len(found)} offset trials in the log, expected {OFFSET_HALVINGS + 2}")
+    trials = []
+    for skew, taken, decision, before in found:
+        try:
+            skew, taken, decision, before = float(skew), float(taken), float(decision), float(before)
+        except ValueError:
+            raise measure.MeasureError(f"an offset trial reads {skew} {taken} {decision} {before}") from None
+        if abs(decision) < volts / 2 or abs(before) < volts / 2:
+            raise measure.MeasureError(f"a SAFF output pair read {decision:.3g} V, unresolved")
+        if before > 0:
+            raise measure.MeasureError("the sample before the judged one read the data high")
+        trials.append((skew, taken > 0.5))
+    return trials
+
+
+def saff_offset(env, folder):
+    """The main SAFF's aperture offset in place at 533 MHz, positive where it samples after the CK# crossing."""
+    volts = float(env["SIGNOFF_VDD"])
+    say(f"SAFF aperture run: bisection over +-{OFFSET_BRACKET_PS:.0f} ps, {OFFSET_HALVINGS} halvings")
+    log, cpu = ngspice(saff_offset_deck(env, 1e3 / CK_MHZ), folder, "offset")
+    try:
+        offset, resolution = measure.aperture_offset(offset_trials(log, volts))
+    except measure.MeasureError as error:
+        raise SystemExit(f"dll_bench: SAFF aperture run in {folder}: {error}") from None
+    figure("model_saff_offset_ps", offset * 1e12)
+    figure("model_saff_offset_resolution_ps", resolution * 1e12)
+    return offset, cpu
+
+
 def model_table(env, folder, mhz):
     """A segment's delay table at one frequency and the input edge sense that first carries a coarse change.
 
@@ -1124,13 +1264,20 @@ def loop_model_deck(volts, mhz, table, sense, lag, duty=0.5, offset=0.0, stop_ns
         ]
 
     # SAFFs and the strobe gate
+    # A positive offset delays the SAFFs' clocks through offset_m, a negative one their data through
+    # data_late_m, and each path carries the other's 1 ps floor, so an offset of 0 samples at the crossing.
+    early = max(-offset, 0) + 1e-3
     lines += [
-        "* SAFFs sample at the CK# and CK rising edges, late by the aperture offset",
+        "* SAFFs sample at the CK# and CK rising edges, shifted by the aperture offset",
+        f".model data_late_m d_buffer(rise_delay={early:.4f}n fall_delay={early:.4f}n)",
         "aoffm d_ckb d_ckb_late offset_m",
         "aoffc d_ck d_ck_late offset_m",
-        "amain d_end_p d_ckb_late NULL NULL d_pd_main NULL dff_m",
-        "aguard d_mid_p d_ckb_late NULL NULL d_pd_guard NULL dff_m",
-        "afall d_end_n d_ck_late NULL NULL d_pd_fall NULL dff_m",
+        "aoffe d_end_p d_end_p_late data_late_m",
+        "aoffg d_mid_p d_mid_p_late data_late_m",
+        "aoffn d_end_n d_end_n_late data_late_m",
+        "amain d_end_p_late d_ckb_late NULL NULL d_pd_main NULL dff_m",
+        "aguard d_mid_p_late d_ckb_late NULL NULL d_pd_guard NULL dff_m",
+        "afall d_end_n_late d_ck_late NULL NULL d_pd_fall NULL dff_m",
         "* strobe gate, its enable taken on the slave's falling edge",
         "asf d_seg_p d_seg_fall inv_m",
         f"agr {'d_gate_en' if slave_codes is None else 'd_sweep_load'} d_seg_fall NULL d_rstn_n d_gate_state NULL dff_m",
@@ -1223,6 +1370,8 @@ def run_model(env):
     volts = float(env["SIGNOFF_VDD"])
     say(f"loop model at {env['SIGNOFF_CORNER']}; every figure below the tables comes from the model")
     lag, cpu = fine_lag(env, folder / "lag")
+    offset, spent = saff_offset(env, folder / "offset")
+    cpu += spent
     models = {}
     for mhz in (CK_MHZ, 333.0):
         tag = f"{mhz:.0f}"
@@ -1243,20 +1392,23 @@ def run_model(env):
             say(f"loop model from reset at {tag} MHz, CK duty {duty:.2f}"
                 + ("" if gap is None else f", CK stopped for 1 us from {lock_ns:.0f} ns"))
             run = folder / f"lock_{tag}{suffix}"
-            _, spent = ngspice(loop_model_deck(volts, mhz, table, sense, lag, duty, stop_ns=stop, gap=gap), run, "model")
+            _, spent = ngspice(loop_model_deck(volts, mhz, table, sense, lag, duty, offset * 1e9, stop_ns=stop, gap=gap),
+                               run, "model")
             cpu += spent
             time_, wave = model_wave(run / "model.txt")
             before = time_ < lock_ns * 1e-9
             say("master at coarse {}, F {} when the lock run ends".format(*final_codes(time_[before],
                                                                            {node: wave[node][before] for node in wave},
                                                                            volts)))
+            # A loop that does not lock and hold within the run gets the run's lock window as a lower bound.
+            name = f"lock_cycles_{tag}{suffix}"
+            lock_wave = (time_[before], wave["v(locked)"][before], RELEASE_NS * 1e-9, period,
+                         (lock_ns - LOCK_HOLD_NS) * 1e-9)
             try:
-                figure(f"lock_cycles_{tag}{suffix}",
-                       measure.lock_cycles(time_[before], wave["v(locked)"][before], RELEASE_NS * 1e-9, period,
-                                           (lock_ns - LOCK_HOLD_NS) * 1e-9))
+                figure(name, measure.lock_cycles(*lock_wave))
             except measure.MeasureError as error:
-                unmeasured[duty].append(f"lock_cycles_{tag}{suffix} ({error})")
-                say(f"no lock figure at {tag} MHz, CK duty {duty:.2f}: {error}")
+                say(f"no held lock at {tag} MHz, CK duty {duty:.2f}: {error}")
+                figure(name, bounded(name, measure.lock_bound, lock_wave))
             strobe = measure.crossings(time_, wave["v(strobe)"] - volts / 2)
             opened = gate_opened(time_, wave, volts)
             narrowest.append(measure.narrowest_pulse(strobe, period, opened))
@@ -1273,7 +1425,7 @@ def run_model(env):
             say(f"slave code transitions at {tag} MHz, CK duty {duty:.2f}")
             codes, stop = transition_sequence(1e3 / mhz, 60.0, SEQUENCE_CYCLES, carry_fine(table))
             run = folder / f"pulse_{tag}{suffix}"
-            _, spent = ngspice(loop_model_deck(volts, mhz, table, sense, lag, duty, stop_ns=stop + 20,
+            _, spent = ngspice(loop_model_deck(volts, mhz, table, sense, lag, duty, offset * 1e9, stop_ns=stop + 20,
                                                slave_codes=codes), run, "model")
             cpu += spent
             time_, wave = model_wave(run / "model.txt")
@@ -1285,9 +1437,21 @@ def run_model(env):
         if duty != 0.5:
             figure(f"unread_figures{suffix}", len(unmeasured[duty]))
 
+    # A figure that the design's waveforms cannot give at 50% duty is left out, so its row fails as
+    # unmeasured while the bench exits 0. The bench exits non-zero only where a simulation or the bench fails.
     figure("model_cpu_s", cpu)
     if unmeasured[0.5]:
-        raise SystemExit("dll_bench: no figure for " + "; ".join(unmeasured[0.5]))
+        say("no figure for " + "; ".join(unmeasured[0.5]))
+
+
+def bounded(name, bound, arguments):
+    """A lower bound for a figure that the run could not read, which fails the bench where there is none."""
+    try:
+        value = bound(*arguments)
+    except measure.MeasureError as error:
+        raise SystemExit(f"dll_bench: no figure and no bound for {name}: {error}") from None
+    say(f"{name} is a lower bound, {value:.1f}: the run ends before the figure is reached")
+    return value
 
 
 def gap_figures(time_, wave, volts, period, opened):
@@ -1296,7 +1460,7 @@ def gap_figures(time_, wave, volts, period, opened):
     rises = numpy.array([when for when, rising in zip(*measure.crossings(time_, wave["v(ck)"] - volts / 2))
                          if rising > 0])
     if rises.size < 2:
-        raise measure.MeasureError("CK did not run")
+        raise SystemExit("dll_bench: CK did not run")
 
     # CK returns with the rising edge that ends the longest pause
     pause = int(numpy.argmax(numpy.diff(rises)))
@@ -1304,19 +1468,27 @@ def gap_figures(time_, wave, volts, period, opened):
     stopped = [when for when, active in zip(*measure.crossings(time_, wave["v(ck_active)"] - volts / 2))
                if active < 0 and rises[pause] < when < back]
     if back - rises[pause] < GAP_LENGTH_NS * 1e-9 or not stopped:
-        raise measure.MeasureError("the CK gap did not reach the controller")
+        raise SystemExit("dll_bench: the CK gap did not reach the controller")
     locked = [when for when, rising in zip(*measure.crossings(time_, wave["v(locked)"] - volts / 2)) if rising > 0]
     if not locked or locked[0] > rises[pause]:
         raise measure.MeasureError("the loop did not lock before the CK gap")
     dqs = measure.crossings(time_, wave["v(dqs_seen)"] - volts / 2)
     strobe = measure.crossings(time_, wave["v(strobe)"] - volts / 2)
-    return (measure.runt_count(strobe, period, RUNT_SHARE, opened, time_[-1]),
-            measure.relock_cycles(dqs, strobe, period / 4, RELOCK_TOLERANCE, back, period))
+    runts = measure.runt_count(strobe, period, RUNT_SHARE, opened, time_[-1])
+
+    # A strobe that is not back at T/4 by the end gets the run's length after the gap as a lower bound.
+    relock_wave = (dqs, strobe, period / 4, RELOCK_TOLERANCE, back, period)
+    try:
+        return runts, measure.relock_cycles(*relock_wave)
+    except measure.MeasureError as error:
+        say(f"no relock after the gap: {error}")
+        return runts, bounded("relock_cycles", measure.relock_bound, relock_wave)
 
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("bench", choices=["segment", "gate", "bias", "burst", "loop", "loop-full", "model"])
+    parser.add_argument("bench", choices=["segment", "gate", "bias", "burst", "loop", "loop-full", "model",
+                                          "saff-offset"])
     args = parser.parse_args()
     if args.bench == "segment":
         segment_post()
@@ -1330,6 +1502,10 @@ def main():
         run_loop(environment())
     elif args.bench == "model":
         run_model(environment())
+    elif args.bench == "saff-offset":
+        env = environment()
+        _, cpu = saff_offset(env, Path(env["SIGNOFF_DIR"]))
+        figure("offset_cpu_s", cpu)
     else:
         run_loop_full(environment())
 

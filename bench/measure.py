@@ -583,30 +583,88 @@ def first_after(edges, change, order):
     return after[order - 1][1]
 
 
-def relock_cycles(dqs_edges, strobe_edges, target, tolerance, back, period, hold=8):
-    """Periods from back until the strobe follows every DQS edge again, to the end of the run.
+def followed_edges(dqs_edges, strobe_edges, target, tolerance, back):
+    """Indices of the DQS edges from back on, all but the last, and whether the strobe followed each.
 
     An edge is followed when exactly one strobe edge of its sense comes before the next DQS edge, with a delay
-    within tolerance of target. At least hold DQS edges must be followed at the end.
+    within tolerance of target.
     """
     in_times, in_senses = (numpy.asarray(values) for values in dqs_edges)
     out_times, out_senses = (numpy.asarray(values) for values in strobe_edges)
     if in_times.size != in_senses.size or out_times.size != out_senses.size:
         raise MeasureError("edge times and senses differ in length")
     picked = [index for index in range(in_times.size - 1) if in_times[index] >= back]
-    if len(picked) < hold:
-        raise MeasureError(f"fewer than {hold} DQS edges after {back:.4g} s")
-
-    entered = None
+    followed = []
     for index in picked:
         when, later = in_times[index], in_times[index + 1]
         inside = numpy.nonzero((out_times > when) & (out_times <= later))[0]
-        followed = (inside.size == 1 and out_senses[inside[0]] == in_senses[index]
-                    and abs(out_times[inside[0]] - when - target) <= tolerance)
-        if not followed:
-            entered = None
-        elif entered is None:
-            entered = index
-    if entered is None or len(picked) - picked.index(entered) < hold:
+        followed.append(bool(inside.size == 1 and out_senses[inside[0]] == in_senses[index]
+                             and abs(out_times[inside[0]] - when - target) <= tolerance))
+    return picked, followed
+
+
+def relock_cycles(dqs_edges, strobe_edges, target, tolerance, back, period, hold=8):
+    """Periods from back until the strobe follows every DQS edge again, to the end of the run.
+
+    An edge is followed as followed_edges says. At least hold DQS edges must be followed at the end.
+    """
+    picked, followed = followed_edges(dqs_edges, strobe_edges, target, tolerance, back)
+    if len(picked) < hold:
+        raise MeasureError(f"fewer than {hold} DQS edges after {back:.4g} s")
+    misses = [place for place, right in enumerate(followed) if not right]
+    entered = misses[-1] + 1 if misses else 0
+    if len(picked) - entered < hold:
         raise MeasureError(f"the strobe did not follow the last {hold} DQS edges within {tolerance * 1e12:.3g} ps")
-    return float((in_times[entered] - back) / period)
+    return float((numpy.asarray(dqs_edges[0])[picked[entered]] - back) / period)
+
+
+def relock_bound(dqs_edges, strobe_edges, target, tolerance, back, period, hold=8):
+    """A lower bound on relock_cycles for a run that ends before the strobe has followed hold DQS edges in a row:
+    periods from back to the DQS edge after the last one not followed, where a longer run could relock first."""
+    picked, followed = followed_edges(dqs_edges, strobe_edges, target, tolerance, back)
+    if len(picked) < hold:
+        raise MeasureError(f"fewer than {hold} DQS edges after {back:.4g} s")
+    misses = [index for index, right in zip(picked, followed) if not right]
+    if not misses or picked[-1] - misses[-1] >= hold:
+        raise MeasureError("the strobe follows DQS at the end of the run, so relock_cycles holds the figure")
+    return float((numpy.asarray(dqs_edges[0])[misses[-1] + 1] - back) / period)
+
+
+def lock_bound(time, locked, release, period, stop_hold):
+    """A lower bound on lock_cycles for a run whose lock flag was not high from stop_hold to the end: periods
+    from release to stop_hold."""
+    time = numpy.asarray(time, dtype=float)
+    locked = numpy.asarray(locked, dtype=float)
+    if time.shape != locked.shape or time.size < 2 or time[-1] < stop_hold or not release < stop_hold:
+        raise MeasureError("the run does not cover its lock window")
+    if numpy.max(locked[time < release], initial=0.0) > 0.5 * numpy.max(locked) and numpy.ptp(locked) >= 0.1:
+        raise MeasureError("the lock flag was high before reset was released")
+    try:
+        lock_cycles(time, locked, release, period, stop_hold)
+    except MeasureError:
+        return float((stop_hold - release) / period)
+    raise MeasureError("the lock flag rose in time and held, so lock_cycles holds the figure")
+
+
+def aperture_offset(trials, largest_bracket=1e-12):
+    """Aperture offset and its resolution from the trials of a search, each (skew, taken).
+
+    skew is the data crossing less the clock crossing and taken says that the sample read the data's new level.
+    The offset is the middle of the bracket between the latest skew taken and the earliest one not taken, and the
+    resolution is half that bracket.
+    """
+    if not trials:
+        raise MeasureError("no trial of the search")
+    skews = [float(skew) for skew, _ in trials]
+    if not all(math.isfinite(skew) for skew in skews):
+        raise MeasureError("a trial's skew is not a number")
+    taken = [skew for skew, (_, new) in zip(skews, trials) if new]
+    missed = [skew for skew, (_, new) in zip(skews, trials) if not new]
+    if not taken or not missed:
+        raise MeasureError("the trials do not bracket the flip point")
+    latest, earliest = max(taken), min(missed)
+    if latest >= earliest:
+        raise MeasureError(f"a skew of {latest * 1e12:.3g} ps was taken and one of {earliest * 1e12:.3g} ps was not")
+    if earliest - latest > largest_bracket:
+        raise MeasureError(f"the flip point is bracketed only to {(earliest - latest) * 1e12:.3g} ps")
+    return (latest + earliest) / 2, (earliest - latest) / 2
