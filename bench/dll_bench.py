@@ -933,7 +933,9 @@ def fine_lag(env, folder):
 OFFSET_BRACKET_PS = 200.0
 OFFSET_HALVINGS = 10
 OFFSET_FIRST_CK_NS = 0.3
-OFFSET_READ_NS = 0.65
+# Each decision is read late in the period of its sample, just before the next sample, because with a slow
+# data path the amplifier can take most of its evaluation phase to resolve.
+OFFSET_READ_SHARE = 0.9
 OFFSET_TRIAL = re.compile(r"^offset_trial\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s*$", re.M)
 
 
@@ -997,7 +999,7 @@ def saff_offset_deck(env, period_ns):
         "  end",
         "  alterparam shift = $&point",
         "  reset",
-        f"  tran 1p {judged + OFFSET_READ_NS + 0.05:.4f}n 0 4p",
+        f"  tran 1p {judged + OFFSET_READ_SHARE * period_ns + 0.05:.4f}n 0 4p",
         "  let pins = v(ckb) - v(ck)",
         "  let data = v(seg_p) - v(seg_n)",
         "  let out = v(q) - v(qb)",
@@ -1007,8 +1009,8 @@ def saff_offset_deck(env, period_ns):
         "  unlet before",
         "  meas tran pin_cross when pins=0 rise=2",
         f"  meas tran data_cross when data=0 rise=1 td={judged - period_ns / 4:.4f}n",
-        f"  meas tran decision find out at={judged + OFFSET_READ_NS:.4f}n",
-        f"  meas tran before find out at={judged - period_ns / 2:.4f}n",
+        f"  meas tran decision find out at={judged + OFFSET_READ_SHARE * period_ns:.4f}n",
+        f"  meas tran before find out at={judged - (1 - OFFSET_READ_SHARE) * period_ns:.4f}n",
         "  * A failed measure leaves its vector unset, so the next line stops the run with an error.",
         "  let skew = data_cross - pin_cross",
         "  let taken = (decision gt 0)",
