@@ -809,7 +809,9 @@ CONTROLLER_OUT = [*(f"cm{bit}" for bit in range(4)), "load_m", *(f"fa{bit}" for 
                   *(f"cb{bit}" for bit in range(4)), "loss_of_lock", "cal_failed", "ck_active"]
 # Signals that the model itself makes, so they reach the controller without a bridge
 MODEL_MADE = ("ck", "pd_main", "pd_guard", "pd_fall", "gate_state")
-MODEL_STEP_PS = 10
+# An edge that leaves the delay model reaches the logic at the next time point, so the largest step adds up to
+# its own length to a strobe delay. At 10 ps that put single slave edges 20 to 22 ps off T/4 after the gap.
+MODEL_STEP_PS = 5
 RELEASE_NS = 10.0
 LOCK_RUN_NS = 2400.0
 # CK cycles from reset in a lock run: the limit with room for the hold check, and more off 50% duty, where Track

@@ -1,5 +1,6 @@
 """Tests of the loop model's measurements"""
 
+import re
 import sys
 from pathlib import Path
 
@@ -117,3 +118,142 @@ def test_slave_sequence_holds_each_code_until_the_next_step():
             assert levels[step] == levels[step - 1]
         wanted = [(coarse >> index if index < 4 else fine >> (index - 4)) & 1 for _, coarse, fine in codes]
         assert [level > 0.9 for level in levels[2::2]] == [bool(bit) for bit in wanted]
+
+
+def bisect(flip, bracket=200e-12, halvings=10):
+    """Trials of a bisection, as the SAFF aperture run makes them, against a sampler that flips at flip."""
+    low, high, trials = -bracket, bracket, []
+    for trial in range(halvings + 2):
+        point = low if trial == 0 else high if trial == 1 else (low + high) / 2
+        taken = point < flip
+        trials.append((point, taken))
+        if trial > 1:
+            low, high = (point, high) if taken else (low, point)
+    return trials
+
+
+def test_aperture_offset_finds_a_late_and_an_early_sampler():
+    print("aperture_offset: flips at +7.3 ps and -70.4 ps")
+    for flip in (7.3e-12, -70.4e-12):
+        offset, resolution = measure.aperture_offset(bisect(flip))
+        assert offset == pytest.approx(flip, abs=0.25e-12)
+        assert 0 < resolution <= 0.25e-12
+        # the order of the trials does not matter
+        assert measure.aperture_offset(list(reversed(bisect(flip)))) == (offset, resolution)
+
+
+def test_aperture_offset_refuses_bad_searches():
+    with pytest.raises(measure.MeasureError):
+        measure.aperture_offset([])
+    with pytest.raises(measure.MeasureError):
+        measure.aperture_offset([(-10e-12, True), (5e-12, True)])
+    # a later skew taken where an earlier one was not
+    with pytest.raises(measure.MeasureError):
+        measure.aperture_offset([(3e-12, True), (2.8e-12, False)])
+    with pytest.raises(measure.MeasureError):
+        measure.aperture_offset([(0.0, True), (5e-12, False)])
+    with pytest.raises(measure.MeasureError):
+        measure.aperture_offset([(float("nan"), True), (5e-12, False)])
+
+
+def offset_log(lines):
+    return "dll_bench offset run\n" + "\n".join(f"offset_trial {line}" for line in lines) + "\nngspice done\n"
+
+
+def test_offset_trials_read_the_search_log():
+    import dll_bench
+    rows = [f"{skew:.6E} {int(taken)} {1.8 if taken else -1.8} -1.8" for skew, taken in bisect(9.3e-12)]
+    trials = dll_bench.offset_trials(offset_log(rows), 1.8)
+    assert trials == [(pytest.approx(skew), taken) for skew, taken in bisect(9.3e-12)]
+    assert measure.aperture_offset(trials)[0] == pytest.approx(9.3e-12, abs=0.25e-12)
+
+
+def test_offset_trials_fail_on_a_bad_log():
+    import dll_bench
+    rows = [f"{skew:.6E} {int(taken)} {1.8 if taken else -1.8} -1.8" for skew, taken in bisect(9.3e-12)]
+    with pytest.raises(measure.MeasureError):
+        dll_bench.offset_trials(offset_log(rows[:-1]), 1.8)
+    with pytest.raises(measure.MeasureError):
+        dll_bench.offset_trials(offset_log(rows[:-1] + ["1.2E-11 1 oops -1.8"]), 1.8)
+    # an unresolved decision, and a sample before the judged one that read high
+    with pytest.raises(measure.MeasureError):
+        dll_bench.offset_trials(offset_log(rows[:-1] + ["1.2E-11 1 0.3 -1.8"]), 1.8)
+    with pytest.raises(measure.MeasureError):
+        dll_bench.offset_trials(offset_log(rows[:-1] + ["1.2E-11 1 1.8 1.8"]), 1.8)
+
+
+def test_offset_deck_moves_the_data_edge_to_the_judged_sample():
+    import dll_bench
+    env = {"SIGNOFF_VDD": "1.8", "SIGNOFF_HEADER": "header.spice", "SIGNOFF_NETLIST": "cells.spice"}
+    period = 1.876
+    deck = dll_bench.saff_offset_deck(env, period)
+    source = next(line for line in deck.splitlines() if line.startswith("vsrcp "))
+    edges = [float(word) for word in re.findall(r"\{([0-9.]+)e-9\+shift\}", source)]
+    # the second rising edge of CK#, half a period after CK's rising edge and one period later
+    judged = dll_bench.OFFSET_FIRST_CK_NS + 1.5 * period
+    assert edges == pytest.approx([judged - 0.025, judged + 0.025])
+    assert "meas tran pin_cross when pins=0 rise=2" in deck
+
+
+def test_model_offset_delays_the_clock_or_the_data_by_its_sign():
+    import dll_bench
+    table = ([300e-12 + 70e-12 * code for code in range(16)], [300e-12 + 8e-12 * code for code in range(16)])
+
+    def delays(offset):
+        deck = dll_bench.loop_model_deck(1.8, 533.0, table, 1, 20e-9, offset=offset)
+        found = {}
+        for name in ("offset_m", "data_late_m"):
+            line = next(line for line in deck.splitlines() if line.startswith(f".model {name} "))
+            found[name] = float(re.search(r"rise_delay=([0-9.]+)n", line)[1])
+        return found
+
+    assert delays(0.0093) == {"offset_m": pytest.approx(0.0103), "data_late_m": pytest.approx(0.001)}
+    assert delays(-0.0704) == {"offset_m": pytest.approx(0.001), "data_late_m": pytest.approx(0.0714)}
+
+
+def test_relock_bound_is_the_edge_after_the_last_miss():
+    print("relock_bound: the strobe 30 ps late to the end, then back for the last 5 edges only")
+    dqs = clock(120)
+    late = [QUARTER + 30e-12] * 120
+    bound = measure.relock_bound(dqs, follow(dqs, late), QUARTER, 20e-12, dqs[0][10], PERIOD)
+    # the last edge judged is the one before the final DQS edge, so the bound ends at the final edge
+    assert bound == pytest.approx((119 - 10) / 2)
+    back_late = [QUARTER + 30e-12] * 114 + [QUARTER] * 6
+    bound = measure.relock_bound(dqs, follow(dqs, back_late), QUARTER, 20e-12, dqs[0][10], PERIOD)
+    assert bound == pytest.approx((114 - 10) / 2)
+
+
+def test_relock_bound_refuses_a_relocked_or_short_run():
+    dqs = clock(120)
+    with pytest.raises(measure.MeasureError):
+        measure.relock_bound(dqs, follow(dqs, [QUARTER] * 120), QUARTER, 20e-12, 0.0, PERIOD)
+    with pytest.raises(measure.MeasureError):
+        measure.relock_bound(dqs, follow(dqs, [QUARTER + 30e-12] * 120), QUARTER, 20e-12, dqs[0][-3], PERIOD)
+    with pytest.raises(measure.MeasureError):
+        measure.relock_bound((dqs[0], dqs[1][:-1]), follow(dqs, [QUARTER] * 120), QUARTER, 20e-12, 0.0, PERIOD)
+
+
+def flag(times, rises_at, falls_at=None):
+    return numpy.array([1.8 if rises_at is not None and when >= rises_at and (falls_at is None or when < falls_at)
+                        else 0.0 for when in times])
+
+
+def test_lock_bound_is_the_lock_window():
+    print("lock_bound: no lock, a lock lost before the end, a lock too late to judge")
+    times = numpy.linspace(0, 2000e-9, 2001)
+    release, stop_hold = 10e-9, 1800e-9
+    for locked in (flag(times, None), flag(times, 500e-9, 1900e-9), flag(times, 1850e-9)):
+        assert measure.lock_bound(times, locked, release, PERIOD, stop_hold) == pytest.approx(
+            (stop_hold - release) / PERIOD)
+
+
+def test_lock_bound_refuses_a_lock_or_a_bad_flag():
+    times = numpy.linspace(0, 2000e-9, 2001)
+    with pytest.raises(measure.MeasureError):
+        measure.lock_bound(times, flag(times, 900e-9), 10e-9, PERIOD, 1800e-9)
+    with pytest.raises(measure.MeasureError):
+        measure.lock_bound(times, flag(times, 0.0, 5e-9), 10e-9, PERIOD, 1800e-9)
+    with pytest.raises(measure.MeasureError):
+        measure.lock_bound(times, flag(times, None), 10e-9, PERIOD, 2100e-9)
+    with pytest.raises(measure.MeasureError):
+        measure.lock_bound(times[:-1], flag(times, None), 10e-9, PERIOD, 1800e-9)
