@@ -233,6 +233,12 @@ Slow SAFF resolution near the flip point at ss cold
    Full-swing data flipping during evaluation cut one latch device off from the tail (time constant 135 ps). A
    small clocked device between the pair's drains brings it to 13 to 41 ps.
 
+SAFF offset in place over its budget (9.3 ps at tt)
+   With the core's pin drivers (copies of a segment's output stage) at 533 MHz, the main SAFF's in-place offset
+   for rising data is +9.30 ps at tt against the plan's 6 ps (model bench, SAFF aperture run, schematic). The
+   tap's input stage still slows on the drivers' edges, as it does on a 150 ps pin edge in the saff bench. The
+   loop model now samples with this offset, so the master's lock point carries it and the slave half of it.
+
 Bias reference short of headroom at ss hot
    A PMOS of 8/4 left the NMOS with 0.21 V, and the current moved 3.6% for 50 mV of supply. A width-to-length
    ratio of 4 fixed it.
@@ -293,6 +299,14 @@ Table runs over the model's CPU budget (768 s at tt)
    reference, read once the delay repeats, and vctrl's lag comes from a run with the input parked, where nothing
    switches. At tt the tables now take 247 s of CPU and the whole bench 543 s, but at ff the bench still
    took 800 s against 720 s.
+
+Slave edges 20 to 22 ps off T/4 after the CK gap (tt)
+   Once the model sampled with the SAFF's offset of +9.30 ps, relock_cycles at tt read 563.7 CK cycles against
+   200, with the slave's mean error after the gap at 7.4 ps and single edges at 20 to 22 ps while the slave's
+   control held still. Every edge that leaves a delay model reaches the logic at the next time point, which at
+   a 10 ps largest step adds up to 10 ps to a strobe delay. The model now runs at a 5 ps largest step, which
+   costs about 1.8 times the CPU of its own runs. The same run then gave a mean error of 6.8 ps, a worst edge
+   of 15.7 ps and a relock of 124.7 cycles.
 
 Loop simulation time
 --------------------

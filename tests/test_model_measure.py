@@ -257,3 +257,17 @@ def test_lock_bound_refuses_a_lock_or_a_bad_flag():
         measure.lock_bound(times, flag(times, None), 10e-9, PERIOD, 2100e-9)
     with pytest.raises(measure.MeasureError):
         measure.lock_bound(times[:-1], flag(times, None), 10e-9, PERIOD, 1800e-9)
+
+
+def test_bounded_prints_a_bound_or_stops_the_bench():
+    import dll_bench
+    dqs = clock(120)
+    late = follow(dqs, [QUARTER + 30e-12] * 120)
+    bound = dll_bench.bounded("relock_cycles", measure.relock_bound, (dqs, late, QUARTER, 20e-12, 0.0, PERIOD))
+    assert bound == pytest.approx(119 / 2)
+    # a strobe that relocked has no bound, and neither has a run too short to judge
+    on_time = follow(dqs, [QUARTER] * 120)
+    with pytest.raises(SystemExit):
+        dll_bench.bounded("relock_cycles", measure.relock_bound, (dqs, on_time, QUARTER, 20e-12, 0.0, PERIOD))
+    with pytest.raises(SystemExit):
+        dll_bench.bounded("relock_cycles", measure.relock_bound, (dqs, late, QUARTER, 20e-12, dqs[0][-2], PERIOD))
