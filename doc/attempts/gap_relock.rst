@@ -55,3 +55,31 @@ Runs that meet the row
    * - ff
      - make model CORNER=ff, commit 02597be, run folder build/model/ff
      - 124.7 cycles, met (model)
+
+With the SAFF's offset in the model
+-----------------------------------
+
+The model bench now measures the main SAFF's aperture offset in place at its corner and samples with it, so the
+master locks at T/2 plus the offset and the slave carries half of it. The offsets are +9.30 ps at tt, +3.22 ps at
+ss and +1.85 ps at ff, each found to 0.2 ps.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Run
+     - Result
+   * - tt
+     - signoff sim, bench model, commit 0c17a4c, 10 ps largest step, run folder build/fault_model_tt (since
+       replaced)
+     - 563.7 cycles, missed (model). The slave's mean error after the gap was 7.4 ps, and single edges reached
+       20 to 22 ps while its control held still, because each edge reaches the logic at the next time point.
+   * - tt
+     - signoff sim, bench model, commit 198ac7d, 5 ps largest step, run folder build/fault_model_tt
+     - 124.7 cycles, met (model). Mean error 6.8 ps, worst edge 15.7 ps.
+   * - ss
+     - signoff sim, bench model, commit 198ac7d, run folder build/fault_model_ss
+     - 124.7 cycles, met (model)
+   * - ff
+     - signoff sim, bench model, commit 198ac7d, run folder build/fault_model_ff
+     - 124.7 cycles, met (model)
