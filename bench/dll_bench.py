@@ -1270,10 +1270,10 @@ def loop_model_deck(volts, mhz, table, sense, lag, duty=0.5, offset=0.0, stop_ns
     # SAFFs and the strobe gate
     # A positive offset delays the SAFFs' clocks through offset_m, a negative one their data through
     # data_late_m, and each path carries the other's 1 ps floor, so an offset of 0 samples at the crossing.
-    early = max(-offset, 0) + 1e-3
+    data_delay = max(-offset, 0) + 1e-3
     lines += [
         "* SAFFs sample at the CK# and CK rising edges, shifted by the aperture offset",
-        f".model data_late_m d_buffer(rise_delay={early:.4f}n fall_delay={early:.4f}n)",
+        f".model data_late_m d_buffer(rise_delay={data_delay:.4f}n fall_delay={data_delay:.4f}n)",
         "aoffm d_ckb d_ckb_late offset_m",
         "aoffc d_ck d_ck_late offset_m",
         "aoffe d_end_p d_end_p_late data_late_m",
