@@ -4,7 +4,7 @@ CONFIG := signoff/goddrstrobe.toml
 CORNER ?= tt
 PYTHON ?= python3
 
-.PHONY: all cosim test logic model loop loop-full burst segment psr saff gate bias signoff pending ci plots clean
+.PHONY: all cosim test logic model loop loop-step loop-full burst segment psr saff gate bias signoff pending ci plots clean
 
 all: cosim
 
@@ -39,6 +39,15 @@ loop-full: cosim
 	printf '\n[[bench]]\nname = "loop_full"\ncommand = "python3 bench/dll_bench.py loop-full"\ncell = [%s]\nminutes = 600\n' \
 		'"coarse_line", "entry_dummy", "fine_dac", "fine_stage", "d2c", "strobe_gate", "saff", "saff_dummy", "tap", "tap_dummy", "bias_ref"' >> build/loop_full.toml
 	signoff sim build/loop_full.toml loop_full --corner $(CORNER) --out build/loop_full
+
+# Run the loop bench with the phase step replayed on transistors, outside CI because the replay alone takes
+# about 13 CPU minutes at tt. The configuration is the project's own with one more bench, written under build/.
+loop-step: cosim
+	mkdir -p build
+	cp $(CONFIG) build/loop_step.toml
+	printf '\n[[bench]]\nname = "loop_step"\ncommand = "python3 bench/dll_bench.py loop-step"\ncell = [%s]\nminutes = 90\n' \
+		'"coarse_line", "entry_dummy", "fine_dac", "fine_stage", "d2c", "strobe_gate", "saff", "saff_dummy", "tap", "tap_dummy", "bias_ref"' >> build/loop_step.toml
+	signoff sim build/loop_step.toml loop_step --corner $(CORNER) --out build/loop_step/$(CORNER)
 
 # Run one block bench at one corner. No row reads the gate and burst figures, so CI leaves them out.
 segment psr saff bias gate burst:

@@ -496,12 +496,17 @@ def write_table(path, tables):
     path.write_text("\n".join(f"{word:08x}" for word in words) + "\n")
 
 
-def clock_sources(volts, period_ns, sys_period_ns):
-    """CK, CK# and DQS at 533 MHz and the system clock, with 50 ps edges."""
-    high = period_ns / 2 - 0.05
+def clock_sources(volts, period_ns, sys_period_ns, duty=0.5, ckb_late_ns=0.0):
+    """CK, CK# and DQS at 533 MHz and the system clock, with 50 ps edges.
+
+    duty sets the high time of CK and DQS, and ckb_late_ns delays CK# alone.
+    """
+    high = duty * period_ns - 0.05
+    ckb = (f"vckb ckb_src 0 pulse({volts} 0 1n 50p 50p {high:.4f}n {period_ns:.4f}n)" if ckb_late_ns == 0 else
+           f"vckb ckb_src 0 pulse({volts} 0 {1 + ckb_late_ns:.4f}n 50p 50p {high:.4f}n {period_ns:.4f}n)")
     return [
         f"vck ck_src 0 pulse(0 {volts} 1n 50p 50p {high:.4f}n {period_ns:.4f}n)",
-        f"vckb ckb_src 0 pulse({volts} 0 1n 50p 50p {high:.4f}n {period_ns:.4f}n)",
+        ckb,
         f"vdqs dqs_src 0 pulse(0 {volts} 1.3n 50p 50p {high:.4f}n {period_ns:.4f}n)",
         f"vdqsn dqsn_src 0 pulse({volts} 0 1.3n 50p 50p {high:.4f}n {period_ns:.4f}n)",
         f"vsys sysclk 0 pulse(0 {volts} {sys_period_ns / 2:.3f}n 100p 100p {sys_period_ns / 2 - 0.1:.3f}n {sys_period_ns:.3f}n)",
@@ -587,11 +592,35 @@ def register_starts(line, code, volts):
     return starts
 
 
-def core_deck(env, codes, stop_ns, coarse_after=None):
+def code_bits(codes):
+    """Every code bit of the core by its pin name; B takes A's coarse code unless codes holds coarse_b."""
+    return {**bits("cm", codes["coarse"], 4), **bits("cb", codes.get("coarse_b", codes["coarse"]), 4),
+            **bits("cs", codes["coarse_s"], 4), **bits("fa", codes["fine_a"], 4), **bits("fb", codes["fine_b"], 4),
+            **bits("fs", codes["fine_s"], 4)}
+
+
+def schedule_sources(volts, schedule):
+    """A pwl source for every code bit that steps through [(ns, codes), ...], each change taking 50 ps."""
+    first = code_bits(schedule[0][1])
+    sources = []
+    for name, level in first.items():
+        points = [f"0 {volts * level}"]
+        for when, codes in schedule[1:]:
+            later = code_bits(codes)[name]
+            if later != level:
+                points.append(f"{when:.4f}n {volts * level} {when + 0.05:.4f}n {volts * later}")
+                level = later
+        sources.append(f"v{name} {name} 0 pwl({' '.join(points)})" if len(points) > 1
+                       else f"v{name} {name} 0 {volts * level}")
+    return sources
+
+
+def core_deck(env, codes, stop_ns, coarse_after=None, schedule=None, duty=0.5, ckb_late_ns=0.0, nodes=CORE_NODES):
     """The transistor core at 533 MHz with its codes held, the slave loaded directly at the start.
 
     codes holds coarse (A's and B's), fine_a, fine_b, coarse_s and fine_s. coarse_after = (time in ns, code) moves
-    every coarse code through its load path, which stays requested all run.
+    every coarse code through its load path, which stays requested all run. schedule = [(ns, codes), ...] steps
+    every code instead, from codes at 0. duty sets CK's and DQS's high time and ckb_late_ns delays CK#.
     """
     volts = float(env["SIGNOFF_VDD"])
     period = 1e3 / CK_MHZ
@@ -601,6 +630,8 @@ def core_deck(env, codes, stop_ns, coarse_after=None):
               **bits("cs", codes["coarse_s"], 4)}
     sources = []
     for name, value in coarse.items():
+        if schedule is not None:
+            break
         if coarse_after is None:
             sources.append(f"v{name} {name} 0 {volts * value}")
         else:
@@ -608,11 +639,15 @@ def core_deck(env, codes, stop_ns, coarse_after=None):
             later = code >> int(name[2]) & 1
             sources.append(f"v{name} {name} 0 pwl(0 {volts * value} {when:.4f}n {volts * value} "
                            f"{when + 0.05:.4f}n {volts * later})")
+    if schedule is not None:
+        levels = {name: value for name, value in levels.items() if not name.startswith(("fa", "fb", "fs"))}
+        sources = schedule_sources(volts, [(0.0, codes), *schedule])
     # Hold every code register's latches at the held code for the operating point. Left alone, A's complement
     # register settled there with both latch sides at 0.88 V, which selected no entry until the first edge and
     # kicked A's vbn by 16 mV, which then took tens of ns to recover. A .nodeset did not prevent it.
     starts = []
-    for segment, code in (("a", codes["coarse"]), ("b", codes["coarse"]), ("s", codes["coarse_s"])):
+    for segment, code in (("a", codes["coarse"]), ("b", codes.get("coarse_b", codes["coarse"])),
+                          ("s", codes["coarse_s"])):
         starts += register_starts(f"xdut.xseg{segment}.xcoarse", code, volts)
     return "\n".join([
         "* transistor core, codes held",
@@ -621,7 +656,7 @@ def core_deck(env, codes, stop_ns, coarse_after=None):
         *inline(ROOT / "cells" / "dll_core.sp"),
         f"vsup vdd 0 {volts}",
         f"vext vdd_ext 0 {volts}",
-        *clock_sources(volts, period, 1e3 / SYS_MHZ)[:4],
+        *clock_sources(volts, period, 1e3 / SYS_MHZ, duty, ckb_late_ns)[:4],
         "* pin drivers equal to a segment's output stage, on the bench's own supply",
         "xdrvck ck_src ckb_src vdd_ext vdd_ext ck ckb drvck_state vdd_ext 0 strobe_gate",
         "xdrvdqs dqs_src dqsn_src vdd_ext vdd_ext dqs dqs_n drvdqs_state vdd_ext 0 strobe_gate",
@@ -636,15 +671,15 @@ def core_deck(env, codes, stop_ns, coarse_after=None):
         *starts,
         "* Device bypass moved settled delays by 4 ps here, so it is off, and the step is held to T/200.",
         ".options method=trap klu bypass=0",
-        ".save " + " ".join(CORE_NODES),
-        *transient(f"tran 5p {stop_ns:.3f}n 0 {period / STEPS_A_CYCLE * 1e3:.2f}p", "core.txt", CORE_NODES),
+        ".save " + " ".join(nodes),
+        *transient(f"tran 5p {stop_ns:.3f}n 0 {period / STEPS_A_CYCLE * 1e3:.2f}p", "core.txt", nodes),
     ])
 
 
-def run_core(env, folder, codes, stop_ns, coarse_after=None):
-    _, cpu = ngspice(core_deck(env, codes, stop_ns, coarse_after), folder, "core")
-    time_, values = measure.read_columns(folder / "core.txt", CORE_NODES)
-    return time_, dict(zip(CORE_NODES, values)), cpu
+def run_core(env, folder, codes, stop_ns, coarse_after=None, nodes=CORE_NODES, **options):
+    _, cpu = ngspice(core_deck(env, codes, stop_ns, coarse_after, nodes=nodes, **options), folder, "core")
+    time_, values = measure.read_columns(folder / "core.txt", nodes)
+    return time_, dict(zip(nodes, values)), cpu
 
 
 def segment_delays(time_, wave, segment, start, stop):
@@ -678,6 +713,13 @@ def decisions(time_, wave, volts, start, stop):
             measure.levels_before(time_, wave["v(pd_fall)"], rises, volts / 2))
 
 
+def table_switch_ns():
+    """When the first table run moves every coarse code to TABLE_COARSE, a quarter period after a CK edge."""
+    period_ns = 1e3 / CK_MHZ
+    cycle = math.ceil((TABLE_SETTLE_NS + TABLE_CYCLES * period_ns + 0.5 - 1 - period_ns / 4) / period_ns)
+    return 1 + cycle * period_ns + period_ns / 4
+
+
 def core_tables(env, folder):
     """Delay tables of A, B and S on the transistor core at 533 MHz, each point judged once its delay repeats.
 
@@ -686,8 +728,7 @@ def core_tables(env, folder):
     period_ns = 1e3 / CK_MHZ
     window = TABLE_CYCLES * period_ns
     low = {"coarse": 0, "fine_a": 0, "fine_b": 0, "coarse_s": 0, "fine_s": 0}
-    cycle = math.ceil((TABLE_SETTLE_NS + window + 0.5 - 1 - period_ns / 4) / period_ns)
-    switch = 1 + cycle * period_ns + period_ns / 4
+    switch = table_switch_ns()
     later = switch + 3 * period_ns
     say(f"table run on transistors: coarse 0 fine 0, then coarse {TABLE_COARSE} from {switch:.2f} ns")
     time_, wave, cpu = run_core(env, folder / "table_low", low, later + window + 0.3, (switch, TABLE_COARSE))
@@ -707,8 +748,8 @@ def core_tables(env, folder):
     return tables, max(spread_zero, spread_coarse, spread_fine), cpu + cpu_high
 
 
-def run_loop(env):
-    """The specification's two-run form of the closed loop.
+def run_loop(env, step=False):
+    """The specification's two-run form of the closed loop, and with step the phase step's replay as well.
 
     The behavioural settling run takes A, B and S's tables from the transistor core at this corner. Ten reference
     cycles on transistors then start at the codes it locked at, A and B three half steps short, the slave at its
@@ -795,6 +836,278 @@ def run_loop(env):
     figure(f"slave_error{after}_ps", abs(measure.worst(errors)) * 1e12)
     figure(f"slave_error_mean{after}_ps", float(numpy.mean(errors)) * 1e12)
 
+    # The two CK duties at tt, and the phase step, on the model with this corner's tables
+    sense = coarse_sense(folder, tables)
+    lag, spent = fine_lag(env, folder / "lag")
+    cpu += spent
+    if env["SIGNOFF_CORNER"] == "tt":
+        cpu += run_duty(env, folder, tables, sense, lag)
+    if step:
+        cpu += run_step(env, folder, tables, sense, lag, (lock_code, lock_count, k_span)) or 0.0
+    figure("loop_total_cpu_s", cpu)
+
+
+def coarse_sense(folder, tables):
+    """The sense of A's first input edge to carry the first table run's coarse change."""
+    time_, values = measure.read_columns(folder / "table_low" / "core.txt", CORE_NODES)
+    wave = dict(zip(CORE_NODES, values))
+    in_p, in_n, out_p, out_n = SEGMENTS["a"]
+    change = table_switch_ns() * 1e-9
+    found = measure.delays(measure.crossings(time_, wave[in_p] - wave[in_n]),
+                           measure.crossings(time_, wave[out_p] - wave[out_n]), change - 2e-9)
+    coarse, _ = tables["a"]
+    sense, order = measure.first_changed_edge(found, change, coarse[0], coarse[TABLE_COARSE] - coarse[0])
+    say(f"A takes a coarse change first on a {'rising' if sense > 0 else 'falling'} input edge, edge {order}")
+    return sense
+
+
+
+# Phase step on the model, replayed on transistors
+
+STEP_AT_NS = 900.0
+STEP_AFTER_NS = 900.0
+STEP_PS = 40.0
+STEP_CKB_LATE_NS = 0.040
+STEP_SETTLE_NS = 8.0
+STEP_HOLD_CYCLES = 3
+STEP_JUDGED_CYCLES = 2
+STEP_HOLD_LAGS = 4.0
+# Updates land at this share of a period after a CK rising edge, clear of every judged input edge
+STEP_PHASE = 0.9
+STEP_VOTE_NS = 50.0
+STEP_NODES = ["v(ck)", "v(ckb)", "v(dqs)", "v(dqs_n)", "v(strobe)", "v(strobe_n)", "v(mid_p)", "v(xdut.mid_n)",
+              "v(xdut.end_p)", "v(xdut.end_n)", "v(pd_main)", "v(pd_guard)", "v(pd_fall)"]
+CODE_BUSES = {"coarse": "cm", "coarse_b": "cb", "fine_a": "fa", "fine_b": "fb", "coarse_s": "cs", "fine_s": "fs"}
+DUTIES = {"d47": 0.47, "d53": 0.53}
+DUTY_JUDGED_CYCLES = 5
+DUTY_NODES = ["v(dqs)", "v(dqs_n)", "v(strobe)", "v(strobe_n)"]
+
+
+def model_codes(wave, volts):
+    """Every code bus of a model run as a code waveform, by the core's code names."""
+    return {name: measure.bits_to_code([wave[f"v({bus}{bit})"] for bit in range(4)], volts)
+            for name, bus in CODE_BUSES.items()}
+
+
+def table_parts(tables, codes):
+    """Each segment's coarse delay and fine share at one state's codes, from the model's tables."""
+    parts = {}
+    for segment, coarse, fine in (("a", "coarse", "fine_a"), ("b", "coarse_b", "fine_b"), ("s", "coarse_s", "fine_s")):
+        coarse_table, fine_table = tables[segment]
+        parts[segment] = (float(coarse_table[codes[coarse]]), float(fine_table[codes[fine]] - fine_table[0]))
+    return parts
+
+
+def replay_holds(tables, states, lag, period_ns, flips):
+    """Hold of each replayed state in ns, the first settling from the operating point.
+
+    A state is held for STEP_HOLD_CYCLES, or longer where the model's settled A + B lies close to a SAFF's flip
+    point, so that what is left of the fine change at the judged edges is under half that margin.
+    """
+    holds = [STEP_SETTLE_NS + STEP_JUDGED_CYCLES * period_ns]
+    for before, after in zip(states, states[1:]):
+        old, new = table_parts(tables, before[1]), table_parts(tables, after[1])
+        moved = sum(abs(new[segment][1] - old[segment][1]) for segment in "ab") * 1e9
+        master = sum(sum(new[segment]) for segment in "ab") * 1e9
+        margin = min(abs(master - flip) for flip in flips)
+        settle = lag * math.log(max(1.0, 2 * moved / margin)) if margin > 0 else STEP_HOLD_LAGS * lag
+        cycles = math.ceil(min(settle, STEP_HOLD_LAGS * lag) / period_ns) + STEP_JUDGED_CYCLES
+        holds.append(max(STEP_HOLD_CYCLES, cycles) * period_ns)
+    return holds
+
+
+def judged_edges(time_, wave, segment, start, stop):
+    """(input time, delay) of one segment's edges from start to stop, by sense, at least two of each."""
+    in_p, in_n, out_p, out_n = SEGMENTS[segment]
+    found = measure.delays(measure.crossings(time_, wave[in_p] - wave[in_n]),
+                           measure.crossings(time_, wave[out_p] - wave[out_n]), start)
+    picked = {sense: [(when, delay) for when, delay in found[sense] if when <= stop] for sense in ("rise", "fall")}
+    if len(picked["rise"]) < 2 or len(picked["fall"]) < 2:
+        raise measure.MeasureError(f"segment {segment}: fewer than two edges of a sense from {start:.4g} s")
+    return picked
+
+
+def window_decisions(time_, wave, volts, start, stop):
+    """(main, guard, fall) at every CK# rising edge from start to stop, fall taken at the CK rising edge before."""
+    ckb = measure.crossings(time_, wave["v(ckb)"] - wave["v(ck)"])
+    edges = [when for when, sense in zip(*ckb) if sense > 0 and start < when <= stop]
+    rises = [when for when, sense in zip(*ckb) if sense < 0 and start < when <= stop]
+    main = measure.levels_before(time_, wave["v(pd_main)"], edges, volts / 2)
+    guard = measure.levels_before(time_, wave["v(pd_guard)"], edges, volts / 2)
+    fall = measure.levels_before(time_, wave["v(pd_fall)"], rises, volts / 2)
+    return list(zip(main, guard, fall))
+
+
+def model_decisions(time_, wave, volts, start, stop):
+    """The model's main, guard and fall levels over the votes before stop, None for one that changed there."""
+    inside = (time_ >= max(start, stop - STEP_VOTE_NS * 1e-9)) & (time_ < stop - 1e-9)
+    if numpy.count_nonzero(inside) < 2:
+        raise measure.MeasureError(f"no model samples before the update at {stop * 1e9:.1f} ns")
+    found = []
+    for name in MODEL_RECORDED:
+        levels = set(bool(value) for value in wave[f"v({name})"][inside] > volts / 2)
+        found.append(levels.pop() if len(levels) == 1 else None)
+    return tuple(found)
+
+
+def step_model(env, folder, tables, sense, lag, preset):
+    """The model's codes from the 40 ps step of CK# to the state after its first reversal, each with its start
+    time and the model's SAFF levels that decided the update which ended it."""
+    volts = float(env["SIGNOFF_VDD"])
+    step = step_switch_ns(STEP_AT_NS, 1e3 / CK_MHZ) * 1e-9
+    say(f"loop model from preset coarse {preset[0]}, F {preset[1]}, K {preset[2]}; CK# steps 40 ps later at "
+        f"{STEP_AT_NS:.0f} ns")
+    _, cpu = ngspice(loop_model_deck(volts, CK_MHZ, tables, sense, lag, stop_ns=STEP_AT_NS + STEP_AFTER_NS,
+                                     preset=preset, phase_step=STEP_AT_NS, record=True), folder, "model")
+    time_, values = measure.read_columns(folder / "model.txt", MODEL_SAVED + [f"v({name})" for name in MODEL_RECORDED]
+                                         + MODEL_CONTROLS)
+    wave = dict(zip(MODEL_SAVED + [f"v({name})" for name in MODEL_RECORDED] + MODEL_CONTROLS, values))
+    codes = model_codes(wave, volts)
+    before = time_ < step
+    rose, held = measure.lock_held(time_[before], wave["v(locked)"][before],
+                                   codes["fine_a"][before] + codes["fine_b"][before], step - 200e-9)
+    if not held:
+        raise measure.MeasureError("the model did not lock and hold before the step")
+    states = measure.code_updates(time_, codes, step)
+    say(f"model locked at {rose * 1e9:.0f} ns; {len(states) - 1} updates after the step")
+    # Follow the master in the controller's own frame, where a carry moves it by nothing
+    end = measure.climb_end([state["coarse"] * preset[2] + state["fine_a"] + state["fine_b"] for _, state in states])
+    states = states[:end + 1]
+    if states[0][1]["coarse_s"] != states[0][1]["coarse"]:
+        raise measure.MeasureError("the model's slave was not loaded at the master's coarse code before the step")
+    decided = [model_decisions(time_, wave, volts, when, later)
+               for (when, _), (later, _) in zip(states, states[1:])]
+
+    # The model's own delays at the end of each state against its tables
+    for (when, state), (later, _) in zip(states, [*states[1:], (time_[-1], None)]):
+        at = numpy.interp(later - 1e-9, time_, wave["v(s_control)"])
+        low, high = tables["s"][0][0], tables["s"][0][-1] + tables["s"][1][-1] - tables["s"][1][0]
+        parts = table_parts(tables, state)
+        say(f"model state at {when * 1e9:.1f} ns: " + " ".join(f"{name} {state[name]}" for name in CODE_BUSES)
+            + f"; A + B {sum(sum(parts[segment]) for segment in 'ab') * 1e12:.1f} ps, slave "
+            f"{sum(parts['s']) * 1e12:.1f} ps (control {(low + at * (high - low)) * 1e12:.1f} ps)")
+    return states, decided, cpu
+
+
+def run_step(env, folder, tables, sense, lag, preset):
+    """step_error_pct: the model's response to a 40 ps step of CK#, replayed on the transistor core."""
+    volts = float(env["SIGNOFF_VDD"])
+    period_ns = 1e3 / CK_MHZ
+    period = period_ns * 1e-9
+    try:
+        states, decided, cpu = step_model(env, folder / "step_model", tables, sense, lag, preset)
+    except measure.MeasureError as error:
+        say(f"no step comparison: {error}")
+        return None
+
+    # Replay schedule, each update at the same phase of CK
+    flips = [period_ns / 2 + STEP_CKB_LATE_NS, period_ns / 2]
+    holds = replay_holds(tables, states, lag * 1e9, period_ns, flips)
+    updates, when = [], 1 + STEP_PHASE * period_ns
+    for hold in holds:
+        when += hold
+        updates.append(when)
+    say("replay on transistors: " + ", ".join(f"{hold:.2f}" for hold in holds) + " ns a state, CK# late by "
+        f"{STEP_CKB_LATE_NS * 1e3:.0f} ps")
+    schedule = [(time, state) for time, (_, state) in zip(updates, states[1:])]
+    time_, wave, spent = run_core(env, folder / "step_replay", states[0][1], updates[-1] + 0.05, nodes=STEP_NODES,
+                                  schedule=schedule, ckb_late_ns=STEP_CKB_LATE_NS)
+    cpu += spent
+
+    # Model on the replay schedule: coarse delays step, fine shares follow the lag
+    starts = [0.0] + [time * 1e-9 for time in updates[:-1]]
+    parts = [table_parts(tables, state) for _, state in states]
+    targets = {segment: [(start, part[segment][1]) for start, part in zip(starts, parts)] for segment in "abs"}
+
+    master, slave, model_master, model_slave, cycles, worst = [], [], [], [], [], 0.0
+    for index, (start, stop) in enumerate(zip(starts, [time * 1e-9 for time in updates])):
+        window = stop - STEP_JUDGED_CYCLES * period
+        means = {}
+        for segment in "abs":
+            edges = judged_edges(time_, wave, segment, window, stop)
+            gaps = {}
+            for sense, found in edges.items():
+                fine = measure.lag_response(targets[segment], lag, [when for when, _ in found])
+                gaps[sense] = [delay - parts[index][segment][0] - share for (_, delay), share in zip(found, fine)]
+                worst = max(worst, measure.spread(gaps[sense]))
+            every = [delay for sense in edges.values() for _, delay in sense]
+            means[segment] = (float(numpy.mean(every)),
+                              float(numpy.mean(every) - numpy.mean([value for sense in gaps.values() for value in sense])))
+        master.append(means["a"][0] + means["b"][0])
+        model_master.append(means["a"][1] + means["b"][1])
+        slave.append(means["s"][0])
+        model_slave.append(means["s"][1])
+        cycles.append(window_decisions(time_, wave, volts, window, stop))
+        say(f"state {index}: A + B {master[-1] * 1e12:.2f} ps (model {model_master[-1] * 1e12:.2f}), slave "
+            f"{slave[-1] * 1e12:.2f} ps (model {model_slave[-1] * 1e12:.2f}), SAFFs "
+            + " ".join("".join(str(int(level)) for level in cycle) for cycle in cycles[-1])
+            + (f" against the model's {''.join('-' if level is None else str(int(level)) for level in decided[index])}"
+               if index < len(decided) else ""))
+
+    differ = measure.differing_decisions(decided, cycles[:len(decided)])
+    figure("step_updates", len(states) - 1)
+    figure("step_decisions_differ", differ)
+    figure("step_repeat_ps", worst * 1e12)
+    figure("step_cpu_s", cpu)
+    moved = len({(state["coarse_s"], state["fine_s"]) for _, state in states}) > 1
+    master_pct, slave_pct = measure.step_errors(model_master, master, STEP_PS * 1e-12,
+                                                model_slave if moved else None, slave if moved else None)
+    figure("step_error_master_pct", master_pct)
+    if slave_pct is None:
+        say("the slave's codes did not move over the replay, so only the master's form is taken")
+    else:
+        figure("step_error_slave_pct", slave_pct)
+    if differ:
+        say(f"{differ} SAFF decisions on transistors differ from the model's, so the replay does not stand for the "
+            "loop and no step_error_pct is given")
+    elif worst > SPREAD_LIMIT:
+        say("the transistors' delays less the model's on the replay schedule did not repeat within 0.5 ps, so no "
+            "step_error_pct is given")
+    else:
+        figure("step_error_pct", max(master_pct, slave_pct or 0.0))
+    return cpu
+
+
+def run_duty(env, folder, tables, sense, lag):
+    """slave_error_duty_ps: transistor reference cycles at 47% and 53% CK duty, at the codes the model locks at."""
+    volts = float(env["SIGNOFF_VDD"])
+    period = 1e-6 / CK_MHZ
+    cpu, errors = 0.0, {}
+    for tag, duty in DUTIES.items():
+        # Lock from reset, because from a preset inside the tie band Track takes the preset as the band's edge
+        stop = LOCK_WINDOW_CYCLES[duty] * period * 1e9
+        say(f"loop model at CK duty {duty:.2f} from reset, {stop:.0f} ns")
+        run = folder / f"duty_model_{tag}"
+        _, spent = ngspice(loop_model_deck(volts, CK_MHZ, tables, sense, lag, duty, stop_ns=stop), run, "model")
+        cpu += spent
+        time_, wave = model_wave(run / "model.txt")
+        codes = model_codes(wave, volts)
+        rose, held = measure.lock_held(time_, wave["v(locked)"], codes["fine_a"] + codes["fine_b"],
+                                       time_[-1] - LOCK_HOLD_NS * 1e-9)
+        if not held:
+            say(f"the model did not lock and hold at CK duty {duty:.2f}, so that duty has no figure")
+            continue
+        final = {name: int(code[-1]) for name, code in codes.items()}
+        say(f"model locked at {rose * 1e9:.0f} ns: " + " ".join(f"{name} {code}" for name, code in final.items()))
+
+        start = SETTLE_NS * 1e-9
+        stop = start + DUTY_JUDGED_CYCLES * period
+        time_, wave, spent = run_core(env, folder / f"duty_{tag}", final, stop * 1e9 + 0.3, nodes=DUTY_NODES,
+                                      duty=duty)
+        cpu += spent
+        picked = segment_delays(time_, wave, "s", start, stop)
+        spread = max(measure.spread(picked["rise"]), measure.spread(picked["fall"]))
+        say(f"slave at CK duty {duty:.2f}: rising {numpy.mean(picked['rise']) * 1e12:.2f} ps, falling "
+            f"{numpy.mean(picked['fall']) * 1e12:.2f} ps, spread {spread * 1e12:.2f} ps")
+        if spread > SPREAD_LIMIT:
+            say(f"the slave's delays at CK duty {duty:.2f} did not repeat within 0.5 ps, so that duty has no figure")
+            continue
+        errors[tag] = abs(measure.worst([delay - period / 4 for delay in picked["rise"] + picked["fall"]]))
+        figure(f"slave_error_{tag}_ps", errors[tag] * 1e12)
+    figure("duty_cpu_s", cpu)
+    if len(errors) == len(DUTIES):
+        figure("slave_error_duty_ps", max(errors.values()) * 1e12)
+    return cpu
 
 # Loop model
 
@@ -833,6 +1146,9 @@ MODEL_BRIDGED = ["dqs", "strobe", "gate_state", "locked", "ck_active", "loss_of_
                  *(f"{bus}{bit}" for bus in ("cm", "cb", "fa", "fb", "cs", "fs") for bit in range(4))]
 MODEL_SAVED = ["v(ck)", "v(s_control)", *(f"v({name}_seen)" if name == "dqs" else f"v({name})"
                                           for name in MODEL_BRIDGED)]
+# What a step run records besides: the SAFF outputs and each segment's control
+MODEL_RECORDED = ["pd_main", "pd_guard", "pd_fall"]
+MODEL_CONTROLS = [f"v({name}_control)" for name in "ab"]
 SCHMITT_SHARE = 0.75
 
 
@@ -979,19 +1295,27 @@ def code_curve(name, delays, low, span):
     return f".model {name} pwl(x_array=[{codes}] y_array=[{shares}])"
 
 
+def step_switch_ns(phase_step, period, duty=0.5):
+    """The middle of the first CK# high phase from phase_step on, where the model's CK# takes its step."""
+    middle = 1 + duty * period + ((1 - duty) * period - 0.05) / 2
+    return middle + math.ceil((phase_step - middle) / period) * period
+
+
 def loop_model_deck(volts, mhz, table, sense, lag, duty=0.5, offset=0.0, stop_ns=LOCK_RUN_NS, preset=None,
-                    phase_step=None, slave_codes=None, gap=None):
+                    phase_step=None, slave_codes=None, gap=None, record=False):
     """The loop model: XSPICE delays for A, B and S, sampling flip-flops for the SAFFs, the controller in d_cosim.
 
-    preset = (coarse, F, K) starts from preset codes, and phase_step = ns delays CK# by 40 ps from that time.
+    table is one (coarse, fine) table for every segment, or a dict of them by segment (a, b, s). preset =
+    (coarse, F, K) starts from preset codes, and phase_step = ns delays CK# by 40 ps from the middle of
+    its first high phase after that time.
     slave_codes = [(ns, coarse, fine), ...] drives the slave's code and load request from a sequence instead of
     the controller, with the gate held open. gap = (start, length) in ns stops CK, parked low, for that stretch,
-    and the PHY reads without a break from 100 ns before it.
+    and the PHY reads without a break from 100 ns before it. record also saves the three SAFF outputs and every
+    segment's control.
     """
     period = 1e3 / mhz
-    coarse, fine = table
-    low = coarse[0]
-    span = coarse[-1] + fine[-1] - fine[0] - low
+    tables = table if isinstance(table, dict) else {name: table for name in "abs"}
+    shape = {name: (coarse[0], coarse[-1] + fine[-1] - fine[0] - coarse[0]) for name, (coarse, fine) in tables.items()}
     quarter = period / 4
     ck_high = duty * period - 0.05
     ckb_high = (1 - duty) * period - 0.05
@@ -1009,10 +1333,13 @@ def loop_model_deck(volts, mhz, table, sense, lag, duty=0.5, offset=0.0, stop_ns
     if phase_step is None:
         lines.append(f"vckb {ckb_node} 0 pulse(0 {volts} {1 + duty * period:.4f}n 50p 50p {ckb_high:.4f}n {period:.4f}n)")
     else:
+        # Switch between an early and a late CK# in the middle of a high phase, where both are high. A delay
+        # element held at 1 ps here gave a CK# that never toggled before the step.
+        switch = step_switch_ns(phase_step, period, duty)
         lines += [f"vckb ckb_early 0 pulse(0 {volts} {1 + duty * period:.4f}n 50p 50p {ckb_high:.4f}n {period:.4f}n)",
-                  f"vstep ckb_shift 0 pwl(0 0 {phase_step:.4f}n 0 {phase_step + 0.001:.4f}n 1)",
-                  f"ashift ckb_early {ckb_node} ckb_shift step_m",
-                  ".model step_m delay(has_delay_cnt=true delmin=1p delmax=41p)"]
+                  f"vckbl ckb_late 0 pulse(0 {volts} {1.04 + duty * period:.4f}n 50p 50p {ckb_high:.4f}n {period:.4f}n)",
+                  f"vstep ckb_shift 0 pwl(0 0 {switch:.4f}n 0 {switch + 0.01:.4f}n 1)",
+                  f"bshift {ckb_node} 0 v=v(ckb_early)*(1-v(ckb_shift))+v(ckb_late)*v(ckb_shift)"]
     lines += [
         f"vdqs dqs 0 pulse(0 {volts} 1.3n 50p 50p {ck_high:.4f}n {period:.4f}n)",
         f"vdqsn dqs_n 0 pulse(0 {volts} {1.3 + duty * period:.4f}n 50p 50p {ckb_high:.4f}n {period:.4f}n)",
@@ -1058,9 +1385,11 @@ def loop_model_deck(volts, mhz, table, sense, lag, duty=0.5, offset=0.0, stop_ns
         f".model quarter_m d_buffer(rise_delay={quarter:.4f}n fall_delay={quarter:.4f}n)",
         f".model offset_m d_buffer(rise_delay={max(offset, 0) + 1e-3:.4f}n fall_delay={max(offset, 0) + 1e-3:.4f}n)",
         f".model lag_m s_xfer(num_coeff=[1] den_coeff=[1 1] denormalized_freq={1 / lag:.6g})",
-        f".model seg_m delay(has_delay_cnt=true delmin={low * 1e9:.6f}n delmax={(low + span) * 1e9:.6f}n)",
-        code_curve("coarse_curve", coarse, coarse[0], span),
-        code_curve("fine_curve", fine, fine[0], span),
+        *(line for name, (coarse, fine) in tables.items() for line in (
+            f".model seg_{name}_m delay(has_delay_cnt=true delmin={shape[name][0] * 1e9:.6f}n "
+            f"delmax={sum(shape[name]) * 1e9:.6f}n)",
+            code_curve(f"coarse_{name}_curve", coarse, coarse[0], shape[name][1]),
+            code_curve(f"fine_{name}_curve", fine, fine[0], shape[name][1]))),
         ".model code4_m summer(in_offset=[0 0 0 0] in_gain=[1 2 4 8] out_gain=1 out_offset=0)",
         ".model share_m summer(in_offset=[0 0] in_gain=[1 1] out_gain=1 out_offset=0)",
     ]
@@ -1115,12 +1444,12 @@ def loop_model_deck(volts, mhz, table, sense, lag, duty=0.5, offset=0.0, stop_ns
             f"afs_{name} [" + " ".join(f"{name}_f{bit}" for bit in range(4)) + f"] {name}_fine_v code4_m",
             f"ecn_{name} {name}_coarse_code 0 {name}_coarse_v 0 {1 / volts:.6f}",
             f"efn_{name} {name}_fine_code 0 {name}_fine_v 0 {1 / volts:.6f}",
-            f"acc_{name} {name}_coarse_code {name}_coarse_share coarse_curve",
-            f"afc_{name} {name}_fine_code {name}_fine_now fine_curve",
+            f"acc_{name} {name}_coarse_code {name}_coarse_share coarse_{name}_curve",
+            f"afc_{name} {name}_fine_code {name}_fine_now fine_{name}_curve",
             f"alag_{name} {name}_fine_now {name}_fine_share lag_m",
             f"ash_{name} [{name}_coarse_share {name}_fine_share] {name}_control share_m",
-            f"adp_{name} {in_p} {out_p} {name}_control seg_m",
-            f"adn_{name} {in_n} {out_n} {name}_control seg_m",
+            f"adp_{name} {in_p} {out_p} {name}_control seg_{name}_m",
+            f"adn_{name} {in_n} {out_n} {name}_control seg_{name}_m",
         ]
 
     # SAFFs and the strobe gate
@@ -1139,6 +1468,8 @@ def loop_model_deck(volts, mhz, table, sense, lag, duty=0.5, offset=0.0, stop_ns
     ]
 
     # Controller
+    bridged = MODEL_BRIDGED + (MODEL_RECORDED if record else [])
+    saved = MODEL_SAVED + ([f"v({name})" for name in MODEL_RECORDED] + MODEL_CONTROLS if record else [])
     inputs = [name for name in CONTROLLER_IN if name not in MODEL_MADE]
     lines += [
         "* controller",
@@ -1149,12 +1480,12 @@ def loop_model_deck(volts, mhz, table, sense, lag, duty=0.5, offset=0.0, stop_ns
         "actl [" + " ".join(f"d_{name}" for name in reversed(CONTROLLER_IN)) + "] ["
         + " ".join(f"d_{name}" for name in reversed(CONTROLLER_OUT)) + "] ctrl_m",
         "* bridge out what is measured",
-        "aseen [" + " ".join(f"d_{name}" for name in MODEL_BRIDGED) + "] [" + " ".join(f"{name}_seen" if name == "dqs"
-        else name for name in MODEL_BRIDGED) + "] dac_m",
-        *(f"r{name} {name}{'_seen' if name == 'dqs' else ''} 0 1meg" for name in MODEL_BRIDGED),
+        "aseen [" + " ".join(f"d_{name}" for name in bridged) + "] [" + " ".join(f"{name}_seen" if name == "dqs"
+        else name for name in bridged) + "] dac_m",
+        *(f"r{name} {name}{'_seen' if name == 'dqs' else ''} 0 1meg" for name in bridged),
     ]
     lines += [
-        *transient(f"tran 5p {stop_ns:.1f}n 0 {MODEL_STEP_PS}p", "model.txt", MODEL_SAVED),
+        *transient(f"tran 5p {stop_ns:.1f}n 0 {MODEL_STEP_PS}p", "model.txt", saved),
     ]
     return "\n".join(lines)
 
@@ -1316,7 +1647,8 @@ def gap_figures(time_, wave, volts, period, opened):
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("bench", choices=["segment", "gate", "bias", "burst", "loop", "loop-full", "model"])
+    parser.add_argument("bench", choices=["segment", "gate", "bias", "burst", "loop", "loop-step", "loop-full",
+                                          "model"])
     args = parser.parse_args()
     if args.bench == "segment":
         segment_post()
@@ -1328,6 +1660,8 @@ def main():
         burst_post()
     elif args.bench == "loop":
         run_loop(environment())
+    elif args.bench == "loop-step":
+        run_loop(environment(), step=True)
     elif args.bench == "model":
         run_model(environment())
     else:

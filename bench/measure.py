@@ -610,3 +610,125 @@ def relock_cycles(dqs_edges, strobe_edges, target, tolerance, back, period, hold
     if entered is None or len(picked) - picked.index(entered) < hold:
         raise MeasureError(f"the strobe did not follow the last {hold} DQS edges within {tolerance * 1e12:.3g} ps")
     return float((in_times[entered] - back) / period)
+
+
+def code_updates(time, codes, start, hold=1e-9):
+    """The codes in force at start and at every later change that holds for at least hold.
+
+    codes maps a name to a sampled code waveform. Returns a list of (time, {name: code}), the first at start.
+    """
+    time = numpy.asarray(time, dtype=float)
+    names = sorted(codes)
+    if not names:
+        raise MeasureError("no code to follow")
+    table = numpy.array([numpy.asarray(codes[name], dtype=float) for name in names])
+    if table.shape[1] != time.size or time.size < 2:
+        raise MeasureError("a code waveform and the time differ in length")
+    if not time[0] <= start < time[-1]:
+        raise MeasureError(f"the start {start:.4g} s lies outside the run")
+    first = int(numpy.searchsorted(time, start, side="right")) - 1
+    found = [(float(start), {name: int(table[row, first]) for row, name in enumerate(names)})]
+    index = first + 1
+    while index < time.size:
+        if numpy.array_equal(table[:, index], table[:, index - 1]):
+            index += 1
+            continue
+        # Keep a change only once the new codes hold, so a sample taken while bits move is passed over
+        later = index + 1
+        while later < time.size and numpy.array_equal(table[:, later], table[:, index]):
+            later += 1
+        ended = time[later] if later < time.size else time[-1]
+        state = {name: int(table[row, index]) for row, name in enumerate(names)}
+        if ended - time[index] >= hold and state != found[-1][1]:
+            found.append((float(time[index]), state))
+        index = later
+    return found
+
+
+def climb_end(positions):
+    """Index of the first state that moves back after a climb, from each state's master position.
+
+    The climb starts at the first rise; states that repeat a position neither start nor end it.
+    """
+    values = [float(value) for value in positions]
+    if any(not math.isfinite(value) for value in values):
+        raise MeasureError("a master position is not a number")
+    climbing = False
+    for index in range(1, len(values)):
+        if values[index] > values[index - 1]:
+            climbing = True
+        elif climbing and values[index] < values[index - 1]:
+            return index
+    raise MeasureError("the master never moved back after climbing")
+
+
+def step_errors(model_master, transistor_master, step, model_slave=None, transistor_slave=None):
+    """Largest difference between the model's and the transistors' response, in % (master form, slave form).
+
+    Each list holds the delay at every replayed state, the first at the step, and a response is the change from
+    that first state. The master's difference is divided by the step and the slave's by the transistors' own
+    change from the first state to the last. Without slave lists, as when the slave's codes never move, the slave
+    form is None.
+    """
+    lists = [model_master, transistor_master] + ([] if model_slave is None else [model_slave, transistor_slave])
+    lists = [[float(value) for value in values] for values in lists]
+    if len({len(values) for values in lists}) != 1 or len(lists[0]) < 2:
+        raise MeasureError("the model and the transistors need the same states, at least two")
+    if any(not math.isfinite(value) for values in lists for value in values):
+        raise MeasureError("a delay is not a number")
+    if not step > 0:
+        raise MeasureError("the step must be positive")
+
+    def worst_gap(model, transistor):
+        return max(abs((model[index] - model[0]) - (transistor[index] - transistor[0])) for index in range(len(model)))
+
+    master = worst_gap(lists[0], lists[1]) / step * 100
+    if model_slave is None:
+        return master, None
+    change = lists[3][-1] - lists[3][0]
+    if change == 0:
+        raise MeasureError("the transistors' slave did not move, so the slave form has no divisor")
+    return master, worst_gap(lists[2], lists[3]) / abs(change) * 100
+
+
+def differing_decisions(model, transistor):
+    """SAFF decisions on transistors that differ from the model's, counted over every state and detector.
+
+    model holds one tuple of levels a state; transistor holds, for each state, one tuple a judged cycle. A
+    detector whose cycles disagree within a state counts as differing, as does a model level of None.
+    """
+    if len(model) != len(transistor):
+        raise MeasureError(f"{len(model)} model states against {len(transistor)} replayed")
+    differ = 0
+    for wanted, cycles in zip(model, transistor):
+        if not cycles:
+            raise MeasureError("a replayed state has no judged cycle")
+        for detector, level in enumerate(wanted):
+            seen = {cycle[detector] for cycle in cycles}
+            if level is None or seen != {level}:
+                differ += 1
+    return differ
+
+
+def lag_response(targets, lag, at):
+    """A first-order lag's output at the times in at, for targets [(time, level), ...] that start settled.
+
+    The first target holds from its time on without settling, and each later one is approached from wherever
+    the output stands when it arrives.
+    """
+    if not lag > 0:
+        raise MeasureError("the lag must be positive")
+    if not targets or any(later[0] < earlier[0] for earlier, later in zip(targets, targets[1:])):
+        raise MeasureError("the targets must be given in time order")
+    found = []
+    for when in at:
+        if when < targets[0][0]:
+            raise MeasureError(f"{when:.4g} s lies before the first target")
+        level = float(targets[0][1])
+        for (start, target), following in zip(targets[1:], [*targets[2:], None]):
+            if start > when:
+                break
+            stop = when if following is None else min(when, following[0])
+            level = target + (level - target) * math.exp(-(stop - start) / lag)
+        found.append(level)
+    return found

@@ -1,0 +1,143 @@
+"""Tests of the phase-step comparison"""
+
+import math
+import sys
+from pathlib import Path
+
+import numpy
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "bench"))
+import dll_bench  # noqa: E402
+import measure  # noqa: E402
+
+
+def stepped(times, levels, grid):
+    """A code waveform on grid that takes levels[i] from times[i] on."""
+    code = numpy.zeros_like(grid)
+    for when, level in zip(times, levels):
+        code[grid >= when] = level
+    return code
+
+
+def test_code_updates_find_each_change_and_skip_a_glitch():
+    print("code_updates: three changes after the start, one single-sample glitch passed over")
+    grid = numpy.arange(0, 100e-9, 0.1e-9)
+    fine = stepped([0, 30e-9, 50e-9], [5, 6, 7], grid)
+    coarse = stepped([0, 70e-9], [1, 2], grid)
+    fine[400] = 9
+    found = measure.code_updates(grid, {"fine": fine, "coarse": coarse}, 20e-9)
+    assert [round(when * 1e9, 3) for when, _ in found] == [20, 30, 50, 70]
+    assert [state for _, state in found] == [{"coarse": 1, "fine": 5}, {"coarse": 1, "fine": 6},
+                                             {"coarse": 1, "fine": 7}, {"coarse": 2, "fine": 7}]
+
+
+def test_code_updates_fail_on_garbled_input():
+    print("code_updates: a short code, a start outside the run and no code all fail")
+    grid = numpy.arange(0, 10e-9, 0.1e-9)
+    with pytest.raises(measure.MeasureError):
+        measure.code_updates(grid, {"fine": numpy.zeros(5)}, 1e-9)
+    with pytest.raises(measure.MeasureError):
+        measure.code_updates(grid, {"fine": numpy.zeros_like(grid)}, 20e-9)
+    with pytest.raises(measure.MeasureError):
+        measure.code_updates(grid, {}, 1e-9)
+
+
+def test_climb_end_takes_the_first_step_back_after_a_rise():
+    print("climb_end: a fall before the climb and a level stretch do not end it")
+    assert measure.climb_end([0, 1, 2, 3, 2, 1]) == 4
+    assert measure.climb_end([2, 1, 1, 2, 2, 3, 1]) == 6
+    with pytest.raises(measure.MeasureError):
+        measure.climb_end([0, 1, 2, 3])
+    with pytest.raises(measure.MeasureError):
+        measure.climb_end([0, float("nan"), 1, 0])
+
+
+def test_step_errors_divide_master_by_the_step_and_slave_by_its_own_change():
+    print("step_errors: 4 ps of 40 is 10%, a 3 ps slave gap over a 10 ps change is 30%")
+    master, slave = measure.step_errors([900e-12, 908e-12, 916e-12], [950e-12, 958e-12, 970e-12], 40e-12,
+                                        [470e-12, 477e-12, 477e-12], [480e-12, 490e-12, 490e-12])
+    assert master == pytest.approx(10.0)
+    assert slave == pytest.approx(30.0)
+
+    # Swapping model and transistors changes the slave's divisor
+    _, swapped = measure.step_errors([0, 1e-12], [0, 1e-12], 40e-12, [480e-12, 490e-12], [470e-12, 477e-12])
+    assert swapped == pytest.approx(3 / 7 * 100)
+
+
+def test_step_errors_take_the_worst_state_in_either_order():
+    print("step_errors: the larger gap wins wherever it lies")
+    early = measure.step_errors([0, 10e-12, 20e-12], [0, 16e-12, 22e-12], 40e-12)[0]
+    late = measure.step_errors([0, 10e-12, 20e-12], [0, 12e-12, 26e-12], 40e-12)[0]
+    assert early == pytest.approx(15.0)
+    assert late == pytest.approx(15.0)
+    assert measure.step_errors([0, 10e-12], [0, 9e-12], 40e-12)[0] == pytest.approx(2.5)
+    assert measure.step_errors([0, 9e-12], [0, 10e-12], 40e-12)[0] == pytest.approx(2.5)
+
+
+def test_step_errors_fail_on_garbled_input():
+    print("step_errors: unequal lists, a nan, no step and a slave that never moved all fail")
+    with pytest.raises(measure.MeasureError):
+        measure.step_errors([0, 1e-12], [0, 1e-12, 2e-12], 40e-12)
+    with pytest.raises(measure.MeasureError):
+        measure.step_errors([0, float("nan")], [0, 1e-12], 40e-12)
+    with pytest.raises(measure.MeasureError):
+        measure.step_errors([0, 1e-12], [0, 1e-12], 0.0)
+    with pytest.raises(measure.MeasureError):
+        measure.step_errors([0, 1e-12], [0, 1e-12], 40e-12, [5e-12, 6e-12], [5e-12, 5e-12])
+
+
+def test_differing_decisions_count_each_detector():
+    print("differing_decisions: one wrong level, one split state and one undecided model level")
+    model = [(True, True, True), (True, True, False), (False, True, None)]
+    assert measure.differing_decisions(model[:2], [[(True, True, True)] * 2, [(True, True, False)] * 2]) == 0
+    assert measure.differing_decisions(model[:2], [[(True, True, True)] * 2, [(False, True, False)] * 2]) == 1
+    assert measure.differing_decisions(model[:1], [[(True, True, True), (True, True, False)]]) == 1
+    assert measure.differing_decisions(model[2:], [[(False, True, False)] * 2]) == 1
+    with pytest.raises(measure.MeasureError):
+        measure.differing_decisions(model, [[(True, True, True)]])
+    with pytest.raises(measure.MeasureError):
+        measure.differing_decisions(model[:1], [[]])
+
+
+def test_lag_response_follows_each_target_from_where_it_stands():
+    print("lag_response: 63% of a step after one lag, then back from there")
+    values = measure.lag_response([(0, 0.0), (1e-9, 10.0), (2e-9, 0.0)], 1e-9, [0.5e-9, 2e-9, 3e-9])
+    assert values[0] == 0.0
+    assert values[1] == pytest.approx(10 * (1 - math.exp(-1)))
+    assert values[2] == pytest.approx(10 * (1 - math.exp(-1)) * math.exp(-1))
+    with pytest.raises(measure.MeasureError):
+        measure.lag_response([(1e-9, 0.0), (0, 1.0)], 1e-9, [2e-9])
+    with pytest.raises(measure.MeasureError):
+        measure.lag_response([(0, 0.0)], 0.0, [1e-9])
+    with pytest.raises(measure.MeasureError):
+        measure.lag_response([(1e-9, 0.0)], 1e-9, [0.0])
+
+
+def test_replay_holds_lengthen_a_state_near_a_flip_point():
+    print("replay_holds: 1 ps from the flip point waits ln(14) lags, 13 ps from it three cycles")
+    coarse = 300e-12 + 70e-12 * numpy.arange(16)
+    fine = 7e-12 * numpy.arange(16)
+    tables = {segment: (coarse, fine) for segment in "abs"}
+    codes = {"coarse": 1, "coarse_b": 1, "coarse_s": 1, "fine_a": 5, "fine_b": 5, "fine_s": 5}
+    states = [(0.0, codes), (1.0, {**codes, "fine_a": 6}), (2.0, {**codes, "fine_a": 6, "fine_b": 6}),
+              (3.0, {**codes, "fine_a": 7, "fine_b": 6})]
+    # A + B is 817, 824 and 831 ps after the updates, each 7 ps, against a flip point at 818 ps
+    holds = dll_bench.replay_holds(tables, states, 5.0, 2.0, [0.818, 100.0])
+    assert holds[0] == pytest.approx(dll_bench.STEP_SETTLE_NS + 2 * 2.0)
+    assert holds[1] == pytest.approx((math.ceil(5.0 * math.log(14) / 2.0) + 2) * 2.0)
+    assert holds[2] == pytest.approx((math.ceil(5.0 * math.log(14 / 6) / 2.0) + 2) * 2.0)
+    assert holds[3] == pytest.approx(3 * 2.0)
+
+
+def test_window_decisions_read_each_detector_before_its_clock():
+    print("window_decisions: main and guard before CK# rises, fall before CK rises")
+    period = 2e-9
+    grid = numpy.arange(0, 10e-9, 1e-12)
+    ck = ((grid % period) < period / 2).astype(float)
+    waves = {"v(ck)": ck, "v(ckb)": 1 - ck, "v(pd_main)": numpy.ones_like(grid),
+             "v(pd_guard)": numpy.ones_like(grid), "v(pd_fall)": (grid > 5e-9).astype(float)}
+    found = dll_bench.window_decisions(grid, waves, 1.0, 3.5e-9, 9.5e-9)
+    assert found == [(True, True, False), (True, True, True), (True, True, True)]
+    with pytest.raises(measure.MeasureError):
+        dll_bench.window_decisions(grid, waves, 1.0, 8.5e-9, 9.5e-9)
