@@ -879,7 +879,7 @@ STEP_NODES = ["v(ck)", "v(ckb)", "v(dqs)", "v(dqs_n)", "v(strobe)", "v(strobe_n)
               "v(xdut.end_p)", "v(xdut.end_n)", "v(pd_main)", "v(pd_guard)", "v(pd_fall)"]
 CODE_BUSES = {"coarse": "cm", "coarse_b": "cb", "fine_a": "fa", "fine_b": "fb", "coarse_s": "cs", "fine_s": "fs"}
 DUTIES = {"d47": 0.47, "d53": 0.53}
-DUTY_JUDGED_CYCLES = 5
+DUTY_JUDGED_CYCLES = 3
 DUTY_NODES = ["v(dqs)", "v(dqs_n)", "v(strobe)", "v(strobe_n)"]
 
 
@@ -1090,7 +1090,7 @@ def run_duty(env, folder, tables, sense, lag):
         final = {name: int(code[-1]) for name, code in codes.items()}
         say(f"model locked at {rose * 1e9:.0f} ns: " + " ".join(f"{name} {code}" for name, code in final.items()))
 
-        start = SETTLE_NS * 1e-9
+        start = TABLE_SETTLE_NS * 1e-9
         stop = start + DUTY_JUDGED_CYCLES * period
         time_, wave, spent = run_core(env, folder / f"duty_{tag}", final, stop * 1e9 + 0.3, nodes=DUTY_NODES,
                                       duty=duty)

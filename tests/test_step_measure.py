@@ -141,3 +141,36 @@ def test_window_decisions_read_each_detector_before_its_clock():
     assert found == [(True, True, False), (True, True, True), (True, True, True)]
     with pytest.raises(measure.MeasureError):
         dll_bench.window_decisions(grid, waves, 1.0, 8.5e-9, 9.5e-9)
+
+
+def test_model_decisions_take_the_votes_before_an_update():
+    print("model_decisions: steady levels are read, a level that moves in the votes is None")
+    grid = numpy.arange(0, 200e-9, 0.1e-9)
+    waves = {"v(pd_main)": numpy.where(grid < 120e-9, 1.8, 0.0), "v(pd_guard)": numpy.full_like(grid, 1.8),
+             "v(pd_fall)": numpy.zeros_like(grid)}
+    assert dll_bench.model_decisions(grid, waves, 1.8, 0.0, 100e-9) == (True, True, False)
+    assert dll_bench.model_decisions(grid, waves, 1.8, 0.0, 150e-9) == (None, True, False)
+    assert dll_bench.model_decisions(grid, waves, 1.8, 0.0, 190e-9) == (False, True, False)
+    with pytest.raises(measure.MeasureError):
+        dll_bench.model_decisions(grid, waves, 1.8, 100e-9, 100.05e-9)
+
+
+def test_judged_edges_pair_each_input_edge_with_its_own_sense():
+    print("judged_edges: a 470 ps rise and 480 ps fall on the slave, read in a window")
+    period = 1.876e-9
+    grid = numpy.arange(0, 12e-9, 1e-12)
+
+    def clock(rise_late, fall_late):
+        phase = numpy.mod(grid, period)
+        return ((phase >= rise_late) & (phase < period / 2 + fall_late)).astype(float)
+
+    dqs = clock(0.0, 0.0)
+    strobe = clock(470e-12, 480e-12)
+    waves = {"v(dqs)": dqs, "v(dqs_n)": 1 - dqs, "v(strobe)": strobe, "v(strobe_n)": 1 - strobe}
+    found = dll_bench.judged_edges(grid, waves, "s", 4e-9, 8e-9)
+    assert [delay for _, delay in found["rise"]] == pytest.approx([470e-12] * 2, abs=1.5e-12)
+    assert [delay for _, delay in found["fall"]] == pytest.approx([480e-12] * 2, abs=1.5e-12)
+    with pytest.raises(measure.MeasureError):
+        dll_bench.judged_edges(grid, waves, "s", 4e-9, 5e-9)
+    with pytest.raises(KeyError):
+        dll_bench.judged_edges(grid, {"v(dqs)": dqs}, "s", 4e-9, 8e-9)
