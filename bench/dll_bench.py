@@ -748,8 +748,8 @@ def core_tables(env, folder):
     return tables, max(spread_zero, spread_coarse, spread_fine), cpu + cpu_high
 
 
-def run_loop(env, step=False):
-    """The specification's two-run form of the closed loop, and with step the phase step's replay as well.
+def run_loop(env, replay=False):
+    """The specification's two-run form of the closed loop, and with replay the phase step's replay as well.
 
     The behavioural settling run takes A, B and S's tables from the transistor core at this corner. Ten reference
     cycles on transistors then start at the codes it locked at, A and B three half steps short, the slave at its
@@ -842,7 +842,7 @@ def run_loop(env, step=False):
     cpu += spent
     if env["SIGNOFF_CORNER"] == "tt":
         cpu += run_duty(env, folder, tables, sense, lag)
-    if step:
+    if replay:
         cpu += run_step(env, folder, tables, sense, lag, (lock_code, lock_count, k_span)) or 0.0
     figure("loop_total_cpu_s", cpu)
 
@@ -902,7 +902,9 @@ def replay_holds(tables, states, lag, period_ns, flips):
     """Hold of each replayed state in ns, the first settling from the operating point.
 
     A state is held for STEP_HOLD_CYCLES, or longer where the model's settled A + B lies close to a SAFF's flip
-    point, so that what is left of the fine change at the judged edges is under half that margin.
+    point, so that what is left of the fine change at the judged edges is under half that margin, and where a
+    segment's fine share moves by more than one fine step, until one step is left. A coarse change adds two
+    cycles, in which its register takes the code.
     """
     holds = [STEP_SETTLE_NS + STEP_JUDGED_CYCLES * period_ns]
     for before, after in zip(states, states[1:]):
@@ -911,8 +913,12 @@ def replay_holds(tables, states, lag, period_ns, flips):
         master = sum(sum(new[segment]) for segment in "ab") * 1e9
         margin = min(abs(master - flip) for flip in flips)
         settle = lag * math.log(max(1.0, 2 * moved / margin)) if margin > 0 else STEP_HOLD_LAGS * lag
+        for segment, (_, fine) in tables.items():
+            shift = abs(new[segment][1] - old[segment][1]) / ((fine[-1] - fine[0]) / (len(fine) - 1))
+            settle = max(settle, lag * math.log(max(1.0, shift)))
         cycles = math.ceil(min(settle, STEP_HOLD_LAGS * lag) / period_ns) + STEP_JUDGED_CYCLES
-        holds.append(max(STEP_HOLD_CYCLES, cycles) * period_ns)
+        coarse = any(after[1][name] != before[1][name] for name in ("coarse", "coarse_b", "coarse_s"))
+        holds.append(max(STEP_HOLD_CYCLES + (2 if coarse else 0), cycles) * period_ns)
     return holds
 
 
@@ -1010,7 +1016,8 @@ def run_step(env, folder, tables, sense, lag, preset):
     say("replay on transistors: " + ", ".join(f"{hold:.2f}" for hold in holds) + " ns a state, CK# late by "
         f"{STEP_CKB_LATE_NS * 1e3:.0f} ps")
     schedule = [(time, state) for time, (_, state) in zip(updates, states[1:])]
-    time_, wave, spent = run_core(env, folder / "step_replay", states[0][1], updates[-1] + 0.05, nodes=STEP_NODES,
+    # Run a period past the last update, so the last judged edges reach the outputs
+    time_, wave, spent = run_core(env, folder / "step_replay", states[0][1], updates[-1] + period_ns, nodes=STEP_NODES,
                                   schedule=schedule, ckb_late_ns=STEP_CKB_LATE_NS)
     cpu += spent
 
@@ -1022,24 +1029,25 @@ def run_step(env, folder, tables, sense, lag, preset):
     master, slave, model_master, model_slave, cycles, worst = [], [], [], [], [], 0.0
     for index, (start, stop) in enumerate(zip(starts, [time * 1e-9 for time in updates])):
         window = stop - STEP_JUDGED_CYCLES * period
-        means = {}
+        means, state_worst = {}, 0.0
         for segment in "abs":
             edges = judged_edges(time_, wave, segment, window, stop)
             gaps = {}
             for sense, found in edges.items():
                 fine = measure.lag_response(targets[segment], lag, [when for when, _ in found])
                 gaps[sense] = [delay - parts[index][segment][0] - share for (_, delay), share in zip(found, fine)]
-                worst = max(worst, measure.spread(gaps[sense]))
+                state_worst = max(state_worst, measure.spread(gaps[sense]))
             every = [delay for sense in edges.values() for _, delay in sense]
             means[segment] = (float(numpy.mean(every)),
                               float(numpy.mean(every) - numpy.mean([value for sense in gaps.values() for value in sense])))
+        worst = max(worst, state_worst)
         master.append(means["a"][0] + means["b"][0])
         model_master.append(means["a"][1] + means["b"][1])
         slave.append(means["s"][0])
         model_slave.append(means["s"][1])
         cycles.append(window_decisions(time_, wave, volts, window, stop))
         say(f"state {index}: A + B {master[-1] * 1e12:.2f} ps (model {model_master[-1] * 1e12:.2f}), slave "
-            f"{slave[-1] * 1e12:.2f} ps (model {model_slave[-1] * 1e12:.2f}), SAFFs "
+            f"{slave[-1] * 1e12:.2f} ps (model {model_slave[-1] * 1e12:.2f}), repeat {state_worst * 1e12:.2f} ps, SAFFs "
             + " ".join("".join(str(int(level)) for level in cycle) for cycle in cycles[-1])
             + (f" against the model's {''.join('-' if level is None else str(int(level)) for level in decided[index])}"
                if index < len(decided) else ""))
@@ -1661,7 +1669,7 @@ def main():
     elif args.bench == "loop":
         run_loop(environment())
     elif args.bench == "loop-step":
-        run_loop(environment(), step=True)
+        run_loop(environment(), replay=True)
     elif args.bench == "model":
         run_model(environment())
     else:

@@ -294,6 +294,14 @@ Table runs over the model's CPU budget (768 s at tt)
    switches. At tt the tables now take 247 s of CPU and the whole bench 543 s, but at ff the bench still
    took 800 s against 720 s.
 
+CK# that never toggled before the model's phase step
+   The model took its 40 ps step of CK# through an XSPICE delay element held at its 1 ps minimum until the
+   step. In the whole model deck that element's output stayed near 0 V until the step, so the SAFFs were never
+   clocked, every vote read long, and from a preset at lock the model walked F down by eight steps before the
+   step came (phase-step run of the loop bench at tt, tables from the run in ``build/base_tt``). The same element
+   alone in a small deck followed its input. The model now switches between an early and a late CK# source in
+   the middle of a CK# high phase, where both are high, so CK# steps by 40 ps with no glitch.
+
 Loop simulation time
 --------------------
 

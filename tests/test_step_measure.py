@@ -130,6 +130,19 @@ def test_replay_holds_lengthen_a_state_near_a_flip_point():
     assert holds[3] == pytest.approx(3 * 2.0)
 
 
+def test_replay_holds_wait_out_a_load_of_the_slave():
+    print("replay_holds: a slave load of eight fine steps waits ln(8) lags, with two cycles for its register")
+    coarse = 300e-12 + 70e-12 * numpy.arange(16)
+    fine = 7e-12 * numpy.arange(16)
+    tables = {segment: (coarse, fine) for segment in "abs"}
+    codes = {"coarse": 2, "coarse_b": 2, "coarse_s": 1, "fine_a": 5, "fine_b": 5, "fine_s": 11}
+    states = [(0.0, codes), (1.0, {**codes, "coarse_s": 2, "fine_s": 3}), (2.0, {**codes, "coarse_s": 3, "fine_s": 3})]
+    holds = dll_bench.replay_holds(tables, states, 5.0, 2.0, [100.0])
+    assert holds[1] == pytest.approx((math.ceil(5.0 * math.log(8) / 2.0) + 2) * 2.0)
+    # A coarse change alone holds for three cycles and two more
+    assert holds[2] == pytest.approx(5 * 2.0)
+
+
 def test_window_decisions_read_each_detector_before_its_clock():
     print("window_decisions: main and guard before CK# rises, fall before CK rises")
     period = 2e-9
