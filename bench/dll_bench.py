@@ -977,7 +977,8 @@ def step_model(env, folder, tables, sense, lag, preset):
     states = measure.code_updates(time_, codes, step)
     say(f"model locked at {rose * 1e9:.0f} ns; {len(states) - 1} updates after the step")
     # Follow the master in the controller's own frame, where a carry moves it by nothing
-    end = measure.climb_end([state["coarse"] * preset[2] + state["fine_a"] + state["fine_b"] for _, state in states])
+    end = measure.first_reversal([state["coarse"] * preset[2] + state["fine_a"] + state["fine_b"]
+                                  for _, state in states])
     states = states[:end + 1]
     if states[0][1]["coarse_s"] != states[0][1]["coarse"]:
         raise measure.MeasureError("the model's slave was not loaded at the master's coarse code before the step")

@@ -645,21 +645,22 @@ def code_updates(time, codes, start, hold=1e-9):
     return found
 
 
-def climb_end(positions):
-    """Index of the first state that moves back after a climb, from each state's master position.
+def first_reversal(positions):
+    """Index of the first state that moves against the master's first move, from each state's position.
 
-    The climb starts at the first rise; states that repeat a position neither start nor end it.
+    States that repeat a position neither set the direction nor reverse it.
     """
     values = [float(value) for value in positions]
     if any(not math.isfinite(value) for value in values):
         raise MeasureError("a master position is not a number")
-    climbing = False
+    direction = 0
     for index in range(1, len(values)):
-        if values[index] > values[index - 1]:
-            climbing = True
-        elif climbing and values[index] < values[index - 1]:
+        move = (values[index] > values[index - 1]) - (values[index] < values[index - 1])
+        if move and not direction:
+            direction = move
+        elif move and move != direction:
             return index
-    raise MeasureError("the master never moved back after climbing")
+    raise MeasureError("the master never reversed")
 
 
 def step_errors(model_master, transistor_master, step, model_slave=None, transistor_slave=None):

@@ -295,12 +295,20 @@ Table runs over the model's CPU budget (768 s at tt)
    took 800 s against 720 s.
 
 CK# that never toggled before the model's phase step
-   The model took its 40 ps step of CK# through an XSPICE delay element held at its 1 ps minimum until the
-   step. In the whole model deck that element's output stayed near 0 V until the step, so the SAFFs were never
-   clocked, every vote read long, and from a preset at lock the model walked F down by eight steps before the
-   step came (phase-step run of the loop bench at tt, tables from the run in ``build/base_tt``). The same element
-   alone in a small deck followed its input. The model now switches between an early and a late CK# source in
-   the middle of a CK# high phase, where both are high, so CK# steps by 40 ps with no glitch.
+   The model took its 40 ps step of CK# through an XSPICE delay element held at its 1 ps minimum until the step. In
+   the whole model deck that element's output stayed near 0 V until the step, so the SAFFs were never clocked, every
+   vote read long, and from a preset at lock the model walked F down by eight steps before the step came (model run
+   in ``build/dev/tt1`` at tt, on the tables of the loop bench run ``build/base_tt``). The same element alone in a
+   small deck followed its input. The model now switches between an early and a late CK# source in the middle of a
+   CK# high phase, where both are high, so CK# steps by 40 ps with no glitch.
+
+Model and transistors that read a CK# step differently
+   The model delays CK and CK# as separate edges and clocks its SAFFs with each, so a 40 ps delay of CK# alone
+   opens a tie band of 80 ps around T/2, and the model climbs through it. The core takes CK and CK# as one
+   differential pair in every segment and tap. In the replay of the model's climb at tt the core's main SAFF
+   read long from the first state (A + B of 950.5 ps) and every sample was long from 968.0 ps, where the model
+   still read a tie, so 12 of the 27 decisions differed (``build/dev/tt2``, schematic). Not fixed: the
+   comparison needs a step that the model and the core see alike (attempts at model agreement).
 
 Loop simulation time
 --------------------

@@ -43,14 +43,15 @@ def test_code_updates_fail_on_garbled_input():
         measure.code_updates(grid, {}, 1e-9)
 
 
-def test_climb_end_takes_the_first_step_back_after_a_rise():
-    print("climb_end: a fall before the climb and a level stretch do not end it")
-    assert measure.climb_end([0, 1, 2, 3, 2, 1]) == 4
-    assert measure.climb_end([2, 1, 1, 2, 2, 3, 1]) == 6
+def test_first_reversal_ends_a_climb_or_a_descent():
+    print("first_reversal: the first move sets the direction, a level stretch does not end it")
+    assert measure.first_reversal([0, 1, 2, 3, 2, 1]) == 4
+    assert measure.first_reversal([2, 2, 3, 3, 4, 1]) == 5
+    assert measure.first_reversal([5, 4, 4, 3, 4]) == 4
     with pytest.raises(measure.MeasureError):
-        measure.climb_end([0, 1, 2, 3])
+        measure.first_reversal([0, 1, 2, 3])
     with pytest.raises(measure.MeasureError):
-        measure.climb_end([0, float("nan"), 1, 0])
+        measure.first_reversal([0, float("nan"), 1, 0])
 
 
 def test_step_errors_divide_master_by_the_step_and_slave_by_its_own_change():

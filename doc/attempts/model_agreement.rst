@@ -2,39 +2,189 @@ Model agreement on a phase step
 ===============================
 
 The row holds the loop model against the transistors on the loop's response to a 40 ps step of CK#'s phase.
-step_error_pct is the largest difference between the model's and the transistors' slave delay, sampled at each
-update over the response, as a share of the step, and must stay within 20%. No attempt at the row has been run.
-The model deck already takes the step (``phase_step`` in ``loop_model_deck``), and what follows is the method
-proposed for the transistor side and its cost.
+``step_error_pct`` is the larger of two forms, and must stay within 20% at tt, ss and ff: the largest difference
+between the model's and the transistors' change of A + B over the response, divided by the 40 ps step, and the
+largest difference of the slave's change, divided by the transistors' own change of the slave from the first
+state to the last.
 
-Why the closed loop on transistors does not fit
------------------------------------------------
+The row is not met. The loop bench prints no ``step_error_pct`` at any corner, because the replay below takes
+more than twice the loop bench's CPU share for it, so it runs only under ``make loop-step``. At tt the
+transistors' SAFFs decide differently from the model's on 12 of the 27 decisions of the climb, so the replay
+does not stand for the loop there either, and no ``step_error_pct`` is given.
 
-A 40 ps step is about five master steps at tt (7.9 ps each), and Track takes one step every 8 system cycles, so
-the response lasts about 400 ns after the step. The whole core runs at about 17 s of CPU a nanosecond at tt with
-bypass off and T/200 steps, which puts the response alone near 6,800 s, against the loop bench's 25 min a corner.
+The replay
+----------
 
-Proposed method
----------------
+The whole closed loop on transistors over the response would take about 6,800 s at tt. The replay plays the
+model's own code updates on the transistor core instead, with every SAFF of the core deciding at each state.
 
-1. Run the loop model from its lock point with the step, and record every update of the master's and the
-   slave's codes with its time. The model's slave delay at each update is read from its control voltage.
-2. Replay the recorded codes on transistors, one update every 25 ns instead of every 80 ns. This keeps more than
-   four of vctrl's lag constants (5.6 ns at tt, 4.0 ns at ff) between updates, so every reading is settled, and
-   the coarse codes go through the segments' own load paths.
-3. Run segment S alone with the core's loads for the slave's delays, and A and B with their loads for the
-   master's, in one deck, as the model's table runs do. Read each delay over the last three cycles before the
-   next update, where it must repeat within 0.5 ps.
-4. Check that each of the model's decisions matches the sign of A + B - T/2 on transistors at the same codes,
-   and take step_error_pct from the slave's delays at each update.
+1. The model (``loop_model_deck``, the controller in d_cosim) takes the loop bench's own tables of A, B and S,
+   one a segment, and the fine lag from the bench's own parked fine-bias run. It starts from preset codes at
+   the settling run's lock point (coarse, F and K), locks, and from 900 ns on CK# is 40 ps later. The step is
+   taken in the middle of a CK# high phase, where the early and the late CK# are both high.
+2. Every code update from the step to the state after the first reversal of the climb is recorded with its
+   time, with the model's main, guard and fall levels over the last 50 ns before each update. The climb is
+   followed in the controller's own frame (coarse code times K plus F), so a carry is neither a rise nor a
+   reversal.
+3. The transistor core (``core_deck``) starts at the first state's codes, every code register set there with
+   ``.ic``, and CK# 40 ps late from the start. Pwl sources step the codes through the model's states, the coarse
+   codes through their load path. The first state settles for 8 ns from its operating point. Each later state
+   holds for three CK cycles, longer where the model's A + B lies close to a flip point (until what is left of
+   the fine change is under half that margin), where a segment's fine share moves by more than one fine step
+   (until one step is left), and two cycles more after a coarse change, all within four lags.
+4. Each state is read over its last two cycles: A + B, the slave on both edges, and the three SAFF decisions
+   before each clock edge. The delays are compared with the model evaluated on the same schedule with its lag
+   (coarse delays step at the update, fine shares follow the first-order lag). The transistors' delay less the
+   model's must repeat within 0.5 ps over the judged edges of every state.
 
-The replay compares the delays on transistors at each code the loop visits, and the decisions taken from them,
-but the timing of the decisions is the model's. Any decision that differs fails the comparison outright.
+The bench prints these figures.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Meaning
+   * - ``step_updates``
+     - Replayed updates, to the first reversal of the climb
+   * - ``step_decisions_differ``
+     - SAFF decisions on transistors that differ from the model's on the climb, per detector and state
+   * - ``step_repeat_ps``
+     - Largest spread of the transistors' delay less the model's over one state's judged edges
+   * - ``step_error_master_pct``, ``step_error_slave_pct``
+     - The two forms; the slave's is left out when the slave's codes never move
+   * - ``step_error_pct``
+     - The larger form, printed only with no differing decision and a repeat within 0.5 ps
+   * - ``step_cpu_s``
+     - CPU of the model's step run and the replay
+
+Attempt 1: replay at tt
+-----------------------
+
+The bench's ``run_step`` of commit e2a98c6 ran on the tables of the loop bench run in ``build/base_tt`` (commit
+4948837, schematic), with signoff's ngspice start-up file, in ``build/dev/tt2``. That run stopped at the last
+update, so the last state was read one period earlier. From the preset at F 21 the model locked at coarse 1 and
+F 23, not at the settling run's F 21, and climbed through a carry at F 27 to coarse 2 and F 7, with a slave load
+in between. It reversed after nine updates.
+
+.. list-table::
+   :header-rows: 1
+
+   * - State
+     - Codes after the update (coarse, A, B; slave coarse, fine)
+     - A + B, model / transistors, ps
+     - Slave, model / transistors, ps
+     - SAFFs (main, guard, fall), model / transistors
+   * - 0
+     - 1, 12, 11; 1, 11
+     - 945.8 / 950.5
+     - 470.3 / 471.9
+     - 110 / 011
+   * - 1
+     - 1, 12, 12; 1, 11
+     - 948.8 / 951.8
+     - 470.3 / 471.9
+     - 110 / 011
+   * - 2
+     - 1, 13, 12; 1, 11
+     - 954.5 / 954.7
+     - 470.3 / 471.9
+     - 110 / 011
+   * - 3
+     - 1, 13, 13; 1, 11
+     - 960.5 / 958.7
+     - 470.3 / 471.9
+     - 110 / 011
+   * - 4
+     - 1, 14, 13; 1, 11
+     - 970.0 / 968.0
+     - 470.3 / 471.9
+     - 110 / 010
+   * - 5
+     - 2, 3, 2; 1, 11 (carry)
+     - 972.7 / 977.3
+     - 470.3 / 471.9
+     - 110 / 010
+   * - 6
+     - 2, 3, 3; 1, 11
+     - 976.3 / 980.4
+     - 470.3 / 471.9
+     - 110 / 010
+   * - 7
+     - 2, 3, 3; 2, 3 (slave load)
+     - 976.5 / 981.6
+     - 518.5 / 519.5
+     - 110 / 010
+   * - 8
+     - 2, 4, 3; 2, 3
+     - 981.8 / 985.6
+     - 493.3 / 499.7
+     - 010 / 010
+   * - 9
+     - 2, 3, 3; 2, 3 (reversal)
+     - 977.1 / 983.1
+     - 487.9 / 487.6
+     - 
+
+The model's figures are on the replay schedule, so they lag their tables where a state is short. The run gave
+``step_updates`` 9, ``step_decisions_differ`` 12, ``step_repeat_ps`` 36.8, ``step_error_master_pct`` 16.8 and
+``step_error_slave_pct`` 30.8, and no ``step_error_pct``. The replay took 654 s of CPU on transistors, the
+model's step run 16 s and the lag run 8 s, on a machine shared with three other benches.
+
+The repeat of 36.8 ps is at state 7, where the slave's coarse register took its code a cycle after the update
+while the model steps at once, and state 8 repeated within 2.35 ps after the slave's fine share fell by eight
+steps. The holds now wait out both (step 3 above), which lengthens state 7 from 5.6 to 16.9 ns.
+
+Why the SAFFs disagree
+----------------------
+
+In the model, CK and CK# are separate edges: A's true path delays CK, its complement path delays CK#, and the
+SAFFs take CK# and CK as their clocks. A 40 ps delay of CK# alone moves the main SAFF's flip point up by 40 ps
+and the fall SAFF's down by 40 ps, so the model sees a tie band of 80 ps around T/2, walks through it and turns
+at its top. In the core, every segment input and every tap takes CK and CK# as one differential pair, so the
+same delay should move each differential crossing by about half as much, on the data and the clock alike. On
+transistors the main SAFF already reads long at the lowest A + B replayed (950.5 ps), while the fall SAFF reads
+short up to 958.7 ps and long from 968.0 ps, and from state 4 on every sample is long. The transistor loop would
+turn four updates before the model.
+A phase step that the model and the core see alike needs both pins of the pair moved together, against a
+reference that the loop does not track, or a frequency step. Neither is built.
 
 Cost
 ----
 
-At about 3 s of CPU per segment-nanosecond at 533 MHz (the model bench's table run of three segments over 14 ns
-took 135 s at tt), six updates of 25 ns on three segments cost about 1,350 s, and the model's step run about
-40 s. That is about 23 min at tt, so the replay would run as its own bench rather than inside the loop bench's
-25 min. On S alone it costs about 450 s. CPU times on a loaded machine run up to twice these figures.
+With the holds of step 3, the replay at tt simulates 122 ns of the core in ten states, about 720 s of CPU at
+the rate of attempt 1, against the 5 minutes that the loop bench can add at tt. Three cycles a state is the
+least that gives two judged cycles past the update, and the first state needs 8 ns from its operating point, so
+the ten states of tt cannot come under about 60 ns (about 360 s) whatever the holds. Because of that, the loop
+bench does not run the replay. ``make loop-step CORNER=tt`` runs the loop bench with the replay after it,
+outside CI. The replay was not run at ss or ff.
+
+The model's lock point at ss
+----------------------------
+
+The loop bench's ``model_offset_steps`` of -1.24 at ss (CI run of 3c1b4d0; -1.238 in ``build/base_ss``) has two
+parts that add at ss and partly cancel at tt, both read from the reference cycles of ``build/base_ss`` and
+``build/base_tt`` (schematic) and the tables of the same runs.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part, master steps
+     - tt
+     - ss
+   * - The settling model's F against the F where its own tables cross T/2 (21 against 21.89, 19 against 19.59)
+     - -0.89
+     - -0.59
+   * - The tables' crossing against the transistors' (21.89 against 21.37, 19.59 against 20.24)
+     - +0.52
+     - -0.65
+   * - Sum, model_offset_steps
+     - -0.37
+     - -1.24
+
+The first part is how the settling run reads its lock point: the median F over its last 300 ns, a whole code,
+which lies 0.6 to 0.9 steps below where its own tables reach T/2. The second is the tables' error at the reference codes: the three-point fit
+(fine 0, fine 15 and coarse 3 at fine 0) puts A + B 5.3 ps above the transistors at coarse 0 and F 16 at ss and
+3.5 ps below them at coarse 1 and F 18 at tt. The replay shows the same kind of error from code to code at tt,
+from -2.0 to +4.7 ps over F 23 to 27 (states 0 to 4), so the fine law is not a straight line at this scale. A
+table with more fine points, or a lock read as the mean of the dither, would remove most of the offset at ss.
+Neither was tried.
