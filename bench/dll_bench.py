@@ -861,7 +861,6 @@ def coarse_sense(folder, tables):
     return sense
 
 
-
 # Phase step on the model, replayed on transistors
 
 STEP_AT_NS = 900.0
@@ -965,9 +964,9 @@ def step_model(env, folder, tables, sense, lag, preset):
         f"{STEP_AT_NS:.0f} ns")
     _, cpu = ngspice(loop_model_deck(volts, CK_MHZ, tables, sense, lag, stop_ns=STEP_AT_NS + STEP_AFTER_NS,
                                      preset=preset, phase_step=STEP_AT_NS, record=True), folder, "model")
-    time_, values = measure.read_columns(folder / "model.txt", MODEL_SAVED + [f"v({name})" for name in MODEL_RECORDED]
-                                         + MODEL_CONTROLS)
-    wave = dict(zip(MODEL_SAVED + [f"v({name})" for name in MODEL_RECORDED] + MODEL_CONTROLS, values))
+    names = MODEL_SAVED + [f"v({name})" for name in MODEL_RECORDED] + MODEL_CONTROLS
+    time_, values = measure.read_columns(folder / "model.txt", names)
+    wave = dict(zip(names, values))
     codes = model_codes(wave, volts)
     before = time_ < step
     rose, held = measure.lock_held(time_[before], wave["v(locked)"][before],
@@ -1008,7 +1007,8 @@ def run_step(env, folder, tables, sense, lag, preset):
         return None
 
     # Replay schedule, each update at the same phase of CK
-    flips = [period_ns / 2 + STEP_CKB_LATE_NS, period_ns / 2]
+    # CK# late moves the main SAFF's flip point up and, through A's complement path, the fall SAFF's down
+    flips = [period_ns / 2 + STEP_CKB_LATE_NS, period_ns / 2 - STEP_CKB_LATE_NS]
     holds = replay_holds(tables, states, lag * 1e9, period_ns, flips)
     updates, when = [], 1 + STEP_PHASE * period_ns
     for hold in holds:
@@ -1018,8 +1018,8 @@ def run_step(env, folder, tables, sense, lag, preset):
         f"{STEP_CKB_LATE_NS * 1e3:.0f} ps")
     schedule = [(time, state) for time, (_, state) in zip(updates, states[1:])]
     # Run a period past the last update, so the last judged edges reach the outputs
-    time_, wave, spent = run_core(env, folder / "step_replay", states[0][1], updates[-1] + period_ns, nodes=STEP_NODES,
-                                  schedule=schedule, ckb_late_ns=STEP_CKB_LATE_NS)
+    time_, wave, spent = run_core(env, folder / "step_replay", states[0][1], updates[-1] + period_ns,
+                                  nodes=STEP_NODES, schedule=schedule, ckb_late_ns=STEP_CKB_LATE_NS)
     cpu += spent
 
     # Model on the replay schedule: coarse delays step, fine shares follow the lag
@@ -1034,13 +1034,13 @@ def run_step(env, folder, tables, sense, lag, preset):
         for segment in "abs":
             edges = judged_edges(time_, wave, segment, window, stop)
             gaps = {}
-            for sense, found in edges.items():
+            for name, found in edges.items():
                 fine = measure.lag_response(targets[segment], lag, [when for when, _ in found])
-                gaps[sense] = [delay - parts[index][segment][0] - share for (_, delay), share in zip(found, fine)]
-                state_worst = max(state_worst, measure.spread(gaps[sense]))
+                gaps[name] = [delay - parts[index][segment][0] - share for (_, delay), share in zip(found, fine)]
+                state_worst = max(state_worst, measure.spread(gaps[name]))
             every = [delay for sense in edges.values() for _, delay in sense]
-            means[segment] = (float(numpy.mean(every)),
-                              float(numpy.mean(every) - numpy.mean([value for sense in gaps.values() for value in sense])))
+            offset = numpy.mean([value for values in gaps.values() for value in values])
+            means[segment] = (float(numpy.mean(every)), float(numpy.mean(every) - offset))
         worst = max(worst, state_worst)
         master.append(means["a"][0] + means["b"][0])
         model_master.append(means["a"][1] + means["b"][1])
@@ -1048,7 +1048,8 @@ def run_step(env, folder, tables, sense, lag, preset):
         model_slave.append(means["s"][1])
         cycles.append(window_decisions(time_, wave, volts, window, stop))
         say(f"state {index}: A + B {master[-1] * 1e12:.2f} ps (model {model_master[-1] * 1e12:.2f}), slave "
-            f"{slave[-1] * 1e12:.2f} ps (model {model_slave[-1] * 1e12:.2f}), repeat {state_worst * 1e12:.2f} ps, SAFFs "
+            f"{slave[-1] * 1e12:.2f} ps (model {model_slave[-1] * 1e12:.2f}), repeat {state_worst * 1e12:.2f} ps, "
+            "SAFFs "
             + " ".join("".join(str(int(level)) for level in cycle) for cycle in cycles[-1])
             + (f" against the model's {''.join('-' if level is None else str(int(level)) for level in decided[index])}"
                if index < len(decided) else ""))
@@ -1346,7 +1347,8 @@ def loop_model_deck(volts, mhz, table, sense, lag, duty=0.5, offset=0.0, stop_ns
         # element held at 1 ps here gave a CK# that never toggled before the step.
         switch = step_switch_ns(phase_step, period, duty)
         lines += [f"vckb ckb_early 0 pulse(0 {volts} {1 + duty * period:.4f}n 50p 50p {ckb_high:.4f}n {period:.4f}n)",
-                  f"vckbl ckb_late 0 pulse(0 {volts} {1.04 + duty * period:.4f}n 50p 50p {ckb_high:.4f}n {period:.4f}n)",
+                  f"vckbl ckb_late 0 pulse(0 {volts} {1.04 + duty * period:.4f}n 50p 50p {ckb_high:.4f}n "
+                  f"{period:.4f}n)",
                   f"vstep ckb_shift 0 pwl(0 0 {switch:.4f}n 0 {switch + 0.01:.4f}n 1)",
                   f"bshift {ckb_node} 0 v=v(ckb_early)*(1-v(ckb_shift))+v(ckb_late)*v(ckb_shift)"]
     lines += [

@@ -8,9 +8,9 @@ largest difference of the slave's change, divided by the transistors' own change
 state to the last.
 
 The row is not met. The loop bench prints no ``step_error_pct`` at any corner, because the replay below takes
-more than twice the loop bench's CPU share for it, so it runs only under ``make loop-step``. At tt the
-transistors' SAFFs decide differently from the model's on 12 of the 27 decisions of the climb, so the replay
-does not stand for the loop there either, and no ``step_error_pct`` is given.
+more than twice the loop bench's CPU share for it at tt, so it runs only under ``make loop-step``. At tt and ss
+the transistors' SAFFs decide differently from the model's (12 of 27 decisions at tt, 7 of 18 at ss), so the
+replay does not stand for the loop there either, and no ``step_error_pct`` is given.
 
 The replay
 ----------
@@ -22,10 +22,11 @@ model's own code updates on the transistor core instead, with every SAFF of the 
    one a segment, and the fine lag from the bench's own parked fine-bias run. It starts from preset codes at
    the settling run's lock point (coarse, F and K), locks, and from 900 ns on CK# is 40 ps later. The step is
    taken in the middle of a CK# high phase, where the early and the late CK# are both high.
-2. Every code update from the step to the state after the first reversal of the climb is recorded with its
-   time, with the model's main, guard and fall levels over the last 50 ns before each update. The climb is
-   followed in the controller's own frame (coarse code times K plus F), so a carry is neither a rise nor a
-   reversal.
+2. Every code update from the step to the state after the master's first reversal is recorded with its time,
+   with the model's main, guard and fall levels over the last 50 ns before each update. Through a tie Track
+   keeps its last direction, so the response climbs or descends first depending on where the dither stood at
+   the step. The master is followed in the controller's own frame (coarse code times K plus F), so a carry
+   neither moves it nor reverses it.
 3. The transistor core (``core_deck``) starts at the first state's codes, every code register set there with
    ``.ic``, and CK# 40 ps late from the start. Pwl sources step the codes through the model's states, the coarse
    codes through their load path. The first state settles for 8 ns from its operating point. Each later state
@@ -47,7 +48,7 @@ The bench prints these figures.
    * - ``step_updates``
      - Replayed updates, to the first reversal of the climb
    * - ``step_decisions_differ``
-     - SAFF decisions on transistors that differ from the model's on the climb, per detector and state
+     - SAFF decisions on transistors that differ from the model's before the reversal, per detector and state
    * - ``step_repeat_ps``
      - Largest spread of the transistors' delay less the model's over one state's judged edges
    * - ``step_error_master_pct``, ``step_error_slave_pct``
@@ -134,6 +135,55 @@ The repeat of 36.8 ps is at state 7, where the slave's coarse register took its 
 while the model steps at once, and state 8 repeated within 2.35 ps after the slave's fine share fell by eight
 steps. The holds now wait out both (step 3 above), which lengthens state 7 from 5.6 to 16.9 ns.
 
+Attempt 2: replay at ss
+-----------------------
+
+The bench's ``run_step`` of commit fc72a93 ran on the tables of the loop bench run ``build/agree_ss`` (commit
+f9e09ea, schematic) in ``build/dev/ss_final``. The model locked at coarse 0 and F 19 and was stepping down when
+CK# moved, so it descended through the band to F 14 and turned there after six updates. The slave's codes did
+not move before the reversal, so only the master's form is taken.
+
+.. list-table::
+   :header-rows: 1
+
+   * - State
+     - F after the update (coarse 0)
+     - A + B, model / transistors, ps
+     - SAFFs (main, guard, fall), model / transistors
+   * - 0
+     - 19
+     - 933.4 / 930.4
+     - 110 / 011
+   * - 1
+     - 18
+     - 928.8 / 927.8
+     - 110 / 011
+   * - 2
+     - 17
+     - 923.8 / 924.1
+     - 110 / 111
+   * - 3
+     - 16
+     - 916.6 / 918.9
+     - 110 / 111
+   * - 4
+     - 15
+     - 909.3 / 911.1
+     - main 1, guard 1, fall changed within the votes / 111
+   * - 5
+     - 14
+     - 901.1 / 903.1
+     - 111 / 111
+   * - 6
+     - 15 (reversal)
+     - 899.7 / 899.6
+     - 
+
+The run gave ``step_updates`` 6, ``step_decisions_differ`` 7, ``step_repeat_ps`` 0.91 (at the last state, held
+three cycles), ``step_error_master_pct`` 13.2 and no ``step_error_pct``, with 307 s of CPU for the replay and
+16 s for the model's step run. On transistors every sample is short from A + B of 924.1 ps, where the model
+still reads a tie, so the transistor loop would turn three updates before the model.
+
 Why the SAFFs disagree
 ----------------------
 
@@ -145,6 +195,7 @@ same delay should move each differential crossing by about half as much, on the 
 transistors the main SAFF already reads long at the lowest A + B replayed (950.5 ps), while the fall SAFF reads
 short up to 958.7 ps and long from 968.0 ps, and from state 4 on every sample is long. The transistor loop would
 turn four updates before the model.
+At ss the main SAFF turns short between 927.8 and 924.1 ps, below T/2, where the model puts it 40 ps above.
 A phase step that the model and the core see alike needs both pins of the pair moved together, against a
 reference that the loop does not track, or a frequency step. Neither is built.
 
@@ -156,7 +207,8 @@ the rate of attempt 1, against the 5 minutes that the loop bench can add at tt. 
 least that gives two judged cycles past the update, and the first state needs 8 ns from its operating point, so
 the ten states of tt cannot come under about 60 ns (about 360 s) whatever the holds. Because of that, the loop
 bench does not run the replay. ``make loop-step CORNER=tt`` runs the loop bench with the replay after it,
-outside CI. The replay was not run at ss or ff.
+outside CI. At ss the response has fewer states (seven, about 47 ns) and the replay took 307 s against 5
+minutes, but that depends on where the dither stood at the step.
 
 The model's lock point at ss
 ----------------------------
