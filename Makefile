@@ -41,7 +41,7 @@ loop-full: cosim
 	signoff sim build/loop_full.toml loop_full --corner $(CORNER) --out build/loop_full
 
 # Run the loop bench with the phase step replayed on transistors, outside CI because the replay alone takes
-# about 12 CPU minutes at tt. The configuration is the project's own with one more bench, written under build/.
+# about 13 CPU minutes at tt. The configuration is the project's own with one more bench, written under build/.
 loop-step: cosim
 	mkdir -p build
 	cp $(CONFIG) build/loop_step.toml

@@ -307,8 +307,15 @@ Model and transistors that read a CK# step differently
    opens a tie band of 80 ps around T/2, and the model climbs through it. The core takes CK and CK# as one
    differential pair in every segment and tap. In the replay of the model's climb at tt the core's main SAFF
    read long from the first state (A + B of 950.5 ps) and every sample was long from 968.0 ps, where the model
-   still read a tie, so 12 of the 27 decisions differed (``build/dev/tt2``, schematic). Not fixed: the
-   comparison needs a step that the model and the core see alike (attempts at model agreement).
+   still read a tie, so 12 of the 27 decisions differed (``build/dev/tt_final``, schematic), and 7 of 18 at ss
+   and 15 of 30 at ff. Not fixed: the comparison needs a step that the model and the core see alike (attempts
+   at model agreement).
+
+Model lag that does not follow the core after a carry at ff
+   The model settles each segment's fine share with one first-order lag, fitted to a fine step from 0 to 15
+   with the input parked (4.06 ns at ff). In the replay at ff, A + B on transistors stood 20.1 ps below the
+   model 15 ns after a carry down, and the slave 14.0 ps below it after its load (``build/dev/ff_final``,
+   schematic). At tt the same comparison came within 5.5 ps after the carry. Not fixed.
 
 Loop simulation time
 --------------------

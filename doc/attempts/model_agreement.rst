@@ -8,9 +8,9 @@ largest difference of the slave's change, divided by the transistors' own change
 state to the last.
 
 The row is not met. The loop bench prints no ``step_error_pct`` at any corner, because the replay below takes
-more than twice the loop bench's CPU share for it at tt, so it runs only under ``make loop-step``. At tt and ss
-the transistors' SAFFs decide differently from the model's (12 of 27 decisions at tt, 7 of 18 at ss), so the
-replay does not stand for the loop there either, and no ``step_error_pct`` is given.
+more than twice the loop bench's CPU share for it, so it runs only under ``make loop-step``. At every corner the
+transistors' SAFFs decide differently from the model's (12 of 27 decisions at tt, 7 of 18 at ss, 15 of 30 at
+ff), so the replay does not stand for the loop, and no ``step_error_pct`` is given.
 
 The replay
 ----------
@@ -30,8 +30,9 @@ model's own code updates on the transistor core instead, with every SAFF of the 
 3. The transistor core (``core_deck``) starts at the first state's codes, every code register set there with
    ``.ic``, and CK# 40 ps late from the start. Pwl sources step the codes through the model's states, the coarse
    codes through their load path. The first state settles for 8 ns from its operating point. Each later state
-   holds for three CK cycles, longer where the model's A + B lies close to a flip point (until what is left of
-   the fine change is under half that margin), where a segment's fine share moves by more than one fine step
+   holds for three CK cycles, longer where the model's A + B lies close to a flip point, which the model puts
+   at T/2 plus 40 ps for main and T/2 less 40 ps for fall (until what is left of the fine change is under half
+   that margin), where a segment's fine share moves by more than one fine step
    (until one step is left), and two cycles more after a coarse change, all within four lags.
 4. Each state is read over its last two cycles: A + B, the slave on both edges, and the three SAFF decisions
    before each clock edge. The delays are compared with the model evaluated on the same schedule with its lag
@@ -46,7 +47,7 @@ The bench prints these figures.
    * - Figure
      - Meaning
    * - ``step_updates``
-     - Replayed updates, to the first reversal of the climb
+     - Replayed updates, to the master's first reversal
    * - ``step_decisions_differ``
      - SAFF decisions on transistors that differ from the model's before the reversal, per detector and state
    * - ``step_repeat_ps``
@@ -58,90 +59,109 @@ The bench prints these figures.
    * - ``step_cpu_s``
      - CPU of the model's step run and the replay
 
-Attempt 1: replay at tt
+Attempt 1: replay at tt, short holds
+------------------------------------
+
+The bench's ``run_step`` of commit e2a98c6 ran on the tables of the loop bench run ``build/base_tt`` (commit
+4948837, schematic), with signoff's ngspice start-up file, in ``build/dev/tt2``. Each state after a coarse change
+held for three cycles. The run gave ``step_decisions_differ`` 12, ``step_repeat_ps`` 36.8,
+``step_error_master_pct`` 16.8 and ``step_error_slave_pct`` 30.8, with 654 s of CPU for the replay. The repeat
+of 36.8 ps was at the slave's load, whose coarse register took its code a cycle after the update while the
+model steps at once, and the state after it repeated within 2.35 ps after the slave's fine share fell by eight
+steps. The holds now wait out both (step 3 above).
+
+Attempt 2: replay at tt
 -----------------------
 
-The bench's ``run_step`` of commit e2a98c6 ran on the tables of the loop bench run in ``build/base_tt`` (commit
-4948837, schematic), with signoff's ngspice start-up file, in ``build/dev/tt2``. That run stopped at the last
-update, so the last state was read one period earlier. From the preset at F 21 the model locked at coarse 1 and
-F 23, not at the settling run's F 21, and climbed through a carry at F 27 to coarse 2 and F 7, with a slave load
-in between. It reversed after nine updates.
+The bench's ``run_step`` of commit fc72a93 ran on the tables of the loop bench run ``build/agree_tt_f9e09ea``
+(commit f9e09ea, schematic; the tables equal those of ``build/agree_tt``) in ``build/dev/tt_final``. Its holds
+at tt are those of the present hold rule. From the preset at F 21 the model locked at coarse 1 and F 23, not at
+the settling run's F 21, and climbed through a carry at F 27 to coarse 2 and F 7, with a slave load in between.
+It reversed after nine updates.
 
 .. list-table::
    :header-rows: 1
 
    * - State
      - Codes after the update (coarse, A, B; slave coarse, fine)
+     - Hold, ns
      - A + B, model / transistors, ps
      - Slave, model / transistors, ps
      - SAFFs (main, guard, fall), model / transistors
    * - 0
      - 1, 12, 11; 1, 11
+     - 11.75
      - 945.8 / 950.5
      - 470.3 / 471.9
      - 110 / 011
    * - 1
      - 1, 12, 12; 1, 11
+     - 5.63
      - 948.8 / 951.8
      - 470.3 / 471.9
      - 110 / 011
    * - 2
      - 1, 13, 12; 1, 11
+     - 5.63
      - 954.5 / 954.7
      - 470.3 / 471.9
      - 110 / 011
    * - 3
      - 1, 13, 13; 1, 11
+     - 5.63
      - 960.5 / 958.7
      - 470.3 / 471.9
      - 110 / 011
    * - 4
      - 1, 14, 13; 1, 11
+     - 9.38
      - 970.0 / 968.0
      - 470.3 / 471.9
      - 110 / 010
    * - 5
      - 2, 3, 2; 1, 11 (carry)
+     - 24.39
      - 972.7 / 977.3
      - 470.3 / 471.9
      - 110 / 010
    * - 6
      - 2, 3, 3; 1, 11
+     - 16.89
      - 976.3 / 980.4
      - 470.3 / 471.9
      - 110 / 010
    * - 7
      - 2, 3, 3; 2, 3 (slave load)
-     - 976.5 / 981.6
-     - 518.5 / 519.5
+     - 16.89
+     - 976.6 / 982.1
+     - 491.6 / 495.9
      - 110 / 010
    * - 8
      - 2, 4, 3; 2, 3
-     - 981.8 / 985.6
-     - 493.3 / 499.7
+     - 9.38
+     - 981.8 / 985.5
+     - 488.2 / 488.1
      - 010 / 010
    * - 9
      - 2, 3, 3; 2, 3 (reversal)
-     - 977.1 / 983.1
-     - 487.9 / 487.6
+     - 16.89
+     - 977.0 / 982.8
+     - 487.5 / 487.7
      - 
 
 The model's figures are on the replay schedule, so they lag their tables where a state is short. The run gave
-``step_updates`` 9, ``step_decisions_differ`` 12, ``step_repeat_ps`` 36.8, ``step_error_master_pct`` 16.8 and
-``step_error_slave_pct`` 30.8, and no ``step_error_pct``. The replay took 654 s of CPU on transistors, the
-model's step run 16 s and the lag run 8 s, on a machine shared with three other benches.
+``step_updates`` 9, ``step_decisions_differ`` 12, ``step_repeat_ps`` 2.00 (at the slave's load),
+``step_error_master_pct`` 16.8 and ``step_error_slave_pct`` 17.3, and no ``step_error_pct``. The replay took
+749 s of CPU on transistors and the model's step run 16 s.
 
-The repeat of 36.8 ps is at state 7, where the slave's coarse register took its code a cycle after the update
-while the model steps at once, and state 8 repeated within 2.35 ps after the slave's fine share fell by eight
-steps. The holds now wait out both (step 3 above), which lengthens state 7 from 5.6 to 16.9 ns.
-
-Attempt 2: replay at ss
+Attempt 3: replay at ss
 -----------------------
 
-The bench's ``run_step`` of commit fc72a93 ran on the tables of the loop bench run ``build/agree_ss`` (commit
-f9e09ea, schematic) in ``build/dev/ss_final``. The model locked at coarse 0 and F 19 and was stepping down when
-CK# moved, so it descended through the band to F 14 and turned there after six updates. The slave's codes did
-not move before the reversal, so only the master's form is taken.
+The bench's ``run_step`` of commit fc72a93 ran on the tables of the loop bench run ``build/agree_ss_f9e09ea``
+(commit f9e09ea, schematic) in ``build/dev/ss_final``. Its hold rule took the fall SAFF's flip point at T/2, so its
+holds came to 47 ns, where the present rule gives 83 ns. The model locked at coarse 0 and F 19 and was stepping
+down when CK# moved, so it descended through the band to F 14 and turned there after six updates. The slave's codes
+did not move before the reversal, so only the master's form is taken.
 
 .. list-table::
    :header-rows: 1
@@ -184,31 +204,45 @@ three cycles), ``step_error_master_pct`` 13.2 and no ``step_error_pct``, with 30
 16 s for the model's step run. On transistors every sample is short from A + B of 924.1 ps, where the model
 still reads a tie, so the transistor loop would turn three updates before the model.
 
+Attempt 4: replay at ff
+-----------------------
+
+The same code ran on the tables of ``build/agree_ff_f9e09ea`` in ``build/dev/ff_final``, with holds of 87 ns
+where the present rule gives 102 ns. The model descended from coarse 3 and F 8 through a carry down to coarse 2
+and F 24, with a slave load, and turned after ten updates. The run gave ``step_updates`` 10,
+``step_decisions_differ`` 15, ``step_repeat_ps`` 3.18, ``step_error_master_pct`` 62.4 and
+``step_error_slave_pct`` 258, and no ``step_error_pct``, with 691 s of CPU for the replay. The core's SAFFs read
+011 for the first five states and 111 after them, against the model's 110. Fifteen ns after the carry, A + B on
+transistors stood 20.1 ps below the model (883.7 against 903.8 ps), and the slave 14.0 ps below it after its
+load, while the slave's whole change over the response was 6.1 ps. The first-order lag, fitted to a step of the
+fine code from 0 to 15 with the input parked, does not follow the core's settling after a carry at ff.
+
 Why the SAFFs disagree
 ----------------------
 
 In the model, CK and CK# are separate edges: A's true path delays CK, its complement path delays CK#, and the
 SAFFs take CK# and CK as their clocks. A 40 ps delay of CK# alone moves the main SAFF's flip point up by 40 ps
 and the fall SAFF's down by 40 ps, so the model sees a tie band of 80 ps around T/2, walks through it and turns
-at its top. In the core, every segment input and every tap takes CK and CK# as one differential pair, so the
-same delay should move each differential crossing by about half as much, on the data and the clock alike. On
-transistors the main SAFF already reads long at the lowest A + B replayed (950.5 ps), while the fall SAFF reads
-short up to 958.7 ps and long from 968.0 ps, and from state 4 on every sample is long. The transistor loop would
-turn four updates before the model.
-At ss the main SAFF turns short between 927.8 and 924.1 ps, below T/2, where the model puts it 40 ps above.
+at its far edge. In the core, every segment input and every tap takes CK and CK# as one differential pair, so
+the same delay should move each differential crossing by about half as much, on the data and the clock alike.
+At tt the main SAFF already reads long at the lowest A + B replayed (950.5 ps), while the fall SAFF reads short
+up to 958.7 ps and long from 968.0 ps, and from state 4 on every sample is long, so the transistor loop would
+turn four updates before the model. At ss the main SAFF turns short between 927.8 and 924.1 ps, below T/2,
+where the model puts it 40 ps above. At ff the core reads 011 and then 111 where the model reads 110.
+
 A phase step that the model and the core see alike needs both pins of the pair moved together, against a
 reference that the loop does not track, or a frequency step. Neither is built.
 
 Cost
 ----
 
-With the holds of step 3, the replay at tt simulates 122 ns of the core in ten states, about 720 s of CPU at
-the rate of attempt 1, against the 5 minutes that the loop bench can add at tt. Three cycles a state is the
-least that gives two judged cycles past the update, and the first state needs 8 ns from its operating point, so
-the ten states of tt cannot come under about 60 ns (about 360 s) whatever the holds. Because of that, the loop
-bench does not run the replay. ``make loop-step CORNER=tt`` runs the loop bench with the replay after it,
-outside CI. At ss the response has fewer states (seven, about 47 ns) and the replay took 307 s against 5
-minutes, but that depends on where the dither stood at the step.
+With the present holds the replay simulates 122 ns of the core at tt (749 s of CPU in attempt 2), 83 ns at ss
+and 102 ns at ff (about 540 s and 810 s at the rates of attempts 3 and 4), against the 5 minutes that the loop
+bench can add at tt and ss and the 6 it can add at ff. Three cycles a state is the least that leaves two judged
+cycles past an update, and the first state needs 8 ns from its operating point, so the ten states of tt cannot
+come under about 62 ns (about 380 s) whatever the holds. Because of that the loop bench does not run the
+replay. ``make loop-step CORNER=tt`` runs the loop bench with the replay after it, outside CI. The number of
+states depends on where the dither stood at the step. All these runs shared the machine with other benches.
 
 The model's lock point at ss
 ----------------------------
@@ -233,10 +267,10 @@ parts that add at ss and partly cancel at tt, both read from the reference cycle
      - -0.37
      - -1.24
 
-The first part is how the settling run reads its lock point: the median F over its last 300 ns, a whole code,
-which lies 0.6 to 0.9 steps below where its own tables reach T/2. The second is the tables' error at the reference codes: the three-point fit
-(fine 0, fine 15 and coarse 3 at fine 0) puts A + B 5.3 ps above the transistors at coarse 0 and F 16 at ss and
-3.5 ps below them at coarse 1 and F 18 at tt. The replay shows the same kind of error from code to code at tt,
-from -2.0 to +4.7 ps over F 23 to 27 (states 0 to 4), so the fine law is not a straight line at this scale. A
-table with more fine points, or a lock read as the mean of the dither, would remove most of the offset at ss.
-Neither was tried.
+The first part is how the settling run reads its lock point: the median F over its last 300 ns, a whole code, which
+lies 0.6 to 0.9 steps below where its own tables reach T/2. The second is the tables' error at the reference codes:
+the three-point fit (fine 0, fine 15 and coarse 3 at fine 0) puts A + B 5.3 ps above the transistors at coarse 0
+and F 16 at ss and 3.5 ps below them at coarse 1 and F 18 at tt. The replay shows the same kind of error from code
+to code at tt, from -2.0 to +4.7 ps over F 23 to 27 (states 0 to 4), so the fine law is not a straight line at this
+scale. A table with more fine points, or a lock read as the mean of the dither, might remove most of the offset at
+ss. Neither was tried.
