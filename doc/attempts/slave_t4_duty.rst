@@ -2,7 +2,8 @@ Slave delay at 47% and 53% CK duty
 ==================================
 
 The row is met at tt: ``slave_error_duty_ps`` 9.93 against 20 ps in the loop bench run ``build/agree_tt`` (commit
-f9e09ea, schematic). The row is set at tt alone, and the bench prints no figure under that name at ss or ff.
+a767531, schematic), and the same in ``build/agree_tt_f9e09ea`` (commit f9e09ea). The row is set at tt alone,
+and the bench prints no figure under that name at ss or ff.
 
 The loop model runs from reset at each duty with the loop bench's own tables of A, B and S and its own fine
 lag, for as many CK cycles as the model bench gives a lock off 50% duty (1,800), and must lock and hold over
@@ -30,7 +31,8 @@ where each edge sense must repeat within 0.5 ps.
      - 0.04
      - ``slave_error_d53_ps`` 9.93
 
-The duty runs took 247 s of CPU (``duty_cpu_s``), and the whole bench 709 s at tt (``loop_total_cpu_s``).
+The duty runs took 240 s of CPU (``duty_cpu_s``) against the 7 minutes they may add, and the whole bench 693 s
+at tt (``loop_total_cpu_s``), on a machine shared with other benches.
 
 At both duties the model locks at F 23, two codes above the settling run's F 21 at 50%, and gives the slave fine
 code 12 against 11. The slave's transistor delay at its code hardly depends on the duty: at 50% the reference
