@@ -4,7 +4,7 @@ CONFIG := signoff/goddrstrobe.toml
 CORNER ?= tt
 PYTHON ?= python3
 
-.PHONY: all cosim test logic model saff-offset loop loop-full burst segment psr saff gate bias signoff pending ci plots clean
+.PHONY: all cosim test logic model saff-offset loop loop-step loop-full burst segment psr saff gate bias signoff pending ci plots clean
 
 all: cosim
 
@@ -47,6 +47,15 @@ saff-offset:
 	printf '\n[[bench]]\nname = "saff_offset"\ncommand = "python3 bench/dll_bench.py saff-offset"\ncell = [%s]\nminutes = 5\n' \
 		'"entry_dummy", "strobe_gate", "saff", "saff_dummy", "tap"' >> build/saff_offset.toml
 	signoff sim build/saff_offset.toml saff_offset --corner $(CORNER) --out build/saff_offset/$(CORNER)
+
+# Run the loop bench with the phase step replayed on transistors, outside CI because the replay alone takes
+# about 13 CPU minutes at tt. The configuration is the project's own with one more bench, written under build/.
+loop-step: cosim
+	mkdir -p build
+	cp $(CONFIG) build/loop_step.toml
+	printf '\n[[bench]]\nname = "loop_step"\ncommand = "python3 bench/dll_bench.py loop-step"\ncell = [%s]\nminutes = 90\n' \
+		'"coarse_line", "entry_dummy", "fine_dac", "fine_stage", "d2c", "strobe_gate", "saff", "saff_dummy", "tap", "tap_dummy", "bias_ref"' >> build/loop_step.toml
+	signoff sim build/loop_step.toml loop_step --corner $(CORNER) --out build/loop_step/$(CORNER)
 
 # Run one block bench at one corner. No row reads the gate and burst figures, so CI leaves them out.
 segment psr saff bias gate burst:
