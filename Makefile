@@ -4,7 +4,7 @@ CONFIG := signoff/goddrstrobe.toml
 CORNER ?= tt
 PYTHON ?= python3
 
-.PHONY: all cosim test logic model loop loop-full burst segment psr saff gate bias signoff pending ci plots clean
+.PHONY: all cosim test logic model loop loop-full burst power segment psr saff gate bias signoff pending ci plots clean
 
 all: cosim
 
@@ -40,8 +40,8 @@ loop-full: cosim
 		'"coarse_line", "entry_dummy", "fine_dac", "fine_stage", "d2c", "strobe_gate", "saff", "saff_dummy", "tap", "tap_dummy", "bias_ref"' >> build/loop_full.toml
 	signoff sim build/loop_full.toml loop_full --corner $(CORNER) --out build/loop_full
 
-# Run one block bench at one corner. No row reads the gate and burst figures, so CI leaves them out.
-segment psr saff bias gate burst:
+# Run one block bench at one corner. No row reads the gate, burst and power figures, so CI leaves them out.
+segment psr saff bias gate burst power:
 	signoff sim $(CONFIG) $@ --corner $(CORNER) --out build/$@/$(CORNER)
 
 # Run every check at every corner

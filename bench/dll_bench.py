@@ -20,15 +20,6 @@ ROOT = Path(__file__).resolve().parents[1]
 CK_MHZ = 533.0
 SYS_MHZ = 100.0
 
-# d_cosim vector positions of the controller wrapper
-IN_BITS = ["clk", "rstn", "pd_main", "pd_guard", "gate_state", "gate_en_in", "phy_idle", "preset_valid",
-           *(f"preset_coarse{bit}" for bit in range(4)), *(f"preset_fine{bit}" for bit in range(5)),
-           *(f"preset_k{bit}" for bit in range(5))]
-OUT_BITS = [*(f"cm{bit}" for bit in range(4)), "load_m", *(f"fa{bit}" for bit in range(4)),
-            *(f"fb{bit}" for bit in range(4)), *(f"cs{bit}" for bit in range(4)), *(f"fs{bit}" for bit in range(4)),
-            "load_s", "dload_s", "gate_en", "locked", *(f"fm{bit}" for bit in range(5))]
-
-
 def say(text):
     print(f"dll_bench: {text}", file=sys.stderr, flush=True)
 
@@ -355,7 +346,10 @@ def burst_post():
 # Closed loop on transistors
 
 LOOP_NODES = ["v(ck)", "v(ckb)", "v(dqs)", "v(dqs_n)", "v(strobe)", "v(strobe_n)", "v(mid_p)", "v(xdut.end_p)",
-              "v(xdut.end_n)", "v(locked)", *(f"v(fm{bit})" for bit in range(5)), "v(gate_state)", "i(vsup)"]
+              "v(xdut.end_n)", "v(locked)", *(f"v({bus}{bit})" for bus in ("fa", "fb", "cm", "cb") for bit in range(4)),
+              "v(gate_state)", "v(loss_of_lock)", "v(cal_failed)", "i(vsup)"]
+# Controller outputs that reach no core pin, bridged only to be read
+LOOP_READ = ("locked", "loss_of_lock", "cal_failed", "ck_active")
 
 
 def loop_deck(env, coarse, count, k_span, stop_ns, library):
@@ -365,7 +359,8 @@ def loop_deck(env, coarse, count, k_span, stop_ns, library):
     sys_period = 1e3 / SYS_MHZ
     preset = {"preset_valid": 1, **{f"preset_coarse{bit}": coarse >> bit & 1 for bit in range(4)},
               **{f"preset_fine{bit}": count >> bit & 1 for bit in range(5)},
-              **{f"preset_k{bit}": k_span >> bit & 1 for bit in range(5)}}
+              **{f"preset_k{bit}": k_span >> bit & 1 for bit in range(5)}, "preset_k_valid": 1}
+    sources = {"clk": "sysclk", "rstn": "rstn_src"}
     lines = [
         "* closed loop at one corner",
         f".include {env['SIGNOFF_HEADER']}",
@@ -401,18 +396,17 @@ def loop_deck(env, coarse, count, k_span, stop_ns, library):
         f".model adc_bridge_m adc_bridge(in_low={volts / 2} in_high={volts / 2} rise_delay=10p fall_delay=10p)",
         f".model dac_bridge_m dac_bridge(out_low=0 out_high={volts} out_undef={volts / 2} t_rise=100p t_fall=100p)",
         f'.model controller_m d_cosim(simulation="{library}" delay=500p)',
-        "ain [sysclk rstn_src pd_main pd_guard gate_state gate_en_in phy_idle "
-        + " ".join(preset) + "] [" + " ".join(f"d_{name}" for name in IN_BITS) + "] adc_bridge_m",
+        "ain [" + " ".join(sources.get(name, name) for name in CONTROLLER_IN) + "] ["
+        + " ".join(f"d_{name}" for name in CONTROLLER_IN) + "] adc_bridge_m",
         # d_cosim takes the first node of a vector as its most significant bit
-        "actl [" + " ".join(f"d_{name}" for name in reversed(IN_BITS)) + "] ["
-        + " ".join(f"d_{name}" for name in reversed(OUT_BITS)) + "] controller_m",
-        "aout [" + " ".join(f"d_{name}" for name in OUT_BITS) + "] [" + " ".join(f"{name}_src" for name in OUT_BITS)
-        + "] dac_bridge_m",
-        *(f"r{name} {name}_src {name} 500" for name in OUT_BITS if not name.startswith(("fm", "locked"))),
-        *(f"r{name} {name}_src {name} 1" for name in OUT_BITS if name.startswith(("fm", "locked"))),
+        "actl [" + " ".join(f"d_{name}" for name in reversed(CONTROLLER_IN)) + "] ["
+        + " ".join(f"d_{name}" for name in reversed(CONTROLLER_OUT)) + "] controller_m",
+        "aout [" + " ".join(f"d_{name}" for name in CONTROLLER_OUT) + "] ["
+        + " ".join(f"{name}_src" for name in CONTROLLER_OUT) + "] dac_bridge_m",
+        *(f"r{name} {name}_src {name} 500" for name in CONTROLLER_OUT if name not in LOOP_READ),
+        *(f"r{name} {name}_src {name} 1" for name in LOOP_READ),
         "",
-        "* The controller's d_cosim wrapper has no bits for B's coarse code, so B takes A's.",
-        "xdut ck ckb dqs dqs_n strobe strobe_n cm0 cm1 cm2 cm3 cm0 cm1 cm2 cm3 load_m fa0 fa1 fa2 fa3 fb0 fb1 fb2 fb3",
+        "xdut ck ckb dqs dqs_n strobe strobe_n cm0 cm1 cm2 cm3 cb0 cb1 cb2 cb3 load_m fa0 fa1 fa2 fa3 fb0 fb1 fb2 fb3",
         "+ cs0 cs1 cs2 cs3 load_s dload_s fs0 fs1 fs2 fs3 gate_en rstn gate_state pd_main pd_guard pd_fall mid_p vdd 0 dll_core",
         "",
         ".options method=trap klu bypass=0",
@@ -427,9 +421,15 @@ def loop_figures(path, volts, lock_stop):
     period = 1e-6 / CK_MHZ
     time_, values = measure.read_columns(path, LOOP_NODES)
     wave = dict(zip(LOOP_NODES, values))
-    count = measure.bits_to_code([wave[f"v(fm{bit})"] for bit in range(5)], volts)
+    count = sum(measure.bits_to_code([wave[f"v({bus}{bit})"] for bit in range(4)], volts) for bus in ("fa", "fb"))
     rose, held = measure.lock_held(time_, wave["v(locked)"], count, time_[-1] - 300e-9)
     say(f"lock flag rose at {rose * 1e9:.0f} ns" if rose is not None else "lock flag never rose")
+    codes = {bus: int(measure.bits_to_code([wave[f"v({bus}{bit})"][-1:] for bit in range(4)], volts)[0])
+             for bus in ("cm", "cb", "fa", "fb")}
+    say("codes at the end: " + ", ".join(f"{bus} {code}" for bus, code in codes.items()))
+    for flag in ("loss_of_lock", "cal_failed"):
+        if wave[f"v({flag})"][-1] > volts / 2:
+            say(f"{flag} is set at the end")
     figure("locked", 1 if held else 0)
 
     dqs = measure.crossings(time_, wave["v(dqs)"] - wave["v(dqs_n)"])
@@ -460,13 +460,206 @@ def run_loop_full(env):
     library = cosim_library("dll_ctrl_cosim")
     tables, _, _ = core_tables(env, folder / "preset")
     code, count = measure.lock_point(tables["a"], tables["b"], period)
-    deck = loop_deck(env, code, max(0, count - 3), measure.carry_span(tables["a"], tables["b"]), LOOP_NS, library)
+    k_span = measure.carry_span(tables["a"], tables["b"])
+    say(f"lock expected near coarse {code}, F {count}; preset F {max(0, count - 3)}, K {k_span}; {LOOP_NS} ns")
+    deck = loop_deck(env, code, max(0, count - 3), k_span, LOOP_NS, library)
     _, cpu = ngspice(deck, folder, "loop")
     figure("loop_cpu_s", cpu)
     loop_figures(folder / "loop.txt", float(env["SIGNOFF_VDD"]), LOOP_NS)
 
 
-LOOP_NS = 600
+# The controller leaves reset at 15 ns, takes the preset into Track at 215 ns and steps every 80 ns from 315 ns.
+# Three steps up bring F to the lock point, and the reversal that sets the flag comes at 555, 635 or 715 ns as
+# the transistors' lock point lies a step below, at or above the model's. The flag must then hold for 300 ns.
+LOOP_NS = 1020
+
+
+# Power by block
+
+# Codes near the lock point at tt, where the loop bench's tables put it at coarse 3 and F 8
+POWER_CODES = {"coarse": 3, "fine_a": 4, "fine_b": 4, "coarse_s": 3, "fine_s": 4}
+POWER_SETTLE_NS = 10.0
+POWER_CYCLES = 10
+POWER_AGREEMENT = 0.01
+# Supply group of each block of the core, and of each block inside a segment, which joins the segment's name
+CORE_GROUPS = {"bias_ref": "bias", "tap": "taps", "saff": "saffs", "saff_dummy": "dummies", "tap_dummy": "dummies",
+               "entry_dummy": "dummies"}
+SEGMENT_GROUPS = {"coarse_line": "coarse", "fine_dac": "dac", "fine_stage": "fine", "d2c": "d2c",
+                  "strobe_gate": "gate"}
+POWER_PATHS = {"a": ("v(ck)", "v(ckb)", "v(mid_p)", "v(mid_n)"),
+               "b": ("v(mid_p)", "v(mid_n)", "v(end_p)", "v(end_n)"),
+               "s": ("v(dqs)", "v(dqs_n)", "v(strobe)", "v(strobe_n)")}
+
+
+def subcircuits(paths):
+    """Ports and instances of every subcircuit in the given files, each instance as (name, nets, cell)."""
+    found = {}
+    for path in paths:
+        text = re.sub(r"\n\+", " ", path.read_text())
+        for match in re.finditer(r"^\.subckt\s+(\S+)\s*(.*?)$(.*?)^\.ends", text, re.M | re.S | re.I):
+            instances = []
+            for line in match[3].splitlines():
+                words = line.split("$")[0].split()
+                if not words or not words[0].lower().startswith("x"):
+                    continue
+                plain = [word for word in words if "=" not in word]
+                if len(plain) < 3 or len(plain) != len(words) - sum(1 for word in words if "=" in word):
+                    raise SystemExit(f"dll_bench: cannot read instance line in {path}: {line.strip()}")
+                instances.append((plain[0], plain[1:-1], plain[-1]))
+            found[match[1]] = (match[2].split(), instances)
+    return found
+
+
+def split_core():
+    """The core's blocks as dll_core.sp and segment.sp connect them, each on the supply of its group.
+
+    Returns the instance lines and the groups in order. Nets inside a segment take the segment's instance name as
+    a prefix, and every vdd net, including an input tied high, becomes the block's own supply.
+    """
+    cells = subcircuits([ROOT / "cells" / "dll_core.sp", ROOT / "cells" / "segment.sp"])
+    if "dll_core" not in cells or "segment" not in cells:
+        raise SystemExit("dll_bench: cells/dll_core.sp or cells/segment.sp has no subcircuit of that name")
+    _, core = cells["dll_core"]
+    segment_ports, segment = cells["segment"]
+    lines, groups = [], []
+
+    def place(name, nets, cell, group):
+        supply = f"vdd_{group}"
+        lines.append(" ".join([name, *(supply if net == "vdd" else "0" if net == "vss" else net for net in nets),
+                               cell]))
+        if group not in groups:
+            groups.append(group)
+
+    for name, nets, cell in core:
+        if cell == "segment":
+            if len(nets) != len(segment_ports):
+                raise SystemExit(f"dll_bench: {name} has {len(nets)} nets for the segment's {len(segment_ports)}")
+            outside = dict(zip(segment_ports, nets))
+            tag = name.removeprefix("xseg")
+            for inner, inner_nets, inner_cell in segment:
+                if inner_cell not in SEGMENT_GROUPS:
+                    raise SystemExit(f"dll_bench: no power group for {inner_cell} in a segment")
+                place(f"{name}_{inner}", [outside.get(net, f"{name}_{net}") for net in inner_nets], inner_cell,
+                      f"{tag}_{SEGMENT_GROUPS[inner_cell]}")
+        elif cell in CORE_GROUPS:
+            place(name, nets, cell, CORE_GROUPS[cell])
+        else:
+            raise SystemExit(f"dll_bench: no power group for {cell} in the core")
+    return lines, groups
+
+
+def power_deck(env, codes, stop_ns):
+    """The core at 533 MHz with its codes held, as core_deck drives it, each block on a supply of its own."""
+    volts = float(env["SIGNOFF_VDD"])
+    period = 1e3 / CK_MHZ
+    blocks, groups = split_core()
+    levels = {**bits("cm", codes["coarse"], 4), **bits("cb", codes["coarse"], 4), **bits("cs", codes["coarse_s"], 4),
+              **bits("fa", codes["fine_a"], 4), **bits("fb", codes["fine_b"], 4), **bits("fs", codes["fine_s"], 4),
+              "load_m": 1, "load_s": 1, "gate_en": 1, "rstn": 1}
+    starts = []
+    for segment, code in (("a", codes["coarse"]), ("b", codes["coarse"]), ("s", codes["coarse_s"])):
+        starts += register_starts(f"xseg{segment}_xcoarse", code, volts)
+    nodes = sorted({node for path in POWER_PATHS.values() for node in path}) + [f"i(vp_{group})" for group in groups]
+    return "\n".join([
+        "* core power by block",
+        f".include {env['SIGNOFF_HEADER']}",
+        f".include {env['SIGNOFF_NETLIST']}",
+        *(f"vp_{group} vdd_{group} 0 {volts}" for group in groups),
+        f"vext vdd_ext 0 {volts}",
+        *clock_sources(volts, period, 1e3 / SYS_MHZ)[:4],
+        "xdrvck ck_src ckb_src vdd_ext vdd_ext ck ckb drvck_state vdd_ext 0 strobe_gate",
+        "xdrvdqs dqs_src dqsn_src vdd_ext vdd_ext dqs dqs_n drvdqs_state vdd_ext 0 strobe_gate",
+        "xloadp strobe 0 0 vdd_ext vdd_ext load_p sky130_fd_sc_hd__clkbuf_4",
+        "xloadn strobe_n 0 0 vdd_ext vdd_ext load_n sky130_fd_sc_hd__clkbuf_4",
+        *(f"v{name} {name} 0 {volts * value}" for name, value in levels.items()),
+        f"vdload dload_s 0 pwl(0 {volts} 3n {volts} 3.1n 0)",
+        *blocks,
+        *starts,
+        ".options method=trap klu bypass=0",
+        ".save " + " ".join(nodes),
+        *transient(f"tran 5p {stop_ns:.3f}n 0 {period / STEPS_A_CYCLE * 1e3:.2f}p", "power.txt", nodes),
+    ])
+
+
+def power_figures(path, groups, whole, volts, start, stop):
+    """Each group's power, their total and its error against the whole core's, from the split run.
+
+    whole is the core's power on one supply over the same window. The segments' delays must repeat within the
+    spread limit over the window.
+    """
+    names = [node for segment in "abs" for node in POWER_PATHS[segment]]
+    currents = [f"i(vp_{group})" for group in groups]
+    time_, values = measure.read_columns(path, [*dict.fromkeys(names), *currents])
+    wave = dict(zip([*dict.fromkeys(names), *currents], values))
+    worst = 0.0
+    for segment, (in_p, in_n, out_p, out_n) in POWER_PATHS.items():
+        try:
+            picked = measure.window_delays(measure.crossings(time_, wave[in_p] - wave[in_n]),
+                                           measure.crossings(time_, wave[out_p] - wave[out_n]), start, stop)
+        except measure.MeasureError as error:
+            raise measure.MeasureError(f"segment {segment}: {error}") from None
+        worst = max(worst, measure.spread(picked["rise"]), measure.spread(picked["fall"]))
+    if worst > SPREAD_LIMIT:
+        raise measure.MeasureError(f"the delays did not repeat: a spread of {worst * 1e12:.2f} ps")
+    powers = {group: measure.average_power(time_, wave[f"i(vp_{group})"], volts, start, stop) for group in groups}
+    total = sum(powers.values())
+    if whole <= 0:
+        raise measure.MeasureError("the whole core's power is not positive")
+    return {**{f"power_{group}_mw": value * 1e3 for group, value in powers.items()},
+            "power_total_mw": total * 1e3, "power_core_mw": whole * 1e3,
+            "power_split_error_pct": (total / whole - 1) * 100, "power_spread_ps": worst * 1e12}
+
+
+def run_power(env):
+    """Power by block at 533 MHz with the codes near the lock point, against the same core on one supply."""
+    folder = Path(env["SIGNOFF_DIR"])
+    volts = float(env["SIGNOFF_VDD"])
+    period = 1e-6 / CK_MHZ
+    start = POWER_SETTLE_NS * 1e-9
+    stop = start + POWER_CYCLES * period
+    say("core on one supply, codes " + ", ".join(f"{name} {code}" for name, code in POWER_CODES.items()))
+    time_, wave, cpu = run_core(env, folder / "whole", POWER_CODES, stop * 1e9 + 0.3)
+    whole = measure.average_power(time_, wave["i(vsup)"], volts, start, stop)
+    say("core with a supply a block")
+    _, groups = split_core()
+    _, spent = ngspice(power_deck(env, POWER_CODES, stop * 1e9 + 0.3), folder / "split", "power")
+    figures = power_figures(folder / "split" / "power.txt", groups, whole, volts, start, stop)
+    for name, value in figures.items():
+        figure(name, value)
+    figure("power_cpu_s", cpu + spent)
+    if abs(figures["power_split_error_pct"]) > POWER_AGREEMENT * 100:
+        raise SystemExit(f"dll_bench: the blocks add up to {figures['power_split_error_pct']:+.2f}% of the core's power")
+
+
+# Device count
+
+def device_count(paths, top):
+    """Transistors, resistors and other kit devices of one subcircuit, flattened, from the files that hold it."""
+    cells = subcircuits(paths)
+    counts = {}
+
+    def walk(name, trail):
+        if name not in cells:
+            raise SystemExit(f"dll_bench: no subcircuit {name} in the cells")
+        if name in trail:
+            raise SystemExit(f"dll_bench: {name} contains itself")
+        for _, _, cell in cells[name][1]:
+            if cell.startswith("sky130_fd_pr__"):
+                kind = ("transistors" if re.search(r"__[np]fet", cell) else
+                        "resistors" if "__res" in cell else "other_devices")
+                counts[kind] = counts.get(kind, 0) + 1
+            else:
+                walk(cell, (*trail, name))
+
+    walk(top, ())
+    return {kind: counts.get(kind, 0) for kind in ("transistors", "resistors", "other_devices")}
+
+
+def devices_report():
+    paths = sorted((ROOT / "cells").glob("*.sp"))
+    say(f"counting the devices of dll_core in {len(paths)} cell files")
+    for kind, count in device_count(paths, "dll_core").items():
+        figure(f"core_{kind}", count)
 
 
 def cosim_library(name):
@@ -1316,7 +1509,8 @@ def gap_figures(time_, wave, volts, period, opened):
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("bench", choices=["segment", "gate", "bias", "burst", "loop", "loop-full", "model"])
+    parser.add_argument("bench", choices=["segment", "gate", "bias", "burst", "loop", "loop-full", "model", "power",
+                                          "devices"])
     args = parser.parse_args()
     if args.bench == "segment":
         segment_post()
@@ -1330,6 +1524,10 @@ def main():
         run_loop(environment())
     elif args.bench == "model":
         run_model(environment())
+    elif args.bench == "power":
+        run_power(environment())
+    elif args.bench == "devices":
+        devices_report()
     else:
         run_loop_full(environment())
 

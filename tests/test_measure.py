@@ -672,3 +672,123 @@ def test_settle_cycles_fails_when_it_ends_outside():
     time = numpy.arange(0, 100e-9, 1e-9)
     with pytest.raises(measure.MeasureError):
         measure.settle_cycles(time, numpy.full_like(time, 3.0), 0.0, 1.0, 20e-9, 2e-9)
+
+
+def power_run(path, groups, currents, delays, period=1.876e-9, step=9.38e-12, cycles=14, columns=None):
+    """A split power run in wrdata layout: the three segments' paths with known delays, and a constant current
+    into each group's supply."""
+    import dll_bench
+    time = numpy.arange(0, cycles * period, step)
+    waves = {}
+    _, ck = square(period, 0.2e-9, cycles=cycles, step=step)
+    _, dqs = square(period, 0.5e-9, cycles=cycles, step=step)
+    waves["v(ck)"], waves["v(dqs)"] = ck, dqs
+    # each output a known delay after its segment's input
+    for node, first in (("v(mid_p)", 0.2e-9 + delays["a"]), ("v(end_p)", 0.2e-9 + delays["a"] + delays["b"]),
+                        ("v(strobe)", 0.5e-9 + delays["s"])):
+        waves[node] = square(period, first, cycles=cycles, step=step)[1]
+    waves["v(ckb)"], waves["v(dqs_n)"] = 1 - waves["v(ck)"], 1 - waves["v(dqs)"]
+    waves["v(mid_n)"], waves["v(end_n)"] = 1 - waves["v(mid_p)"], 1 - waves["v(end_p)"]
+    waves["v(strobe_n)"] = 1 - waves["v(strobe)"]
+    for group, current in zip(groups, currents):
+        waves[f"i(vp_{group})"] = numpy.full(time.size, -current)
+    names = columns or [*sorted({node for nodes in dll_bench.POWER_PATHS.values() for node in nodes}),
+                        *(f"i(vp_{group})" for group in groups)]
+    size = min(time.size, *(waves[name].size for name in names))
+    rows = numpy.column_stack([time[:size], *(waves[name][:size] for name in names)])
+    path.write_text("time " + " ".join(names) + "\n"
+                    + "\n".join(" ".join(f"{value:.9e}" for value in row) for row in rows) + "\n")
+
+
+def test_power_by_block_of_known_currents(tmp_path):
+    import dll_bench
+    groups = ["a_coarse", "s_gate", "bias"]
+    delays = {"a": 300e-12, "b": 320e-12, "s": 450e-12}
+    power_run(tmp_path / "power.txt", groups, [1e-3, 2e-3, 0.5e-3], delays)
+    found = dll_bench.power_figures(tmp_path / "power.txt", groups, 1.8 * 3.5e-3, 1.8, 8e-9, 20e-9)
+    assert found["power_a_coarse_mw"] == pytest.approx(1.8, rel=1e-3)
+    assert found["power_s_gate_mw"] == pytest.approx(3.6, rel=1e-3)
+    assert found["power_bias_mw"] == pytest.approx(0.9, rel=1e-3)
+    assert found["power_total_mw"] == pytest.approx(6.3, rel=1e-3)
+    assert found["power_split_error_pct"] == pytest.approx(0, abs=0.01)
+    # a whole core drawing more shows the blocks short, and one drawing less shows them over
+    assert dll_bench.power_figures(tmp_path / "power.txt", groups, 1.8 * 7e-3, 1.8, 8e-9, 20e-9)[
+        "power_split_error_pct"] == pytest.approx(-50, abs=0.01)
+    assert dll_bench.power_figures(tmp_path / "power.txt", groups, 1.8 * 1.75e-3, 1.8, 8e-9, 20e-9)[
+        "power_split_error_pct"] == pytest.approx(100, abs=0.01)
+
+
+def test_power_by_block_needs_repeating_delays_and_every_column(tmp_path):
+    import dll_bench
+    groups = ["a_coarse", "bias"]
+    power_run(tmp_path / "power.txt", groups, [1e-3, 1e-3], {"a": 300e-12, "b": 320e-12, "s": 450e-12})
+    with pytest.raises(measure.MeasureError):
+        dll_bench.power_figures(tmp_path / "power.txt", [*groups, "dummies"], 3.6e-3, 1.8, 8e-9, 20e-9)
+    with pytest.raises(measure.MeasureError):
+        dll_bench.power_figures(tmp_path / "absent.txt", groups, 3.6e-3, 1.8, 8e-9, 20e-9)
+    # a slave output that stops cannot be judged
+    text = (tmp_path / "power.txt").read_text().splitlines()
+    names = text[0].split()
+    column = names.index("v(strobe)")
+    rows = [line.split() for line in text[1:]]
+    for row in rows:
+        if float(row[0]) > 15e-9:
+            row[column] = "0"
+    (tmp_path / "stopped.txt").write_text(text[0] + "\n" + "\n".join(" ".join(row) for row in rows) + "\n")
+    with pytest.raises(measure.MeasureError):
+        dll_bench.power_figures(tmp_path / "stopped.txt", groups, 3.6e-3, 1.8, 8e-9, 20e-9)
+
+
+def test_power_by_block_refuses_delays_that_move(tmp_path):
+    import dll_bench
+    groups = ["bias"]
+    period, step = 1.876e-9, 9.38e-12
+    power_run(tmp_path / "power.txt", groups, [1e-3], {"a": 300e-12, "b": 320e-12, "s": 450e-12})
+    text = (tmp_path / "power.txt").read_text().splitlines()
+    names = text[0].split()
+    time = numpy.array([float(line.split()[0]) for line in text[1:]])
+    # B's output walks 0.2 ps a cycle later, about 1.2 ps over the window
+    _, late = square(period, 0.2e-9 + 620e-12, cycles=14, step=step)
+    drift = numpy.interp(time - 0.2e-12 * time / period, numpy.arange(late.size) * step, late)
+    rows = [line.split() for line in text[1:]]
+    for index, row in enumerate(rows):
+        row[names.index("v(end_p)")] = f"{drift[index]:.9e}"
+        row[names.index("v(end_n)")] = f"{1 - drift[index]:.9e}"
+    (tmp_path / "moving.txt").write_text(text[0] + "\n" + "\n".join(" ".join(row) for row in rows) + "\n")
+    with pytest.raises(measure.MeasureError, match="did not repeat"):
+        dll_bench.power_figures(tmp_path / "moving.txt", groups, 1.8e-3, 1.8, 8e-9, 20e-9)
+
+
+def test_split_core_gives_every_block_its_own_supply():
+    import dll_bench
+    lines, groups = dll_bench.split_core()
+    assert len(lines) == 3 * 6 + 13
+    assert len(groups) == 3 * 5 + 4 and len(set(groups)) == len(groups)
+    for line in lines:
+        nets = line.split()[1:-1]
+        assert "vdd" not in nets and "vss" not in nets
+        assert sum(1 for net in nets if net.startswith("vdd_")) >= 1
+    converters = [line for line in lines if line.startswith("xsegb_xd2c")]
+    assert [line.split()[-3:-1] for line in converters] == [["vdd_b_d2c", "0"]] * 2
+    assert "xsega_xgate xsega_d2c_p xsega_d2c_n vdd_a_gate vdd_a_gate mid_p mid_n state_a vdd_a_gate 0 strobe_gate" \
+        in lines
+
+
+def test_device_count_flattens_and_sorts(tmp_path):
+    import dll_bench
+    (tmp_path / "leaf.sp").write_text(
+        "* leaf\n.subckt leaf a y vdd vss\n"
+        "xp y a vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 $ pull-up\n"
+        "xn y a vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15\n"
+        "xr y vss vss sky130_fd_pr__res_generic_nd w=0.5 l=5\n.ends leaf\n")
+    (tmp_path / "top.sp").write_text(
+        "* top\n.subckt top a y\n+ vdd vss\nx1 a m vdd vss leaf\nx2 m y\n+ vdd vss leaf\n"
+        "xc a vss vss vss sky130_fd_pr__cap_mim_m3_1 w=1 l=1\ncw a vss 1f\n.ends top\n")
+    paths = [tmp_path / "leaf.sp", tmp_path / "top.sp"]
+    assert dll_bench.device_count(paths, "top") == {"transistors": 4, "resistors": 2, "other_devices": 1}
+    assert dll_bench.device_count(paths, "leaf") == {"transistors": 2, "resistors": 1, "other_devices": 0}
+    with pytest.raises(SystemExit):
+        dll_bench.device_count(paths, "absent")
+    (tmp_path / "loop.sp").write_text("* loop\n.subckt loop a\nx1 a loop\n.ends loop\n")
+    with pytest.raises(SystemExit):
+        dll_bench.device_count([tmp_path / "loop.sp"], "loop")
