@@ -476,8 +476,8 @@ LOOP_NS = 1020
 
 # Power by block
 
-# Codes near the lock point at tt, where the loop bench's tables put it at coarse 3 and F 8
-POWER_CODES = {"coarse": 3, "fine_a": 4, "fine_b": 4, "coarse_s": 3, "fine_s": 4}
+# The lock point at tt, where the loop bench's settling run locks at coarse 1 and F 21, and the slave's share
+POWER_CODES = {"coarse": 1, "fine_a": 11, "fine_b": 10, "coarse_s": 1, "fine_s": 11}
 POWER_SETTLE_NS = 10.0
 POWER_CYCLES = 10
 POWER_AGREEMENT = 0.01
