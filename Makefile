@@ -4,7 +4,7 @@ CONFIG := signoff/goddrstrobe.toml
 CORNER ?= tt
 PYTHON ?= python3
 
-.PHONY: all cosim test logic model loop loop-full burst power segment psr saff gate bias signoff pending ci plots clean
+.PHONY: all cosim test devices logic model loop loop-full burst power segment psr saff gate bias signoff pending ci plots clean
 
 all: cosim
 
@@ -18,6 +18,10 @@ build/cosim/dll_ctrl_cosim.so: rtl/dll_ctrl.sv model/loop_model.sv model/cosim/d
 # Run the project's own tests
 test:
 	$(PYTHON) -m pytest -q tests
+
+# Count the core's kit devices, flattened from the cells
+devices:
+	$(PYTHON) bench/dll_bench.py devices
 
 # Run the controller's bench and reset test
 logic:

@@ -634,7 +634,7 @@ def run_power(env):
 # Device count
 
 def device_count(paths, top):
-    """Transistors, resistors and other kit devices of one subcircuit, flattened, from the files that hold it."""
+    """Kit devices of one subcircuit, flattened from the files that hold it, by the kit's device name."""
     cells = subcircuits(paths)
     counts = {}
 
@@ -645,20 +645,31 @@ def device_count(paths, top):
             raise SystemExit(f"dll_bench: {name} contains itself")
         for _, _, cell in cells[name][1]:
             if cell.startswith("sky130_fd_pr__"):
-                kind = ("transistors" if re.search(r"__[np]fet", cell) else
-                        "resistors" if "__res" in cell else "other_devices")
-                counts[kind] = counts.get(kind, 0) + 1
+                counts[cell] = counts.get(cell, 0) + 1
             else:
                 walk(cell, (*trail, name))
 
     walk(top, ())
-    return {kind: counts.get(kind, 0) for kind in ("transistors", "resistors", "other_devices")}
+    return dict(sorted(counts.items()))
+
+
+def device_kinds(counts):
+    """Transistors, resistors and other kit devices in a count by device name."""
+    kinds = {"transistors": 0, "resistors": 0, "other_devices": 0}
+    for cell, count in counts.items():
+        kind = ("transistors" if re.search(r"__[np]fet", cell) else "resistors" if "__res" in cell
+                else "other_devices")
+        kinds[kind] += count
+    return kinds
 
 
 def devices_report():
     paths = sorted((ROOT / "cells").glob("*.sp"))
     say(f"counting the devices of dll_core in {len(paths)} cell files")
-    for kind, count in device_count(paths, "dll_core").items():
+    counts = device_count(paths, "dll_core")
+    for cell, count in counts.items():
+        say(f"{cell}: {count}")
+    for kind, count in device_kinds(counts).items():
         figure(f"core_{kind}", count)
 
 

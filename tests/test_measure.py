@@ -785,8 +785,12 @@ def test_device_count_flattens_and_sorts(tmp_path):
         "* top\n.subckt top a y\n+ vdd vss\nx1 a m vdd vss leaf\nx2 m y\n+ vdd vss leaf\n"
         "xc a vss vss vss sky130_fd_pr__cap_mim_m3_1 w=1 l=1\ncw a vss 1f\n.ends top\n")
     paths = [tmp_path / "leaf.sp", tmp_path / "top.sp"]
-    assert dll_bench.device_count(paths, "top") == {"transistors": 4, "resistors": 2, "other_devices": 1}
-    assert dll_bench.device_count(paths, "leaf") == {"transistors": 2, "resistors": 1, "other_devices": 0}
+    counts = dll_bench.device_count(paths, "top")
+    assert counts == {"sky130_fd_pr__cap_mim_m3_1": 1, "sky130_fd_pr__nfet_01v8": 2, "sky130_fd_pr__pfet_01v8": 2,
+                      "sky130_fd_pr__res_generic_nd": 2}
+    assert dll_bench.device_kinds(counts) == {"transistors": 4, "resistors": 2, "other_devices": 1}
+    assert dll_bench.device_kinds(dll_bench.device_count(paths, "leaf")) == {"transistors": 2, "resistors": 1,
+                                                                            "other_devices": 0}
     with pytest.raises(SystemExit):
         dll_bench.device_count(paths, "absent")
     (tmp_path / "loop.sp").write_text("* loop\n.subckt loop a\nx1 a loop\n.ends loop\n")
