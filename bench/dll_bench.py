@@ -469,8 +469,9 @@ def run_loop_full(env):
 
 
 # The controller leaves reset at 15 ns, takes the preset into Track at 215 ns and steps every 80 ns from 315 ns.
-# Three steps up bring F to the lock point, and the reversal that sets the flag comes at 555, 635 or 715 ns as
-# the transistors' lock point lies a step below, at or above the model's. The flag must then hold for 300 ns.
+# From three half steps short, the reversal that sets the flag comes at 555 ns, and 80 ns later for each step
+# that the detector's lock point lies above the tables'. At tt it came two steps later, at 715 ns, and the flag
+# must then hold for 300 ns.
 LOOP_NS = 1020
 
 

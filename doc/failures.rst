@@ -294,6 +294,14 @@ Table runs over the model's CPU budget (768 s at tt)
    switches. At tt the tables now take 247 s of CPU and the whole bench 543 s, but at ff the bench still
    took 800 s against 720 s.
 
+Detector lock point past T/2 in the whole loop
+   In the whole loop on transistors at tt (make loop-full), Track settled with F dithering between 23 and 24,
+   where A + B is 948.8 and 955.5 ps against T/2 of 938.1 ps, so the slave sat at 478.7 ps against 469.0 ps
+   (slave error 10.1 ps). The detector decides about 14 ps past T/2, 2.5 master steps above the model's lock
+   point, and neither the model, which samples with no aperture offset, nor the two-run form, which judges its
+   reference cycles by sign three half steps short, can see it. The SAFF's aperture offset in place (7.7 ps at
+   tt in the saff bench) is part of it, and the rest is not located yet. No fix is made yet.
+
 Loop simulation time
 --------------------
 
