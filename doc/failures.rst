@@ -302,7 +302,7 @@ Detector lock point past T/2 in the whole loop
    reference cycles by sign three half steps short, can see it. The SAFF's aperture offset in place (7.7 ps at
    tt in the saff bench, run before the converter and DAC changes) is part of it. The pins' edges take 50 ps
    from 20 to 80% and B's outputs 60 ps rising and 72 ps falling, which at the tap's 6 to 9 ps per 100 ps of
-   edge accounts for about 1 ps. The rest is not located yet, and no fix is made yet.
+   edge accounts for 1 to 2 ps. The rest is not located yet, and no fix is made yet.
 
 Loop simulation time
 --------------------
