@@ -607,7 +607,7 @@ def power_figures(path, groups, whole, volts, start, stop):
     if whole <= 0:
         raise measure.MeasureError("the whole core's power is not positive")
     return {**{f"power_{group}_mw": value * 1e3 for group, value in powers.items()},
-            "power_total_mw": total * 1e3, "power_core_mw": whole * 1e3,
+            "power_blocks_mw": total * 1e3, "power_core_mw": whole * 1e3,
             "power_split_error_pct": (total / whole - 1) * 100, "power_spread_ps": worst * 1e12}
 
 

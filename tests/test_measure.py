@@ -709,7 +709,7 @@ def test_power_by_block_of_known_currents(tmp_path):
     assert found["power_a_coarse_mw"] == pytest.approx(1.8, rel=1e-3)
     assert found["power_s_gate_mw"] == pytest.approx(3.6, rel=1e-3)
     assert found["power_bias_mw"] == pytest.approx(0.9, rel=1e-3)
-    assert found["power_total_mw"] == pytest.approx(6.3, rel=1e-3)
+    assert found["power_blocks_mw"] == pytest.approx(6.3, rel=1e-3)
     assert found["power_split_error_pct"] == pytest.approx(0, abs=0.01)
     # a whole core drawing more shows the blocks short, and one drawing less shows them over
     assert dll_bench.power_figures(tmp_path / "power.txt", groups, 1.8 * 7e-3, 1.8, 8e-9, 20e-9)[
