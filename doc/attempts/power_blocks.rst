@@ -10,7 +10,7 @@ one supply. A block's power is what its own supply pin delivers. The bias refere
 the 20 uA that each of its outputs sinks into a fine DAC, and the fine stage's includes the DAC's code current,
 which the DAC sinks from vctrl.
 
-Run: bench power, ``signoff sim`` at tt (``make power CORNER=tt``), commit 31e1d45, run folder
+Run: bench power, ``signoff sim`` at tt (``make power CORNER=tt``), commit a680483, run folder
 ``build/power/tt``, schematic. Codes: coarse 1 for A, B and S, fine 11 for A, 10 for B and 11 for S (F 21, the
 settling run's lock point at tt in the CI run of 3c1b4d0).
 
@@ -64,7 +64,8 @@ settling run's lock point at tt in the CI run of 3c1b4d0).
    * - Same core on one supply
      - 7.846
 
-The blocks add up to the single-supply figure within 1e-8 %, and the delays repeated within 0.07 ps. The bench
-took 367 s of CPU. The loop bench's reference cycles gave 7.86 mW at tt at F 18, three half steps short of the
+The blocks add up to the single-supply figure within 1e-8 % (power_blocks_mw against power_core_mw), and the
+delays repeated within 0.07 ps. The bench took 315 s of CPU (367 s in an earlier run of commit 31e1d45 with the
+same figures). The loop bench's reference cycles gave 7.86 mW at tt at F 18, three half steps short of the
 lock point. The six converters (2.33 mW) and the three taps (1.51 mW) draw half of the core's power. The
 controller's power at the logic bench's tracking activity is not in this bench.
