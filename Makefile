@@ -4,7 +4,7 @@ CONFIG := signoff/goddrstrobe.toml
 CORNER ?= tt
 PYTHON ?= python3
 
-.PHONY: all cosim test logic model saff-offset loop loop-step loop-full burst segment psr saff gate bias signoff pending ci plots clean
+.PHONY: all cosim test devices logic model saff-offset loop loop-step loop-full burst power segment psr saff gate bias signoff pending ci plots clean
 
 all: cosim
 
@@ -18,6 +18,10 @@ build/cosim/dll_ctrl_cosim.so: rtl/dll_ctrl.sv model/loop_model.sv model/cosim/d
 # Run the project's own tests
 test:
 	$(PYTHON) -m pytest -q tests
+
+# Count the core's kit devices, flattened from the cells
+devices:
+	$(PYTHON) bench/dll_bench.py devices
 
 # Run the controller's bench and reset test
 logic:
@@ -57,8 +61,8 @@ loop-step: cosim
 		'"coarse_line", "entry_dummy", "fine_dac", "fine_stage", "d2c", "strobe_gate", "saff", "saff_dummy", "tap", "tap_dummy", "bias_ref"' >> build/loop_step.toml
 	signoff sim build/loop_step.toml loop_step --corner $(CORNER) --out build/loop_step/$(CORNER)
 
-# Run one block bench at one corner. No row reads the gate and burst figures, so CI leaves them out.
-segment psr saff bias gate burst:
+# Run one block bench at one corner. No row reads the gate, burst and power figures, so CI leaves them out.
+segment psr saff bias gate burst power:
 	signoff sim $(CONFIG) $@ --corner $(CORNER) --out build/$@/$(CORNER)
 
 # Run every check at every corner

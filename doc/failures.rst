@@ -331,6 +331,16 @@ Model lag that does not follow the core after a carry at ff
    model 15 ns after a carry down, and the slave 14.0 ps below it after its load (``build/dev/ff_final``,
    schematic). At tt the same comparison came within 5.5 ps after the carry. Not fixed.
 
+Detector lock point past T/2 in the whole loop
+   In the whole loop on transistors at tt (make loop-full), Track settled with F dithering between 23 and 24,
+   where A + B is 948.8 and 955.5 ps against T/2 of 938.1 ps, so the slave sat at 478.7 ps against 469.0 ps
+   (slave error 10.1 ps). The detector decides about 14 ps past T/2, 2.5 master steps above the settling run's
+   lock point, and the two-run form, which judges its reference cycles by sign three half steps short, cannot
+   see it. Most of it is the main SAFF's aperture offset in place, +9.30 ps at tt with the core's pin drivers
+   (the model bench's aperture run, which the loop model now samples with). The pins' edges take 50 ps from 20
+   to 80% and B's outputs 60 ps rising and 72 ps falling, which at the tap's 6 to 9 ps per 100 ps of edge
+   accounts for 1 to 2 ps. The remaining 3 ps or so are not located, and no fix is made yet.
+
 Loop simulation time
 --------------------
 
@@ -359,7 +369,9 @@ Transistor loop far over its CPU budget
    is present, even an idle analog-to-digital bridge (886 against 433 accepted time points in 10 ns). The first
    60 ns of the loop took 754 s with the sparse solver. KLU, device bypass and lighter entry-net dummies (16
    devices instead of 76, input capacitance within 0.1%) brought 600 ns to 2,976 s, still about an hour for a
-   lock from three half steps off, so the loop bench uses the specification's two-run form.
+   lock from three half steps off, so the loop bench uses the specification's two-run form. With the input-only
+   dummies the core now holds 3,361 transistors (``make devices``), and the whole loop of 1,020 ns at tt takes
+   5,815 s of CPU (``make loop-full``).
 
 Controller
 ----------
