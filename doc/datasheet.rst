@@ -194,11 +194,12 @@ steps within T/2 at 533 MHz.
    * - Converter with no foot, wider gating devices (250 MHz bench)
      - 389.4
      - 446.4
-   * - The same cells with the present DAC, 533 MHz bench (CI run; ss cold not rerun)
+   * - The same cells with the present DAC, 533 MHz bench (CI run at ss; ``signoff sim segment --corner ss
+       --at temp=-40`` on commit 4948837 at ss cold)
      - 386.7
-     - not run
+     - 432.9
 
-The budget is met at ss hot and missed at ss cold by about 50 ps. Tapered drivers of two and three stages were
+The budget is met at ss hot and missed at ss cold by 38 ps. Tapered drivers of two and three stages were
 slower than the single stage, and a low-threshold converter pair failed at ff (``doc/attempts/short_path.rst``).
 At -40 C the fine cells alone take about 150 ps.
 
@@ -211,10 +212,11 @@ The tap's input devices equal a clkbuf_4 input, so on the strobe pins the PHY's 
 every pin and segment output carries the same load. Dummies keep only their input devices (``saff_dummy``,
 ``tap_dummy``), with input charge within 0.4% of the real inputs at tt.
 
-Run: the saff bench (``bench/saff.sp``), ``signoff sim`` at each corner, schematic. The ck and ckb pins are
-driven through 50 ohm with full-swing ramps of 50 and 150 ps and loaded as in the core, and the data come from a
-copy of a segment's output stage. A bisection over the data's delay finds the flip point to 0.1 ps. The offset is
-the data crossing less the pin crossing at the flip, for data rising and falling at the sample.
+Run: the saff bench (``bench/saff.sp``), ``signoff sim`` at each corner on commit 4948837, schematic. The ck and
+ckb pins are driven through 50 ohm with full-swing ramps of 50 and 150 ps and loaded as in the core, and the
+data come from a copy of a segment's output stage. A bisection over the data's delay finds the flip point to
+0.1 ps. The offset is the data crossing less the pin crossing at the flip, for data rising and falling at the
+sample.
 
 .. list-table::
    :header-rows: 1
@@ -226,29 +228,36 @@ the data crossing less the pin crossing at the flip, for data rising and falling
      - ff
    * - Offset with 50 ps pin edges, rising and falling data, ps
      -
-     - +1.31, +0.89
-     - -7.63, -7.86
-     - -4.15, -4.38
+     - +3.18, +2.76
+     - -3.93, -4.20
+     - -3.30, -3.48
    * - Offset with 150 ps pin edges, ps
      -
-     - +7.69, +7.27
-     - +1.48, +1.26
-     - -1.66, -1.89
+     - +9.55, +9.12
+     - +5.18, +4.91
+     - -0.82, -0.91
    * - offset_ps, worst
      - 6 (plan)
-     - 7.69
-     - 7.86
-     - 4.38
+     - 9.55
+     - 5.18
+     - 3.48
    * - resolve_ps, from the pin crossing, 1 ps from the flip
      -
-     - 447.5
-     - 604.0
-     - 332.5
+     - 447.4
+     - 606.5
+     - 332.1
+   * - In place with the core's pin drivers at 533 MHz, rising data (model bench's aperture run)
+     -
+     - +9.30
+     - +3.22
+     - +1.85
 
-The offset misses 6 ps at tt and ss, because the tap's input stage, held to a clkbuf_4 input, still delays a
-150 ps pin edge 6 to 9 ps more than a 50 ps one. The taps draw about 0.25 mA each at tt, from a run of one tap on its own.
-These saff figures were taken before the converter and DAC changes and were not rerun; CI does not run the
-saff bench, because no row reads it.
+The offset misses 6 ps at tt, because the tap's input stage, held to a clkbuf_4 input, still delays a slow pin
+edge more than a fast one (about 6 ps between 50 and 150 ps edges at tt). The last row comes from the model
+bench, which bisects the main SAFF's flip point to 0.2 ps with the pins and data driven by copies of a segment's
+output stage and feeds the result to the model's samplers (model bench runs of commit 198ac7d). CI does not run
+the saff bench, because no row reads it. In the whole loop on transistors the detector balances A + B about
+14 ps past T/2 at tt, of which this offset is most (see the closed loop below).
 
 Fine stage supply rejection
 ---------------------------
@@ -302,10 +311,11 @@ the bench's behavioural line, not from the model or the transistors.
 Run: ``bash flow/run_flow.sh`` in the same CI run, the stock OpenROAD flow on sky130hd at 100 MHz, with ``ck``
 timed at 533 MHz and its crossings to the system clock declared asynchronous, at a placement density of 0.30:
 0 violations, worst setup slack 0.182 ns, worst hold slack
-0.143 ns at the slow and fast corners with a 5% derate. The controller's power from the
-flow's typical-corner report at the timer's default activity was 5.30 mW in a ``signoff sim`` run of the same
-flow, most of it from ``ck`` now being a 533 MHz clock. Its power at the logic bench's tracking activity is not
-reported yet.
+0.143 ns at the slow and fast corners with a 5% derate. The flow prints the controller's power at the
+timer's default switching activity as ``power_default_mw`` (5.30 mW in a ``signoff sim`` run of the same flow,
+most of it from ``ck`` as a 533 MHz clock). That is not the specification's controller power, which needs the
+logic bench's tracking activity, so the row ``power_controller`` and the goal ``power_total_mw`` are not measured
+yet.
 
 Block benches
 -------------
@@ -325,16 +335,65 @@ ff       5655                1053                17.58
 Run: the gate bench (``bench/gate.sp``, ``make gate``), schematic. CI does not run it, because no row reads its
 figures. The slave segment with the core's loads takes DQS at 533 MHz, and its enable, reset and codes come from
 kit flip-flops on the system clock: a BL8 burst with DQS parked low, one with DQS parked high, a direct load while
-the gate is closed, and a burst after it. With the foot-free converter and the wider gating devices, at tt the
-narrowest strobe pulse is 48.5% of T (74 s of CPU), and at ss and ff 49.2% and 49.0% (the converter's first,
-wider pair), with no runt, no gate change while the gate's input is high, and no strobe edge while closed.
+the gate is closed, and a burst after it. On the present cells (``signoff sim gate`` at each corner, commit
+4948837) the narrowest strobe pulse is 48.5% of T at tt, 49.2% at ss and 49.3% at ff, with no runt, no gate
+change while the gate's input is high, and no strobe edge while closed.
 
-Run: the burst bench (``bench/burst.sp``, ``make burst``), schematic, on the foot-free converter with the DAC
-before its last two changes. It parks DQS low and high for at least 200 ns around a BL8 read at 533 and 333 MHz
+Run: the burst bench (``bench/burst.sp``, ``make burst``), ``signoff sim`` at each corner on commit 4948837,
+schematic. It parks DQS low and high for at least 200 ns around a BL8 read at 533 and 333 MHz
 and compares every edge with the same segment running continuously. The largest step is 250 ps while parked, and
-a time point is forced every T/110 or finer over the judged stretches. ``burst_shift_ps`` is 1.59 ps at tt,
-2.58 ps at ss and 1.00 ps at ff against the plan's 2 ps, at about 4 min of CPU a corner. Only the first edge after
+a time point is forced every T/110 or finer over the judged stretches. ``burst_shift_ps`` is 1.58 ps at tt,
+2.63 ps at ss and 0.99 ps at ff against the plan's 2 ps, at 3 to 4 min of CPU a corner. Only the first edge after
 each parked phase moves, and at ss that comes from the coarse chain at codes above 0.
+
+Power by block
+--------------
+
+Run: the power bench (``python3 bench/dll_bench.py power``, ``make power``) at tt on commit a680483, schematic.
+The core runs at 533 MHz with its codes at the tt lock point (coarse 1 for A, B and S, fine 11, 10 and 11), each
+block on its own supply, and every power is averaged over ten cycles from 10 ns, after the delays repeat within
+0.07 ps. The blocks add up to 7.846 mW, the same as the core on one supply. CI does not run this bench, because no
+row reads it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block, mW
+     - A
+     - B
+     - S
+   * - Coarse line
+     - 0.174
+     - 0.173
+     - 0.174
+   * - Fine DAC
+     - 0.131
+     - 0.130
+     - 0.131
+   * - Fine stage
+     - 0.548
+     - 0.572
+     - 0.548
+   * - Converters (two)
+     - 0.782
+     - 0.762
+     - 0.782
+   * - Strobe gate and drivers
+     - 0.272
+     - 0.273
+     - 0.272
+   * - Segment
+     - 1.906
+     - 1.912
+     - 1.906
+
+The shared blocks take 2.12 mW: the taps 1.511 mW, the SAFFs 0.362 mW, the bias reference 0.144 mW (with the
+20 uA each output sinks into its DAC) and the dummies 0.105 mW. The taps' diode loads and the converters' resting
+current are most of the core's standing power. The controller's power with the logic bench's tracking activity is
+not measured yet, so the sum with the controller is not given.
+
+The flattened core holds 3,361 transistors (765 nfet_01v8, 1,147 nfet_01v8_lvt, 1,435 pfet_01v8 and 14
+pfet_01v8_hvt) and 4 resistors (``make devices``).
 
 Loop model
 ----------
@@ -562,7 +621,83 @@ figures.
 The loop locks at every corner. Lock at ss came once the converter lost its capacitor-held foot, the node that
 kept the history of past edges (``doc/failures.rst``). The core's power at tt is close to the specification's
 8 mW, because the foot-free converters draw more static and crowbar current. The power at ff is not held to a
-limit. ``model_agreement`` is not measured: the loop bench prints no ``step_error_pct`` yet.
+limit.
+
+Off 50% CK duty
+~~~~~~~~~~~~~~~
+
+At tt the loop bench also runs the XSPICE loop model from reset at 47% and 53% CK duty with its own tables, and
+then the transistor core at each duty at the codes where the model locked, DQS at the same duty as CK. The slave
+is judged on both strobe edges over three cycles after 8 ns (``doc/attempts/slave_t4_duty.rst``). At both duties
+the model locks at F 23 and gives the slave fine code 12, two master steps above the settling run's lock at 50%,
+which is most of the error. These runs are not made at ss and ff.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - tt
+     - Run
+   * - slave_error_d47_ps, slave_error_d53_ps
+     -
+     - CI_D47, CI_D53
+     - reference cycles at 47% and 53% duty (transistors)
+   * - slave_error_duty_ps, the worse of the two
+     - 20
+     - CI_DUTY
+     - reference cycles at 47% and 53% duty (transistors)
+
+Model agreement on a phase step
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The row ``model_agreement`` is not met, and the loop bench prints no ``step_error_pct``. The comparison is built as
+a replay (``make loop-step``, outside CI): the loop model takes the loop bench's own tables, locks, and takes a
+40 ps step of CK#, and its code updates up to the master's first reversal are played on the transistor core with
+its own SAFFs deciding at each state. The replay costs 720 to 810 s of CPU a corner, more than the loop bench can
+add within 25 minutes a corner. It also shows that the core's SAFFs decide differently from the model's at every
+corner (12 of 27 decisions at tt, 7 of 18 at ss and 15 of 30 at ff), because the model delays CK and CK# as
+separate edges, so that a step of CK# alone opens an 80 ps tie band around T/2, while the core takes CK and CK#
+as one differential pair in every segment and tap. A step that both see alike is needed
+(``doc/attempts/model_agreement.rst``).
+
+Whole loop on transistors
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Run: ``make loop-full CORNER=tt`` on commit 35ee54b, schematic, once, outside CI. The whole closed loop with every
+analog block as transistors and the controller in d_cosim starts from preset coarse 1, F 19 and K 22, three half
+steps short of the core tables' lock point, and runs 1,020 ns. It locked and held: the lock flag rose at 716 ns
+and stayed high to the end, with F dithering between 23 and 24, and neither ``loss_of_lock`` nor ``cal_failed``
+was raised. The run took 5,815 s of CPU (5.7 s a simulated nanosecond on 3,361 transistors), with 297 s more for
+the table runs that set its preset.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure, from 100 ns after the lock flag rose
+     - Limit
+     - tt
+   * - locked
+     - 1
+     - 1
+   * - slave_error_ps (worst of both edges), mean
+     - 20
+     - 10.10, 9.68
+   * - master_error_ps
+     -
+     - +14.78
+   * - min_pulse_pct
+     - 40
+     - 49.95
+   * - power_mw
+     - 8
+     - 7.83
+
+Note that the detector balances A + B between 10.7 and 17.4 ps past T/2 here, about 2.5 master steps above the
+settling run's lock point. The main SAFF's aperture offset in place (+9.30 ps at tt) is most of it. The two-run
+form cannot see this, because it judges its reference cycles three half steps short, where the votes have the
+same sign either way, so its slave error of 3.0 ps at tt is smaller than the 10.1 ps of the whole loop
+(``doc/attempts/loop_full.rst``; pending: ``detector-offset``).
 
 Plots
 -----

@@ -160,7 +160,9 @@ Second round
      - Serious
      - The comparison divides the master's A + B difference between model and transistors by the 40 ps step,
        or the slave difference by the transistors' own settled slave change.
-     - ``loop.step_error_pct`` (pending: ``model``)
+     - ``loop.step_error_pct`` takes both forms (the master's A + B difference over 40 ps and the slave's over
+       its own settled change). The replay of the model's step on transistors runs under ``make loop-step``
+       only, and the row is not met (pending: ``model_agreement``)
 
 Review of the first transistor loop
 -----------------------------------
@@ -236,12 +238,14 @@ segment. Rows marked pending are on ``signoff/pending`` with their reason.
      - Serious
      - Dummies keep only their input devices (``saff_dummy``, ``tap_dummy``), with input charge within 0.4% of
        the real input at tt (3.800 against 3.797 fC for a SAFF input, 3.603 against 3.617 fC for a tap).
-     - ``loop.power_mw``; the datasheet's power table (pending: ``power-blocks``)
+     - ``loop.power_mw``; the power bench (``make power``) gives the core's power by block at tt, 7.846 mW over
+       19 blocks; the controller's share is not measured yet (pending: ``power-blocks``)
    * - V8
      - The CI loop ran on about 3,600 devices.
      - Minor
      - Input-only dummies (3,813 devices before, 3,341 after); the whole closed loop is a make target.
-     - ``loop.loop_cpu_s``; ``make loop-full`` at tt, recorded (pending: ``loop-full``)
+     - ``loop.loop_cpu_s``; the core holds 3,361 transistors (``make devices``); ``make loop-full`` at tt locked
+       and held with the slave 10.1 ps from T/4 in 5,815 s of CPU (``doc/attempts/loop_full.rst``)
    * - V9
      - The development benches of the SAFF, the gate and the bias reference were not committed.
      - Serious
@@ -257,7 +261,8 @@ segment. Rows marked pending are on ``signoff/pending`` with their reason.
        two decisions to its centre.
      - Loop bench ``fall_short_cycles`` at every corner; logic bench ``duty_47``, ``duty_53``,
        ``duty_47_333`` and ``duty_53_333`` (within 3.5 ps of T/2, locked within 894 CK cycles after the band
-       search); the model bench at 47% and 53% duty at every corner; the loop bench at both duties is not run
+       search); the model bench at 47% and 53% duty at every corner; the loop bench's reference cycles at both
+       duties at tt (``loop.slave_error_duty_ps`` 9.93 ps, row ``slave_t4_duty``); ss and ff are not run
        (pending: ``duty``)
    * - V11 to V15
      - Lock before the slave's first load; a skipped idle-window load; K never measured; a preset above 2T

@@ -115,11 +115,16 @@ def test_lag_response_follows_each_target_from_where_it_stands():
         measure.lag_response([(1e-9, 0.0)], 1e-9, [0.0])
 
 
-def test_replay_holds_lengthen_a_state_near_a_flip_point():
-    print("replay_holds: 1 ps from the flip point waits ln(14) lags, 13 ps from it three cycles")
+def linear_tables():
+    """Tables of A, B and S with 70 ps coarse and 7 ps fine steps from 300 ps."""
     coarse = 300e-12 + 70e-12 * numpy.arange(16)
     fine = 7e-12 * numpy.arange(16)
-    tables = {segment: (coarse, fine) for segment in "abs"}
+    return {segment: (coarse, fine) for segment in "abs"}
+
+
+def test_replay_holds_lengthen_a_state_near_a_flip_point():
+    print("replay_holds: 1 ps from the flip point waits ln(14) lags, 13 ps from it three cycles")
+    tables = linear_tables()
     codes = {"coarse": 1, "coarse_b": 1, "coarse_s": 1, "fine_a": 5, "fine_b": 5, "fine_s": 5}
     states = [(0.0, codes), (1.0, {**codes, "fine_a": 6}), (2.0, {**codes, "fine_a": 6, "fine_b": 6}),
               (3.0, {**codes, "fine_a": 7, "fine_b": 6})]
@@ -133,9 +138,7 @@ def test_replay_holds_lengthen_a_state_near_a_flip_point():
 
 def test_replay_holds_wait_out_a_load_of_the_slave():
     print("replay_holds: a slave load of eight fine steps waits ln(8) lags, with two cycles for its register")
-    coarse = 300e-12 + 70e-12 * numpy.arange(16)
-    fine = 7e-12 * numpy.arange(16)
-    tables = {segment: (coarse, fine) for segment in "abs"}
+    tables = linear_tables()
     codes = {"coarse": 2, "coarse_b": 2, "coarse_s": 1, "fine_a": 5, "fine_b": 5, "fine_s": 11}
     states = [(0.0, codes), (1.0, {**codes, "coarse_s": 2, "fine_s": 3}), (2.0, {**codes, "coarse_s": 3, "fine_s": 3})]
     holds = dll_bench.replay_holds(tables, states, 5.0, 2.0, [100.0])
