@@ -95,7 +95,7 @@ Segment
 -------
 
 Run: the segment bench (``bench/segment.sp`` with ``bench/dll_bench.py segment``) in the CI run of ``signoff run``
-on commit 3c1b4d0, schematic. The bench drives the segment at 533 MHz through a copy of a segment's own output
+on commit 523b7a1, schematic. The bench drives the segment at 533 MHz through a copy of a segment's own output
 stage and loads every input and output net as the core does (the entry net of the next chain and one tap stage
 input). Fine code 0 and then the coarse sweep through the load path run in one transient, three cycles a code.
 Each other fine code at coarse 0, the top coarse code at fine 0 and the longest code each start from their own
@@ -262,7 +262,7 @@ the saff bench, because no row reads it. In the whole loop on transistors the de
 Fine stage supply rejection
 ---------------------------
 
-Run: the psr bench (``bench/psr.sp``) in the CI run of ``signoff run`` on commit 3c1b4d0, schematic, the fine
+Run: the psr bench (``bench/psr.sp``) in the CI run of ``signoff run`` on commit 523b7a1, schematic, the fine
 stage with its DAC, both converters and the strobe gate, stepping VDD by 50 mV up and down at both end codes.
 
 .. list-table::
@@ -295,7 +295,7 @@ triode, and code 15 moves mostly with the static change of vctrl and vbn (``doc/
 Controller
 ----------
 
-Run: ``python3 tb/run_logic.py`` (Icarus), the logic bench, in the CI run on commit 3c1b4d0. The self-checking
+Run: ``python3 tb/run_logic.py`` (Icarus), the logic bench, in the CI run on commit 523b7a1. The self-checking
 bench closes the controller's loops around a behavioural delay line with separate coarse lines for A and B, a
 fall detector and a CK that can stop, and runs 29 cases: lock from reset at 333 and 533 MHz, slow and fast parts,
 a preset, the harmonic case and its lock point, a preset past T, a drift across a carry, the gate held after a
@@ -398,14 +398,17 @@ pfet_01v8_hvt) and 4 resistors (``make devices``).
 Loop model
 ----------
 
-Run: the model bench (``python3 bench/dll_bench.py model``, ``make model``) in the CI run on commit 3c1b4d0,
+Run: the model bench (``python3 bench/dll_bench.py model``, ``make model``) in the CI run on commit 523b7a1,
 model. Each segment is an XSPICE controlled delay through a ``pwl`` code table, vctrl's settling a first-order lag,
 the SAFFs sampling flip-flops, and the controller runs alone in d_cosim through Verilator. The tables come from
 one transistor run of three segments with the core's loads at each frequency (533 and 333 MHz), at coarse 0 and
 fine 0, coarse 0 and fine 15 and coarse 3 and fine 0, read on two cycles once they repeat within 0.5 ps, and the
-lag from a parked run of one segment. At 533 MHz the run from reset goes on through a 1 us CK gap, parked low,
-while DQS keeps running. A separate run at each frequency sweeps the slave through every coarse load and carry,
-up and down, through the product's load path with the gate open.
+lag from a parked run of one segment. The SAFFs sample with the main SAFF's aperture offset in place, which one
+more transistor run finds at each corner by bisecting the flip point to 0.2 ps, with the pins and the data driven
+by copies of a segment's output stage. The model runs at a largest time step of 5 ps, because an edge that leaves
+a delay element reaches the logic at the next time point. At 533 MHz the run from reset goes on through a 1 us
+CK gap, parked low, while DQS keeps running. A separate run at each frequency sweeps the slave through every
+coarse load and carry, up and down, through the product's load path with the gate open.
 
 .. list-table::
    :header-rows: 1
@@ -417,19 +420,19 @@ up and down, through the product's load path with the gate open.
      - ff
    * - lock_cycles_533, from reset
      - 1024
-     - 664
-     - 659
-     - 712
+     - 701
+     - 733
+     - 675
    * - lock_cycles_333, from reset
      - 1024
-     - 448
-     - 415
+     - 481
+     - 445
      - 438
    * - min_pulse_pct, every code transition
      - 40
-     - 45.7
+     - 45.9
      - 44.6
-     - 46.6
+     - 46.7
    * - gap_runts, 1 us CK gap
      - 0
      - 0
@@ -437,29 +440,34 @@ up and down, through the product's load path with the gate open.
      - 0
    * - relock_cycles, after the gap
      - 200
-     - 167
-     - 167
+     - 125
+     - 125
      - 125
    * - lock_cycles_533 at 47% and 53% duty
      - 
-     - 920, 925
-     - 909, 888
-     - 946, 946
+     - 893, 904
+     - 888, 904
+     - 941, 930
    * - lock_cycles_333 at 47% and 53% duty
      - 
-     - 585, 571
-     - 568, 585
-     - 711, 708
+     - 551, 561
+     - 551, 551
+     - 704, 708
    * - min_pulse_pct at 47% and 53% duty
      - 
-     - 46.0, 42.8
-     - 46.1, 41.5
-     - 46.0, 43.6
+     - 46.2, 42.7
+     - 46.2, 41.4
+     - 46.3, 43.5
    * - relock_cycles at 47% and 53% duty
      - 
-     - 522, 564
-     - not read, not read
-     - not read, not read
+     - 638 or more, 638 or more
+     - 420, 638 or more
+     - 607 or more, 607 or more
+   * - model_saff_offset_ps, main SAFF in place
+     - 6 (plan)
+     - +9.30
+     - +3.22
+     - +1.85
    * - Table at 533 MHz: shortest, coarse step, fine range, ps
      - 
      - 321.3, 72.8, 104.4
@@ -472,16 +480,17 @@ up and down, through the product's load path with the gate open.
      - 4.06
    * - model_cpu_s
      - 720 (plan)
-     - 534
-     - 569
-     - 769
+     - 677
+     - 654
+     - 802
 
-Off 50% duty the controller first finds both edges of the tie band, so lock takes longer. Relock after a gap
-takes longer than 200 CK cycles at tt, and at ss and ff the off-duty relock was not read (the bench counts it in
-``unread_figures_d47`` and ``unread_figures_d53``), because Relock reopens the gate only after the first reversal, which comes after
-Track has crossed the band. The specification's gap row is set at 50% duty, and the off-duty relock is listed.
-The first edge after a coarse load lands about 55 to 64 ps short of the settled delay on transistors, which the
-model, stepping its delay where the line takes the code, does not show.
+Relock after the gap takes 125 CK cycles at every corner, which is set by when the controller reopens the gate.
+Off 50% duty the controller first finds both edges of the tie band, so lock takes longer, and after the gap the
+strobe does not return to within 20 ps of T/4 before the run ends 640 CK cycles later at most corners. The bench
+then prints the cycles to its last miss as a lower bound and says so in its log. Relock reopens the gate only after
+the first reversal, which comes after Track has crossed the band. The first edge after a coarse load lands about
+41 to 64 ps short of the settled delay on transistors, which the model, stepping its delay where the line takes
+the code, does not show.
 
 Closed loop
 -----------
@@ -509,7 +518,7 @@ time, where each segment's delay must repeat within 0.5 ps.
 points and the judged cycles repeated within 0.5 ps, and the transistors' lock point lies within two master steps
 of the model's. The slave error, the narrowest strobe pulse and the core's power come from the reference cycles.
 
-Run: the loop bench in the CI run of ``signoff run`` on commit 3c1b4d0, schematic. The README gives the same
+Run: the loop bench in the CI run of ``signoff run`` on commit 523b7a1, schematic. The README gives the same
 figures.
 
 .. list-table::
@@ -611,12 +620,18 @@ figures.
      - 1
      - 1
      - both
-   * - loop_cpu_s, transistor runs
-     - 1,500 (25 min)
-     - 564
-     - 582
-     - 920
+   * - loop_cpu_s, transistor runs of the two-run form
+     - 
+     - 457
+     - 455
+     - 678
      - table and reference runs
+   * - loop_total_cpu_s, with the lag run and, at tt, the duty runs
+     - 1,500 (25 min)
+     - 731
+     - 461
+     - 691
+     - the whole bench
 
 The loop locks at every corner. Lock at ss came once the converter lost its capacitor-held foot, the node that
 kept the history of past edges (``doc/failures.rst``). The core's power at tt is close to the specification's
@@ -641,11 +656,11 @@ which is most of the error. These runs are not made at ss and ff.
      - Run
    * - slave_error_d47_ps, slave_error_d53_ps
      -
-     - CI_D47, CI_D53
+     - 9.92, 9.93
      - reference cycles at 47% and 53% duty (transistors)
    * - slave_error_duty_ps, the worse of the two
      - 20
-     - CI_DUTY
+     - 9.93
      - reference cycles at 47% and 53% duty (transistors)
 
 Model agreement on a phase step
@@ -702,9 +717,8 @@ same sign either way, so its slave error of 3.0 ps at tt is smaller than the 10.
 Plots
 -----
 
-The plots are drawn by ``make plots`` (``doc/plots/make_plots.py``) and committed as generated files. They were
-drawn from the runs of the cells before the tap stages and the core's tables, and are not redrawn yet, because the
-generator does not read the present segment bench's files.
+The plots are drawn by ``make plots`` (``doc/plots/make_plots.py``) and committed as generated files. These were
+drawn from the segment and loop bench runs of the CI run on commit 523b7a1.
 
 .. image:: plots/tuning.png
 
@@ -713,5 +727,5 @@ and ff (segment bench, schematic).
 
 .. image:: plots/lock.png
 
-F and the lock flag over the settling run at tt (loop bench, behavioural loop fitted from the segment bench at tt,
+F and the lock flag over the settling run at tt (loop bench, behavioural loop with the core's tables at tt,
 preset three half steps short).

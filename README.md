@@ -38,31 +38,38 @@ every unmet row is listed in [signoff/pending](signoff/pending).
 |---|---|---|---|---|---|
 | Closed loop reaches and holds lock (lock_tt, lock_corners) | 1 | 1 | 1 | 1 | loop bench, two-run form: tables and reference cycles on the transistor core, behavioural settling run with the controller |
 | Slave delay error from T/4 at 533 MHz, ps (slave_t4) | 20 | 3.00 | 0.69 | 0.51 | loop bench, transistor reference cycles |
+| Slave delay error at 47% and 53% CK duty, ps (slave_t4_duty) | 20 | 9.93 | | | loop bench, transistor reference cycles at the model's lock codes |
 | Narrowest strobe pulse, % of T (runt_loop) | 40 | 50.0 | 50.0 | 50.0 | loop bench, transistor reference cycles |
 | Power at 533 MHz, mW (power) | 8 | 7.86 | | | loop bench, transistor reference cycles |
 | Model's lock point against the transistors', master steps | 2 | -0.37 | -1.24 | -0.22 | loop bench |
 | Fine range, coarse steps (fine_range) | 1.3 | 1.418 | 1.301 | 1.450 | segment bench at 533 MHz |
 | Steps the wrong way, carries included (monotonic) | 0 | 0 | 0 | 0 | segment bench at 533 MHz |
-| Fine-stage shift for a 50 mV step, ps (psr_shift) | 3 | 2.83 | 2.99 | 2.92 | psr bench |
-| Lock from reset, CK cycles at 533 MHz (lock_533) | 1024 | 664 | 659 | 712 | model bench (model, tables from transistor runs) |
-| Lock from reset, CK cycles at 333 MHz (lock_333) | 1024 | 448 | 415 | 438 | model bench |
-| Narrowest strobe pulse over every code transition, % of T (runt_model) | 40 | 45.7 | 44.6 | 46.6 | model bench |
+| Fine-stage shift for a 50 mV step, ps (psr_shift) | 3 | 2.83 | 2.99 | 2.92 | psr bench, judged within 50 ns of the step |
+| Fine-stage shift once settled, ps (psr_settled) | 3 | not built | not built | not built | pending |
+| Lock from reset, CK cycles at 533 MHz (lock_533) | 1024 | 701 | 733 | 675 | model bench (model, tables and SAFF offset from transistor runs) |
+| Lock from reset, CK cycles at 333 MHz (lock_333) | 1024 | 481 | 445 | 438 | model bench |
+| Narrowest strobe pulse over every code transition, % of T (runt_model) | 40 | 45.9 | 44.6 | 46.7 | model bench |
 | Runts around a 1 us CK gap (gap_runts) | 0 | 0 | 0 | 0 | model bench |
-| CK cycles to meet T/4 again after the gap (gap_relock) | 200 | 167 | 167 | 125 | model bench |
-| Model against transistors on a phase step, % (model_agreement) | 20 | not built | not built | not built | pending |
+| CK cycles to meet T/4 again after the gap (gap_relock) | 200 | 125 | 125 | 125 | model bench |
+| Lock, relock, pulses and drift at 47% and 53% duty (lock_duty, gap_relock_duty, runt_duty, drift_duty) | | not built | not built | not built | pending; the model bench prints each duty's figures under their own names |
+| Model against transistors on a step, % (model_agreement) | 20 | no figure | no figure | no figure | pending: the replay (make loop-step) costs 12 to 14 CPU minutes a corner, and the core's SAFFs decide differently from the model's on a step of CK# alone |
+| Controller power at the tracking activity, mW (power_controller) | 8 | not built | | | pending |
 | Controller bench failures, unknown outputs after reset | 0, 0 | 0, 0 | | | logic bench (Icarus), 29 cases: 28 pass, 1 listed miss (duty_drift) |
 | Flow violations, setup and hold slack (ns) | 0, 0, 0 | 0, 0.182, 0.143 | | | flow bench (stock OpenROAD flow, slow and fast corners, 5% derate, ck timed at 533 MHz) |
-| Shortest segment, ps (plan's budget) | 240 tt, 395 ss | 321.3 | 386.7 | 273.1 | segment bench at 533 MHz; ss at -40 C misses (446.4 ps, 250 MHz bench, pending short-path) |
-| First strobe edge after 200 ns idle against continuous, ps (plan: 2) | | 1.59 | 2.58 | 1.00 | burst bench (make burst), DAC before its last two changes |
+| Shortest segment, ps (plan's budget) | 240 tt, 395 ss | 321.3 | 386.7 | 273.1 | segment bench at 533 MHz; 432.9 at ss -40 C misses (pending short-path) |
+| SAFF offset in place, ps (plan: 6) | | 9.55 | 5.18 | 3.48 | saff bench, 50 and 150 ps pin edges (make saff) |
+| First strobe edge after 200 ns idle against continuous, ps (plan: 2) | | 1.58 | 2.63 | 0.99 | burst bench (make burst) |
+| Whole closed loop on transistors at tt: locked, slave error (ps), CPU (s) | 1, 20 | 1, 10.1, 5,815 | | | make loop-full, outside CI |
 
-Every figure in the table comes from the CI run of `signoff run` on commit 3c1b4d0, except the burst row
-(`make burst` on the cells before the DAC's last two changes) and the ss cold short path; the datasheet names the
-run of each.
+Every figure in the table comes from the CI run of `signoff run` on commit 523b7a1, except the saff, burst, ss
+cold and whole-loop rows, which come from `signoff sim` and make runs outside CI that the datasheet names. Every
+figure is from the schematic or the model, as the last column says.
 
-Not yet met or built, and listed in `signoff/pending`: the mismatch bench, the jitter estimate, the model's
-agreement with the transistors on a phase step, the drawn fine stage, the circuit and layout faults, the
-crossings, the loop bench at 47% and 53% duty, a drift inside the duty tie band, the short path at ss cold, and
-the plan's burst budget at ss.
+Not yet met or built, and listed in `signoff/pending`: the mismatch bench, the jitter estimate, the settled
+supply shift, the controller's power with its tracking activity, the model's agreement with the transistors on a
+step, the drawn fine stage, a second circuit fault and the layout fault, the crossings, the model's rows at 47%
+and 53% duty, a drift inside the duty tie band, the detector's lock point past T/2 in the whole loop, the short
+path at ss cold, the SAFF offset at tt, and the plan's burst budget at ss.
 
 ## Quick start
 
@@ -77,8 +84,9 @@ bash .ci/run                    # every test and check, as CI runs them
 `make loop` builds the controller for ngspice's d_cosim and runs the loop bench at tt. `bash .ci/run` installs
 what the project uses, runs the measurement code's tests, then `signoff run signoff/goddrstrobe.toml` at every
 corner, and prints the pending list. Other targets: `make segment CORNER=ss`, `make model`, `make psr`, `make saff`,
-`make bias`, `make logic` and `make test`, and outside CI `make gate`, `make burst` (no row reads their figures)
-and `make loop-full` (hours of CPU).
+`make bias`, `make logic` and `make test`, and outside CI `make gate`, `make burst`, `make power` (no row reads
+their figures), `make loop-step` (the model's step replayed on transistors) and `make loop-full` (the whole loop,
+about 100 CPU minutes at tt).
 
 ## Sign-off
 
