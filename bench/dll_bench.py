@@ -290,6 +290,48 @@ def burst_elapsed(folder):
     return sum(times)
 
 
+def burst_judgement(time_, dqs, strobe, period):
+    """Shifts of one burst run from its DQS and strobe edges (times and senses) and its time axis.
+
+    Returns the continuous run's reference delays by sense and their spread, every burst edge as (input time,
+    sense, shift), the shift of the first edge after each pause, the worst shift with its sign, the first DQS edge
+    judged, and the longest time step near a judged input or output edge with whether it exceeds T/200.
+    """
+    label = f"{1e-6 / period:.0f} MHz"
+    dqs, strobe = (tuple(numpy.asarray(part) for part in edges) for edges in (dqs, strobe))
+    for kind, (times, senses) in (("DQS", dqs), ("strobe", strobe)):
+        if times.shape != senses.shape or times.ndim != 1:
+            raise measure.MeasureError(f"{label}: {kind} edge times and senses differ in length")
+    if dqs[0].size == 0:
+        raise measure.MeasureError(f"{label}: no DQS edge")
+
+    # Drop the first cycles, in which the code registers load and the gate's register opens, from a rising
+    # DQS edge and the rising strobe edge that it makes. Half a period of margin keeps the rising edge of
+    # cycle BURST_LOAD_CYCLES, whose interpolated crossing can land a little early.
+    opened = dqs[0][0] + (BURST_LOAD_CYCLES - 0.5) * period
+    first = [when for when, sense in zip(*dqs) if sense > 0 and when >= opened]
+    made = [when for when, sense in zip(*strobe) if sense > 0 and first and when > first[0]]
+    if not made:
+        raise measure.MeasureError(f"{label}: no rising strobe edge after the first {BURST_LOAD_CYCLES} cycles")
+    dqs = tuple(part[dqs[0] >= first[0]] for part in dqs)
+    strobe = tuple(part[strobe[0] >= made[0]] for part in strobe)
+
+    # Split the edges at pauses of ten periods, which only the parked phases reach.
+    found = measure.burst_shifts(dqs, strobe, 10 * period)
+    shifts = [shift for _, _, shift in found["shifts"]]
+
+    # Check the step near every judged edge and its output edge, because the deck holds a fine step only there.
+    runs = measure.edge_runs(dqs[0], 10 * period)
+    judged = [float(dqs[0][index]) for run in (runs[0][-BURST_REFERENCE_EDGES:], *runs[1:]) for index in run]
+    paired = measure.delays(dqs, strobe)
+    outputs = [when + delay for sense in ("rise", "fall") for when, delay in paired[sense] if when in judged]
+    if len(outputs) != len(judged):
+        raise measure.MeasureError(f"{label}: {len(judged)} judged input edges and {len(outputs)} output edges")
+    step = measure.largest_step(time_, judged + outputs, 0.1 * period)
+    return {**found, "worst": measure.worst(shifts), "start": float(first[0]), "step": step,
+            "coarse": step > period / 200}
+
+
 def burst_post():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     post_volts()
@@ -299,39 +341,18 @@ def burst_post():
         period = period_ns * 1e-9
         time_, (in_p, in_n, out_p, out_n, *latch) = measure.read_columns(folder / f"burst_{name}.txt",
                                                                           [*PATH_NODES, *BURST_LATCH])
-        dqs = measure.crossings(time_, in_p - in_n)
-        strobe = measure.crossings(time_, out_p - out_n)
-
-        # Drop the first cycles, in which the code registers load and the gate's register opens, from a rising
-        # DQS edge and the rising strobe edge that it makes.
-        first = [when for when, sense in zip(*dqs) if sense > 0 and when >= dqs[0][0] + BURST_LOAD_CYCLES * period]
-        made = [when for when, sense in zip(*strobe) if sense > 0 and first and when > first[0]]
-        if not made:
-            raise measure.MeasureError(f"{name} MHz: no rising strobe edge after the first {BURST_LOAD_CYCLES} cycles")
-        dqs = tuple(part[dqs[0] >= first[0]] for part in dqs)
-        strobe = tuple(part[strobe[0] >= made[0]] for part in strobe)
-
-        # Split the edges at pauses of ten periods, which only the parked phases reach.
-        found = measure.burst_shifts(dqs, strobe, 10 * period)
+        found = burst_judgement(time_, measure.crossings(time_, in_p - in_n),
+                                measure.crossings(time_, out_p - out_n), period)
         shifts = [shift for _, _, shift in found["shifts"]]
-
-        # Check the step near every judged edge and its output edge, because the deck holds a fine step only there.
-        runs = measure.edge_runs(dqs[0], 10 * period)
-        judged = [float(dqs[0][index]) for run in (runs[0][-BURST_REFERENCE_EDGES:], *runs[1:]) for index in run]
-        paired = measure.delays(dqs, strobe)
-        outputs = [when + delay for sense in ("rise", "fall") for when, delay in paired[sense] if when in judged]
-        if len(outputs) != len(judged):
-            raise measure.MeasureError(f"{name} MHz: {len(judged)} judged input edges and {len(outputs)} output edges")
-        step = measure.largest_step(time_, judged + outputs, 0.1 * period)
-        say(f"{name} MHz: longest step near a judged edge {step * 1e12:.2f} ps")
-        if step > period / 200:
+        say(f"{name} MHz: longest step near a judged edge {found['step'] * 1e12:.2f} ps")
+        if found["coarse"]:
             coarse_steps.append(name)
         say(f"{name} MHz: reference rise {found['reference']['rise'] * 1e12:.1f} ps, fall "
             f"{found['reference']['fall'] * 1e12:.1f} ps, shifts "
             + " ".join(f"{shift * 1e12:+.1f}" for shift in shifts) + " ps")
         say(f"{name} MHz: converter latch nodes from {min(map(numpy.min, latch)):.4f} to "
             f"{max(map(numpy.max, latch)):.4f} V")
-        figure(f"burst_shift_{name}_ps", abs(measure.worst(shifts)) * 1e12)
+        figure(f"burst_shift_{name}_ps", abs(found["worst"]) * 1e12)
         every += shifts
         firsts += found["firsts"]
         spread = max(spread, found["spread"])
