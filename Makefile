@@ -16,7 +16,7 @@ build/cosim/dll_ctrl_cosim.so: rtl/dll_ctrl.sv model/loop_model.sv model/cosim/d
 	bash model/cosim/build.sh
 
 # Run the project's own tests
-test:
+test: cosim
 	$(PYTHON) -m pytest -q tests
 
 # Count the core's kit devices, flattened from the cells

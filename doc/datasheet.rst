@@ -343,7 +343,8 @@ Run: the burst bench (``bench/burst.sp``, ``make burst``), ``signoff sim`` at ea
 schematic. It parks DQS low and high for at least 200 ns around a BL8 read at 533 and 333 MHz
 and compares every edge with the same segment running continuously. The largest step is 250 ps while parked, and
 a time point is forced every T/110 or finer over the judged stretches. ``burst_shift_ps`` is 1.58 ps at tt,
-2.63 ps at ss and 0.99 ps at ff against the plan's 2 ps, at 3 to 4 min of CPU a corner. Only the first edge after
+2.63 ps at ss and 0.99 ps at ff against the plan's 2 ps, at 3 to 4 min of CPU a corner. The judgement leaves out the first three DQS
+cycles, in which the code registers load and the gate opens, and has its own tests. Only the first edge after
 each parked phase moves, and at ss that comes from the coarse chain at codes above 0.
 
 Power by block
