@@ -701,21 +701,67 @@ def write_table(path, tables):
     path.write_text("\n".join(f"{word:08x}" for word in words) + "\n")
 
 
-def clock_sources(volts, period_ns, sys_period_ns, duty=0.5, ckb_late_ns=0.0):
-    """CK, CK# and DQS at 533 MHz and the system clock, with 50 ps edges.
-
-    duty sets the high time of CK and DQS, and ckb_late_ns delays CK# alone.
-    """
+def clock_sources(volts, period_ns, sys_period_ns, duty=0.5):
+    """CK, CK# and DQS at 533 MHz and the system clock, with 50 ps edges. duty sets the high time of CK and DQS."""
     high = duty * period_ns - 0.05
-    ckb = (f"vckb ckb_src 0 pulse({volts} 0 1n 50p 50p {high:.4f}n {period_ns:.4f}n)" if ckb_late_ns == 0 else
-           f"vckb ckb_src 0 pulse({volts} 0 {1 + ckb_late_ns:.4f}n 50p 50p {high:.4f}n {period_ns:.4f}n)")
     return [
         f"vck ck_src 0 pulse(0 {volts} 1n 50p 50p {high:.4f}n {period_ns:.4f}n)",
-        ckb,
+        f"vckb ckb_src 0 pulse({volts} 0 1n 50p 50p {high:.4f}n {period_ns:.4f}n)",
         f"vdqs dqs_src 0 pulse(0 {volts} 1.3n 50p 50p {high:.4f}n {period_ns:.4f}n)",
         f"vdqsn dqsn_src 0 pulse({volts} 0 1.3n 50p 50p {high:.4f}n {period_ns:.4f}n)",
         f"vsys sysclk 0 pulse(0 {volts} {sys_period_ns / 2:.3f}n 100p 100p {sys_period_ns / 2 - 0.1:.3f}n {sys_period_ns:.3f}n)",
     ]
+
+
+# CK and DQS pins' sources, as (CK's, CK#'s, DQS's, DQS#'s) node in a core deck and in the loop model
+CORE_PINS = ("ck_src", "ckb_src", "dqs_src", "dqsn_src")
+MODEL_PINS = ("ck", "ckb", "dqs", "dqs_n")
+DQS_AFTER_CK_NS = 0.3
+
+
+def step_edge_ns(at_ns, period_ns):
+    """The first CK rising edge from at_ns on, where the first longer period of a frequency step starts.
+
+    The edge is counted in the period as the pulse sources write it, to 0.1 ps, because over 480 cycles the
+    exact period lands 0.3 ps away and leaves a short phase.
+    """
+    written = round(period_ns, 4)
+    return 1 + math.ceil((at_ns - 1) / written - 1e-9) * written
+
+
+def step_switch_ns(edge_ns, period_ns, duty=0.5):
+    """The middle of the stretch before the step's edge in which CK, CK#, DQS and DQS# all rest."""
+    rested = edge_ns - (1 - duty) * period_ns + 0.05 + DQS_AFTER_CK_NS
+    if rested >= edge_ns:
+        raise SystemExit("dll_bench: no stretch before the step's edge in which every clock pin rests")
+    return (rested + edge_ns) / 2
+
+
+def stepped_pins(volts, pins, early, edge_ns, period_ns, later_ns, duty=0.5):
+    """Sources that take CK, CK# and DQS with DQS# from period_ns to later_ns at the CK rising edge at edge_ns.
+
+    early holds each pin's pulse arguments before the step. Each pin is switched from its early pulse to a later
+    pulse that starts at the step's edge, in the middle of a stretch where every pin rests at the level that the
+    later pulse holds before it starts, so the switch makes no edge and CK# stays the complement of CK.
+    """
+    switch = step_switch_ns(edge_ns, period_ns, duty)
+    high = duty * later_ns - 0.05
+    lines = [f"vfreq_step freq_step 0 pwl(0 0 {switch:.4f}n 0 {switch + 0.01:.4f}n 1)"]
+    for node, arguments, (rest, delay) in zip(pins, early, ((0, 0), (volts, 0), (0, DQS_AFTER_CK_NS),
+                                                            (volts, DQS_AFTER_CK_NS))):
+        lines += [f"v{node}_early {node}_early 0 pulse({arguments})",
+                  f"v{node}_later {node}_later 0 pulse({rest:g} {volts - rest:g} {edge_ns + delay:.4f}n 50p 50p {high:.4f}n "
+                  f"{later_ns:.4f}n)",
+                  f"b{node} {node} 0 v=v({node}_early)*(1-v(freq_step))+v({node}_later)*v(freq_step)"]
+    return lines
+
+
+def core_pins(volts, period_ns, duty=0.5, step=None):
+    """The core deck's CK and DQS sources, and with step = (edge in ns, later period in ns) a frequency step."""
+    if step is None:
+        return clock_sources(volts, period_ns, 1e3 / SYS_MHZ, duty)[:4]
+    early = [line.split("pulse(")[1].rstrip(")") for line in clock_sources(volts, period_ns, 1e3 / SYS_MHZ, duty)[:4]]
+    return stepped_pins(volts, CORE_PINS, early, step[0], period_ns, step[1], duty)
 
 
 def model_deck(volts, coarse, count, k_span, library):
@@ -820,12 +866,13 @@ def schedule_sources(volts, schedule):
     return sources
 
 
-def core_deck(env, codes, stop_ns, coarse_after=None, schedule=None, duty=0.5, ckb_late_ns=0.0, nodes=CORE_NODES):
+def core_deck(env, codes, stop_ns, coarse_after=None, schedule=None, duty=0.5, step=None, nodes=CORE_NODES):
     """The transistor core at 533 MHz with its codes held, the slave loaded directly at the start.
 
     codes holds coarse (A's and B's), fine_a, fine_b, coarse_s and fine_s. coarse_after = (time in ns, code) moves
     every coarse code through its load path, which stays requested all run. schedule = [(ns, codes), ...] steps
-    every code instead, from codes at 0. duty sets CK's and DQS's high time and ckb_late_ns delays CK#.
+    every code instead, from codes at 0. duty sets CK's and DQS's high time, and step = (edge in ns, later period in
+    ns) lengthens CK's and DQS's period from that CK rising edge on.
     """
     volts = float(env["SIGNOFF_VDD"])
     period = 1e3 / CK_MHZ
@@ -861,7 +908,7 @@ def core_deck(env, codes, stop_ns, coarse_after=None, schedule=None, duty=0.5, c
         *inline(ROOT / "cells" / "dll_core.sp"),
         f"vsup vdd 0 {volts}",
         f"vext vdd_ext 0 {volts}",
-        *clock_sources(volts, period, 1e3 / SYS_MHZ, duty, ckb_late_ns)[:4],
+        *core_pins(volts, period, duty, step),
         "* pin drivers equal to a segment's output stage, on the bench's own supply",
         "xdrvck ck_src ckb_src vdd_ext vdd_ext ck ckb drvck_state vdd_ext 0 strobe_gate",
         "xdrvdqs dqs_src dqsn_src vdd_ext vdd_ext dqs dqs_n drvdqs_state vdd_ext 0 strobe_gate",
@@ -954,7 +1001,7 @@ def core_tables(env, folder):
 
 
 def run_loop(env, replay=False):
-    """The specification's two-run form of the closed loop, and with replay the phase step's replay as well.
+    """The specification's two-run form of the closed loop, and with replay the frequency step's replay as well.
 
     The behavioural settling run takes A, B and S's tables from the transistor core at this corner. Ten reference
     cycles on transistors then start at the codes it locked at, A and B three half steps short, the slave at its
@@ -1041,14 +1088,14 @@ def run_loop(env, replay=False):
     figure(f"slave_error{after}_ps", abs(measure.worst(errors)) * 1e12)
     figure(f"slave_error_mean{after}_ps", float(numpy.mean(errors)) * 1e12)
 
-    # The two CK duties at tt, and the phase step, on the model with this corner's tables
+    # The two CK duties at tt, and the frequency step, on the model with this corner's tables
     sense = coarse_sense(folder, tables)
     lag, spent = fine_lag(env, folder / "lag")
     cpu += spent
     if env["SIGNOFF_CORNER"] == "tt":
         cpu += run_duty(env, folder, tables, sense, lag)
     if replay:
-        cpu += run_step(env, folder, tables, sense, lag, (lock_code, lock_count, k_span)) or 0.0
+        cpu += run_step(env, folder, tables, sense, lag, (lock_code, lock_count, k_span))
     figure("loop_total_cpu_s", cpu)
 
 
@@ -1066,12 +1113,13 @@ def coarse_sense(folder, tables):
     return sense
 
 
-# Phase step on the model, replayed on transistors
+# Frequency step on the model, replayed on transistors
 
 STEP_AT_NS = 900.0
-STEP_AFTER_NS = 900.0
+STEP_AFTER_NS = 1200.0
+# The step lengthens T/2 by STEP_PS, from 533 MHz to 511.2 MHz, on the period as the pulse sources write it
 STEP_PS = 40.0
-STEP_CKB_LATE_NS = 0.040
+STEP_PERIOD_NS = round(1e3 / CK_MHZ, 4) + 2 * STEP_PS * 1e-3
 STEP_SETTLE_NS = 8.0
 STEP_HOLD_CYCLES = 3
 STEP_JUDGED_CYCLES = 2
@@ -1103,14 +1151,14 @@ def table_parts(tables, codes):
 
 
 def replay_holds(tables, states, lag, period_ns, flips):
-    """Hold of each replayed state in ns, the first settling from the operating point.
+    """Hold of each replayed state in ns, the first from the step's edge.
 
     A state is held for STEP_HOLD_CYCLES, or longer where the model's settled A + B lies close to a SAFF's flip
     point, so that what is left of the fine change at the judged edges is under half that margin, and where a
     segment's fine share moves by more than one fine step, until one step is left. A coarse change adds two
     cycles, in which its register takes the code.
     """
-    holds = [STEP_SETTLE_NS + STEP_JUDGED_CYCLES * period_ns]
+    holds = [STEP_HOLD_CYCLES * period_ns]
     for before, after in zip(states, states[1:]):
         old, new = table_parts(tables, before[1]), table_parts(tables, after[1])
         moved = sum(abs(new[segment][1] - old[segment][1]) for segment in "ab") * 1e9
@@ -1124,6 +1172,19 @@ def replay_holds(tables, states, lag, period_ns, flips):
         coarse = any(after[1][name] != before[1][name] for name in ("coarse", "coarse_b", "coarse_s"))
         holds.append(max(STEP_HOLD_CYCLES + (2 if coarse else 0), cycles) * period_ns)
     return holds
+
+
+def replay_updates(holds, edge_ns, period_ns):
+    """Update times of the replay in ns, each at STEP_PHASE of a period after a CK rising edge from the step's
+    edge on, for holds that are whole periods."""
+    updates, when = [], edge_ns + STEP_PHASE * period_ns
+    for hold in holds:
+        cycles = hold / period_ns
+        if not hold > 0 or abs(cycles - round(cycles)) > 1e-6:
+            raise measure.MeasureError(f"a hold of {hold:.4g} ns is not a whole number of {period_ns:.4g} ns periods")
+        when += round(cycles) * period_ns
+        updates.append(when)
+    return updates
 
 
 def judged_edges(time_, wave, segment, start, stop):
@@ -1160,15 +1221,18 @@ def model_decisions(time_, wave, volts, start, stop):
     return tuple(found)
 
 
-def step_model(env, folder, tables, sense, lag, preset):
-    """The model's codes from the 40 ps step of CK# to the state after its first reversal, each with its start
-    time and the model's SAFF levels that decided the update which ended it."""
+def step_model(env, folder, tables, sense, lag, offset, preset):
+    """The model's codes from the frequency step to the state after its first reversal, each with its start time
+    and the model's SAFF levels that decided the update which ended it."""
     volts = float(env["SIGNOFF_VDD"])
-    step = step_switch_ns(STEP_AT_NS, 1e3 / CK_MHZ) * 1e-9
-    say(f"loop model from preset coarse {preset[0]}, F {preset[1]}, K {preset[2]}; CK# steps 40 ps later at "
-        f"{STEP_AT_NS:.0f} ns")
-    _, cpu = ngspice(loop_model_deck(volts, CK_MHZ, tables, sense, lag, stop_ns=STEP_AT_NS + STEP_AFTER_NS,
-                                     preset=preset, phase_step=STEP_AT_NS, record=True), folder, "model")
+    edge = step_edge_ns(STEP_AT_NS, 1e3 / CK_MHZ)
+    step = edge * 1e-9
+    say(f"loop model from preset coarse {preset[0]}, F {preset[1]}, K {preset[2]}, SAFF offset "
+        f"{offset * 1e12:+.2f} ps; the period goes from {1e3 / CK_MHZ:.4f} to {STEP_PERIOD_NS:.4f} ns at the CK "
+        f"rising edge at {edge:.3f} ns")
+    deck = loop_model_deck(volts, CK_MHZ, tables, sense, lag, offset=offset * 1e9, stop_ns=STEP_AT_NS + STEP_AFTER_NS,
+                           preset=preset, frequency_step=(edge, STEP_PERIOD_NS), record=True)
+    _, cpu = ngspice(deck, folder, "model")
     names = MODEL_SAVED + [f"v({name})" for name in MODEL_RECORDED] + MODEL_CONTROLS
     time_, values = measure.read_columns(folder / "model.txt", names)
     wave = dict(zip(names, values))
@@ -1201,30 +1265,30 @@ def step_model(env, folder, tables, sense, lag, preset):
 
 
 def run_step(env, folder, tables, sense, lag, preset):
-    """step_error_pct: the model's response to a 40 ps step of CK#, replayed on the transistor core."""
+    """step_error_pct: the model's response to a frequency step of CK and DQS, replayed on the transistor core."""
     volts = float(env["SIGNOFF_VDD"])
-    period_ns = 1e3 / CK_MHZ
+    period_ns = STEP_PERIOD_NS
     period = period_ns * 1e-9
+
+    # Sample with the main SAFF's aperture in place, as the model bench does
+    offset, cpu = saff_offset(env, folder / "step_offset")
     try:
-        states, decided, cpu = step_model(env, folder / "step_model", tables, sense, lag, preset)
+        states, decided, spent = step_model(env, folder / "step_model", tables, sense, lag, offset, preset)
     except measure.MeasureError as error:
         say(f"no step comparison: {error}")
-        return None
+        return cpu
+    cpu += spent
 
-    # Replay schedule, each update at the same phase of CK
-    # CK# late moves the main SAFF's flip point up and, through A's complement path, the fall SAFF's down
-    flips = [period_ns / 2 + STEP_CKB_LATE_NS, period_ns / 2 - STEP_CKB_LATE_NS]
-    holds = replay_holds(tables, states, lag * 1e9, period_ns, flips)
-    updates, when = [], 1 + STEP_PHASE * period_ns
-    for hold in holds:
-        when += hold
-        updates.append(when)
-    say("replay on transistors: " + ", ".join(f"{hold:.2f}" for hold in holds) + " ns a state, CK# late by "
-        f"{STEP_CKB_LATE_NS * 1e3:.0f} ps")
+    # Replay schedule: settle at 533 MHz, step the period at a CK rising edge, then each update at one phase of CK
+    edge = step_edge_ns(STEP_SETTLE_NS, 1e3 / CK_MHZ)
+    holds = replay_holds(tables, states, lag * 1e9, period_ns, [period_ns / 2 + offset * 1e9])
+    updates = replay_updates(holds, edge, period_ns)
+    say(f"replay on transistors: the period steps to {period_ns:.4f} ns at {edge:.3f} ns, then "
+        + ", ".join(f"{hold:.2f}" for hold in holds) + " ns a state")
     schedule = [(time, state) for time, (_, state) in zip(updates, states[1:])]
     # Run a period past the last update, so the last judged edges reach the outputs
     time_, wave, spent = run_core(env, folder / "step_replay", states[0][1], updates[-1] + period_ns,
-                                  nodes=STEP_NODES, schedule=schedule, ckb_late_ns=STEP_CKB_LATE_NS)
+                                  nodes=STEP_NODES, schedule=schedule, step=(edge, period_ns))
     cpu += spent
 
     # Model on the replay schedule: coarse delays step, fine shares follow the lag
@@ -1654,19 +1718,13 @@ def code_curve(name, delays, low, span):
     return f".model {name} pwl(x_array=[{codes}] y_array=[{shares}])"
 
 
-def step_switch_ns(phase_step, period, duty=0.5):
-    """The middle of the first CK# high phase from phase_step on, where the model's CK# takes its step."""
-    middle = 1 + duty * period + ((1 - duty) * period - 0.05) / 2
-    return middle + math.ceil((phase_step - middle) / period) * period
-
-
 def loop_model_deck(volts, mhz, table, sense, lag, duty=0.5, offset=0.0, stop_ns=LOCK_RUN_NS, preset=None,
-                    phase_step=None, slave_codes=None, gap=None, record=False):
+                    frequency_step=None, slave_codes=None, gap=None, record=False):
     """The loop model: XSPICE delays for A, B and S, sampling flip-flops for the SAFFs, the controller in d_cosim.
 
     table is one (coarse, fine) table for every segment, or a dict of them by segment (a, b, s). preset =
-    (coarse, F, K) starts from preset codes, and phase_step = ns delays CK# by 40 ps from the middle of
-    its first high phase after that time.
+    (coarse, F, K) starts from preset codes, and frequency_step = (edge in ns, later period in ns) lengthens CK's
+    and DQS's period from that CK rising edge on.
     slave_codes = [(ns, coarse, fine), ...] drives the slave's code and load request from a sequence instead of
     the controller, with the gate held open. gap = (start, length) in ns stops CK, parked low, for that stretch,
     and the PHY reads without a break from 100 ns before it. record also saves the three SAFF outputs and every
@@ -1680,7 +1738,16 @@ def loop_model_deck(volts, mhz, table, sense, lag, duty=0.5, offset=0.0, stop_ns
     ckb_high = (1 - duty) * period - 0.05
     lines = ["* loop model"]
     ck_node, ckb_node = ("ck", "ckb") if gap is None else ("ck_free", "ckb_free")
-    lines += [f"vck {ck_node} 0 pulse(0 {volts} 1n 50p 50p {ck_high:.4f}n {period:.4f}n)"]
+    early = [f"0 {volts} 1n 50p 50p {ck_high:.4f}n {period:.4f}n",
+             f"0 {volts} {1 + duty * period:.4f}n 50p 50p {ckb_high:.4f}n {period:.4f}n",
+             f"0 {volts} 1.3n 50p 50p {ck_high:.4f}n {period:.4f}n",
+             f"0 {volts} {1.3 + duty * period:.4f}n 50p 50p {ckb_high:.4f}n {period:.4f}n"]
+    if frequency_step is not None:
+        if gap is not None:
+            raise SystemExit("dll_bench: the loop model takes a frequency step or a CK gap, not both")
+        lines += stepped_pins(volts, MODEL_PINS, early, frequency_step[0], period, frequency_step[1], duty)
+    else:
+        lines += [f"vck {ck_node} 0 pulse({early[0]})"]
     if gap is not None:
         # Stop CK in a whole low phase: CK parked low and CK# high from the first CK falling edge after the start.
         first = 1 + math.ceil((gap[0] - 1) / period) * period + duty * period
@@ -1689,20 +1756,10 @@ def loop_model_deck(volts, mhz, table, sense, lag, duty=0.5, offset=0.0, stop_ns
                   f"{last - 0.03:.4f}n 1)",
                   "bck ck 0 v=v(ck_free)*v(gap_on)",
                   f"bckb ckb 0 v=v(ckb_free)*v(gap_on)+{volts}*(1-v(gap_on))"]
-    if phase_step is None:
-        lines.append(f"vckb {ckb_node} 0 pulse(0 {volts} {1 + duty * period:.4f}n 50p 50p {ckb_high:.4f}n {period:.4f}n)")
-    else:
-        # Switch between an early and a late CK# in the middle of a high phase, where both are high. A delay
-        # element held at 1 ps here gave a CK# that never toggled before the step.
-        switch = step_switch_ns(phase_step, period, duty)
-        lines += [f"vckb ckb_early 0 pulse(0 {volts} {1 + duty * period:.4f}n 50p 50p {ckb_high:.4f}n {period:.4f}n)",
-                  f"vckbl ckb_late 0 pulse(0 {volts} {1.04 + duty * period:.4f}n 50p 50p {ckb_high:.4f}n "
-                  f"{period:.4f}n)",
-                  f"vstep ckb_shift 0 pwl(0 0 {switch:.4f}n 0 {switch + 0.01:.4f}n 1)",
-                  f"bshift {ckb_node} 0 v=v(ckb_early)*(1-v(ckb_shift))+v(ckb_late)*v(ckb_shift)"]
+    if frequency_step is None:
+        lines += [f"vckb {ckb_node} 0 pulse({early[1]})", f"vdqs dqs 0 pulse({early[2]})",
+                  f"vdqsn dqs_n 0 pulse({early[3]})"]
     lines += [
-        f"vdqs dqs 0 pulse(0 {volts} 1.3n 50p 50p {ck_high:.4f}n {period:.4f}n)",
-        f"vdqsn dqs_n 0 pulse(0 {volts} {1.3 + duty * period:.4f}n 50p 50p {ckb_high:.4f}n {period:.4f}n)",
         f"vsys sysclk 0 pulse(0 {volts} 5n 100p 100p 4.9n 10n)",
         f"vrst rstn 0 pwl(0 0 {RELEASE_NS}n 0 {RELEASE_NS + 0.1}n {volts})",
     ]

@@ -130,7 +130,7 @@ def test_replay_holds_lengthen_a_state_near_a_flip_point():
               (3.0, {**codes, "fine_a": 7, "fine_b": 6})]
     # A + B is 817, 824 and 831 ps after the updates, each 7 ps, against a flip point at 818 ps
     holds = dll_bench.replay_holds(tables, states, 5.0, 2.0, [0.818, 100.0])
-    assert holds[0] == pytest.approx(dll_bench.STEP_SETTLE_NS + 2 * 2.0)
+    assert holds[0] == pytest.approx(dll_bench.STEP_HOLD_CYCLES * 2.0)
     assert holds[1] == pytest.approx((math.ceil(5.0 * math.log(14) / 2.0) + 2) * 2.0)
     assert holds[2] == pytest.approx((math.ceil(5.0 * math.log(14 / 6) / 2.0) + 2) * 2.0)
     assert holds[3] == pytest.approx(3 * 2.0)
@@ -145,6 +145,77 @@ def test_replay_holds_wait_out_a_load_of_the_slave():
     assert holds[1] == pytest.approx((math.ceil(5.0 * math.log(8) / 2.0) + 2) * 2.0)
     # A coarse change alone holds for three cycles and two more
     assert holds[2] == pytest.approx(5 * 2.0)
+
+
+def test_replay_updates_land_at_one_phase_after_the_step_edge():
+    print("replay_updates: holds of 3, 5 and 2 periods of 2 ns from an edge at 8.5 ns")
+    updates = dll_bench.replay_updates([6.0, 10.0, 4.0], 8.5, 2.0)
+    phase = 8.5 + dll_bench.STEP_PHASE * 2.0
+    assert updates == pytest.approx([phase + 6.0, phase + 16.0, phase + 20.0])
+
+
+def test_replay_updates_fail_on_a_broken_hold():
+    print("replay_updates: a hold of a period and a half, a zero hold and a negative one all fail")
+    for holds in ([6.0, 3.0], [6.0, 0.0], [-2.0]):
+        with pytest.raises(measure.MeasureError):
+            dll_bench.replay_updates(holds, 8.5, 2.0)
+
+
+def pin_levels(lines, grid):
+    """Each node's level on grid from pulse, two-point pwl and B-source lines of a stepped pin deck."""
+    sources, blends = {}, {}
+    for line in lines:
+        words = line.replace("(", " ").replace(")", " ").split()
+        numbers = [float(word.rstrip("n")) * (1e-9 if word.endswith("n") else 1) if not word.endswith("p")
+                   else float(word[:-1]) * 1e-12 for word in words[4:]] if words[0][0] == "v" else None
+        if words[3] == "pulse":
+            low, high, delay, rise, fall, width, period = numbers
+            phase = numpy.where(grid < delay, -1.0, (grid - delay) % period)
+            level = numpy.interp(phase, [-1, 0, rise, rise + width, rise + width + fall, period],
+                                 [low, low, high, high, low, low])
+            sources[words[1]] = numpy.where(grid < delay, low, level)
+        elif words[3] == "pwl":
+            times, values = numbers[0::2], numbers[1::2]
+            sources[words[1]] = numpy.interp(grid, times, values)
+        else:
+            blends[words[1]] = line
+    found = {}
+    for node in blends:
+        switch = sources["freq_step"]
+        found[node] = sources[f"{node}_early"] * (1 - switch) + sources[f"{node}_later"] * switch
+    return found
+
+
+def half_periods(grid, wave, volts):
+    times, _ = measure.crossings(grid, wave - volts / 2)
+    return times, numpy.diff(times)
+
+
+def test_stepped_pins_change_the_period_cleanly_at_the_edge():
+    print("stepped_pins: CK and CK# complementary, half periods of 938.1 ps then 978.1 ps from the edge at 901.6 ns")
+    volts, period, later = 1.8, 1e3 / 533.0, dll_bench.STEP_PERIOD_NS
+    edge = dll_bench.step_edge_ns(900.0, period)
+    assert edge == pytest.approx(1 + 480 * 1.8762)
+    assert later / 2 - 1.8762 / 2 == pytest.approx(dll_bench.STEP_PS * 1e-3)
+    early = [line.split("pulse(")[1].rstrip(")") for line in dll_bench.clock_sources(volts, period, 10.0)[:4]]
+    lines = dll_bench.stepped_pins(volts, dll_bench.CORE_PINS, early, edge, period, later)
+    grid = numpy.arange(880e-9, 920e-9, 1e-12)
+    wave = pin_levels(lines, grid)
+    assert numpy.max(numpy.abs(wave["ck_src"] + wave["ckb_src"] - volts)) < 1e-9
+    assert numpy.max(numpy.abs(wave["dqs_src"] + wave["dqsn_src"] - volts)) < 1e-9
+    for node, delay in (("ck_src", 0.0), ("dqs_src", dll_bench.DQS_AFTER_CK_NS)):
+        times, halves = half_periods(grid, wave[node], volts)
+        change = (edge + delay + 0.025) * 1e-9
+        before, after = halves[times[1:] <= change + 1e-12], halves[times[:-1] >= change - 1e-12]
+        assert numpy.allclose(before, period / 2 * 1e-9, atol=1e-13)
+        assert numpy.allclose(after, later / 2 * 1e-9, atol=1e-13)
+        assert len(before) + len(after) == len(halves)
+
+
+def test_stepped_pins_fail_without_a_resting_stretch():
+    print("stepped_pins: a period too short for every pin to rest before the edge fails")
+    with pytest.raises(SystemExit):
+        dll_bench.step_switch_ns(10.0, 0.6)
 
 
 def test_window_decisions_read_each_detector_before_its_clock():
