@@ -1237,9 +1237,10 @@ def step_model(env, folder, tables, sense, lag, offset, preset):
     time_, values = measure.read_columns(folder / "model.txt", names)
     wave = dict(zip(names, values))
     codes = model_codes(wave, volts)
+    # Judge the dither on F's held values, because a sample taken while fine_a moves from 11 to 12 reads 8
     before = time_ < step
-    rose, held = measure.lock_held(time_[before], wave["v(locked)"][before],
-                                   codes["fine_a"][before] + codes["fine_b"][before], step - 200e-9)
+    count = measure.held_sum(time_[before], {name: codes[name][before] for name in ("fine_a", "fine_b")})
+    rose, held = measure.lock_held(time_[before], wave["v(locked)"][before], count, step - 200e-9)
     if not held:
         raise measure.MeasureError("the model did not lock and hold before the step")
     states = measure.code_updates(time_, codes, step)

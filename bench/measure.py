@@ -679,6 +679,8 @@ def code_updates(time, codes, start, hold=1e-9):
     names = sorted(codes)
     if not names:
         raise MeasureError("no code to follow")
+    if any(numpy.size(codes[name]) != time.size for name in names):
+        raise MeasureError("a code waveform and the time differ in length")
     table = numpy.array([numpy.asarray(codes[name], dtype=float) for name in names])
     if table.shape[1] != time.size or time.size < 2:
         raise MeasureError("a code waveform and the time differ in length")
@@ -701,6 +703,16 @@ def code_updates(time, codes, start, hold=1e-9):
             found.append((float(time[index]), state))
         index = later
     return found
+
+
+def held_sum(time, codes, hold=1e-9):
+    """The sum of the codes at every sample, each change taken from the sample where the new codes begin to hold
+    for at least hold, so a sample taken while the bits of a code move is passed over."""
+    found = code_updates(time, codes, float(time[0]), hold)
+    starts = numpy.array([when for when, _ in found])
+    sums = numpy.array([sum(state.values()) for _, state in found], dtype=float)
+    return sums[numpy.searchsorted(starts, numpy.asarray(time, dtype=float), side="right") - 1]
+
 
 
 def first_reversal(positions):

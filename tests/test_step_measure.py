@@ -43,6 +43,20 @@ def test_code_updates_fail_on_garbled_input():
         measure.code_updates(grid, {}, 1e-9)
 
 
+def test_held_sum_passes_over_a_sample_while_bits_move():
+    print("held_sum: 11 + 10 to 12 + 10 at 30 ns with one sample of 8 between, then 12 + 11 at 60 ns")
+    grid = numpy.arange(0, 100e-9, 0.1e-9)
+    fine_a = stepped([0, 30e-9], [11, 12], grid)
+    fine_a[300] = 8
+    fine_b = stepped([0, 60e-9], [10, 11], grid)
+    found = measure.held_sum(grid, {"fine_a": fine_a, "fine_b": fine_b})
+    assert found[299] == 21 and found[300] == 21 and found[301] == 22
+    assert found[599] == 22 and found[600] == 23 and found[-1] == 23
+    assert numpy.min(found[grid >= 20e-9]) == 21
+    with pytest.raises(measure.MeasureError):
+        measure.held_sum(grid, {"fine_a": fine_a[:-1], "fine_b": fine_b})
+
+
 def test_first_reversal_ends_a_climb_or_a_descent():
     print("first_reversal: the first move sets the direction, a level stretch does not end it")
     assert measure.first_reversal([0, 1, 2, 3, 2, 1]) == 4

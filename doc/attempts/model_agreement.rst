@@ -1,11 +1,12 @@
-Model agreement on a phase step
-===============================
+Model agreement on a frequency step
+===================================
 
-The row holds the loop model against the transistors on the loop's response to a 40 ps step of CK#'s phase.
-``step_error_pct`` is the larger of two forms, and must stay within 20% at tt, ss and ff: the largest difference
-between the model's and the transistors' change of A + B over the response, divided by the 40 ps step, and the
-largest difference of the slave's change, divided by the transistors' own change of the slave from the first
-state to the last.
+The row holds the loop model against the transistors on the loop's response to a frequency step. CK, CK# and
+DQS with DQS# step together from 533 MHz to 511.2 MHz (a period of 1.8762 ns to 1.9562 ns), which lengthens
+T/2 by 40 ps. ``step_error_pct`` is the larger of two forms, and must stay within 20% at tt, ss and ff: the
+largest difference between the model's and the transistors' change of A + B over the response, divided by the
+40 ps step, and the largest difference of the slave's change, divided by the transistors' own change of the
+slave from the first state to the last.
 
 The row is not met. The loop bench prints no ``step_error_pct`` at any corner, because the replay below takes
 more than twice the loop bench's CPU share for it, so it runs only under ``make loop-step``. At every corner the
@@ -19,21 +20,27 @@ The whole closed loop on transistors over the response would take about 6,800 s 
 model's own code updates on the transistor core instead, with every SAFF of the core deciding at each state.
 
 1. The model (``loop_model_deck``, the controller in d_cosim) takes the loop bench's own tables of A, B and S,
-   one a segment, and the fine lag from the bench's own parked fine-bias run. It starts from preset codes at
-   the settling run's lock point (coarse, F and K), locks, and from 900 ns on CK# is 40 ps later. The step is
-   taken in the middle of a CK# high phase, where the early and the late CK# are both high.
+   one a segment, the fine lag from the bench's own parked fine-bias run, and the main SAFF's aperture offset
+   in place from the model bench's aperture run, which the replay repeats. It starts from preset codes at the
+   settling run's lock point (coarse, F and K), locks, and takes the frequency step at the first CK rising
+   edge from 900 ns on. Each pin is switched from a 533 MHz pulse to a 511.2 MHz pulse that starts at that
+   edge, in the middle of the stretch before it in which CK, CK#, DQS and DQS# all rest, so no edge is made or
+   lost and CK# stays the complement of CK. The edge is counted in the period as the sources write it (1.8762
+   ns), because the exact period lands 13 ps away after 480 cycles.
 2. Every code update from the step to the state after the master's first reversal is recorded with its time,
    with the model's main, guard and fall levels over the last 50 ns before each update. Through a tie Track
    keeps its last direction, so the response climbs or descends first depending on where the dither stood at
    the step. The master is followed in the controller's own frame (coarse code times K plus F), so a carry
    neither moves it nor reverses it.
 3. The transistor core (``core_deck``) starts at the first state's codes, every code register set there with
-   ``.ic``, and CK# 40 ps late from the start. Pwl sources step the codes through the model's states, the coarse
-   codes through their load path. The first state settles for 8 ns from its operating point. Each later state
-   holds for three CK cycles, longer where the model's A + B lies close to a flip point, which the model puts
-   at T/2 plus 40 ps for main and T/2 less 40 ps for fall (until what is left of the fine change is under half
-   that margin), where a segment's fine share moves by more than one fine step
-   (until one step is left), and two cycles more after a coarse change, all within four lags.
+   ``.ic``, and settles at 533 MHz. Its pins take the same frequency step, built the same way, at the first CK
+   rising edge from 8 ns on (8.50 ns). The first state then holds for three cycles of the new period. Pwl
+   sources step the codes through the model's states, the coarse codes through their load path, each update
+   0.9 of a period after a CK rising edge. Each later state holds for three cycles, longer where the model's
+   A + B lies close to the flip point, which the model puts at T/2 plus the aperture offset for main and fall
+   alike (until what is left of the fine change is under half that margin), where a segment's fine share moves
+   by more than one fine step (until one step is left), and two cycles more after a coarse change, all within
+   four lags.
 4. Each state is read over its last two cycles: A + B, the slave on both edges, and the three SAFF decisions
    before each clock edge. The delays are compared with the model evaluated on the same schedule with its lag
    (coarse delays step at the update, fine shares follow the first-order lag). The transistors' delay less the
@@ -57,7 +64,12 @@ The bench prints these figures.
    * - ``step_error_pct``
      - The larger form, printed only with no differing decision and a repeat within 0.5 ps
    * - ``step_cpu_s``
-     - CPU of the model's step run and the replay
+     - CPU of the aperture run, the model's step run and the replay
+
+Attempts 1 to 4 stepped CK# alone by 40 ps later, switched in the middle of a CK# high phase, with the core's
+CK# 40 ps late from the start and the model sampling at the crossing with no aperture offset. The bench no
+longer builds that step, because neither the model nor the core reads it as a 40 ps step (see "Why the SAFFs
+disagree" below).
 
 Attempt 1: replay at tt, short holds
 ------------------------------------
@@ -231,7 +243,8 @@ turn four updates before the model. At ss the main SAFF turns short between 927.
 where the model puts it 40 ps above. At ff the core reads 011 and then 111 where the model reads 110.
 
 A phase step that the model and the core see alike needs both pins of the pair moved together, against a
-reference that the loop does not track, or a frequency step. Neither is built.
+reference that the loop does not track, or a frequency step. The frequency step of attempt 5 moves CK and CK#
+as one pair in the model and in the core.
 
 Cost
 ----
