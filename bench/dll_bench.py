@@ -722,8 +722,8 @@ DQS_AFTER_CK_NS = 0.3
 def step_edge_ns(at_ns, period_ns):
     """The first CK rising edge from at_ns on, where the first longer period of a frequency step starts.
 
-    The edge is counted in the period as the pulse sources write it, to 0.1 ps, because over 480 cycles the
-    exact period lands 0.3 ps away and leaves a short phase.
+    The edge is counted in the period as the pulse sources write it, to 0.1 ps, because after 480 cycles the
+    exact period lands 13 ps away and leaves a short phase.
     """
     written = round(period_ns, 4)
     return 1 + math.ceil((at_ns - 1) / written - 1e-9) * written
@@ -750,8 +750,8 @@ def stepped_pins(volts, pins, early, edge_ns, period_ns, later_ns, duty=0.5):
     for node, arguments, (rest, delay) in zip(pins, early, ((0, 0), (volts, 0), (0, DQS_AFTER_CK_NS),
                                                             (volts, DQS_AFTER_CK_NS))):
         lines += [f"v{node}_early {node}_early 0 pulse({arguments})",
-                  f"v{node}_later {node}_later 0 pulse({rest:g} {volts - rest:g} {edge_ns + delay:.4f}n 50p 50p {high:.4f}n "
-                  f"{later_ns:.4f}n)",
+                  f"v{node}_later {node}_later 0 pulse({rest:g} {volts - rest:g} {edge_ns + delay:.4f}n 50p 50p "
+                  f"{high:.4f}n {later_ns:.4f}n)",
                   f"b{node} {node} 0 v=v({node}_early)*(1-v(freq_step))+v({node}_later)*v(freq_step)"]
     return lines
 

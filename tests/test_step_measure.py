@@ -276,3 +276,17 @@ def test_judged_edges_pair_each_input_edge_with_its_own_sense():
         dll_bench.judged_edges(grid, waves, "s", 4e-9, 5e-9)
     with pytest.raises(KeyError):
         dll_bench.judged_edges(grid, {"v(dqs)": dqs}, "s", 4e-9, 8e-9)
+
+
+def test_loop_model_takes_the_frequency_step_on_every_clock_pin():
+    print("loop_model_deck: the step switches CK, CK#, DQS and DQS#, and a step with a CK gap fails")
+    table = ([300e-12 + 70e-12 * code for code in range(16)], [300e-12 + 8e-12 * code for code in range(16)])
+    edge = dll_bench.step_edge_ns(900.0, 1e3 / 533.0)
+    deck = dll_bench.loop_model_deck(1.8, 533.0, table, 1, 20e-9, frequency_step=(edge, dll_bench.STEP_PERIOD_NS))
+    lines = deck.splitlines()
+    for node in dll_bench.MODEL_PINS:
+        assert f"b{node} {node} 0 v=v({node}_early)*(1-v(freq_step))+v({node}_later)*v(freq_step)" in lines
+        assert not any(line.startswith(f"v{node} {node} 0 ") for line in lines)
+    assert any(line.startswith("vck_later ck_later 0 pulse(0 1.8 901.5760n 50p 50p 0.9281n 1.9562n)") for line in lines)
+    with pytest.raises(SystemExit):
+        dll_bench.loop_model_deck(1.8, 533.0, table, 1, 20e-9, frequency_step=(edge, 1.9562), gap=(600.0, 1000.0))
