@@ -331,6 +331,24 @@ Model lag that does not follow the core after a carry at ff
    model 15 ns after a carry down, and the slave 14.0 ps below it after its load (``build/dev/ff_final``,
    schematic). At tt the same comparison came within 5.5 ps after the carry. Not fixed.
 
+Core that reads long after a carry on the frequency step
+   In the replay of the model's climb after the frequency step at tt, the core's main and fall SAFFs read long
+   on one of the two judged cycles after the carry from coarse 1 and F 27 to coarse 2 and F 5, at A + B of
+   977.7 ps, about 12 ps below where they read long once settled, while the model read short on every vote. The
+   core's delays in that state spread by 1.91 ps over 21.5 ns, so A + B had not settled after the carry
+   (``build/loop_step/tt``, schematic). Not fixed.
+
+Lock before the frequency step read on sampled codes
+   Sampling at the main SAFF's aperture offset, the step run's model dithered between F 22 and 23 before the
+   step. Where fine_a moves from 11 to 12 its bits pass through 8 for one sample, so the lock check before the
+   step saw F fall to 19 and reported no lock (model run in ``build/dev/smoke`` at tt, on the tables of the loop
+   bench run ``build/loop_step/tt``). The check now reads F only where its codes hold for 1 ns.
+
+Frequency step placed on the exact period
+   The pulse sources write the period to 0.1 ps (1.8762 ns), so the CK rising edge at which the step starts,
+   counted in the exact period, fell 13 ps before the 480th edge of the sources and left a short low phase. The
+   step's own test found it before any run. The edge is now counted in the period as written.
+
 Detector lock point past T/2 in the whole loop
    In the whole loop on transistors at tt (make loop-full), Track settled with F dithering between 23 and 24,
    where A + B is 948.8 and 955.5 ps against T/2 of 938.1 ps, so the slave sat at 478.7 ps against 469.0 ps

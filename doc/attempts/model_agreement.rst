@@ -9,9 +9,11 @@ largest difference between the model's and the transistors' change of A + B over
 slave from the first state to the last.
 
 The row is not met. The loop bench prints no ``step_error_pct`` at any corner, because the replay below takes
-more than twice the loop bench's CPU share for it, so it runs only under ``make loop-step``. At every corner the
-transistors' SAFFs decide differently from the model's (12 of 27 decisions at tt, 7 of 18 at ss, 15 of 30 at
-ff), so the replay does not stand for the loop, and no ``step_error_pct`` is given.
+several times the loop bench's CPU share for it, so it runs only under ``make loop-step``. With the frequency
+step at tt (attempt 5) the model and the transistors agree on every decision up to a carry, but 8 decisions
+differ, 6 of them where the model's own votes change within a state near its flip point, and the
+transistors' delay less the model's repeats only within 3.30 ps, so no ``step_error_pct`` is given. The
+frequency step has not been run at ss and ff. The CK# phase step of attempts 1 to 4 differed at every corner.
 
 The replay
 ----------
@@ -249,9 +251,11 @@ as one pair in the model and in the core.
 Cost
 ----
 
-With the present holds the replay simulates 122 ns of the core at tt (749 s of CPU in attempt 2), 83 ns at ss
-and 102 ns at ff (about 540 s and 810 s at the rates of attempts 3 and 4), against the 5 minutes that the loop
-bench can add at tt and ss and the 6 it can add at ff. Three cycles a state is the least that leaves two judged
+With the CK# phase step the replay simulated 122 ns of the core at tt (749 s of CPU in attempt 2), 83 ns at
+ss and 102 ns at ff (about 540 s and 810 s at the rates of attempts 3 and 4). The frequency step at tt
+simulated 148 ns in 1,577 s (attempt 5), because the slave follows every master update as a state of its own
+and the climb took 14 updates. That stands against the 5 minutes that the loop bench can add at tt and ss and
+the 6 it can add at ff. Three cycles a state is the least that leaves two judged
 cycles past an update, and the first state needs 8 ns from its operating point, so the ten states of tt cannot
 come under about 62 ns (about 380 s) whatever the holds. Because of that the loop bench does not run the
 replay. ``make loop-step CORNER=tt`` runs the loop bench with the replay after it, outside CI. The number of
@@ -287,3 +291,175 @@ and F 16 at ss and 3.5 ps below them at coarse 1 and F 18 at tt. The replay show
 to code at tt, from -2.0 to +4.7 ps over F 23 to 27 (states 0 to 4), so the fine law is not a straight line at this
 scale. A table with more fine points, or a lock read as the mean of the dither, might remove most of the offset at
 ss. Neither was tried.
+
+Attempt 5: frequency step at tt
+-------------------------------
+
+The bench's ``run_step`` of commit 9fe052b (the frequency step of the replay above, the model sampling at the
+main SAFF's aperture offset of +9.30 ps from the replay's own aperture run) ran under ``make loop-step
+CORNER=tt`` in ``build/loop_step/tt`` (schematic), on that run's own tables. The loop bench's own figures in
+the same run agree with those of the CI run of commit 3c1b4d0 (``slave_error_ps`` 3.00, ``model_offset_steps``
+-0.37, ``power_mw`` 7.86). From the preset at coarse 1 and F 21 the model locked
+dithering between F 22 and 23, took the step at 901.58 ns, and climbed through a carry at F 27 to coarse 2 and
+F 5, with a slave load in between and the slave's fine code following the master's. It reversed after 14
+updates, from F 9 (A + B of 997.1 ps in its tables, against the new T/2 of 978.1 ps) back to F 8.
+
+.. list-table::
+   :header-rows: 1
+
+   * - State
+     - Codes after the update (coarse, A, B; slave coarse, fine)
+     - Hold, ns
+     - A + B, model / transistors, ps
+     - Slave, model / transistors, ps
+     - SAFFs (main, guard, fall), model / transistors
+     - Repeat, ps
+   * - 0
+     - 1, 12, 11; 1, 11
+     - 5.87
+     - 945.78 / 949.18
+     - 470.33 / 471.85
+     - 111 / 111
+     - 0.63
+   * - 1
+     - 1, 12, 12; 1, 11
+     - 5.87
+     - 949.15 / 950.65
+     - 470.33 / 471.62
+     - 111 / 111
+     - 0.81
+   * - 2
+     - 1, 12, 12; 1, 12
+     - 5.87
+     - 951.19 / 952.48
+     - 473.82 / 473.53
+     - 111 / 111
+     - 0.66
+   * - 3
+     - 1, 13, 12; 1, 12
+     - 5.87
+     - 955.21 / 954.86
+     - 476.08 / 475.53
+     - 111 / 111
+     - 0.80
+   * - 4
+     - 1, 13, 13; 1, 12
+     - 5.87
+     - 961.21 / 958.65
+     - 476.86 / 476.98
+     - 111 / 111
+     - 0.88
+   * - 5
+     - 1, 13, 13; 1, 13
+     - 5.87
+     - 964.17 / 962.84
+     - 480.63 / 479.36
+     - 111 / 111
+     - 0.72
+   * - 6
+     - 1, 14, 13; 1, 13
+     - 5.87
+     - 968.50 / 966.87
+     - 482.98 / 481.68
+     - 111 / 111
+     - 1.00
+   * - 7
+     - 2, 3, 2; 1, 13 (carry)
+     - 21.52
+     - 974.56 / 977.71
+     - 484.22 / 485.57
+     - 111 / 010 and 110
+     - 1.91
+   * - 8
+     - 2, 3, 3; 1, 13
+     - 5.87
+     - 975.04 / 973.68
+     - 484.23 / 485.65
+     - 111 / 111
+     - 0.76
+   * - 9
+     - 2, 3, 3; 2, 3 (slave load)
+     - 17.61
+     - 976.55 / 977.44
+     - 491.70 / 495.66
+     - 111 / 111
+     - 3.30
+   * - 10
+     - 2, 4, 3; 2, 3
+     - 11.74
+     - 982.29 / 982.31
+     - 487.97 / 487.56
+     - x1x / 111
+     - 0.31
+   * - 11
+     - 2, 4, 4; 2, 3
+     - 13.69
+     - 989.21 / 990.03
+     - 487.50 / 487.69
+     - x1x / 010 and 111
+     - 0.61
+   * - 12
+     - 2, 4, 4; 2, 4
+     - 5.87
+     - 989.78 / 990.94
+     - 490.96 / 490.90
+     - x1x / 010
+     - 0.70
+   * - 13
+     - 2, 5, 4; 2, 4
+     - 7.82
+     - 994.40 / 993.80
+     - 493.56 / 493.33
+     - 010 / 010
+     - 0.80
+   * - 14
+     - 2, 4, 4; 2, 4 (reversal)
+     - 13.69
+     - 990.77 / 993.10
+     - 494.34 / 494.83
+     - 
+     - 0.56
+
+The model's figures are on the replay schedule. In the SAFF column, x marks a level that changed within the
+model's votes, and two transistor readings are the levels seen on different judged cycles. The hold of state 0
+is counted from the step's edge at 8.50 ns, after 8.5 ns at 533 MHz from the operating point.
+
+The run gave these figures.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+   * - ``step_updates``
+     - 14
+   * - ``step_decisions_differ``
+     - 8
+   * - ``step_repeat_ps``
+     - 3.30 (at the slave's load, state 9)
+   * - ``step_error_master_pct``
+     - 14.9
+   * - ``step_error_slave_pct``
+     - 12.2
+   * - ``step_error_pct``
+     - not given
+   * - ``step_cpu_s``
+     - 1,632 (aperture run 25 s, model's step run 30 s, replay 1,577 s)
+   * - ``loop_total_cpu_s``
+     - 2,405
+
+Both forms lie within the specification's 20%, but neither stands, for three reasons.
+
+- From state 10 to 12 (A + B of 982 to 990 ps on the model's schedule) the model's main and fall levels change
+  within the 50 ns of votes before the update, so each counts as a differing decision (6 of the 8). The
+  transistors read short at 982.3 ps, read short and long on different cycles at 990.0 ps and long at
+  990.9 ps, so the core's flip point lies near 990 ps, 12 ps past T/2, and the model's near it as well.
+- After the carry (state 7) the transistors read long on one judged cycle of two, main and fall together, at
+  A + B of 977.7 ps, where the model read short on every vote (2 of the 8). The repeat in that state was
+  1.91 ps, so the core had not settled after the carry within the state's 21.5 ns.
+- The transistors' delay less the model's repeated within 0.5 ps in state 10 alone. Outside the carry and the
+  slave's load it spread by 0.56 to 1.00 ps, and by 3.30 ps at the load (state 9), where the slave on
+  transistors stood 4.0 ps above the model.
+
+Up to the carry every decision agrees, and A + B on transistors follows the model within 3.4 ps over the climb.
+ss and ff were not run with the frequency step, because one run at tt took 2,405 s of CPU.
