@@ -664,18 +664,21 @@ which is most of the error. These runs are not made at ss and ff.
      - 9.93
      - reference cycles at 47% and 53% duty (transistors)
 
-Model agreement on a phase step
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+Model agreement on a step
+~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The row ``model_agreement`` is not met, and the loop bench prints no ``step_error_pct``. The comparison is built as
 a replay (``make loop-step``, outside CI): the loop model takes the loop bench's own tables, locks, and takes a
-40 ps step of CK#, and its code updates up to the master's first reversal are played on the transistor core with
-its own SAFFs deciding at each state. The replay costs 720 to 810 s of CPU a corner, more than the loop bench can
-add within 25 minutes a corner. It also shows that the core's SAFFs decide differently from the model's at every
-corner (12 of 27 decisions at tt, 7 of 18 at ss and 15 of 30 at ff), because the model delays CK and CK# as
-separate edges, so that a step of CK# alone opens an 80 ps tie band around T/2, while the core takes CK and CK#
-as one differential pair in every segment and tap. A step that both see alike is needed
-(``doc/attempts/model_agreement.rst``).
+step, and its code updates up to the master's first reversal are played on the transistor core with the core's
+own SAFFs deciding at each state. A step of CK# alone is not one step that the model and the core see alike,
+because the model delays CK and CK# as separate edges, while the core takes them as one differential pair in every
+segment and tap, so 7 to 15 decisions differed at every corner. The replay now takes a frequency step of CK and
+DQS from 533 to 511.2 MHz, which makes T/2 exactly 40 ps longer, and the model samples at the main SAFF's aperture
+offset. At tt (``make loop-step CORNER=tt`` on commit 9fe052b, schematic) every decision before the carry agrees
+and A + B on transistors stays within 3.4 ps of the model, but 8 decisions differ near the flip point and after
+the carry, and the transistors' delay less the model's repeats only within 3.30 ps, so no figure stands (the two
+forms read 14.9% for the master and 12.2% for the slave). The replay took 1,632 s of CPU at tt, more than the
+loop bench can add within 25 minutes a corner (``doc/attempts/model_agreement.rst``).
 
 Whole loop on transistors
 ~~~~~~~~~~~~~~~~~~~~~~~~~

@@ -52,7 +52,7 @@ every unmet row is listed in [signoff/pending](signoff/pending).
 | Runts around a 1 us CK gap (gap_runts) | 0 | 0 | 0 | 0 | model bench |
 | CK cycles to meet T/4 again after the gap (gap_relock) | 200 | 125 | 125 | 125 | model bench |
 | Lock, relock, pulses and drift at 47% and 53% duty (lock_duty, gap_relock_duty, runt_duty, drift_duty) | | not built | not built | not built | pending; the model bench prints each duty's figures under their own names |
-| Model against transistors on a step, % (model_agreement) | 20 | no figure | no figure | no figure | pending: the replay (make loop-step) costs 12 to 14 CPU minutes a corner, and the core's SAFFs decide differently from the model's on a step of CK# alone |
+| Model against transistors on a step, % (model_agreement) | 20 | no figure | no figure | no figure | pending: the replay (make loop-step) costs 12 to 27 CPU minutes a corner, and the core's SAFFs still decide differently from the model's (8 decisions on a frequency step at tt) |
 | Controller power at the tracking activity, mW (power_controller) | 8 | not built | | | pending |
 | Controller bench failures, unknown outputs after reset | 0, 0 | 0, 0 | | | logic bench (Icarus), 29 cases: 28 pass, 1 listed miss (duty_drift) |
 | Flow violations, setup and hold slack (ns) | 0, 0, 0 | 0, 0.182, 0.143 | | | flow bench (stock OpenROAD flow, slow and fast corners, 5% derate, ck timed at 533 MHz) |
