@@ -53,7 +53,7 @@ saff-offset:
 	signoff sim build/saff_offset.toml saff_offset --corner $(CORNER) --out build/saff_offset/$(CORNER)
 
 # Run the loop bench with the frequency step replayed on transistors, outside CI because the replay alone takes
-# about 13 CPU minutes at tt. The configuration is the project's own with one more bench, written under build/.
+# about 27 CPU minutes at tt. The configuration is the project's own with one more bench, written under build/.
 loop-step: cosim
 	mkdir -p build
 	cp $(CONFIG) build/loop_step.toml

@@ -15,8 +15,8 @@ Runs
 
    * - Run
      - Result
-   * - Short check of the deck: the loop deck of commit 35ee54b for 100 ns, preset coarse 3, F 5 and K 22 chosen
-       by hand, ngspice by hand in ``build/loop_short``
+   * - Short check of the deck: the loop deck of commit 35ee54b for 100 ns, preset coarse 3, F 5 and K 22, run
+       with ``ngspice -b`` in ``build/loop_short``
      - The controller left reset and at 15.6 ns loaded coarse 3 on A and B and fine 3 and 2. A + B settled at
        1115 ps, as the tables give for that code. 610 s of CPU (6.1 s a simulated ns).
    * - ``make loop-full CORNER=tt``, commit 35ee54b, LOOP_NS 1020, run folder ``build/loop_full``
