@@ -9,8 +9,8 @@ count, rounded up, and delays DQS by T/4. A strobe gate after S passes the strob
 
 Every figure below is from the schematic (hand-written SPICE with junction areas and estimated wire loads) or
 from the loop model, and each table says which. Nothing is drawn or extracted yet. A figure names the run that made it; ``signoff sim`` runs are
-``signoff sim signoff/goddrstrobe.toml BENCH --corner CORNER``. The CI run of commit 22c5413 repeated every figure
-of the CI run of commit 523b7a1 that the tables below give.
+``signoff sim signoff/goddrstrobe.toml BENCH --corner CORNER``. The CI run of commit 22c5413 repeated every design figure
+of the CI run of commit 523b7a1 that the tables below give (only the CPU times moved).
 
 Pins
 ----

@@ -61,8 +61,8 @@ every unmet row is listed in [signoff/pending](signoff/pending).
 | First strobe edge after 200 ns idle against continuous, ps (plan: 2) | | 1.58 | 2.63 | 0.99 | burst bench (make burst) |
 | Whole closed loop on transistors at tt: locked, slave error (ps), CPU (s) | 1, 20 | 1, 10.1, 5,815 | | | make loop-full, outside CI |
 
-Every figure in the table comes from the CI run of `signoff run` on commit 523b7a1, which the CI run of 22c5413
-repeated to the last digit, except the saff, burst, ss
+Every figure in the table comes from the CI run of `signoff run` on commit 523b7a1, whose design figures the CI run of 22c5413
+repeated exactly (only the CPU times moved), except the saff, burst, ss
 cold and whole-loop rows, which come from `signoff sim` and make runs outside CI that the datasheet names. Every
 figure is from the schematic or the model, as the last column says.
 
