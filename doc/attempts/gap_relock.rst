@@ -83,3 +83,7 @@ ss and +1.85 ps at ff, each found to 0.2 ps.
    * - ff
      - signoff sim, bench model, commit 198ac7d, run folder build/fault_model_ff
      - 124.7 cycles, met (model)
+   * - tt, ss, ff
+     - CI runs of ``signoff run`` on commits 523b7a1 and 22c5413, bench model
+     - 124.7 cycles at every corner, met (model). With the SAFF fault planted (22c5413 only), 638.2 cycles or
+       more at every corner, missed, so the fault is caught.
