@@ -80,9 +80,10 @@ loop-step: cosim
 	$(call extra_bench,loop_step,loop-step,CORE_CELLS,90)
 	signoff sim build/loop_step.toml loop_step --corner $(CORNER) --out build/loop_step/$(CORNER)
 
-# Run the mismatch bench's 12 samples at tt and print the sigma of each stage over them, whatever the row's verdict
+# Run the mismatch bench's 12 samples at tt, one at a time, and print the sigma of each stage over them, whatever
+# the row's verdict
 mismatch:
-	status=0; signoff sim $(CONFIG) mismatch --corner tt --out build/mismatch || status=$$?; \
+	status=0; signoff sim $(CONFIG) mismatch --corner tt -j 1 --out build/mismatch || status=$$?; \
 		$(PYTHON) bench/dll_bench.py mismatch-sigma build/mismatch/spec/mismatch && exit $$status
 
 # Run one block bench at one corner. No row reads the gate, burst and power figures, so CI leaves them out.

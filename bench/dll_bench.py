@@ -688,9 +688,10 @@ def run_mismatch(env):
     period_ns = 1e3 / CK_MHZ
     nets = {segment: stage_nets(segment) for segment in "abs"}
     nodes = list(dict.fromkeys(["v(ck)", "v(ckb)", *(node for pairs in nets.values() for pair in pairs
-                                                    for node in pair if node)]))
+                                                    for node in pair if node), *BIAS_NODES]))
     start = MISMATCH_SETTLE_NS
     stop = start + MISMATCH_CYCLES * period_ns
+    say(f"sample seed {os.environ.get('SIGNOFF_SEED', 'unset')}")
     say(f"core at coarse 1, fine 11, 10 and 11, judged from {start:.2f} to {stop:.2f} ns")
     try:
         time_, wave, cpu = run_core(env, folder / "core", MISMATCH_CODES, stop + 0.6, nodes=nodes, held=True)
@@ -713,6 +714,15 @@ def run_mismatch(env):
             raise SystemExit(f"dll_bench: mismatch core run, segment {segment}: {error}") from None
         for sense in ("rise", "fall"):
             figure(f"delay_{segment}_{sense}_ps", measure.mean(delays[segment][sense]) * 1e12)
+
+    # Print each segment's bias levels over the judged window
+    for segment in "abs":
+        for name, node in (("vctrl", f"v(xdut.xseg{segment}.vctrl)"), ("vbn", f"v(xdut.xseg{segment}.xfine.vbn)")):
+            try:
+                level = measure.window_average(time_, wave[node], start * 1e-9, stop * 1e-9)
+            except measure.MeasureError as error:
+                raise SystemExit(f"dll_bench: mismatch core run, {node}: {error}") from None
+            figure(f"{name}_{segment}_mv", level * 1e3)
     offset, spent = saff_offset(env, folder / "offset", MISMATCH_BRACKET_PS, MISMATCH_HALVINGS, "saff_offset")
     master = [measure.mean_delay(delays[segment]) for segment in "ab"]
     figure("segment_skew_ps", measure.half_master_skew(measure.mean_delay(delays["s"]), *master) * 1e12)
@@ -742,8 +752,29 @@ def sample_figures(logs):
     return found
 
 
+def bias_split(found):
+    """The fine stage's delay sigma split into the share that its segment's vctrl and vbn explain and the rest.
+
+    One fit of the fine stage's delay on vctrl and vbn with an intercept covers every segment and sample, and each
+    part's sigma is pooled over the segments like the stages' own.
+    """
+    delays, vctrl, vbn = ([found[f"{name}_{segment}_{unit}"] for segment in "abs"]
+                          for name, unit in (("stage_fine", "ps"), ("vctrl", "mv"), ("vbn", "mv")))
+    counts = [len(values) for values in (*delays, *vctrl, *vbn)]
+    if len(set(counts)) != 1:
+        raise measure.MeasureError("the samples do not all print the fine stage's delay, vctrl and vbn")
+    fit = measure.bias_fit(sum(delays, []), sum(vctrl, []), sum(vbn, []))
+    samples = counts[0]
+    each = [slice(index * samples, (index + 1) * samples) for index in range(3)]
+    return {"sigma_bias_ps": measure.pooled_sigma([fit["fitted"][part] for part in each]),
+            "sigma_cells_ps": measure.pooled_sigma([fit["residual"][part] for part in each]),
+            "fine_slope_vctrl_ps_per_mv": fit["slopes"][0], "fine_slope_vbn_ps_per_mv": fit["slopes"][1],
+            "sigma_vctrl_mv": measure.pooled_sigma(vctrl), "sigma_vbn_mv": measure.pooled_sigma(vbn)}
+
+
 def mismatch_sigmas(folder):
-    """The sigma of each stage over the samples, pooled over the three segments, and of the segments and skews."""
+    """The sigma of each stage over the samples, pooled over the three segments, the fine stage's split by source,
+    and the sigma of the segments and skews."""
     logs = sorted(Path(folder).glob("*_sample_*/command.log"), key=lambda path: int(path.parent.name.split("_")[-1]))
     if len(logs) < 2:
         raise SystemExit(f"dll_bench: fewer than two mismatch samples under {folder}")
@@ -754,6 +785,9 @@ def mismatch_sigmas(folder):
             each = [measure.sigma(found[f"stage_{stage}_{segment}_ps"]) for segment in "abs"]
             pooled = math.sqrt(sum(value ** 2 for value in each) / 3)
             print(f"sigma_{stage}_ps = {pooled:.3f} (A {each[0]:.2f}, B {each[1]:.2f}, S {each[2]:.2f})")
+            if stage == "fine":
+                for name, value in bias_split(found).items():
+                    print(f"{name} = {value:.3f}")
         for name in [f"delay_{segment}_{sense}_ps" for segment in "abs" for sense in ("rise", "fall")] + \
                 ["saff_offset_ps", "segment_skew_ps", "skew_rise_ps", "skew_fall_ps", "skew_ps"]:
             print(f"sigma_{name} = {measure.sigma(found[name]):.3f}")

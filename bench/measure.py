@@ -867,6 +867,62 @@ def sigma(values):
     return math.sqrt(sum((value - centre) ** 2 for value in values) / (len(values) - 1))
 
 
+def window_average(time, wave, start, stop):
+    """Time-weighted mean of a wave between start and stop; fails with fewer than two samples inside."""
+    time = numpy.asarray(time, dtype=float)
+    wave = numpy.asarray(wave, dtype=float)
+    if time.shape != wave.shape:
+        raise MeasureError("time and wave differ in length")
+    inside = (time >= start) & (time <= stop)
+    if stop <= start or numpy.count_nonzero(inside) < 2:
+        raise MeasureError("fewer than two samples in the averaging window")
+    if not numpy.all(numpy.isfinite(wave[inside])):
+        raise MeasureError("a value is not a number")
+    return float(numpy.trapezoid(wave[inside], time[inside]) / (time[inside][-1] - time[inside][0]))
+
+
+def pooled_sigma(groups):
+    """Root mean square of each group's sigma, which is the spread about each group's own mean."""
+    if not groups:
+        raise MeasureError("no group for a pooled sigma")
+    return math.sqrt(sum(sigma(values) ** 2 for values in groups) / len(groups))
+
+
+BIAS_FIT_CONDITION = 1e-6
+
+
+def bias_fit(delays, first, second):
+    """Least-squares fit of delays on two bias levels with an intercept.
+
+    Returns the intercept and both slopes, the fitted delays and the residuals. Fails with fewer than five points
+    (two degrees of freedom left), on values that are not numbers, on unequal lengths and where the two levels do
+    not vary independently.
+    """
+    try:
+        columns = [numpy.asarray(values, dtype=float) for values in (delays, first, second)]
+    except (TypeError, ValueError):
+        raise MeasureError("a delay or bias level is not a number") from None
+    if any(column.ndim != 1 for column in columns) or len({column.size for column in columns}) != 1:
+        raise MeasureError("delays and bias levels differ in length")
+    if columns[0].size < 5:
+        raise MeasureError(f"{columns[0].size} points for a fit of three terms; at least five needed")
+    if not all(numpy.all(numpy.isfinite(column)) for column in columns):
+        raise MeasureError("a delay or bias level is not a number")
+    # Judge the rank on centred levels scaled to one, so that millivolts and volts read alike
+    centred = numpy.column_stack([column - column.mean() for column in columns[1:]])
+    scale = numpy.sqrt(numpy.mean(centred ** 2, axis=0))
+    if numpy.any(scale == 0):
+        raise MeasureError("a bias level does not vary, so the fit is singular")
+    singular = numpy.linalg.svd(centred / scale, compute_uv=False)
+    if singular[-1] < BIAS_FIT_CONDITION * singular[0]:
+        raise MeasureError("the two bias levels move together, so the fit is singular")
+    design = numpy.column_stack([numpy.ones(columns[0].size), *columns[1:]])
+    terms, _, _, _ = numpy.linalg.lstsq(design, columns[0], rcond=None)
+    fitted = design @ terms
+    return {"intercept": float(terms[0]), "slopes": (float(terms[1]), float(terms[2])), "fitted": fitted,
+            "residual": columns[0] - fitted}
+
+
 def window_pulses(edges, start, stop):
     """Widths of the high pulses that rise and fall between start and stop, in order. A pulse that rises in the
     window and has not fallen by its end fails, as do two edges of one sense in a row."""
