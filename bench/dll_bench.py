@@ -507,6 +507,10 @@ POWER_CODES = {"coarse": 1, "fine_a": 11, "fine_b": 10, "coarse_s": 1, "fine_s":
 POWER_SETTLE_NS = 10.0
 POWER_CYCLES = 10
 POWER_AGREEMENT = 0.01
+# Fine codes at which each group's current is printed, all three segments at the lock point's coarse code.
+# Currents settle with the codes held, so four cycles give the same mean as ten.
+POWER_FINE_CODES = (0, 11, 15)
+POWER_CODE_CYCLES = 4
 # Supply group of each block of the core, and of each block inside a segment, which joins the segment's name
 CORE_GROUPS = {"bias_ref": "bias", "tap": "taps", "saff": "saffs", "saff_dummy": "dummies", "tap_dummy": "dummies",
                "entry_dummy": "dummies"}
@@ -607,11 +611,10 @@ def power_deck(env, codes, stop_ns):
     ])
 
 
-def power_figures(path, groups, whole, volts, start, stop):
-    """Each group's power, their total and its error against the whole core's, from the split run.
+def group_currents(path, groups, start, stop):
+    """Each group's mean supply current from a split run, and the largest spread of a segment's delays.
 
-    whole is the core's power on one supply over the same window. The segments' delays must repeat within the
-    spread limit over the window.
+    The segments' delays must repeat within the spread limit over the window.
     """
     names = [node for segment in "abs" for node in POWER_PATHS[segment]]
     currents = [f"i(vp_{group})" for group in groups]
@@ -627,7 +630,16 @@ def power_figures(path, groups, whole, volts, start, stop):
         worst = max(worst, measure.spread(picked["rise"]), measure.spread(picked["fall"]))
     if worst > SPREAD_LIMIT:
         raise measure.MeasureError(f"the delays did not repeat: a spread of {worst * 1e12:.2f} ps")
-    powers = {group: measure.average_power(time_, wave[f"i(vp_{group})"], volts, start, stop) for group in groups}
+    return {group: measure.average_current(time_, wave[f"i(vp_{group})"], start, stop) for group in groups}, worst
+
+
+def power_figures(path, groups, whole, volts, start, stop):
+    """Each group's power, their total and its error against the whole core's, from the split run.
+
+    whole is the core's power on one supply over the same window.
+    """
+    currents, worst = group_currents(path, groups, start, stop)
+    powers = {group: current * volts for group, current in currents.items()}
     total = sum(powers.values())
     if whole <= 0:
         raise measure.MeasureError("the whole core's power is not positive")
@@ -636,8 +648,16 @@ def power_figures(path, groups, whole, volts, start, stop):
             "power_split_error_pct": (total / whole - 1) * 100, "power_spread_ps": worst * 1e12}
 
 
+def code_figures(path, groups, code, start, stop):
+    """Each group's supply current and their sum in uA at one fine code, from a split run."""
+    currents, _ = group_currents(path, groups, start, stop)
+    return {**{f"current_{group}_code{code}_ua": value * 1e6 for group, value in currents.items()},
+            f"current_blocks_code{code}_ua": sum(currents.values()) * 1e6}
+
+
 def run_power(env):
-    """Power by block at 533 MHz with the codes near the lock point, against the same core on one supply."""
+    """Power by block at 533 MHz with the codes near the lock point, against the same core on one supply, then each
+    block's current with every segment at each of a few fine codes."""
     folder = Path(env["SIGNOFF_DIR"])
     volts = float(env["SIGNOFF_VDD"])
     period = 1e-6 / CK_MHZ
@@ -655,6 +675,23 @@ def run_power(env):
     figure("power_cpu_s", cpu + spent)
     if abs(figures["power_split_error_pct"]) > POWER_AGREEMENT * 100:
         raise SystemExit(f"dll_bench: the blocks add up to {figures['power_split_error_pct']:+.2f}% of the core's power")
+
+    # Run each fine code on every segment at the lock point's coarse code
+    code_stop = start + POWER_CODE_CYCLES * period
+    spent = 0.0
+    for code in POWER_FINE_CODES:
+        codes = {"coarse": POWER_CODES["coarse"], "coarse_s": POWER_CODES["coarse"],
+                 "fine_a": code, "fine_b": code, "fine_s": code}
+        say(f"core with a supply a block, every segment at coarse {codes['coarse']}, fine {code}")
+        _, cpu = ngspice(power_deck(env, codes, code_stop * 1e9 + 0.3), folder / f"code{code}", "power")
+        spent += cpu
+        try:
+            found = code_figures(folder / f"code{code}" / "power.txt", groups, code, start, code_stop)
+        except measure.MeasureError as error:
+            raise SystemExit(f"dll_bench: power at fine code {code}: {error}") from None
+        for name, value in found.items():
+            figure(name, value)
+    figure("power_codes_cpu_s", spent)
 
 
 # Mismatch

@@ -1,5 +1,7 @@
 """Measurement code tests"""
 
+import math
+import re
 import sys
 from pathlib import Path
 
@@ -736,6 +738,98 @@ def test_power_by_block_of_known_currents(tmp_path):
         "power_split_error_pct"] == pytest.approx(-50, abs=0.01)
     assert dll_bench.power_figures(tmp_path / "power.txt", groups, 1.8 * 1.75e-3, 1.8, 8e-9, 20e-9)[
         "power_split_error_pct"] == pytest.approx(100, abs=0.01)
+
+
+def test_average_current_of_known_current():
+    print("average_current: 1 mA then 3 mA drawn, the mean over each window and across the step")
+    time = numpy.linspace(0, 10e-9, 1001)
+    current = numpy.where(time < 5e-9, -1e-3, -3e-3)
+    assert measure.average_current(time, current, 1e-9, 4e-9) == pytest.approx(1e-3)
+    assert measure.average_current(time, current, 6e-9, 9e-9) == pytest.approx(3e-3)
+    assert measure.average_current(time, current, 3e-9, 7e-9) == pytest.approx(2e-3, rel=0.01)
+    # a source that delivers current back reads negative
+    assert measure.average_current(time, -current, 1e-9, 4e-9) == pytest.approx(-1e-3)
+
+
+def test_average_current_fails_on_an_empty_window_or_a_bad_value():
+    time = numpy.linspace(0, 10e-9, 11)
+    with pytest.raises(measure.MeasureError):
+        measure.average_current(time, -numpy.ones(11), 20e-9, 30e-9)
+    with pytest.raises(measure.MeasureError):
+        measure.average_current(time, -numpy.ones(10), 0, 10e-9)
+    current = -numpy.ones(11)
+    current[4] = math.inf
+    with pytest.raises(measure.MeasureError):
+        measure.average_current(time, current, 0, 10e-9)
+
+
+def test_code_currents_of_known_currents(tmp_path):
+    print("code_figures: each group's current in uA at one code, named by the code, and their sum")
+    import dll_bench
+    groups = ["a_d2c", "b_d2c", "s_d2c", "bias"]
+    power_run(tmp_path / "power.txt", groups, [146e-6, 79.5e-6, 203e-6, 80e-6],
+              {"a": 300e-12, "b": 320e-12, "s": 450e-12})
+    found = dll_bench.code_figures(tmp_path / "power.txt", groups, 11, 8e-9, 20e-9)
+    assert found["current_a_d2c_code11_ua"] == pytest.approx(146, rel=1e-3)
+    assert found["current_b_d2c_code11_ua"] == pytest.approx(79.5, rel=1e-3)
+    assert found["current_s_d2c_code11_ua"] == pytest.approx(203, rel=1e-3)
+    assert found["current_bias_code11_ua"] == pytest.approx(80, rel=1e-3)
+    assert found["current_blocks_code11_ua"] == pytest.approx(508.5, rel=1e-3)
+    assert set(found) == {*(f"current_{group}_code11_ua" for group in groups), "current_blocks_code11_ua"}
+
+
+def test_code_currents_fail_on_a_missing_column_or_stopped_output(tmp_path):
+    import dll_bench
+    groups = ["a_d2c", "bias"]
+    power_run(tmp_path / "power.txt", groups, [1e-4, 1e-4], {"a": 300e-12, "b": 320e-12, "s": 450e-12})
+    with pytest.raises(measure.MeasureError):
+        dll_bench.code_figures(tmp_path / "power.txt", [*groups, "s_d2c"], 0, 8e-9, 20e-9)
+    with pytest.raises(measure.MeasureError):
+        dll_bench.code_figures(tmp_path / "absent.txt", groups, 0, 8e-9, 20e-9)
+    text = (tmp_path / "power.txt").read_text().splitlines()
+    column = text[0].split().index("v(end_p)")
+    rows = [line.split() for line in text[1:]]
+    for row in rows:
+        if float(row[0]) > 12e-9:
+            row[column] = "1"
+    (tmp_path / "stopped.txt").write_text(text[0] + "\n" + "\n".join(" ".join(row) for row in rows) + "\n")
+    with pytest.raises(measure.MeasureError):
+        dll_bench.code_figures(tmp_path / "stopped.txt", groups, 0, 8e-9, 20e-9)
+
+
+def test_power_runs_every_fine_code_on_every_segment(tmp_path, monkeypatch):
+    print("run_power: after the lock point, one split run a fine code with all three segments at it")
+    import dll_bench
+    decks = []
+
+    def core(env, folder, codes, stop_ns, **options):
+        return numpy.array([0.0, 1.0]), {"i(vsup)": numpy.array([-1e-3, -1e-3])}, 1.0
+
+    def split(deck, folder, name, deck_path=None):
+        decks.append((folder.name, deck))
+        return "", 2.0
+
+    def figures(path, groups, whole, volts, start, stop):
+        return {"power_split_error_pct": 0.0}
+
+    def currents(path, groups, code, start, stop):
+        return {f"current_bias_code{code}_ua": 80.0}
+
+    monkeypatch.setattr(dll_bench, "run_core", core)
+    monkeypatch.setattr(dll_bench, "ngspice", split)
+    monkeypatch.setattr(dll_bench, "power_figures", figures)
+    monkeypatch.setattr(dll_bench, "code_figures", currents)
+    monkeypatch.setattr(dll_bench.measure, "average_power", lambda *args: 1.8e-3)
+    dll_bench.run_power({"SIGNOFF_DIR": str(tmp_path), "SIGNOFF_VDD": "1.8", "SIGNOFF_HEADER": "header.spice",
+                         "SIGNOFF_NETLIST": "cells.spice", "SIGNOFF_CORNER": "tt"})
+    assert [name for name, _ in decks] == ["split", "code0", "code11", "code15"]
+    for (name, deck), code in zip(decks[1:], (0, 11, 15)):
+        levels = {line.split()[0][1:]: float(line.split()[3]) for line in deck.splitlines()
+                  if re.match(r"v(fa|fb|fs|cm|cb|cs)[0-3] ", line)}
+        for bus in ("fa", "fb", "fs"):
+            assert sum(1 << bit for bit in range(4) if levels[f"{bus}{bit}"] > 0.9) == code
+        for bus in ("cm", "cb", "cs"):
+            assert sum(1 << bit for bit in range(4) if levels[f"{bus}{bit}"] > 0.9) == dll_bench.POWER_CODES["coarse"]
 
 
 def test_power_by_block_needs_repeating_delays_and_every_column(tmp_path):

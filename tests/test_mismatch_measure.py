@@ -4,6 +4,7 @@ import math
 import sys
 from pathlib import Path
 
+import numpy
 import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "bench"))
@@ -138,3 +139,137 @@ def test_mismatch_search_ends_on_a_half_picosecond_bracket():
     final = 2 * dll_bench.MISMATCH_BRACKET_PS / 2 ** dll_bench.MISMATCH_HALVINGS
     assert final == pytest.approx(0.5)
     assert dll_bench.MISMATCH_BRACKET_PS / final == int(dll_bench.MISMATCH_BRACKET_PS / final)
+
+
+def test_window_average_weighs_by_time():
+    print("window_average: a 0 to 1 V ramp over 10 ns, sampled unevenly, averages 0.3 V from 2 to 4 ns")
+    time = numpy.concatenate([numpy.linspace(0, 3e-9, 301), numpy.linspace(3.5e-9, 10e-9, 14)])
+    ramp = time / 10e-9
+    assert measure.window_average(time, ramp, 2e-9, 4e-9) == pytest.approx(0.3, abs=1e-3)
+    assert measure.window_average(time, 1 - ramp, 2e-9, 4e-9) == pytest.approx(0.7, abs=1e-3)
+
+
+def test_window_average_fails_on_an_empty_window_or_a_bad_value():
+    time = numpy.linspace(0, 10e-9, 11)
+    with pytest.raises(measure.MeasureError):
+        measure.window_average(time, time, 20e-9, 30e-9)
+    with pytest.raises(measure.MeasureError):
+        measure.window_average(time, time[:-1], 0, 10e-9)
+    wave = numpy.ones(11)
+    wave[3] = math.nan
+    with pytest.raises(measure.MeasureError):
+        measure.window_average(time, wave, 0, 10e-9)
+
+
+def test_pooled_sigma_takes_each_group_about_its_own_mean():
+    # Groups 1, 3 and 101, 105: sigmas sqrt(2) and sqrt(8), pooled sqrt(5), though the groups lie 100 apart
+    assert measure.pooled_sigma([[1, 3], [101, 105]]) == pytest.approx(math.sqrt(5))
+    with pytest.raises(measure.MeasureError):
+        measure.pooled_sigma([])
+    with pytest.raises(measure.MeasureError):
+        measure.pooled_sigma([[1, 3], [2]])
+
+
+def bias_points(count=36, slopes=(0.8, -0.3), intercept=200.0, residual_sigma=1.5):
+    """Fine-stage delays (ps) from vctrl and vbn (mV) by known slopes, plus a residual made orthogonal to both
+    levels and to the intercept, so that a least-squares fit returns the slopes and the residual exactly."""
+    draw = numpy.random.default_rng(7)
+    vctrl = 110 + 6 * draw.standard_normal(count)
+    vbn = 520 + 11 * draw.standard_normal(count) + 0.5 * (vctrl - 110)
+    design = numpy.column_stack([numpy.ones(count), vctrl, vbn])
+    noise = draw.standard_normal(count)
+    noise -= design @ numpy.linalg.lstsq(design, noise, rcond=None)[0]
+    residual = residual_sigma * noise / noise.std(ddof=1)
+    return intercept + slopes[0] * vctrl + slopes[1] * vbn + residual, vctrl, vbn, residual
+
+
+def test_bias_fit_returns_known_slopes_and_residual():
+    print("bias_fit: delays built from 0.8 and -0.3 ps/mV plus a known residual give them back")
+    delays, vctrl, vbn, residual = bias_points()
+    fit = measure.bias_fit(delays, vctrl, vbn)
+    assert fit["slopes"][0] == pytest.approx(0.8, abs=1e-9)
+    assert fit["slopes"][1] == pytest.approx(-0.3, abs=1e-9)
+    assert fit["intercept"] == pytest.approx(200.0, abs=1e-6)
+    assert numpy.allclose(fit["residual"], residual, atol=1e-9)
+    assert numpy.allclose(fit["fitted"] + fit["residual"], delays)
+    # Swap the levels and each slope follows its own level
+    swapped = measure.bias_fit(delays, vbn, vctrl)
+    assert swapped["slopes"] == pytest.approx((-0.3, 0.8), abs=1e-9)
+    # Double the slopes and flip a sign, and the fit reads both
+    doubled, _, _, _ = bias_points(slopes=(1.6, 0.3))
+    assert measure.bias_fit(doubled, vctrl, vbn)["slopes"] == pytest.approx((1.6, 0.3), abs=1e-9)
+
+
+def test_bias_fit_fails_with_too_few_points_or_a_singular_fit():
+    delays, vctrl, vbn, _ = bias_points()
+    with pytest.raises(measure.MeasureError, match="at least five"):
+        measure.bias_fit(delays[:4], vctrl[:4], vbn[:4])
+    with pytest.raises(measure.MeasureError, match="singular"):
+        measure.bias_fit(delays, vctrl, 2 * vctrl + 300)
+    with pytest.raises(measure.MeasureError, match="singular"):
+        measure.bias_fit(delays, vctrl, numpy.full_like(vbn, 520.0))
+
+
+def test_bias_fit_fails_on_a_garbled_or_missing_input():
+    delays, vctrl, vbn, _ = bias_points()
+    bad = delays.copy()
+    bad[5] = math.nan
+    with pytest.raises(measure.MeasureError):
+        measure.bias_fit(bad, vctrl, vbn)
+    with pytest.raises(measure.MeasureError):
+        measure.bias_fit(delays, vctrl[:-1], vbn)
+    with pytest.raises(measure.MeasureError):
+        measure.bias_fit(delays, vctrl, ["520"] * 35 + ["high"])
+    with pytest.raises(measure.MeasureError):
+        measure.bias_fit(delays, vctrl, [])
+
+
+def split_samples(slopes=(0.8, -0.3)):
+    """The figures of 12 samples for bias_split, with each segment offset as its code would set it."""
+    delays, vctrl, vbn, residual = bias_points(slopes=slopes)
+    found = {}
+    for index, segment in enumerate("abs"):
+        part = slice(12 * index, 12 * (index + 1))
+        found[f"stage_fine_{segment}_ps"] = list(delays[part])
+        found[f"vctrl_{segment}_mv"] = list(vctrl[part])
+        found[f"vbn_{segment}_mv"] = list(vbn[part])
+    return found, delays - residual, residual
+
+
+def test_bias_split_pools_each_part_over_the_segments():
+    print("bias_split: the bias and cell sigmas of known fitted delays and residuals, pooled by segment")
+    import dll_bench
+    found, fitted, residual = split_samples()
+    split = dll_bench.bias_split(found)
+    parts = [slice(12 * index, 12 * (index + 1)) for index in range(3)]
+    assert split["sigma_bias_ps"] == pytest.approx(measure.pooled_sigma([fitted[part] for part in parts]))
+    assert split["sigma_cells_ps"] == pytest.approx(measure.pooled_sigma([residual[part] for part in parts]))
+    assert split["fine_slope_vctrl_ps_per_mv"] == pytest.approx(0.8)
+    assert split["fine_slope_vbn_ps_per_mv"] == pytest.approx(-0.3)
+    # The bias share grows with the slopes while the cells' stays
+    doubled = dll_bench.bias_split(split_samples(slopes=(1.6, -0.6))[0])
+    assert doubled["sigma_bias_ps"] == pytest.approx(2 * split["sigma_bias_ps"], rel=1e-6)
+    assert doubled["sigma_cells_ps"] == pytest.approx(split["sigma_cells_ps"], rel=1e-6)
+
+
+def test_bias_split_fails_when_a_sample_lacks_a_bias_level():
+    import dll_bench
+    found, _, _ = split_samples()
+    found["vbn_s_mv"] = found["vbn_s_mv"][:-1]
+    with pytest.raises(measure.MeasureError):
+        dll_bench.bias_split(found)
+    del found["vbn_s_mv"]
+    with pytest.raises(KeyError):
+        dll_bench.bias_split(found)
+
+
+def test_mismatch_sigmas_fail_without_the_bias_levels(tmp_path):
+    import dll_bench
+    for index in (1, 2, 3):
+        path = tmp_path / f"tt_sample_{index}" / "command.log"
+        path.parent.mkdir()
+        path.write_text("".join(f"stage_{stage}_{segment}_ps = {100 + index * (1 + 0.1 * number)}\n"
+                                for number, segment in enumerate("abs") for stage in dll_bench.MISMATCH_STAGES)
+                        + "skew_ps = 1.0\n")
+    with pytest.raises(SystemExit, match="vctrl_a_mv"):
+        dll_bench.mismatch_sigmas(tmp_path)
