@@ -15,7 +15,7 @@ define extra_bench
 		'$($(3))' >> build/$(1).toml
 endef
 
-.PHONY: all cosim test devices logic model model-halved-step model-frequency-step saff-offset mismatch loop loop-step loop-full burst power segment psr saff gate bias signoff pending ci plots clean
+.PHONY: all cosim test devices logic model model-halved-step model-frequency-step saff-offset mismatch mismatch-24 loop loop-step loop-full burst power segment psr saff gate bias signoff pending ci plots clean
 
 all: cosim
 
@@ -85,6 +85,17 @@ loop-step: cosim
 mismatch:
 	status=0; signoff sim $(CONFIG) mismatch --corner tt -j 1 --out build/mismatch || status=$$?; \
 		$(PYTHON) bench/dll_bench.py mismatch-sigma build/mismatch/spec/mismatch && exit $$status
+
+# Run the mismatch bench's samples with seeds 13 to 36 at tt, one at a time, outside CI because they take about
+# 45 CPU minutes, and print the sigma of each stage over those 24 and then over all 36. signoff numbers a sample's
+# seed by its place, and --seed moves the whole draw to ten thousand times that value plus the place, so seeds 13
+# to 36 come only as the last 24 of 36 samples. The row's verdict is over all 36.
+mismatch-24:
+	status=0; signoff sim $(CONFIG) mismatch --corner tt -j 1 --samples 36 --out build/mismatch_36 || status=$$?; \
+		rm -rf build/mismatch_24 && mkdir -p build/mismatch_24 && \
+		for place in $$(seq 13 36); do ln -s ../mismatch_36/spec/mismatch/tt_sample_$$place build/mismatch_24/; done && \
+		$(PYTHON) bench/dll_bench.py mismatch-sigma build/mismatch_24 && \
+		$(PYTHON) bench/dll_bench.py mismatch-sigma build/mismatch_36/spec/mismatch && exit $$status
 
 # Run one block bench at one corner. No row reads the gate, burst and power figures, so CI leaves them out.
 segment psr saff bias gate burst power:

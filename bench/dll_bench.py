@@ -508,7 +508,8 @@ POWER_SETTLE_NS = 10.0
 POWER_CYCLES = 10
 POWER_AGREEMENT = 0.01
 # Fine codes at which each group's current is printed, all three segments at the lock point's coarse code.
-# Currents settle with the codes held, so four cycles give the same mean as ten.
+# Four cycles are enough with the codes held: at code 11, segment A's groups and the taps read within 0.7% of the
+# ten-cycle run at the lock point (power bench, tt, commit 81cad17, schematic).
 POWER_FINE_CODES = (0, 11, 15)
 POWER_CODE_CYCLES = 4
 # Supply group of each block of the core, and of each block inside a segment, which joins the segment's name
@@ -829,6 +830,12 @@ def mismatch_sigmas(folder):
                 ["saff_offset_ps", "segment_skew_ps", "skew_rise_ps", "skew_fall_ps", "skew_ps"]:
             print(f"sigma_{name} = {measure.sigma(found[name]):.3f}")
         print(f"three_sigma_skew_ps = {3 * measure.sigma(found['skew_ps']):.3f}")
+
+        # Print the bounds that the row judges, three sigma either side of the mean
+        centre, spread = measure.mean(found["skew_ps"]), 3 * measure.sigma(found["skew_ps"])
+        print(f"mean_skew_ps = {centre:.3f}")
+        print(f"skew_low_ps = {centre - spread:.3f}")
+        print(f"skew_high_ps = {centre + spread:.3f}")
     except (KeyError, measure.MeasureError) as error:
         raise SystemExit(f"dll_bench: mismatch samples under {folder}: {error}") from None
 
