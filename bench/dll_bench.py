@@ -507,6 +507,11 @@ POWER_CODES = {"coarse": 1, "fine_a": 11, "fine_b": 10, "coarse_s": 1, "fine_s":
 POWER_SETTLE_NS = 10.0
 POWER_CYCLES = 10
 POWER_AGREEMENT = 0.01
+# Fine codes at which each group's current is printed, all three segments at the lock point's coarse code.
+# Four cycles are enough with the codes held: at code 11, segment A's groups and the taps read within 0.7% of the
+# ten-cycle run at the lock point (power bench, tt, commit 81cad17, schematic).
+POWER_FINE_CODES = (0, 11, 15)
+POWER_CODE_CYCLES = 4
 # Supply group of each block of the core, and of each block inside a segment, which joins the segment's name
 CORE_GROUPS = {"bias_ref": "bias", "tap": "taps", "saff": "saffs", "saff_dummy": "dummies", "tap_dummy": "dummies",
                "entry_dummy": "dummies"}
@@ -607,11 +612,10 @@ def power_deck(env, codes, stop_ns):
     ])
 
 
-def power_figures(path, groups, whole, volts, start, stop):
-    """Each group's power, their total and its error against the whole core's, from the split run.
+def group_currents(path, groups, start, stop):
+    """Each group's mean supply current from a split run, and the largest spread of a segment's delays.
 
-    whole is the core's power on one supply over the same window. The segments' delays must repeat within the
-    spread limit over the window.
+    The segments' delays must repeat within the spread limit over the window.
     """
     names = [node for segment in "abs" for node in POWER_PATHS[segment]]
     currents = [f"i(vp_{group})" for group in groups]
@@ -627,7 +631,16 @@ def power_figures(path, groups, whole, volts, start, stop):
         worst = max(worst, measure.spread(picked["rise"]), measure.spread(picked["fall"]))
     if worst > SPREAD_LIMIT:
         raise measure.MeasureError(f"the delays did not repeat: a spread of {worst * 1e12:.2f} ps")
-    powers = {group: measure.average_power(time_, wave[f"i(vp_{group})"], volts, start, stop) for group in groups}
+    return {group: measure.average_current(time_, wave[f"i(vp_{group})"], start, stop) for group in groups}, worst
+
+
+def power_figures(path, groups, whole, volts, start, stop):
+    """Each group's power, their total and its error against the whole core's, from the split run.
+
+    whole is the core's power on one supply over the same window.
+    """
+    currents, worst = group_currents(path, groups, start, stop)
+    powers = {group: current * volts for group, current in currents.items()}
     total = sum(powers.values())
     if whole <= 0:
         raise measure.MeasureError("the whole core's power is not positive")
@@ -636,8 +649,16 @@ def power_figures(path, groups, whole, volts, start, stop):
             "power_split_error_pct": (total / whole - 1) * 100, "power_spread_ps": worst * 1e12}
 
 
+def code_figures(path, groups, code, start, stop):
+    """Each group's supply current and their sum in uA at one fine code, from a split run."""
+    currents, _ = group_currents(path, groups, start, stop)
+    return {**{f"current_{group}_code{code}_ua": value * 1e6 for group, value in currents.items()},
+            f"current_blocks_code{code}_ua": sum(currents.values()) * 1e6}
+
+
 def run_power(env):
-    """Power by block at 533 MHz with the codes near the lock point, against the same core on one supply."""
+    """Power by block at 533 MHz with the codes near the lock point, against the same core on one supply, then each
+    block's current with every segment at each of a few fine codes."""
     folder = Path(env["SIGNOFF_DIR"])
     volts = float(env["SIGNOFF_VDD"])
     period = 1e-6 / CK_MHZ
@@ -655,6 +676,23 @@ def run_power(env):
     figure("power_cpu_s", cpu + spent)
     if abs(figures["power_split_error_pct"]) > POWER_AGREEMENT * 100:
         raise SystemExit(f"dll_bench: the blocks add up to {figures['power_split_error_pct']:+.2f}% of the core's power")
+
+    # Run each fine code on every segment at the lock point's coarse code
+    code_stop = start + POWER_CODE_CYCLES * period
+    spent = 0.0
+    for code in POWER_FINE_CODES:
+        codes = {"coarse": POWER_CODES["coarse"], "coarse_s": POWER_CODES["coarse"],
+                 "fine_a": code, "fine_b": code, "fine_s": code}
+        say(f"core with a supply a block, every segment at coarse {codes['coarse']}, fine {code}")
+        _, cpu = ngspice(power_deck(env, codes, code_stop * 1e9 + 0.3), folder / f"code{code}", "power")
+        spent += cpu
+        try:
+            found = code_figures(folder / f"code{code}" / "power.txt", groups, code, start, code_stop)
+        except measure.MeasureError as error:
+            raise SystemExit(f"dll_bench: power at fine code {code}: {error}") from None
+        for name, value in found.items():
+            figure(name, value)
+    figure("power_codes_cpu_s", spent)
 
 
 # Mismatch
@@ -688,9 +726,10 @@ def run_mismatch(env):
     period_ns = 1e3 / CK_MHZ
     nets = {segment: stage_nets(segment) for segment in "abs"}
     nodes = list(dict.fromkeys(["v(ck)", "v(ckb)", *(node for pairs in nets.values() for pair in pairs
-                                                    for node in pair if node)]))
+                                                    for node in pair if node), *BIAS_NODES]))
     start = MISMATCH_SETTLE_NS
     stop = start + MISMATCH_CYCLES * period_ns
+    say(f"sample seed {os.environ.get('SIGNOFF_SEED', 'unset')}")
     say(f"core at coarse 1, fine 11, 10 and 11, judged from {start:.2f} to {stop:.2f} ns")
     try:
         time_, wave, cpu = run_core(env, folder / "core", MISMATCH_CODES, stop + 0.6, nodes=nodes, held=True)
@@ -713,6 +752,15 @@ def run_mismatch(env):
             raise SystemExit(f"dll_bench: mismatch core run, segment {segment}: {error}") from None
         for sense in ("rise", "fall"):
             figure(f"delay_{segment}_{sense}_ps", measure.mean(delays[segment][sense]) * 1e12)
+
+    # Print each segment's bias levels over the judged window
+    for segment in "abs":
+        for name, node in (("vctrl", f"v(xdut.xseg{segment}.vctrl)"), ("vbn", f"v(xdut.xseg{segment}.xfine.vbn)")):
+            try:
+                level = measure.window_average(time_, wave[node], start * 1e-9, stop * 1e-9)
+            except measure.MeasureError as error:
+                raise SystemExit(f"dll_bench: mismatch core run, {node}: {error}") from None
+            figure(f"{name}_{segment}_mv", level * 1e3)
     offset, spent = saff_offset(env, folder / "offset", MISMATCH_BRACKET_PS, MISMATCH_HALVINGS, "saff_offset")
     master = [measure.mean_delay(delays[segment]) for segment in "ab"]
     figure("segment_skew_ps", measure.half_master_skew(measure.mean_delay(delays["s"]), *master) * 1e12)
@@ -742,8 +790,29 @@ def sample_figures(logs):
     return found
 
 
+def bias_split(found):
+    """The fine stage's delay sigma split into the share that its segment's vctrl and vbn explain and the rest.
+
+    One fit of the fine stage's delay on vctrl and vbn with an intercept covers every segment and sample, and each
+    part's sigma is pooled over the segments like the stages' own.
+    """
+    delays, vctrl, vbn = ([found[f"{name}_{segment}_{unit}"] for segment in "abs"]
+                          for name, unit in (("stage_fine", "ps"), ("vctrl", "mv"), ("vbn", "mv")))
+    counts = [len(values) for values in (*delays, *vctrl, *vbn)]
+    if len(set(counts)) != 1:
+        raise measure.MeasureError("the samples do not all print the fine stage's delay, vctrl and vbn")
+    fit = measure.bias_fit(sum(delays, []), sum(vctrl, []), sum(vbn, []))
+    samples = counts[0]
+    each = [slice(index * samples, (index + 1) * samples) for index in range(3)]
+    return {"sigma_bias_ps": measure.pooled_sigma([fit["fitted"][part] for part in each]),
+            "sigma_cells_ps": measure.pooled_sigma([fit["residual"][part] for part in each]),
+            "fine_slope_vctrl_ps_per_mv": fit["slopes"][0], "fine_slope_vbn_ps_per_mv": fit["slopes"][1],
+            "sigma_vctrl_mv": measure.pooled_sigma(vctrl), "sigma_vbn_mv": measure.pooled_sigma(vbn)}
+
+
 def mismatch_sigmas(folder):
-    """The sigma of each stage over the samples, pooled over the three segments, and of the segments and skews."""
+    """The sigma of each stage over the samples, pooled over the three segments, the fine stage's split by source,
+    and the sigma of the segments and skews."""
     logs = sorted(Path(folder).glob("*_sample_*/command.log"), key=lambda path: int(path.parent.name.split("_")[-1]))
     if len(logs) < 2:
         raise SystemExit(f"dll_bench: fewer than two mismatch samples under {folder}")
@@ -754,10 +823,19 @@ def mismatch_sigmas(folder):
             each = [measure.sigma(found[f"stage_{stage}_{segment}_ps"]) for segment in "abs"]
             pooled = math.sqrt(sum(value ** 2 for value in each) / 3)
             print(f"sigma_{stage}_ps = {pooled:.3f} (A {each[0]:.2f}, B {each[1]:.2f}, S {each[2]:.2f})")
+            if stage == "fine":
+                for name, value in bias_split(found).items():
+                    print(f"{name} = {value:.3f}")
         for name in [f"delay_{segment}_{sense}_ps" for segment in "abs" for sense in ("rise", "fall")] + \
                 ["saff_offset_ps", "segment_skew_ps", "skew_rise_ps", "skew_fall_ps", "skew_ps"]:
             print(f"sigma_{name} = {measure.sigma(found[name]):.3f}")
         print(f"three_sigma_skew_ps = {3 * measure.sigma(found['skew_ps']):.3f}")
+
+        # Print the bounds that the row judges, three sigma either side of the mean
+        centre, spread = measure.mean(found["skew_ps"]), 3 * measure.sigma(found["skew_ps"])
+        print(f"mean_skew_ps = {centre:.3f}")
+        print(f"skew_low_ps = {centre - spread:.3f}")
+        print(f"skew_high_ps = {centre + spread:.3f}")
     except (KeyError, measure.MeasureError) as error:
         raise SystemExit(f"dll_bench: mismatch samples under {folder}: {error}") from None
 
