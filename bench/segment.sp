@@ -7,17 +7,19 @@ xbias ibias ibias_spare1 ibias_spare2 vdd 0 bias_ref
 
 * Complementary input at 533 MHz through a driver equal to a segment's own output stage, so the input edges are
 * those that segment B sees from segment A. Cycle n rises at 0.2 + 1.876n ns.
+* Every run is judged from cycle 1 on. Cycle 0 comes out up to 13 ps long after the operating point, while the
+* later cycles repeat within 0.05 ps at tt and ss, so no run waits longer.
 vinp src_p 0 pulse(0 {vdd} 0.2n 50p 50p 0.888n 1.876n)
 vinn src_n 0 pulse({vdd} 0 0.2n 50p 50p 0.888n 1.876n)
 xdrive src_p src_n vdd vdd in_p in_n drive_state vdd 0 strobe_gate
 
-* Coarse code k from 1 to 15 is set 0.45 ns into cycle 4 + 3k, three cycles a code, after the fine table's
-* cycles 4 to 6 at code 0. The true chain's register takes it at that cycle's falling edge and the complement
+* Coarse code k from 1 to 15 is set 0.45 ns into cycle 1 + 3k, three cycles a code, after the fine table's
+* cycles 1 to 3 at code 0. The true chain's register takes it at that cycle's falling edge and the complement
 * chain's at the next rising edge, so the falling edge of the next cycle is the first that sees it in both.
-vsweep0 c0 held0 pulse(0 {vdd} 13.782n 50p 50p 5.578n 11.256n)
-vsweep1 c1 held1 pulse(0 {vdd} 19.410n 50p 50p 11.206n 22.512n)
-vsweep2 c2 held2 pulse(0 {vdd} 30.666n 50p 50p 22.462n 45.024n)
-vsweep3 c3 held3 pulse(0 {vdd} 53.178n 50p 50p 100n 200n)
+vsweep0 c0 held0 pulse(0 {vdd} 8.154n 50p 50p 5.578n 11.256n)
+vsweep1 c1 held1 pulse(0 {vdd} 13.782n 50p 50p 11.206n 22.512n)
+vsweep2 c2 held2 pulse(0 {vdd} 25.038n 50p 50p 22.462n 45.024n)
+vsweep3 c3 held3 pulse(0 {vdd} 47.550n 50p 50p 100n 200n)
 vheld0 held0 0 0
 vheld1 held1 0 0
 vheld2 held2 0 0
@@ -69,7 +71,7 @@ save v(xdut.xcoarse.sp15) v(xdut.xcoarse.sn0) v(xdut.xcoarse.sn1) v(xdut.xcoarse
 save v(xdut.xcoarse.sn4) v(xdut.xcoarse.sn5) v(xdut.xcoarse.sn6) v(xdut.xcoarse.sn7) v(xdut.xcoarse.sn8)
 save v(xdut.xcoarse.sn9) v(xdut.xcoarse.sn10) v(xdut.xcoarse.sn11) v(xdut.xcoarse.sn12) v(xdut.xcoarse.sn13)
 save v(xdut.xcoarse.sn14) v(xdut.xcoarse.sn15)
-tran 5p 100.6n 0 9.38p
+tran 5p 95n 0 9.38p
 wrdata segment_sweep.txt v(in_p) v(in_n) v(out_p) v(out_n)
 wrdata segment_select.txt v(in_p) v(in_n) v(xdut.xcoarse.sp0) v(xdut.xcoarse.sp1) v(xdut.xcoarse.sp2) v(xdut.xcoarse.sp3) v(xdut.xcoarse.sp4) v(xdut.xcoarse.sp5) v(xdut.xcoarse.sp6) v(xdut.xcoarse.sp7) v(xdut.xcoarse.sp8) v(xdut.xcoarse.sp9) v(xdut.xcoarse.sp10) v(xdut.xcoarse.sp11) v(xdut.xcoarse.sp12) v(xdut.xcoarse.sp13) v(xdut.xcoarse.sp14) v(xdut.xcoarse.sp15) v(xdut.xcoarse.sn0) v(xdut.xcoarse.sn1) v(xdut.xcoarse.sn2) v(xdut.xcoarse.sn3) v(xdut.xcoarse.sn4) v(xdut.xcoarse.sn5) v(xdut.xcoarse.sn6) v(xdut.xcoarse.sn7) v(xdut.xcoarse.sn8) v(xdut.xcoarse.sn9) v(xdut.xcoarse.sn10) v(xdut.xcoarse.sn11) v(xdut.xcoarse.sn12) v(xdut.xcoarse.sn13) v(xdut.xcoarse.sn14) v(xdut.xcoarse.sn15)
 destroy all
@@ -84,11 +86,11 @@ alter vheld0 dc = $&high
 alter vheld1 dc = $&high
 alter vheld2 dc = $&high
 alter vheld3 dc = $&high
-alter @vsweep0[pulse] = [ 0 0 13.782n 50p 50p 5.578n 11.256n ]
-alter @vsweep1[pulse] = [ 0 0 19.410n 50p 50p 11.206n 22.512n ]
-alter @vsweep2[pulse] = [ 0 0 30.666n 50p 50p 22.462n 45.024n ]
-alter @vsweep3[pulse] = [ 0 0 53.178n 50p 50p 100n 200n ]
-tran 5p 15.2n 0 9.38p
+alter @vsweep0[pulse] = [ 0 0 8.154n 50p 50p 5.578n 11.256n ]
+alter @vsweep1[pulse] = [ 0 0 13.782n 50p 50p 11.206n 22.512n ]
+alter @vsweep2[pulse] = [ 0 0 25.038n 50p 50p 22.462n 45.024n ]
+alter @vsweep3[pulse] = [ 0 0 47.550n 50p 50p 100n 200n ]
+tran 5p 9.6n 0 9.38p
 wrdata segment_top.txt v(in_p) v(in_n) v(out_p) v(out_n)
 destroy all
 let runs = runs + 1
@@ -96,12 +98,12 @@ alter ef0 gain = 1
 alter ef1 gain = 1
 alter ef2 gain = 1
 alter ef3 gain = 1
-tran 5p 15.2n 0 9.38p
+tran 5p 9.6n 0 9.38p
 wrdata segment_longest.txt v(in_p) v(in_n) v(out_p) v(out_n)
 destroy all
 let runs = runs + 1
 
-* Take fine codes 1 to 15 at coarse 0, each from its own operating point, judged on cycles 4 to 6
+* Take fine codes 1 to 15 at coarse 0, each from its own operating point, judged on cycles 1 to 3
 alter vheld0 dc = 0
 alter vheld1 dc = 0
 alter vheld2 dc = 0
@@ -116,7 +118,7 @@ while fine < 16
   alter ef1 gain = $&bit1
   alter ef2 gain = $&bit2
   alter ef3 gain = $&bit3
-  tran 5p 13.4n 0 9.38p
+  tran 5p 7.8n 0 9.38p
   wrdata segment_fine{$&fine}.txt v(in_p) v(in_n) v(out_p) v(out_n)
   destroy all
   let runs = runs + 1
