@@ -7,8 +7,8 @@ xbias ibias ibias_spare1 ibias_spare2 vdd 0 bias_ref
 
 * Complementary input at 533 MHz through a driver equal to a segment's own output stage, so the input edges are
 * those that segment B sees from segment A. Cycle n rises at 0.2 + 1.876n ns.
-* Every run is judged from cycle 1 on. Cycle 0 comes out up to 13 ps long after the operating point, while the
-* later cycles repeat within 0.05 ps at tt and ss, so no run waits longer.
+* Every run is judged from cycle 1 on. The first rising edge after the operating point comes out up to 26 ps
+* long, while cycles 1 to 3 read within 0.05 ps of cycles 4 to 6 at tt, ss and ss -40 C, so no run waits longer.
 vinp src_p 0 pulse(0 {vdd} 0.2n 50p 50p 0.888n 1.876n)
 vinn src_n 0 pulse({vdd} 0 0.2n 50p 50p 0.888n 1.876n)
 xdrive src_p src_n vdd vdd in_p in_n drive_state vdd 0 strobe_gate

@@ -74,6 +74,27 @@ Segment and psr benches over the plan's CPU budgets
    Every psr figure at tt, ss and ff agrees with the CI run of commit 3e5b2b4 within 0.0002 ps. Both benches
    stay over budget.
 
+Segment bench waiting four cycles after each operating point
+   With ngspice's rusage after each analysis, the deck of commit e976f3c took 565 s of CPU at tt (schematic).
+   Reading the netlist took 34 s, the 18 operating points 13 s, the 100.6 ns sweep 190 s, the two 15.2 ns runs
+   at the top coarse code 54 s and the fifteen 13.4 ns fine runs 272 s. Every run sits at its T/200 step, 114
+   time points a nanosecond at 3.5 to 4.2 Newton iterations each, and a point costs 11 to 15 ms at coarse 0 and
+   about 17 ms at the top code, where more of the line switches. A looser reltol, abstol or vntol left the
+   iterations and the cost where they were. Each held run waited four cycles before its judged cycles, but only
+   the first rising edge after an operating point is off (by up to 26 ps at ss), and the mean delay of cycles 1
+   to 3 lies within 0.05 ps of cycles 4 to 6 at tt, ss and ss -40 C and within 0.09 ps at ff. Every held run and
+   the sweep's code 0 are now judged on cycles 1 to 3, and each run is three cycles shorter, 231 ns simulated in
+   all against 332 ns.
+
+   Run side by side with the old deck, the bench now takes 441 s of CPU at tt against 565 s (both decks with
+   rusage added), 449 s at ff against 575 s and 533 s at ss -40 C against 713 s, and 353 s at ss against 467 s in
+   runs that overlapped in part (signoff sim on commit d8abdc1 against e976f3c, schematic). Alone at tt the new
+   deck took 458 s on a busy machine. Every delay figure moved by 0.08 ps or less and fine_range_steps by 0.0015
+   or less, except rise_fall_ps, which reads up to 0.09 ps larger because the falling delay still shortens by 0.02
+   to 0.05 ps a cycle at ss. The sweep, now over 40% of the bench, cannot shrink the same way. A code needs one
+   cycle for both chains to take it and two more for two judged edges of each sense, and the first falling edge
+   after a change runs 0.7 ps long at ss, so reading a code on one edge of each sense would move it by 0.18 to 0.26 ps.
+
 Fine stage and DAC
 ------------------
 
