@@ -90,10 +90,11 @@ Segment bench waiting four cycles after each operating point
    rusage added), 449 s at ff against 575 s and 533 s at ss -40 C against 713 s, and 353 s at ss against 467 s in
    runs that overlapped in part (signoff sim on commit d8abdc1 against e976f3c, schematic). Alone at tt the new
    deck took 458 s on a busy machine. Every delay figure moved by 0.08 ps or less and fine_range_steps by 0.0015
-   or less, except rise_fall_ps, which reads up to 0.09 ps larger because the falling delay still shortens by 0.02
-   to 0.05 ps a cycle at ss. The sweep, now over 40% of the bench, cannot shrink the same way. A code needs one
-   cycle for both chains to take it and two more for two judged edges of each sense, and the first falling edge
-   after a change runs 0.7 ps long at ss, so reading a code on one edge of each sense would move it by 0.18 to 0.26 ps.
+   or less, except rise_fall_ps, which reads up to 0.09 ps larger because the falling delay still shortens by
+   0.02 to 0.05 ps a cycle at ss. The sweep, now over 40% of the bench, cannot shrink the same way. A code needs
+   one cycle for both chains to take it and two more for two judged edges of each sense, and the first falling
+   edge after a change runs 0.7 ps long at ss, so reading a code on one edge of each sense would move it by 0.18
+   to 0.26 ps.
 
 Fine stage and DAC
 ------------------
