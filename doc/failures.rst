@@ -169,6 +169,18 @@ Bias chain sized at minimum length (fine stage sigma 7 ps)
    code 11 gives 3.9 ps for each DAC load and 2.3 ps for each replica load against 0.35 ps or less for every
    other device. This is not fixed yet. See doc/attempts/slave_mismatch.rst for what was tried.
 
+Stacked vctrl load short at ff (0.95 coarse steps)
+   A 4-high stack of 30/0.15 um fingers in the DAC, sized to give the single-finger load's vctrl at code 0 at
+   tt, needs about 100 mV more gate drive than the cells' loads at ff and -40 C near the code-15 current, 45 mV
+   more at tt and ss cold and almost none at ss hot. The fingers of a stack see little drain voltage each, so
+   they miss the short-channel threshold drop that the single cell loads get, and the kit's fast corner
+   widens that gap. With a fixed code-15 share from ibias the segment bench gives 1.436 steps at ss cold but
+   0.950 at ff, with 15 wrong-way carries. The share that ff needs is about 0.6 of the others per unit of ibias,
+   and ff and ss cold are at the same temperature, so no share that follows temperature can give both.
+   Long-channel devices do not tell ff from ss cold; only 0.15 um devices do, and a 0.15 um tracking share
+   carries the short-channel random spread that the stack was meant to remove. This is not fixed yet, and the
+   DAC keeps its single-finger load. See doc/attempts/dac_stack.rst.
+
 Converter and strobe gate
 -------------------------
 
