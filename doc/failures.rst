@@ -232,6 +232,14 @@ Converter without a static path too slow for the short path (577.8 ps at ss)
    of 17.6 ps. The committed converter stays, with its standing current, until the input or the pair's sources
    change (see doc/attempts/short_path.rst).
 
+Converters off at rest slower than the committed pair (12 to 125 ps at ss)
+   Raising the ground returns to a foot held by a flipped follower from vctrl, or shifting the inputs down
+   through followers biased from ibias, cut the standing current to 9 to 34 uA a converter. Off at rest, the
+   input devices keep only VDD less vctrl of overdrive, and a follower adds its own threshold. The held foot
+   lengthened the path by 12.1 ps at ss and 105 C and kept 3 to 25 ps of history, because its bias cannot sink
+   the 60 uA that each converter's edges average at 533 MHz without moving. The committed converter stays (see
+   doc/attempts/converter_static.rst).
+
 Tapered driver slower than the single stage
    Splitting the gate into a small gated stage and a plain driver, or into three stages with the gating in NMOS
    stacks only, made the shortest path 15 to 63 ps slower at ss. Each added stage costs 55 to 60 ps at ss, while
