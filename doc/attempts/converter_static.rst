@@ -13,7 +13,8 @@ The candidates were compared on a deck outside the repository that copies the ci
 rejection bench: bias_ref, the fine DAC, the fine stage, both converters (inputs swapped) and the open strobe
 gate with 70 fF on each output. The input parks for 20 ns from its operating point and then runs at 533 MHz.
 The deck reads each converter's supply current in the operating point with the input parked both ways, and
-the delay from the input crossing to the gate output on each edge. You find these columns in the tables.
+the delay from the crossing of the fine stage's input to the gate output on each edge, so the path
+includes the fine stage and the load that each converter puts on it. You find these columns in the tables.
 
 .. list-table::
    :header-rows: 1
@@ -23,14 +24,15 @@ the delay from the input crossing to the gate output on each edge. You find thes
    * - Rest
      - The larger supply current of one converter over both parked states, at codes 0, 11 and 15
    * - Path
-     - Mean of the rising and falling delay from the input crossing to the gate output, code 0, eighth edge
+     - Mean of the rising and falling delay from the fine stage's input to the gate output, code 0, eighth edge
    * - History
      - First edge after the 20 ns park less the eighth edge, code 0, larger of the two edges
 
 The runs are ``signoff sim`` on that deck at tt, ss, ff and ss with ``--at temp=-40``, on commit e976f3c with
 each candidate in a file of its own. None was committed. In a few runs the first-edge measure of the second
 parking direction caught the wrong crossing, by about 900 ps or by 16 to 20 ps, the committed converter
-included, so those readings are left out of the History column.
+included, so those readings are left out of the History column. The kit's mismatch was not run on any
+candidate, because none kept the short path.
 
 Committed converter
 -------------------
