@@ -109,8 +109,12 @@ on a clean clone of commit 77c6a9a, schematic. The bench drives the segment at 5
 stage and loads every input and output net as the core does (the entry net of the next chain and one tap stage
 input). Fine code 0 and then the coarse sweep through the load path run in one transient, three cycles a code.
 Each other fine code at coarse 0, the top coarse code at fine 0 and the longest code each start from their own
-operating point. A point is read on three cycles after four cycles of settling (two edges of each sense after a
-swept code change), and ``table_spread_ps`` is the largest spread of one edge sense over any point's judged edges.
+operating point. A held run is read on cycles 1 to 3 after its operating point, since only the first rising edge
+after it is off (by up to 26 ps at ss) and cycles 1 to 3 lie within 0.09 ps of cycles 4 to 6 at every corner; a
+swept code is read on two edges of each sense after its change. ``table_spread_ps`` is the largest spread of one
+edge sense over any point's judged edges. The bench takes 353 to 533 s of CPU a corner (``signoff sim segment`` at
+tt, ss, ff and ss -40 C on commit d8abdc1, against 467 to 713 s when every run settled for four cycles), and
+every figure moved by 0.09 ps or less, fine_range_steps by 0.0015 or less.
 
 .. list-table::
    :header-rows: 1
@@ -476,6 +480,60 @@ with diode loads), but the converters still do: each draws about 80 uA at rest, 
 that rests at vctrl fights its pull-up. Converters with no static path were tried and lengthened the shortest
 segment by 139 to 312 ps (``doc/attempts/short_path.rst``), so the core stays over the plan's 6.5 mW.
 
+The power bench also prints each block's supply current with all three segments at coarse 1 and fine codes 0, 11
+and 15 (``make power`` at tt on commit 81cad17, schematic, averaged over four cycles at 533 MHz, so switching is
+included). The converters' current rises with the code because the pair device that rests at vctrl conducts
+more as vctrl rises: about 141, 218 and 238 uA a converter, against the plan's 30 uA at rest (pending
+``converter-static``, ``doc/attempts/converter_static.rst``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Supply current at tt, uA
+     - Fine 0
+     - Fine 11
+     - Fine 15
+   * - Converters, two a segment (each segment)
+     - 282
+     - 436
+     - 476
+   * - Fine stage (each segment)
+     - 570.5
+     - 302.5
+     - 257.0
+   * - Fine DAC (each segment)
+     - 75.6
+     - 75.8
+     - 75.8
+   * - Coarse line (each segment)
+     - 96.5
+     - 96.5
+     - 96.5
+   * - Strobe gate and drivers (each segment)
+     - 152
+     - 151
+     - 151
+   * - Taps
+     - 406.7
+     - 383.5
+     - 378.3
+   * - SAFFs
+     - 314.1
+     - 316.5
+     - 317.5
+   * - Dummies
+     - 58.8
+     - 58.6
+     - 58.7
+   * - Bias reference
+     - 80.0
+     - 80.0
+     - 80.0
+   * - Core
+     - 4388.8
+     - 4025.0
+     - 4005.6
+
 Mismatch
 --------
 
@@ -515,6 +573,40 @@ in the README, against the plan's 30 s (pending ``mismatch-cpu``).
    * - 3 sigma of skew_ps (limit 20)
      - 41.7
      - 38.1
+
+Each sample also prints each segment's vctrl and vbn, averaged over the judged window, and ``make mismatch``
+splits the fine stage's sigma by a least-squares fit of its delay on vctrl and vbn over every segment and
+sample. The run below is ``make mismatch`` on commit 9259491 (12 samples at tt, seeds 1 to 12, one at a time,
+65.6 to 84.0 s of CPU a sample), schematic.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Source, sigma over 12 samples (ps), pooled over A, B and S
+     - Commit 9259491
+   * - Bias chain (the part of the fine stage's delay that vctrl and vbn explain)
+     - 7.99
+   * - Fine cells (the rest of the fine stage)
+     - 0.94
+   * - Fine stage
+     - 7.92
+   * - Converters
+     - 3.44
+   * - Strobe gate
+     - 1.54
+   * - Coarse chains
+     - 0.93
+   * - Main SAFF offset in place
+     - 2.16
+   * - skew_ps
+     - 13.33
+   * - 3 sigma of skew_ps about its mean of 9.42 ps (limit 20)
+     - 39.99
+
+The fit explains 98.9% of the fine stage's variance, with +0.216 ps per mV of vctrl and -0.722 ps per mV of vbn
+(sigma 6.50 and 9.47 mV, moving against each other). The bias part reads above the fine stage's own sigma
+because segment B sits at fine 10 and A and S at 11. The row judges mean plus and minus 3 sigma, -30.57 to
+49.40 ps, against plus and minus 20 ps.
 
 The row is not met. In the CI run on a clean clone of commit 77c6a9a, with the DAC's share moved off the supply, 3 sigma of skew_ps is 49.4 ps. The detector's spread fell from 13.4 to 2.2 ps once the taps and the SAFF were sized for
 matching (``doc/attempts/detector_mismatch.rst``). The fine stage's spread comes from its bias nodes: the DAC's

@@ -380,3 +380,96 @@ the loop model on cases outside the project's own benches. Rows marked pending a
      - ``mismatch.skew_ps`` (row ``slave_mismatch``, pending) with each stage's delay in every sample and
        ``make mismatch`` for each stage's sigma; ``doc/attempts/slave_mismatch.rst``,
        ``doc/attempts/detector_mismatch.rst``, ``doc/attempts/converter_mismatch.rst``
+
+Review of the third landing
+---------------------------
+
+The sixth round read the design as landed with the converters on ground and the detector sized for matching,
+ran copies of its benches one simulation at a time, tried series-stacked DAC loads, ran the loop model on
+cases outside the project's own benches and ran CI on a clean clone. Rows marked pending are on
+``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - X1
+     - The slave's offset by mismatch is 49.4 ps at 3 sigma against 20. Each segment makes vctrl and vbn from
+       its own copies of the cells' 0.15 um loads, whose area grows only with their current, and a 4-high stack
+       of 0.15 um fingers runs 18 to 32 mV off the cells' loads over temperature.
+     - Serious
+     - A stacked DAC load with a code-15 share that follows it, and a replica toward full scale paid by the
+       converters and the controller. A 4 x 30/0.15 um stack reached 1.44 steps at ss -40 C but 0.95 at ff,
+       because ff and ss cold need code-15 shares 0.6 apart at the same temperature; it was not kept. A
+       full-scale replica with a PMOS-input OTA took the replica's share from 3.3 to 2.1 ps by sensitivity and
+       ran the segment bench at tt only; it is not in the design yet.
+     - ``mismatch.skew_ps`` (row ``slave_mismatch``, pending) and ``make mismatch``, which splits the fine
+       stage's sigma into the bias chain (7.99 ps) and the cells (0.94 ps) on commit 9259491;
+       ``make mismatch-24`` for the wider run (not run); ``doc/attempts/dac_stack.rst``,
+       ``doc/attempts/replica_scale.rst``
+   * - X2
+     - The converters' standing current depends on the code and is about twice what was listed.
+     - Serious
+     - A converter whose standing current a bias of at most 30 uA sets. Held feet, shifted inputs and
+       self-timed pull-downs were tried, and each either lengthened the short path at ss 105 C by 12 ps or
+       more or kept a foot history of 3 to 39 ps, so none was kept.
+     - ``make power``, which prints each block's current at fine codes 0, 11 and 15 (a converter draws 141,
+       218 and 238 uA at tt, running, commit 81cad17); pending ``converter-static``;
+       ``doc/attempts/converter_static.rst``
+   * - X3
+     - At ss, 1.71 V and -40 C the psr bench gives 5.90 and 5.73 ps against 3 and the fine range is 1.288
+       steps against 1.3. The DAC's tracking devices and the OTA's tail are in triode there.
+     - Serious
+     - Every current source of the fine bias saturated at both end codes, judged at VDD - 50 mV, and the
+       tracking share re-set for the cold corner. The DAC with every current source saturated gave 4.96 and
+       4.73 ps cold; the PMOS-input OTA candidate 5.23 and 5.30 ps with today's DAC.
+     - The locked rows ``fine_range_cold``, ``monotonic_cold``, ``psr_shift_cold`` and ``psr_settled_cold``
+       (pending); ``doc/attempts/dac_stack.rst``, ``doc/attempts/replica_scale.rst``
+   * - X4
+     - The controller draws 2.05 mW against 1.5, with 73 flops clocked every cycle and 149 clock buffers.
+     - Serious
+     - Clock gating by group, no balance buffers where the setup slack allows, the rate ring on CK/2.
+     - ``flow.power_mw`` (row ``power_controller``) and the goal ``power_total_mw`` (pending)
+   * - X5
+     - The flags fail a PHY in three cases: the gate closes one cycle after loss of lock, calibration failed
+       depends on when reset is released, and a step from 533 to 426 MHz is never seen by the rate check.
+     - Serious
+     - The gate closes in the cycle that loss of lock rises, calibration failed only where the line cannot
+       reach T/2 or K's correction exceeds 28, and the rate counted over four 20 ns windows.
+     - Pending ``frequency-step`` and ``cal-failed``; the logic bench cases are not built yet
+   * - X6
+     - The model's time step rounds its delays, and its pending row blamed the sign-off command.
+     - Minor
+     - The model's delays at 1 ps or finer, judged at two time steps.
+     - Pending ``model-gate``
+   * - X7
+     - The model's agreement has no method that fits: a decision-by-decision replay is not the loop's
+       response.
+     - Serious for the row
+     - The error areas of the slew after a period step from 533 to 500 MHz, the core replaying the model's
+       updates up to the first reversal.
+     - ``loop.step_error_pct`` (row ``model_agreement``, pending)
+   * - X8
+     - The bench script and the controller are each one long file.
+     - Minor
+     - The bench in modules by what they do, and the controller in its synchronisers, sequencer and
+       register block.
+     - No figure moved by the split (not done yet)
+   * - X9
+     - One fine bias and one code for the three segments gives the slave a whole fine step of quantisation,
+       makes the master's carries wait for idle windows and leaves the midpoint blind off 50% duty.
+     - Serious, not adopted
+     - A fine bias in each segment, sized for matching (X1).
+     - This record and ``doc/attempts/slave_mismatch.rst``
+   * - X10
+     - CI costs 223 CPU minutes on an idle machine.
+     - Minor
+     - Faults on the shortest bench that their row allows, a shorter segment bench, every bench's CPU on the
+       datasheet. The segment bench now judges from cycle 1 and takes 353 to 533 s a corner against 467 to
+       713 s (commit d8abdc1).
+     - Pending ``ci-cpu`` and ``segment-cpu``

@@ -203,6 +203,14 @@ Stacked vctrl load short at ff (0.95 coarse steps)
    carries the short-channel random spread that the stack was meant to remove. This is not fixed yet, and the
    DAC keeps its single-finger load. See doc/attempts/dac_stack.rst.
 
+OTA tail in triode at ss -40 C
+   With vctrl at 0.51 V the low-threshold NMOS pair leaves its tail node at 30 mV at code 0 and 90 mV at code
+   15, 80 mV short of saturation, and the replica tail sits 31 mV into triode at ss 105 C and code 0. Matched
+   PMOS followers on the inputs would raise the tail to about vctrl, above vbn at tt, where the pair's output
+   side drains. A PMOS pair into an NMOS mirror with wider tails keeps every device of the fine stage 72 mV or
+   more in saturation, but it narrowed the fine range at tt from 1.459 to 1.389 steps and has not run at ss
+   and ff, so it is not in the design (doc/attempts/replica_scale.rst).
+
 Converter and strobe gate
 -------------------------
 
