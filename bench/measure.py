@@ -295,17 +295,7 @@ def average_power(time, current, volts, start, end):
 
 def average_current(time, current, start, end):
     """Mean current drawn from a supply between start and end, from the source's current (ngspice's sign)."""
-    time = numpy.asarray(time, dtype=float)
-    current = numpy.asarray(current, dtype=float)
-    if time.shape != current.shape:
-        raise MeasureError("time and current differ in length")
-    inside = (time >= start) & (time <= end)
-    if numpy.count_nonzero(inside) < 2 or end <= start:
-        raise MeasureError("no samples in the current window")
-    if not numpy.all(numpy.isfinite(current[inside])):
-        raise MeasureError("a current is not a number")
-    charge = numpy.trapezoid(-current[inside], time[inside])
-    return float(charge / (time[inside][-1] - time[inside][0]))
+    return -window_average(time, current, start, end)
 
 
 def bits_to_code(bits, volts):

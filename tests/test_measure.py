@@ -786,13 +786,7 @@ def test_code_currents_fail_on_a_missing_column_or_stopped_output(tmp_path):
         dll_bench.code_figures(tmp_path / "power.txt", [*groups, "s_d2c"], 0, 8e-9, 20e-9)
     with pytest.raises(measure.MeasureError):
         dll_bench.code_figures(tmp_path / "absent.txt", groups, 0, 8e-9, 20e-9)
-    text = (tmp_path / "power.txt").read_text().splitlines()
-    column = text[0].split().index("v(end_p)")
-    rows = [line.split() for line in text[1:]]
-    for row in rows:
-        if float(row[0]) > 12e-9:
-            row[column] = "1"
-    (tmp_path / "stopped.txt").write_text(text[0] + "\n" + "\n".join(" ".join(row) for row in rows) + "\n")
+    stop_node(tmp_path / "power.txt", tmp_path / "stopped.txt", "v(end_p)", 12e-9, "1")
     with pytest.raises(measure.MeasureError):
         dll_bench.code_figures(tmp_path / "stopped.txt", groups, 0, 8e-9, 20e-9)
 
@@ -841,14 +835,7 @@ def test_power_by_block_needs_repeating_delays_and_every_column(tmp_path):
     with pytest.raises(measure.MeasureError):
         dll_bench.power_figures(tmp_path / "absent.txt", groups, 3.6e-3, 1.8, 8e-9, 20e-9)
     # a slave output that stops cannot be judged
-    text = (tmp_path / "power.txt").read_text().splitlines()
-    names = text[0].split()
-    column = names.index("v(strobe)")
-    rows = [line.split() for line in text[1:]]
-    for row in rows:
-        if float(row[0]) > 15e-9:
-            row[column] = "0"
-    (tmp_path / "stopped.txt").write_text(text[0] + "\n" + "\n".join(" ".join(row) for row in rows) + "\n")
+    stop_node(tmp_path / "power.txt", tmp_path / "stopped.txt", "v(strobe)", 15e-9, "0")
     with pytest.raises(measure.MeasureError):
         dll_bench.power_figures(tmp_path / "stopped.txt", groups, 3.6e-3, 1.8, 8e-9, 20e-9)
 
@@ -910,3 +897,14 @@ def test_device_count_flattens_and_sorts(tmp_path):
     (tmp_path / "loop.sp").write_text("* loop\n.subckt loop a\nx1 a loop\n.ends loop\n")
     with pytest.raises(SystemExit):
         dll_bench.device_count([tmp_path / "loop.sp"], "loop")
+
+
+def stop_node(source, target, node, after, level):
+    """Write a copy of a run's table in which one node holds a level after a time."""
+    text = source.read_text().splitlines()
+    column = text[0].split().index(node)
+    rows = [line.split() for line in text[1:]]
+    for row in rows:
+        if float(row[0]) > after:
+            row[column] = level
+    target.write_text(text[0] + "\n" + "\n".join(" ".join(row) for row in rows) + "\n")
