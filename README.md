@@ -42,10 +42,13 @@ every unmet row is listed in [signoff/pending](signoff/pending).
 | Narrowest strobe pulse, % of T (runt_loop) | 40 | 50.0 | 50.0 | 50.0 | loop bench, transistor reference cycles |
 | Power at 533 MHz, mW (power) | 8 | 7.27 | | | loop bench, transistor reference cycles |
 | Model's lock point against the transistors', master steps | 2 | -0.20 | -1.70 | -0.56 | loop bench |
-| Fine range, coarse steps (fine_range) | 1.3 | 1.458 | 1.366 | 1.546 | segment bench at 533 MHz |
+| Fine range, coarse steps (fine_range) | 1.3 | 1.459 | 1.366 | 1.547 | segment bench at 533 MHz |
+| Fine range at ss, 1.71 V and -40 C, coarse steps (fine_range_cold) | 1.3 | | 1.287 | | segment bench; misses (pending) |
+| Steps the wrong way at ss and -40 C (monotonic_cold) | 0 | | 0 | | segment bench |
 | Steps the wrong way, carries included (monotonic) | 0 | 0 | 0 | 0 | segment bench at 533 MHz |
 | Fine-stage shift for a 50 mV step, ps (psr_shift) | 3 | 2.44 | 2.93 | 2.63 | psr bench, judged within 50 ns of the step |
 | Fine-stage shift once settled, ps (psr_settled) | 3 | 1.71 | 2.64 | 1.30 | psr bench, settled operating points at every code |
+| Fine-stage shift at ss, 1.71 V and -40 C, ps (psr_shift_cold, psr_settled_cold) | 3, 3 | | 5.90, 5.73 | | psr bench; both miss (pending) |
 | Lock from reset, CK cycles at 533 MHz (lock_533) | 1024 | 659 | 600 | 797 | model bench (model, tables and SAFF offset from transistor runs) |
 | Lock from reset, CK cycles at 333 MHz (lock_333) | 1024 | 395 | 438 | 438 | model bench |
 | Narrowest strobe pulse over every code transition, % of T (runt_model) | 40 | 46.0 | 44.7 | 46.9 | model bench, edges from the slave's delay control |
@@ -58,19 +61,21 @@ every unmet row is listed in [signoff/pending](signoff/pending).
 | Ordinary model runs ending with cal_failed high | 0 (plan) | 0 | 2 | 0 | model bench (pending cal-failed) |
 | Model against transistors on a step, % (model_agreement) | 20 | no figure | no figure | no figure | pending: the replay (make loop-step) costs 12 to 27 CPU minutes a corner, and the core's SAFFs still decide differently from the model's (8 decisions on a frequency step at tt) |
 | Controller power at the tracking activity, mW (power_controller) | 8 (plan 1.5) | 2.052 | | | flow bench, routed, gate-level tracking activity |
-| Slave offset from T/4 by mismatch, 3 sigma, ps (slave_mismatch) | 20 | 49.4 | | | mismatch bench, 12 samples; misses (pending) |
+| Slave offset from T/4 by mismatch, mean plus 3 sigma, ps (slave_mismatch) | 20 | 49.4 | | | mismatch bench, 12 samples; misses (pending) |
+| Sigma by source at tt, ps: bias chain, fine cells, converters, gate, coarse chains, SAFF | | 7.99, 0.94, 3.44, 1.54, 0.93, 2.16 | | | make mismatch on commit 9259491, 12 samples |
+| Converter current at fine 0, 11 and 15, uA a converter (plan: 30 at rest) | | 141, 218, 238 | | | make power on commit 81cad17, running at 533 MHz (pending converter-static) |
 | Controller bench failures, unknown outputs after reset | 0, 0 | 0, 0 | | | logic bench (Icarus), 48 cases: 47 pass, 1 listed miss (lock_533_cold, cal-failed) |
 | Flow violations, setup and hold slack (ns) | 0, 0, 0 | 0, 0.327, 0.113 | | | flow bench (stock OpenROAD flow, slow and fast corners, 5% derate, ck timed at 533 MHz) |
-| Shortest segment, ps (plan's budget) | 240 tt, 395 ss | 320.3 | 386.4 | 273.7 | segment bench at 533 MHz; 421.8 at ss -40 C misses (pending short-path) |
+| Shortest segment, ps (plan's budget) | 240 tt, 395 ss | 320.3 | 386.4 | 273.8 | segment bench at 533 MHz; 421.8 at ss -40 C misses (pending short-path) |
 | SAFF offset in place with the core's pin drivers, ps (plan: 6) | | +3.46 | +3.61 | +1.84 | SAFF aperture search (make saff-offset, commit 5814b92); the saff bench's 50 and 150 ps pin edges give 13.66, 28.02 and 19.40 ps (pending saff-offset) |
 | First strobe edge after 200 ns idle against continuous, ps (plan: 2) | | 1.58 | 2.63 | 0.99 | burst bench (make burst) |
 | Whole closed loop on transistors at tt: locked, slave error (ps), CPU (s) | 1, 20 | 1, 10.1, 5,815 | | | make loop-full on commit 35ee54b, before the taps, SAFF and DAC changed; not run since |
 
-Every figure in the table comes from the CI run on a clean clone of commit 0915897 (SIGNOFF OPEN, faults 2 of
-2, 41.7 min wall and 167.5 min user CPU on 8 cores, over the project's 160-minute budget: see `ci-cpu` in
-`signoff/pending`), which gave the same figures as the CI run of c444005, except the SAFF
-offset, burst, ss cold and whole-loop rows, which come from `signoff sim` and make runs outside CI that the
-datasheet names. The cells are those of commit 77c6a9a, whose segment, psr and loop figures these runs repeated.
+Every figure in the table comes from the CI run on a clean clone of commit 4ae1a75 (SIGNOFF OPEN, faults 2 of
+2, 44.1 min wall and 192.0 min user CPU on 8 cores, over the project's 160-minute budget: see `ci-cpu` in
+`signoff/pending`), which gave the same figures as the CI run of 0915897 on the rows that both ran, except the SAFF
+offset, burst, mismatch by source, converter current and whole-loop rows, which come from `signoff sim` and make
+runs outside CI that the datasheet names. The cells are those of commit 77c6a9a, whose segment, psr and loop figures these runs repeated.
 Every figure is from the schematic or the model, as the last column says.
 
 Not yet met or built, and listed in `signoff/pending`: the slave's offset by mismatch (49.4 ps at 3 sigma), the
@@ -78,7 +83,7 @@ power of the core with the controller (9.32 mW), the converters' standing curren
 model's agreement with the transistors on a step, the drawn fine stage, a second circuit fault and the layout
 fault, the crossings, the edges that pass before the gate closes on a frequency step, the calibration flag at 50%
 duty where no calibration move fits (ss at 333 MHz and the slow line at -40 C), the lock cycles' dependence on
-the model's time step, the short path and the fine range at ss cold, the SAFF offset's dependence on the pin
+the model's time step, the short path, the fine range and supply rejection at ss cold, the SAFF offset's dependence on the pin
 edges, the plan's burst budget at ss, the plan's CPU budgets of the segment, psr and mismatch benches, and CI's own CPU budget.
 
 ## Quick start
