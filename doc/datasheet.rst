@@ -105,7 +105,7 @@ Segment
 -------
 
 Run: the segment bench (``bench/segment.sp`` with ``bench/dll_bench.py segment``) in the CI run of ``signoff run``
-on a clean clone of commit 77c6a9a, schematic. The bench drives the segment at 533 MHz through a copy of a segment's own output
+on a clean clone of commit 4ae1a75, schematic. The bench drives the segment at 533 MHz through a copy of a segment's own output
 stage and loads every input and output net as the core does (the entry net of the next chain and one tap stage
 input). Fine code 0 and then the coarse sweep through the load path run in one transient, three cycles a code.
 Each other fine code at coarse 0, the top coarse code at fine 0 and the longest code each start from their own
@@ -128,7 +128,7 @@ every figure moved by 0.09 ps or less, fine_range_steps by 0.0015 or less.
      - 240 (tt), 395 (ss)
      - 320.3
      - 386.4
-     - 273.7
+     - 273.8
    * - Longest segment, max_delay_ps
      - 825 (ff) or more
      - 1517
@@ -142,8 +142,8 @@ every figure moved by 0.09 ps or less, fine_range_steps by 0.0015 or less.
    * - Fine range in coarse steps, fine_range_steps
      - 1.3 (specification), 1.35 to 1.6 (plan)
      - 1.459
-     - 1.365
-     - 1.546
+     - 1.366
+     - 1.547
    * - Largest fine step, fine_step_max_ps
      - 8 (tt), 11 (ss), 6 (ff)
      - 7.36
@@ -156,9 +156,9 @@ every figure moved by 0.09 ps or less, fine_range_steps by 0.0015 or less.
      - 0
    * - Rise-to-fall difference, rise_fall_ps
      - 2
-     - 0.25
-     - 0.38
-     - 0.12
+     - 0.31
+     - 0.47
+     - 0.14
    * - Select settling, select_settle_ps
      - 530 (0.6 x 0.47 T at 533 MHz)
      - 373
@@ -172,8 +172,8 @@ every figure moved by 0.09 ps or less, fine_range_steps by 0.0015 or less.
 
 The fine range meets the plan's 1.35 at every corner once the DAC's code-15 share is gated from a copy of the
 bias current instead of the supply, and the largest fine step at ss rose to 10.06 ps against 11. At ss and -40 C
-the range is 1.288 (``signoff sim segment --corner ss --at temp=-40`` on commit f9aead6), under the
-specification's 1.3, because that share follows temperature (pending: ``fine-range-cold``,
+the range is 1.287 with no step the wrong way (the same CI run), under the specification's 1.3 (row
+``fine_range_cold``), because that share follows temperature (pending: ``fine_range_cold``,
 ``doc/attempts/fine_range.rst``). The coarse points at ss repeat only within about 0.9 ps, because the coarse
 chain keeps about 2 ps of history for the first edges after a code change.
 
