@@ -820,8 +820,9 @@ def mismatch_sigmas(folder):
         found = sample_figures(logs)
         print(f"{len(logs)} samples under {folder}")
         for stage in MISMATCH_STAGES:
-            each = [measure.sigma(found[f"stage_{stage}_{segment}_ps"]) for segment in "abs"]
-            pooled = math.sqrt(sum(value ** 2 for value in each) / 3)
+            groups = [found[f"stage_{stage}_{segment}_ps"] for segment in "abs"]
+            each = [measure.sigma(values) for values in groups]
+            pooled = measure.pooled_sigma(groups)
             print(f"sigma_{stage}_ps = {pooled:.3f} (A {each[0]:.2f}, B {each[1]:.2f}, S {each[2]:.2f})")
             if stage == "fine":
                 for name, value in bias_split(found).items():
