@@ -15,7 +15,7 @@ define extra_bench
 		'$($(3))' >> build/$(1).toml
 endef
 
-.PHONY: all cosim test devices logic model model-halved-step model-frequency-step saff-offset mismatch mismatch-24 loop loop-step loop-full burst power segment psr saff gate bias signoff pending ci plots clean
+.PHONY: all cosim test devices logic model model-halved-step model-frequency-step saff-offset mismatch mismatch-24 loop loop-step loop-full burst power segment psr psr_chain saff gate bias signoff pending ci plots clean
 
 all: cosim
 
@@ -98,7 +98,7 @@ mismatch-24:
 		$(PYTHON) bench/dll_bench.py mismatch-sigma build/mismatch_36/spec/mismatch && exit $$status
 
 # Run one block bench at one corner. No row reads the gate, burst and power figures, so CI leaves them out.
-segment psr saff bias gate burst power:
+segment psr psr_chain saff bias gate burst power:
 	signoff sim $(CONFIG) $@ --corner $(CORNER) --out build/$@/$(CORNER)
 
 # Run every check at every corner
