@@ -1644,7 +1644,8 @@ MODEL_TABLE_SETTLE_NS = {"533": 6.0, "333": 4.0}
 MODEL_TABLE_CYCLES = 2
 CHANGE_CYCLES = 1
 LAG_STEP_NS = 2.0
-LAG_RUN_NS = 60.0
+# About five of vctrl's time constants at ss (21 ns), so the fit sees a settled end
+LAG_RUN_NS = 100.0
 SEQUENCE_CYCLES = 5
 GAP_LENGTH_NS = 1000.0
 AFTER_GAP_NS = 1200.0

@@ -20,7 +20,7 @@ xinv3_n fb3 f3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 p
 * 11% low at ff, the opposite of gate speed. A long device gated by two stacked diodes on a copy of ibias falls
 * to about 0.68 at ss and rises to about 1.5 at ff. A second such device runs into a mirror that caps its
 * current, so it falls at ss but cannot rise at ff.
-xbase vctrl ibias vss vss sky130_fd_pr__nfet_01v8 w=3.400 l=5 ad=0.986 as=0.986 pd=7.38 ps=7.38 $ about 6.5 uA at tt, the fixed part of the code 15 current
+xbase vctrl ibias vss vss sky130_fd_pr__nfet_01v8 w=2.900 l=5 ad=0.841 as=0.841 pd=6.38 ps=6.38 $ about 5.5 uA at tt, the fixed part of the code 15 current
 xtrack vctrl high vss vss sky130_fd_pr__nfet_01v8 w=0.610 l=6.6 ad=0.177 as=0.177 pd=1.8 ps=1.8 $ about 7 uA at tt, sets the rise at ff against the fall at ss
 xtrack_capped vctrl high capped vss sky130_fd_pr__nfet_01v8 w=2.600 l=6 ad=0.754 as=0.754 pd=5.78 ps=5.78 $ a little short of the ceiling at tt, so that it still falls at ss
 xceiling capped ibias vss vss sky130_fd_pr__nfet_01v8 w=12.324 l=5 ad=3.574 as=3.574 pd=25.23 ps=25.23 $ caps the capped share near 24 uA at tt
@@ -157,7 +157,7 @@ xload_c vctrl vctrl vdd vdd sky130_fd_pr__pfet_01v8 w=1.8 l=0.15 ad=0.522 as=0.5
 xdump dump dump vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ sits near vctrl at mid-range
 
 * filter to the supply
-xfilter vdd vctrl vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=10 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ MOS capacitor, holds vctrl to the supply on a step
+xfilter vdd vctrl vdd vdd sky130_fd_pr__pfet_01v8 w=120 l=10 nf=3 ad=23.2 as=23.2 pd=81.16 ps=81.16 $ MOS capacitor, about 10 pF, holds vctrl to the supply on a fast step against the amplifier's input
 
 * wiring
 cw_vctrl vctrl vss 5f

@@ -473,3 +473,8 @@ cases outside the project's own benches and ran CI on a clean clone. Rows marked
        datasheet. The segment bench now judges from cycle 1 and takes 353 to 533 s a corner against 467 to
        713 s (commit d8abdc1).
      - Pending ``ci-cpu`` and ``segment-cpu``
+   * - X11
+     - On its own chains, driven from a quiet supply, the fine stage moved 3.3 to 3.8 ps for a 50 mV step.
+     - Serious
+     - Wider tails, with vctrl and the OTA's tail held to the supply.
+     - Row ``psr_shift_chains`` (psr_chain bench)

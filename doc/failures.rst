@@ -211,6 +211,27 @@ OTA tail in triode at ss -40 C
    more in saturation, but it narrowed the fine range at tt from 1.459 to 1.389 steps and has not run at ss
    and ff, so it is not in the design (doc/attempts/replica_scale.rst).
 
+Fine stage moved by its own chains on a supply step (3.77 ps at ss)
+   The psr bench drove the fine stage from ideal edges whose level followed the supply, and read 2.93 ps at ss.
+   On its own coarse chains, driven from pins on a quiet supply (psr_chain bench), a 50 mV step with a 1 ns edge
+   moved it by 3.33, 3.77 and 3.52 ps at tt, ss and ff, each at fine 15. Three causes added up. The entry
+   NANDs' threshold moves with the supply against the pins' fixed levels, so the falling chain output leads
+   and the rising one lags, and the chains' crossing fell by about 53 mV for +50 mV at ss. The first cell's
+   delay follows that crossing, by 2.0 ps at fine 15 once settled. At fine 0 the tails dipped to 0.25 V at each
+   crossing against a saturation voltage of 0.39 V, so their current during the edge followed the tail node,
+   which rides on the supply, and the replica, which sees only the resting state, could not correct it. On the
+   1 ns edge the OTA's 50 um2 input devices held vctrl and the replica node about 4 mV behind the supply through
+   their gate capacitance, which moved the delay by about 1 ps more on the edge that crossed during the step.
+   The tails were doubled to 24.6/1 um, with the replica's tail, and the DAC's fixed code-15 share cut from 3.4
+   to 2.9 um to give back the fine range they cost (1.293 steps at ss without the cut). The vctrl filter was
+   tripled to about 10 pF, the OTA's tail is held to the supply by a 0.5 pF MOS capacitor, and the OTA runs at
+   twice the bias diode's current with 2 pF on vbn. Three times the OTA current left its pair 41 mV from
+   saturation at ss and was not kept. Skewing the chains' last NAND, neutralising the first cell's input
+   capacitance, cross-coupled keepers on the chain outputs and longer tails each gained less than 0.3 ps or
+   lost at one end code. Each figure is from the schematic, ``signoff sim`` of psr_chain on copies of the
+   cells, or from a copy of the bench with the chain's path NANDs and entry-net load in place of the coarse
+   line, which read within 0.01 ps of the full segment at ss.
+
 Converter and strobe gate
 -------------------------
 
