@@ -157,7 +157,9 @@ let levels[2] = -0.05
 let settled = 0
 let settled_code = -1
 let reads = 3
-let read_first = 2
+* The delay moves by a few tenths of a ps over the first 10 cycles after the operating point, as the stage's bias
+* and the DAC's filter take up the running currents, so the read edges start at the sixth cycle.
+let read_first = 6
 let settled_spread = 0
 let stop = first + (read_first + reads) * period
 let code = 0
