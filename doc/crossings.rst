@@ -44,4 +44,6 @@ it. The loop reaches that edge and holds lock at both frequencies and every duty
 At 533 MHz and 47% duty the master ends its lock window at coarse 0, F = 21, at the band's high edge of its
 walk, and the slave at half of the midpoint. ``cal_failed`` rises in 8 of the 18 runs. The fine range at this
 corner is 1.30 coarse steps (119.8 ps against a coarse step of 92.4 ps), so K reads 24 or more at 333 MHz, and at
-533 MHz and 50% duty neither calibration move fits (pending ``cal-failed`` and ``fine_range_cold``).
+533 MHz and 50% duty neither calibration move fits (pending ``cal-failed``). The model was not rerun on the
+present cells, whose segment bench reads a fine range of 1.302 steps at this corner (CI run on a clean clone of
+commit 54de846).

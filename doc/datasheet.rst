@@ -105,7 +105,7 @@ Segment
 -------
 
 Run: the segment bench (``bench/segment.sp`` with ``bench/dll_bench.py segment``) in the CI run of ``signoff run``
-on a clean clone of commit 4ae1a75, schematic. The bench drives the segment at 533 MHz through a copy of a segment's own output
+on a clean clone of commit 54de846, schematic. The bench drives the segment at 533 MHz through a copy of a segment's own output
 stage and loads every input and output net as the core does (the entry net of the next chain and one tap stage
 input). Fine code 0 and then the coarse sweep through the load path run in one transient, three cycles a code.
 Each other fine code at coarse 0, the top coarse code at fine 0 and the longest code each start from their own
@@ -126,29 +126,29 @@ every figure moved by 0.09 ps or less, fine_range_steps by 0.0015 or less.
      - ff
    * - Shortest segment, min_delay_ps
      - 240 (tt), 395 (ss)
-     - 320.3
-     - 386.4
+     - 320.6
+     - 386.9
      - 273.8
    * - Longest segment, max_delay_ps
      - 825 (ff) or more
-     - 1517
-     - 1976
-     - 1219
+     - 1514
+     - 1974
+     - 1220
    * - Coarse step, coarse_step_ps (mean) and coarse_step_max_ps
      - 60 to 75 (tt), 120 (ss), 45 (ff)
-     - 72.5, 73.6
-     - 96.7, 98.0
-     - 57.1, 58.0
+     - 72.5, 73.7
+     - 96.7, 98.1
+     - 57.0, 58.4
    * - Fine range in coarse steps, fine_range_steps
      - 1.3 (specification), 1.35 to 1.6 (plan)
-     - 1.459
-     - 1.366
-     - 1.547
+     - 1.441
+     - 1.365
+     - 1.549
    * - Largest fine step, fine_step_max_ps
      - 8 (tt), 11 (ss), 6 (ff)
-     - 7.36
-     - 10.06
-     - 6.28
+     - 7.28
+     - 10.19
+     - 6.36
    * - Steps the wrong way, nonmonotonic_steps
      - 0
      - 0
@@ -156,9 +156,9 @@ every figure moved by 0.09 ps or less, fine_range_steps by 0.0015 or less.
      - 0
    * - Rise-to-fall difference, rise_fall_ps
      - 2
-     - 0.31
-     - 0.47
-     - 0.14
+     - 0.20
+     - 0.40
+     - 0.12
    * - Select settling, select_settle_ps
      - 530 (0.6 x 0.47 T at 533 MHz)
      - 373
@@ -166,15 +166,15 @@ every figure moved by 0.09 ps or less, fine_range_steps by 0.0015 or less.
      - 295
    * - Repeat spread of the table points, table_spread_ps
      - 0.5
-     - 0.46
-     - 0.93
-     - 0.34
+     - 0.43
+     - 0.91
+     - 0.32
 
-The fine range meets the plan's 1.35 at every corner once the DAC's code-15 share is gated from a copy of the
-bias current instead of the supply, and the largest fine step at ss rose to 10.06 ps against 11. At ss and -40 C
-the range is 1.287 with no step the wrong way (the same CI run), under the specification's 1.3 (row
-``fine_range_cold``), because that share follows temperature (pending: ``fine_range_cold``,
-``doc/attempts/fine_range.rst``). The coarse points at ss repeat only within about 0.9 ps, because the coarse
+The fine range meets the plan's 1.35 at every corner with the DAC's code-15 share gated from a copy of the bias
+current instead of the supply. The fine cells' wider tails cost range, and the share's fixed part was cut to give
+it back, so the largest fine step at ss is 10.19 ps against 11. At ss and -40 C the range falls to 1.302 with no
+step the wrong way (the same CI run), just over the specification's 1.3 (row ``fine_range_cold``), because that share
+follows temperature (``doc/attempts/fine_range.rst``). The coarse points at ss repeat only within about 0.9 ps, because the coarse
 chain keeps about 2 ps of history for the first edges after a code change.
 
 The fine range divides the smaller of the ranges at coarse codes 0 and 15 by the largest coarse step, so a carry
@@ -213,12 +213,15 @@ steps within T/2 at 533 MHz.
        --corner ss --at temp=-40`` on commit 4948837 at ss cold)
      - 386.7
      - 432.9
-   * - The present cells, 533 MHz bench (CI run of 77c6a9a at ss; ``signoff sim segment --corner ss --at
-       temp=-40`` on commit f9aead6 at ss cold)
+   * - The cells before the fine stage's wider tails, 533 MHz bench (CI run of 77c6a9a at ss; ``signoff sim
+       segment --corner ss --at temp=-40`` on commit f9aead6 at ss cold)
      - 386.4
      - 421.8
+   * - The present cells, 533 MHz bench (CI run of 54de846 at ss and at ss cold)
+     - 386.9
+     - 423.4
 
-The budget is met at ss hot and missed at ss cold by 27 ps. Tapered drivers of two and three stages were
+The budget is met at ss hot and missed at ss cold by 28 ps. Tapered drivers of two and three stages were
 slower than the single stage, and a low-threshold converter pair failed at ff (``doc/attempts/short_path.rst``).
 At -40 C the fine cells alone take about 150 ps.
 
@@ -285,13 +288,28 @@ cells (``make loop-full``).
 Fine stage supply rejection
 ---------------------------
 
-Run: the psr bench (``bench/psr.sp``) in the CI run on a clean clone of commit 77c6a9a, schematic (``signoff sim``
-runs at each corner after the merge of the DAC change gave the same figures): the fine
-stage with its DAC, both converters and the strobe gate. The first part steps VDD by 50 mV up and down at both end
-codes and reads the delay within 50 ns of each step (``shift_ps``). The second part holds VDD, VDD + 50 mV and
-VDD - 50 mV at each of the 16 codes, each transient from its own operating point so that every bias node is at its
-settled level, and reads edges 2 to 4 (``settled_shift_ps``, with the code of the largest change). The deck fails
-when the three read edges of one level differ by more than 0.1 ps.
+Run: the psr bench (``bench/psr.sp``) and the psr_chain bench (``bench/psr_chain.sp``) in the CI run on a clean
+clone of commit 54de846, schematic. Every supply step in both benches is 50 mV with a 1 ns edge. A faster step
+moves the delay more, so the figures hold for supply steps no faster than that.
+
+The psr bench holds the fine stage with its DAC, both converters and the strobe gate, driven through 200 ohm by
+ideal 50 ps edges whose level follows the stepped supply. The first part steps VDD up and down at both end codes
+and reads the delay within 50 ns of each step (``shift_ps``). The second part holds VDD, VDD + 50 mV and VDD -
+50 mV at each of the 16 codes, each transient from its own operating point so that every bias node is at its
+settled level, and reads edges 6 to 8 (``settled_shift_ps``, with the code of the largest change), since the delay
+moves by a few tenths of a ps over the first 10 cycles after the operating point. The deck fails when the three
+read edges of one level differ by more than 0.1 ps.
+
+The psr_chain bench holds the fine stage on its own segment's coarse chains: the segment cell at coarse code 0,
+with its fine DAC, converters and gate, and the bias reference, all on the stepped supply. Its pins are driven by
+sky130_fd_sc_hd__clkbuf_8 cells on a quiet supply through 50 ohm and 10 fF of route, and its outputs are loaded by
+an entry net and one clkbuf_4 input each, as the strobe pins are in the core. Each of four runs (fine 0 and 15,
+step up and down) takes one step, placed so that its edge starts about 0.8 ns before the chains' next rising
+crossing, where the move is largest. The delay is read from the chains' differential crossing to the fine stage's
+output crossing on every edge within 50 ns of the step, against the mean of the edges in the 6 ns before it
+(``shift_ps``, row ``psr_shift_chains``). The entry NANDs' threshold moves with the supply against the pins' fixed
+levels, so the chains' crossing moves with the step and the fine stage sees it at its inputs as well as through
+its bias.
 
 .. list-table::
    :header-rows: 1
@@ -301,31 +319,42 @@ when the three read edges of one level differ by more than 0.1 ps.
      - tt
      - ss
      - ff
-   * - shift_ps, largest delay change within 50 ns of a 50 mV step
+   * - shift_ps, largest delay change within 50 ns of a 50 mV step (psr bench)
      - 3 (stretch 1.5)
-     - 2.44
-     - 2.93
-     - 2.63
+     - 1.97
+     - 2.10
+     - 2.11
    * - settled_shift_ps, largest change at settled points, every code
      - 3 (stretch 1.5)
-     - 1.71 (code 0)
-     - 2.64 (code 2)
-     - 1.30 (code 12)
+     - 1.51 (code 15)
+     - 2.25 (code 0)
+     - 1.15 (code 15)
+   * - psr_chain shift_ps, on the segment's own coarse chains
+     - 3
+     - 2.37
+     - 2.73
+     - 2.57
    * - ota_margin_mv, OTA pair saturation margin at both end codes
      - 50 (plan)
-     - 170.8
-     - 163.8
-     - 163.1
+     - 112.0
+     - 103.7
+     - 106.7
    * - fine_power_mw, fine stage, DAC and converters at code 0
      - 1.3 (plan)
      - 1.68
-     - 1.42
+     - 1.41
      - 2.18
 
-The DAC's code-15 share, which tracks gate speed over the corners, is gated from a node made by a copy of the bias
-reference's current into two stacked diodes, not from the supply, so no current in the fine bias follows VDD. The
-compensation on vbn was doubled to about 1 pF, which cut the supply's kick on vbn. The stretch of 1.5 ps is met only
-by the settled figure at ff (``doc/attempts/psr_settled.rst``).
+At ss, 1.71 V and -40 C the psr bench reads 4.88 ps within 50 ns and 4.78 ps settled (code 4), against 3 (rows
+``psr_shift_cold`` and ``psr_settled_cold``, pending).
+
+The fine cells' tails are 24.6/1 um (the replica's 12.3/1 um), twice their earlier width, so that at fine 0 their
+current during a crossing follows the tail node, which rides on the supply, less. The vctrl filter is about 10 pF.
+The OTA's tail node is held to the supply by a 0.5 pF MOS capacitor, and the OTA runs at twice the bias diode's
+current with about 2 pF on vbn, so that vctrl and the replica node follow a 1 ns step together. The DAC's code-15
+share, which tracks gate speed over the corners, is gated from a node made by a copy of the bias reference's
+current into two stacked diodes, not from the supply, so no current in the fine bias follows VDD. The stretch of
+1.5 ps is met only by the settled figure at ff (``doc/attempts/psr_settled.rst``).
 
 Controller
 ----------
@@ -391,8 +420,8 @@ ff       5655                1053                17.58
 Run: the gate bench (``bench/gate.sp``, ``make gate``), schematic. CI does not run it, because no row reads its
 figures. The slave segment with the core's loads takes DQS at 533 MHz, and its enable, reset and codes come from
 kit flip-flops on the system clock: a BL8 burst with DQS parked low, one with DQS parked high, a direct load while
-the gate is closed, and a burst after it. On the present cells (``signoff sim gate`` at each corner, commit
-4948837) the narrowest strobe pulse is 48.5% of T at tt, 49.2% at ss and 49.3% at ff, with no runt, no gate
+the gate is closed, and a burst after it. On the cells of commit 4948837, before the fine cells' tails were doubled
+(``signoff sim gate`` at each corner, not rerun since), the narrowest strobe pulse was 48.5% of T at tt, 49.2% at ss and 49.3% at ff, with no runt, no gate
 change while the gate's input is high, and no strobe edge while closed.
 
 Run: the burst bench (``bench/burst.sp``, ``make burst``), ``signoff sim`` at each corner on commit 4948837,
@@ -543,7 +572,7 @@ kit's mismatch and signoff's fixed seeds, schematic. Each sample runs the transi
 each segment's delay and each stage's delay on two cycles of each edge. It then searches the main SAFF's aperture
 offset in place (clock and end taps and the SAFF, 0.25 ps fine). The slave's offset from T/4 is
 ``skew_ps`` = d_S - (d_A + d_B - offset) / 2, each delay the mean of its rising and falling edges, and the row
-``slave_mismatch`` takes 3 sigma of it about the mean. Each sample took 80 to 91 s of CPU in the CI run named
+``slave_mismatch`` takes 3 sigma of it about the mean. Each sample took 106 to 137 s of CPU in the CI run named
 in the README, against the plan's 30 s (pending ``mismatch-cpu``).
 
 .. list-table::
@@ -608,7 +637,7 @@ The fit explains 98.9% of the fine stage's variance, with +0.216 ps per mV of vc
 because segment B sits at fine 10 and A and S at 11. The row judges mean plus and minus 3 sigma, -30.57 to
 49.40 ps, against plus and minus 20 ps.
 
-The row is not met. In the CI run on a clean clone of commit 77c6a9a, with the DAC's share moved off the supply, 3 sigma of skew_ps is 49.4 ps. The detector's spread fell from 13.4 to 2.2 ps once the taps and the SAFF were sized for
+The row is not met. In the CI run on a clean clone of commit 54de846, with the fine cells' tails doubled, 3 sigma of skew_ps is 33.33 ps about a mean of 4.31 ps, so the bounds read -29.02 to 37.63 ps (49.40 ps in the CI run of 77c6a9a). The table above is of the earlier cells. The detector's spread fell from 13.4 to 2.2 ps once the taps and the SAFF were sized for
 matching (``doc/attempts/detector_mismatch.rst``). The fine stage's spread comes from its bias nodes: the DAC's
 two vctrl loads and the replica's two loads, all at 0.15 um, give about 4 and 2.4 ps each
 (``doc/attempts/slave_mismatch.rst``). Larger devices there need more current or another kind of load. The
@@ -653,17 +682,17 @@ written as events to a VCD.
    * - lock_cycles_533, from reset
      - 1024
      - 659
-     - 600
-     - 797
+     - 685
+     - 808
    * - lock_cycles_333, from reset
      - 1024
-     - 395
-     - 438
-     - 438
+     - 408
+     - 445
+     - 448
    * - min_pulse_pct, every code transition
      - 40
-     - 46.0
-     - 44.7
+     - 46.1
+     - 44.8
      - 46.9
    * - gap_runts, 1 us CK gap
      - 0
@@ -677,9 +706,9 @@ written as events to a VCD.
      - 166
    * - lock_cycles_duty, the worst at 47% and 53% and both frequencies
      - 1024
-     - 850
-     - 877
-     - 925
+     - 882
+     - 882
+     - 882
    * - relock_cycles_duty, after the gap at 47% and 53%
      - 200
      - 166
@@ -688,13 +717,13 @@ written as events to a VCD.
    * - min_pulse_duty_pct, at 47% and 53%
      - 40
      - 43.1
-     - 41.7
+     - 41.8
      - 43.9
    * - drift_error_ps, the worst at 47%, 50% and 53%
      - 20
-     - 6.75
-     - 10.08
-     - 7.50
+     - 9.12
+     - 7.58
+     - 8.52
    * - model_cal_failed_runs, ordinary runs ending with cal_failed high
      - 0 (plan)
      - 0
@@ -712,25 +741,25 @@ written as events to a VCD.
      - +1.84
    * - Table at 533 MHz: shortest, coarse step, fine range, ps
      -
-     - 320.3, 72.8, 107.4
-     - 386.4, 96.9, 133.8
-     - 273.8, 57.2, 89.7
+     - 320.6, 72.8, 106.2
+     - 386.9, 96.9, 133.9
+     - 273.8, 57.4, 90.3
    * - vctrl lag, model_fine_lag_ns
      -
-     - 5.70
-     - 7.60
-     - 4.08
+     - 15.4
+     - 20.9
+     - 10.6
    * - model_cpu_s
      - 720 (plan)
-     - 475
-     - 464
-     - 516
+     - 695
+     - 728
+     - 746
 
 Relock after the gap takes 166 CK cycles at every corner and duty, which is set by when the controller reopens
 the gate. At ss and 333 MHz at 50% duty the loop locks with its near edge in the middle of the fine range, where
 neither calibration move fits, so ``cal_failed`` rises in the lock run and in the code transition run at that
 frequency although the loop locks and holds (pending ``cal-failed``). The first edge after a coarse load lands
-about 41 to 62 ps short of the settled delay on transistors (``model_coarse_first_error_ps``), which the model,
+about 39 to 63 ps short of the settled delay on transistors (``model_coarse_first_error_ps``), which the model,
 stepping its delay where the line takes the code, does not show.
 
 The move of the model out of the bench script changed no figure: at tt before and after it, lock took 669.21 and
@@ -772,7 +801,7 @@ time, where each segment's delay must repeat within 0.5 ps.
 points and the judged cycles repeated within 0.5 ps, and the transistors' lock point lies within two master steps
 of the model's. The slave error, the narrowest strobe pulse and the core's power come from the reference cycles.
 
-Run: the loop bench in the CI run of ``signoff run`` on a clean clone of commit 0915897, schematic, which the
+Run: the loop bench in the CI run of ``signoff run`` on a clean clone of commit 54de846, schematic, which the
 README names.
 
 .. list-table::
@@ -786,57 +815,57 @@ README names.
      - Run
    * - Table A at coarse 0 fine 0, coarse step and fine range, ps
      - 
-     - 320.3, 72.7, 107.4
-     - 386.4, 96.8, 133.8
-     - 273.8, 57.2, 89.7
+     - 320.6, 72.7, 106.2
+     - 386.8, 96.9, 133.9
+     - 273.8, 57.3, 90.3
      - core table runs
    * - Table B and S at coarse 0 fine 0, ps
      - 
-     - 322.7, 320.1
-     - 389.0, 386.1
-     - 274.6, 273.5
+     - 322.3, 320.3
+     - 389.6, 386.5
+     - 274.9, 273.6
      - core table runs
    * - table_spread_ps, worst spread of a table point
      - 0.5
-     - 0.04
+     - 0.05
      - 0.06
      - 0.08
      - core table runs
    * - master_step_ps and k_span
      - K 22 or less (plan)
-     - 6.93, 21
-     - 8.67, 22
-     - 5.86, 20
+     - 7.06, 21
+     - 8.83, 22
+     - 6.06, 19
      - core table runs
    * - model_locked, model_lock_ns
      - 1
-     - 1, 555
-     - 1, 555
-     - 1, 555
+     - 1, 475
+     - 1, 635
+     - 1, 635
      - settling run (model)
    * - Model's lock point (coarse, F)
      - 
-     - (1, 21)
-     - (0, 18)
-     - (3, 7)
+     - (1, 22)
+     - (0, 19)
+     - (3, 8)
      - settling run (model)
    * - spread_ps, judged cycles
      - 0.5
-     - 0.07
-     - 0.10
-     - 0.02
+     - 0.06
+     - 0.09
+     - 0.03
      - reference cycles (transistors)
    * - master_error_ps, three half steps short
      - 
-     - -22.2
-     - -40.7
-     - -20.9
+     - -14.1
+     - -29.9
+     - -13.8
      - reference cycles (transistors)
    * - model_offset_steps
      - 
-     - -0.20
-     - -1.70
-     - -0.56
+     - 1.01
+     - -0.39
+     - 0.72
      - reference cycles (transistors)
    * - short_right_cycles, fall_short_cycles of short_cycles
      - every cycle
@@ -846,9 +875,9 @@ README names.
      - reference cycles (transistors)
    * - slave_error_ps (worst of both edges), slave_error_mean_ps
      - 20
-     - 3.77, 3.65
-     - 7.31, -7.15
-     - 1.33, 1.28
+     - 3.05, 2.94
+     - 6.93, -6.79
+     - 1.83, 1.79
      - reference cycles (transistors)
    * - min_pulse_pct
      - 40
@@ -859,14 +888,14 @@ README names.
    * - power_mw, core at 533 MHz
      - 8 (tt)
      - 7.27
-     - 6.07
-     - 9.76
+     - 6.04
+     - 9.77
      - reference cycles (transistors)
    * - vctrl_drift_mv, judged cycles
      - 
-     - 0.44
-     - 0.49
-     - 0.37
+     - 0.17
+     - 0.18
+     - 0.15
      - reference cycles (transistors)
    * - locked
      - 1
@@ -876,15 +905,15 @@ README names.
      - both
    * - loop_cpu_s, transistor runs of the two-run form
      - 
-     - 554
-     - 537
-     - 706
+     - 737
+     - 717
+     - 938
      - table and reference runs
    * - loop_total_cpu_s, with the lag run and, at tt, the duty runs
      - 1,500 (25 min)
-     - 818
-     - 543
-     - 718
+     - 1,087
+     - 730
+     - 954
      - the whole bench
 
 The loop locks at every corner. Lock at ss came once the converter lost its capacitor-held foot, the node that
@@ -910,11 +939,11 @@ figures are from the CI run named in the README. These runs are not made at ss a
      - Run
    * - slave_error_d47_ps, slave_error_d53_ps
      -
-     - 3.78, 3.80
+     - 3.06, 4.35
      - reference cycles at 47% and 53% duty (transistors)
    * - slave_error_duty_ps, the worse of the two
      - 20
-     - 3.80
+     - 4.35
      - reference cycles at 47% and 53% duty (transistors)
 
 Model agreement on a step

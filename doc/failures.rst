@@ -230,7 +230,15 @@ Fine stage moved by its own chains on a supply step (3.77 ps at ss)
    capacitance, cross-coupled keepers on the chain outputs and longer tails each gained less than 0.3 ps or
    lost at one end code. Each figure is from the schematic, ``signoff sim`` of psr_chain on copies of the
    cells, or from a copy of the bench with the chain's path NANDs and entry-net load in place of the coarse
-   line, which read within 0.01 ps of the full segment at ss.
+   line, which read within 0.01 ps of the full segment at ss. With the kept changes psr_chain reads 2.37, 2.73
+   and 2.57 ps, the psr bench 1.97, 2.10 and 2.11 ps, and the fine range at ss 1.365 steps and at ss -40 C
+   1.302 (CI run on a clean clone of commit 54de846).
+
+Settled supply points read before the delay had settled (0.10 ps spread at ff)
+   With the larger vctrl filter the fine stage's delay falls by about 0.45 ps over the first 12 cycles after its
+   operating point, as the bias takes up the running currents, so code 15's edges 2 to 4 at ff spread by
+   0.1005 and 0.1026 ps, over the psr bench's 0.1 ps check. The settled points now read edges 6 to 8 (spread
+   0.048 ps at ff, ``signoff sim psr --corner ff`` on the cells of commit 54de846).
 
 Converter and strobe gate
 -------------------------
