@@ -3,7 +3,23 @@ Crossings
 
 CI judges every row at tt, ss (1.71 V, 105 C) and ff (1.89 V, -40 C). The crossings (ss cold, ff hot at the low
 supply, sf, fs, and the passives against the transistors) are run once outside CI before the corners count as
-closed. Only the case below has been run so far; the rest stand on ``signoff/pending`` under ``crossings``.
+closed. They stand on ``signoff/pending`` under ``crossings`` until each is run, mended or listed with its own
+figure. Where built parts were run at crossings, some rows already fail (below); at ss and -40 C the loop model
+holds lock at the tie band's low edge. The rest are not run.
+
+Crossings that fail
+-------------------
+
+These runs were made outside CI on the cells before the fine stage's tails, filter and OTA were changed (the
+cells of commit 18c0542), and were not repeated on the present cells.
+
+- Slow transistors with low-resistance, low-capacitance passives, 1.71 V and 105 C: the fine range falls below
+  1.3 coarse steps, so ``fine_range`` fails there. With that range the loop model fails four more rows:
+  ``cal_failed`` rises; at 533 MHz and 53% CK duty the strobe stays more than 20 ps from T/4 after lock; at
+  333 MHz off 50% duty T/4 is met only after more than 1,024 CK; and at 53% duty the relock after a 1 us CK gap
+  takes more than 200 CK.
+- Settled supply rejection: the fine stage's settled shift for a 50 mV step is over 3 ps at that crossing and
+  at fast transistors at 1.89 V and 105 C, so ``psr_settled`` fails at both.
 
 Tie band's low edge at 47% duty, ss and -40 C
 ---------------------------------------------

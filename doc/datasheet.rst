@@ -23,10 +23,14 @@ Pins
      - Function
    * - ck, ckb
      - in
-     - CK and CK# from the PHY's clock buffers, CMOS levels
+     - CK and CK# from the PHY's clock buffers, CMOS levels, each driven as the loop bench drives it (a copy
+       of a segment's output stage)
    * - dqs, dqs_n
      - in
-     - DQS and DQS# from the PHY's receivers, CMOS levels
+     - DQS and DQS# from the PHY's receivers, CMOS levels. The figures hold with each pin pair driven as the
+       loop bench drives it, by a copy of a segment's output stage. The slave is driven by these pins while
+       the master's segment B is driven by segment A's output stage, so a weaker DQS driver than that delays
+       the slave and can take it past the T/4 row
    * - strobe, strobe_n
      - out
      - Delayed strobe pair, each specified for one sky130_fd_sc_hd__clkbuf_4 input
@@ -86,8 +90,12 @@ again every 260 ns. The slave takes half of the midpoint and keeps its code whil
 
 The master's segments take fine codes ceil(F/2) and floor(F/2). The slave takes half of the last F judged short,
 rounded up. ``locked`` and the gate's enable stay low until the slave's first load, which is made as soon as the
-gate reads closed in Track. A later coarse change of the slave is armed for the first cycles of an idle window
-(at least 10 system cycles) and committed once the gate has read closed for 3 cycles.
+gate reads closed in Track. A later coarse change of the slave is armed in the first 4 cycles of an idle window
+and committed once the gate has read closed for 3 cycles, and the gate reopens 7 cycles after the load. From
+``phy_idle`` rising, that is at most 18 system cycles (2 to synchronise ``phy_idle``, up to 4 to arm, 2 for the
+gate's state to cross back, 3 read closed ending with the load, and 7 from the load to the release, 5 of them
+held while the slave's vctrl settles), so an idle window must last at least 19 system cycles (190 ns) for the
+gate to be open again when it ends. A shorter window can leave the gate closed into the next read.
 
 When CK stops for 4 system cycles (CK divided by eight, seen in the system clock's domain) the controller holds its
 codes and closes the gate. When CK has been back for 4 cycles it tracks again from the held codes and reopens the
@@ -98,8 +106,14 @@ rate at lock, which also restarts the search. From loss of lock the gate's enabl
 been loaded again. ``cal_failed`` rises only where no lock point or no K can be found. The register guide
 (``doc/registers.rst``) gives when each flag rises and falls.
 
-The gate's enable latch is transparent only while the slave's signal is low, so gate_en may be asserted in the
-preamble and dropped after the postamble while DQS is idle.
+The gate's enable latch is transparent only while the slave's signal is low, and it samples gate_en as that
+signal rises. The gate is glitch-free only where its enable changes while DQS is parked: gate_en may be asserted
+in the preamble and dropped after the postamble. An enable that falls just before the slave's signal rises,
+while DQS toggles, leaves both strobe outputs near mid-rail for about a nanosecond and passes a runt. The PHY
+therefore sets CONTROL.hold and a restart only while DQS is parked, and holds ``phy_idle`` high only while no
+read's DQS toggles, from after one read's postamble to before the next read's preamble. The controller's own
+close at a loss of lock is not timed to DQS: it falls wherever the loss is seen, possibly inside a read, and can
+then pass one runt.
 
 Segment
 -------

@@ -146,8 +146,9 @@ Second round
    * - R4
      - A slave carry keeps the gate closed for 50 ns without telling the PHY, so a read can be lost.
      - Serious
-     - The PHY marks an idle window of at least 100 ns (``phy_idle``, such as a refresh), and the controller
-       loads slave carries only at its start.
+     - The PHY marks an idle window of at least 190 ns (19 system cycles of ``phy_idle``, such as a refresh),
+       which covers a carry from its arming to the gate's reopening, and the controller loads slave carries
+       only at its start.
      - Logic bench case ``drift_carry``
    * - R5
      - CK's duty error moves the lock point, so the slave misses T/4 by up to 28 ps at 47% or 53% duty.
@@ -478,3 +479,9 @@ cases outside the project's own benches and ran CI on a clean clone. Rows marked
      - Serious
      - Wider tails, with vctrl and the OTA's tail held to the supply.
      - Row ``psr_shift_chains`` (psr_chain bench)
+   * - X12
+     - The documents let the gate's enable, CONTROL.hold, a restart and phy_idle change while DQS toggles, and
+       set an idle window shorter than a carry.
+     - Serious
+     - Each is tied to DQS being parked, and the window is 190 ns.
+     - Datasheet (Operation), register guide

@@ -30,8 +30,10 @@ CONTROL
 Bits    Field         Reset  Description
 ======  ============  =====  ===================================================================
 0       enable        1      Clear to hold the sequencer at its start. Set to run.
-1       restart       0      Write 1 to start again from Wait. Reads as 0.
+1       restart       0      Write 1 to start again from Wait. Reads as 0. Write only while DQS
+                             is parked (see the strobe gate).
 2       hold          0      Set to freeze the codes and close the strobe gate, as for a CK gap.
+                             Set and clear only while DQS is parked (see the strobe gate).
 3       clear_flags   0      Write 1 to clear loss_of_lock and cal_failed. Reads as 0.
 31:4    reserved      0
 ======  ============  =====  ===================================================================
@@ -179,17 +181,29 @@ The strobe gate's enable is held low in Hold, in Relock until both edges have vo
 until the slave has been loaded again after the loop has turned back. That load is made at once, outside an
 idle window, because the slave's code is known to be stale.
 
-Slave loads  and the strobe gate
------------- -------------------
+Slave loads and the strobe gate
+-------------------------------
 
-``locked`` a nd ``gate_en`` stay low until the slave has taken its first code, which happens in Track as soon
-as the strob e gate reads closed for 3 cycles. After that, the slave follows fine steps while its coarse code
+``locked`` and ``gate_en`` stay low until the slave has taken its first code, which happens in Track as soon
+as the strobe gate reads closed for 3 cycles. After that, the slave follows fine steps while its coarse code
 equals the master's. A carry is taken by the slave only in an idle window (``phy_idle`` high). The load is
 armed in the window's first 4 cycles, ``gate_en`` is forced low first, and the codes are loaded once the gate
-has read closed for 3 cycles. The gate is then held closed for 5 more cycles while the slave's vctrl settles.
+has read closed for 3 cycles. The gate is then held closed for 5 more cycles while the slave's vctrl settles,
+and reopens 7 cycles after the load.
 
-``phy_idle`` may come from any clock domain, because it is synchronised. An idle window must last at least 10
-system cycles for a pending carry to be taken.
+``phy_idle`` may come from any clock domain, because it is synchronised. It may be high only while no read's
+DQS toggles, from after one read's postamble to before the next read's preamble. From ``phy_idle`` rising to
+the gate reopening after a carry takes at most 18 system cycles: 2 to synchronise, up to 4 to arm, 2 for the
+gate's state to cross back, 3 read closed ending with the load, and 7 from the load to the release. An idle
+window must therefore last at least 19 system cycles (190 ns); a shorter one can leave the gate closed into
+the next read, which then loses its first strobe edges. A window that ends before the load gives the carry up
+and reopens the gate at once.
+
+The gate's enable latch samples ``gate_en`` as the slave's signal rises, and the gate is glitch-free only where
+its enable changes while DQS is parked. An enable that falls just before that edge while DQS toggles passes a
+runt. CONTROL.hold and a restart therefore belong where DQS is parked, as ``phy_idle`` does. The controller's
+own close at a loss of lock is not timed to DQS: it falls wherever the loss is seen, possibly inside a read,
+and can then pass one runt.
 
 CK gaps
 -------

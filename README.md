@@ -6,7 +6,7 @@ A master line of two equal segments is locked to half a period by a sense-amplif
 samples the delayed CK on the rising edge of CK#. A third, identical segment copies the master's code and delays
 DQS by T/4. Each segment has two matched NAND entry-point chains with a 4-bit code, two replica-biased
 symmetric-load fine cells set by a 4-bit current-steering DAC, two differential-to-CMOS converters and a
-glitch-free strobe gate. A SystemVerilog controller on a 100 MHz clock searches, tracks and carries.
+strobe gate that is glitch-free when its enable changes while DQS is parked. A SystemVerilog controller on a 100 MHz clock searches, tracks and carries.
 
 ```
  ck, ckb      --> segment A --mid_p/n--> segment B --end_p/n--> tap --> SAFF main   lock: A + B = T/2
