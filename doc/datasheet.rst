@@ -91,11 +91,9 @@ again every 260 ns. The slave takes half of the midpoint and keeps its code whil
 The master's segments take fine codes ceil(F/2) and floor(F/2). The slave takes half of the last F judged short,
 rounded up. ``locked`` and the gate's enable stay low until the slave's first load, which is made as soon as the
 gate reads closed in Track. A later coarse change of the slave is armed in the first 4 cycles of an idle window
-and committed once the gate has read closed for 3 cycles, and the gate reopens 7 cycles after the load. From
-``phy_idle`` rising, that is at most 18 system cycles (2 to synchronise ``phy_idle``, up to 4 to arm, 2 for the
-gate's state to cross back, 3 read closed ending with the load, and 7 from the load to the release, 5 of them
-held while the slave's vctrl settles), so an idle window must last at least 19 system cycles (190 ns) for the
-gate to be open again when it ends. A shorter window can leave the gate closed into the next read.
+and committed once the gate has read closed for 3 cycles. The gate reopens at most 18 system cycles after
+``phy_idle`` rises (the register guide, Slave loads and the strobe gate, counts them), so an idle window must
+last at least 19 system cycles (190 ns).
 
 When CK stops for 4 system cycles (CK divided by eight, seen in the system clock's domain) the controller holds its
 codes and closes the gate. When CK has been back for 4 cycles it tracks again from the held codes and reopens the
@@ -108,12 +106,10 @@ been loaded again. ``cal_failed`` rises only where no lock point or no K can be 
 
 The gate's enable latch is transparent only while the slave's signal is low, and it samples gate_en as that
 signal rises. The gate is glitch-free only where its enable changes while DQS is parked: gate_en may be asserted
-in the preamble and dropped after the postamble. An enable that falls just before the slave's signal rises,
-while DQS toggles, leaves both strobe outputs near mid-rail for about a nanosecond and passes a runt. The PHY
-therefore sets CONTROL.hold and a restart only while DQS is parked, and holds ``phy_idle`` high only while no
-read's DQS toggles, from after one read's postamble to before the next read's preamble. The controller's own
-close at a loss of lock is not timed to DQS: it falls wherever the loss is seen, possibly inside a read, and can
-then pass one runt.
+in the preamble and dropped after the postamble, and CONTROL.hold, a restart and ``phy_idle`` follow the same
+rule (register guide, Slave loads and the strobe gate). An enable that falls just before the slave's signal
+rises while DQS toggles passes a runt. The controller's own close at a loss of lock is not timed to DQS and can
+pass one runt inside a read.
 
 Segment
 -------

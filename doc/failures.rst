@@ -236,7 +236,8 @@ Fine stage moved by its own chains on a supply step (3.77 ps at ss)
 
 Settled supply points read before the delay had settled (0.10 ps spread at ff)
    With the larger vctrl filter the fine stage's delay falls by about 0.45 ps over the first 12 cycles after its
-   operating point, as the bias takes up the running currents, so code 15's edges 2 to 4 at ff spread by
+   operating point, as the bias takes up the running currents (an 80 ns run of a copy of the psr deck at ff,
+   code 15, schematic, not kept), so code 15's edges 2 to 4 at ff spread by
    0.1005 and 0.1026 ps, over the psr bench's 0.1 ps check. The settled points now read edges 6 to 8 (spread
    0.048 ps at ff, ``signoff sim psr --corner ff`` on the cells of commit 54de846).
 
